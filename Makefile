@@ -1,0 +1,39 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SEQUENCES := checkerboard checkerboard_solid access write power standby smoke
+STIMULI := $(SEQUENCES:%=build/stim/%.spice)
+
+.PHONY: all stimulus pytest signoff test checkerboard leakage pending clean
+
+all: stimulus
+
+stimulus: $(STIMULI)
+
+build/stim/%.spice: sram/stimulus.py
+	$(PYTHON) -m sram.stimulus $* --out build/stim/$*
+
+# MAIN JOB
+checkerboard: stimulus
+	signoff sim signoff/preserve_sram.toml pattern_fresh access_100krad --corner tt --samples 0
+
+# TESTS
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@sed 's/^/  /' signoff/pending
+
+signoff: stimulus pending
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+test: pytest signoff
+
+# DESIGN SWEEPS OUTSIDE SIGN-OFF
+leakage:
+	mkdir -p build/leakage
+	cp $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/leakage/
+	PDK=ihp-sg13g2 SPICE_USERINIT_DIR=build/leakage ngspice -b benches/leakage_sweep.sp | grep -E '^(length_um|[0-9.]+ |cell_)'
+
+clean:
+	rm -rf build

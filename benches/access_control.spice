@@ -1,0 +1,11 @@
+* SUPPLY
+VSUP SUP 0 {vdd}
+RSUP SUP VDD 1
+
+.control
+save v(xdut.xarray.wl0) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+tran 200p $&tstop
+set wr_singlescale
+set wr_vecnames
+wrdata access.txt v(xdut.xarray.wl0) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+.endc

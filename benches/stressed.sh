@@ -1,0 +1,41 @@
+#!/usr/bin/env bash
+# usage: stressed.sh [--adverse PATH]... LEVEL TOP PART...
+set -euo pipefail
+
+dose_options=()
+while [[ ${1:-} == --* ]]; do
+    dose_options+=("$1" "$2")
+    shift 2
+done
+level=$1 top=$2
+shift 2
+root=$PWD
+run=$SIGNOFF_DIR
+
+# STRESSED COPY
+# Every level is flattened into the top before the draw, so each device of each instance gets its own offset.
+python3 -m sram.dose --level "$level" --top "$top" "${dose_options[@]}" \
+    --out "$run/stressed.spice" "$SIGNOFF_NETLIST" "$root"/netlist/*.spice
+
+# DECK
+{
+    echo "$top at $level"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $run/stressed.spice"
+    echo ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    for part in "$@"; do
+        echo ".include $root/$part"
+    done
+    echo ".end"
+} > "$run/run.sp"
+
+# SIMULATION
+# ngspice can finish with status 0 after an error, so its log is read as well.
+cd "$run"
+if ! ngspice -b run.sp > run.log 2>&1; then
+    tail -n 20 run.log >&2
+    exit 1
+fi
+if grep -E "^(Error|ERROR)|[Tt]imestep too small|simulation\(s\) aborted|no such vector" run.log >&2; then
+    exit 1
+fi

@@ -1,0 +1,17 @@
+.subckt sram_row_driver PA PB WLE WL VDD VSS
+
+* NAND3
+* 0.9/0.13 per stacked NMOS: a stack of three pulls WLB down as fast as one 0.3 um device
+XMNA WLB PA NA1 VSS sg13_lv_nmos w=0.9u l=0.13u
+XMNB NA1 PB NA2 VSS sg13_lv_nmos w=0.9u l=0.13u
+XMNE NA2 WLE VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+XMPA WLB PA VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMPB WLB PB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMPE WLB WLE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+
+* WORDLINE INVERTER
+* pull-up 0.9/0.2: 32 access gates and 40 um of wordline in 0.3 ns, and the longer length cuts the idle leakage of the only off device by half
+XMWP WL WLB VDD VDD sg13_lv_pmos w=0.9u l=0.2u
+* pull-down 0.4/0.13: releases the wordline at the end of WLE
+XMWN WL WLB VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+.ends sram_row_driver

@@ -1,0 +1,172 @@
+Design review
+=============
+
+The plan for preserve-sram was reviewed before any design work began. The review was done by
+reading only, against the requirements and the limits of the specification, and the cases were
+worked through step by step at their corner, supply and dose. Each finding below was fixed in the plan
+or in the limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - Only leaf cells were listed for sign-off, so the rows that ask for an extracted cell or column
+       would have run on schematic leaves. A flat column extraction also hides Q and QB from the
+       butterfly, and a configuration of kind models runs no DRC or LVS.
+     - High
+     - ``sram_column_io`` (column, write driver and sense amplifier) is the drawn unit. The layout
+       stage lists ``sram_cell``, ``sram_column`` and ``sram_column_io`` with their layouts, keeps Q
+       and QB as labelled ports of the cell tile, and adds ``signoff/sram_column.toml`` (kind analog)
+       for DRC, LVS and extraction with one row on each drawn block. Rows whose benches reach a
+       column carry no ``cell`` key.
+     - The drawn column, with ``sram_cell``, ``sram_column`` and ``sram_column_io`` listed with
+       their layouts, and the analog configuration ``signoff/sram_column.toml``. These come with the
+       layout stage and are on the pending list until then.
+   * - D2
+     - Slow NMOS was checked only at -40 C, although the slowest corner of the PDK at 1.08 V is ss
+       at 125 C (its 64x64 macro reads in 5.22 ns there against 3.11 ns at typical). The slowest
+       read and the slowest write were not simulated anywhere.
+     - High
+     - The five corners are kept. The read access and write flip rows run every corner at both
+       -40 and 125 C, and the crossings outside CI add ss at 1.08 V and 125 C for the shortest bench
+       of each block.
+     - ``access_100krad`` and ``write_100krad`` at every corner at -40 and 125 C. The crossings run
+       outside CI include ss at 1.08 V and 125 C.
+   * - D3
+     - The dose sigma is set per device and does not fall with area, so an NMOS input pair has about
+       50 mV of offset sigma at 100 krad at any size. With the unstressed 12 mV in the model, the
+       failure probability row would have shown about 25 sigma of margin.
+     - Medium
+     - The plan takes 55 mV as a floor set by dose and budgets 350 mV of bitline differential at
+       SAE. The model draws its own dose samples of the sense amplifier at each corner.
+     - The model bench, which prints the stressed offset sigma beside the failure probability, and
+       a planted fault that moves that sigma. Both come with the Python model and are pending until
+       then.
+   * - D4
+     - March C- opens with a write-only element, which gives zero errors whatever the array does.
+       A later element run alone reads cells that were not yet written and settle metastable at
+       typical.
+     - Medium
+     - d_cosim runs up(w0) and then up(r0, w1), counts errors in the reads, and fails when fewer
+       than 32 reads were made.
+     - ``march_cosim`` (up(w0) then up(r0, w1), failing under 32 reads) and a test that flips one
+       cell between the two elements and expects one error. Both come with the March controller and
+       are pending until then.
+   * - D5
+     - SAE fires in write cycles as well, so after a write and a read of the same value Q does not
+       move, and the search for the last crossing lands in an earlier cycle. The same rule passed a
+       Q that crosses and falls back, and a record that stops after a glitch.
+     - Medium
+     - The other 15 cells of the column hold the opposite value, the target is written, another
+       cell of the column is written to the opposite value last, and then the target is read. The
+       crossing is sought only from WL to the next SAE. ``sram/edges.py`` fails on a record that
+       ends early, on a missing crossing, and on a Q that leaves 10 % of the correct rail after
+       crossing.
+     - The pytest cases of ``sram/edges.py`` for a constant Q, a record cut at SAE + 0.3 ns and a
+       glitch that returns, each of which must fail, and the write order of the access bench.
+   * - D6
+     - A single cell current gives I t / C = 15 uA times 1.5 ns over 20 fF, or 1.1 V, which is above
+       the supply. The transistor differential saturates once the access device leaves saturation,
+       and a one-current model cannot agree with it within 15 %.
+     - Medium
+     - The model integrates a table of cell current against bitline voltage, taken from a DC sweep
+       of the cell at the same corner, less the leakage of the unselected cells.
+     - The model bench, within 15 % at tt and ss_cold. It comes with the Python model and is pending
+       until then.
+   * - D7
+     - With a gate source on each device, one whole-macro run of 128 cycles can take about 26 CPU
+       minutes. The rows need about 21 such runs, which puts CI at 70 to 115 minutes on 8 cores,
+       and a run longer than 30 minutes fails its bench.
+     - High
+     - The budget is 10 CPU minutes a run. The first stage times one run, uses KLU, saves only the
+       nodes it needs, sets the ``minutes`` of each bench above its measured time, and places
+       planted circuit faults on short rows. Splitting benches or dropping samples and corners was
+       rejected because it narrows what the specification checks.
+     - The CPU time of each bench and the wall time of CI, recorded in the README.
+   * - D8
+     - At ff, 1.2 V and 125 C a minimum cell leaks 1 to 3 nA on the off-current and slope of the
+       PDK, and 256 cells draw 0.3 to 0.8 uA before any periphery against the 400 nA limit. A longer
+       device does not help by itself, because the long-channel NMOS threshold (0.20 V) is lower
+       than the short-channel one (0.50 V).
+     - High
+     - The first bench is a DC leakage sweep of one cell and one row driver over length and width
+       at that corner, and the sizes are taken at its minimum. A floating-bitline idle is allowed if
+       the datasheet defines it and the pattern benches start from it. If no size meets the limit,
+       the row stays pending with the analysis.
+     - ``benches/leakage_sweep.sp`` and its table in ``doc/design_notes.md``, and the ``standby``
+       bench.
+   * - D9
+     - At 100 krad the NMOS threshold sigma is about 41 mV and the margin sigma about 33 mV. Mean
+       minus 3 sigma estimated from 30 samples spreads by about 15 mV, which is all of the margin
+       in the budget.
+     - Medium
+     - The margin row takes 100 samples a corner, and the budgeted mean is 185 mV.
+     - ``butterfly_100krad`` with 100 samples a corner.
+   * - D10
+     - In a checkerboard 8 and 7 of the other cells leak onto the two bitlines, and at 300 krad this
+       leakage nearly cancels. A read against a solid column puts the leakage of the other cells on
+       one bitline, and the pattern did not include that read.
+     - Low
+     - ``pattern_300krad`` ends with a row read against a solid column in each polarity.
+     - ``pattern_300krad``, ending with the solid-column read.
+   * - D11
+     - The power budget used C V f. With 1.0 pF at 1.2 V and 50 MHz the switched power is C V squared
+       f, or 72 uW rather than 60 uW.
+     - Low
+     - The budget reads 72 uW, which is still under the 120 uW limit.
+     - The ``power`` bench.
+
+Benches are in ``benches/`` and their rows in ``signoff/preserve_sram.toml``. A cover that comes
+with a later part stays on the pending list until that part lands.
+
+Second review
+-------------
+
+A further reading of the plan after the first review found three more cases. They were worked by
+hand in the same way, and nothing was simulated at the time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - The stress script rewrote the leaf subcircuit and the levels above instantiated it, so all
+       copies of a cell shared one dose draw. A 100 krad pattern run tested one set of six device
+       offsets instead of 256 sets, and over the ten runs of ``pattern_100krad`` a cell that is bad
+       one time in a thousand would be seen with about 1 % probability rather than 92 %.
+     - High
+     - ``sram/dose.py`` flattens the whole netlist below the named top before it draws, and each
+       device of each instance receives a separate offset. Extracted netlists are treated the same way.
+     - The pytest case in which two copies of one cell receive different offsets.
+   * - S2
+     - At 300 krad each access device leaks through about 1.2 Mohm, and 15 unselected cells load a
+       bitline with about 80 kohm. With 20 fF the bitline discharges with a 1.6 ns time constant
+       between the end of precharge and the rise of WL, so a cell read against a solid column can be
+       overturned before it is sensed. The cross-coupled PMOS of the write driver can then reinforce
+       the wrong side.
+     - Medium (stretch row)
+     - None yet. The 300 krad row stays on the pending list with its figure. The mending needs
+       precharge held until WL rises, an earlier SAE and a cell current budgeted against 15 uA of
+       opposing leakage. It changes the phases of the host and the cell, and is left to the corner
+       work.
+     - ``pattern_300krad``, with the solid-column read in each polarity.
+   * - S3
+     - The write flip row drew no samples and measured one target cell with whatever offsets the
+       fixed seed gave it. The slowest of the 512 access devices in the array sits about 3 sigma
+       (107 mV) above the mean threshold, and that row missed it.
+     - Medium
+     - ``write_100krad`` gives the target cell adverse 3 sigma dose offsets through the adverse
+       option of the stress script, with all NMOS of the cell weak by 3 sigma and all PMOS
+       strong by 3 sigma, for both written values.
+     - ``write_100krad`` at every corner at -40 and 125 C.

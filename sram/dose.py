@@ -1,0 +1,536 @@
+import argparse
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+
+class DoseError(Exception):
+    pass
+
+
+# DOSE LEVELS
+
+@dataclass(frozen=True)
+class DoseLevel:
+    nmos_shift: float  # threshold fall, V
+    nmos_sigma: float
+    pmos_shift: float  # threshold magnitude rise, V
+    pmos_sigma: float
+    leakage_ohms: float  # NMOS drain to source
+
+
+# 350 nm figures at 100 and 300 krad from "Study of the six-transistor static RAM cell under
+# total ionizing dose in 130 nm and 350 nm CMOS" (master's dissertation), section 4.2.
+LEVELS = {
+    "100krad": DoseLevel(29.7e-3, 35.7e-3, 8.0e-3, 2.82e-3, 120e6),
+    "300krad": DoseLevel(60.3e-3, 45.5e-3, 18.7e-3, 29.8e-3, 1.2e6),
+}
+
+FIXED_SEED = 20261222
+SEED_VARIABLE = "SIGNOFF_SEED"
+ADVERSE_SIGMAS = 3.0
+
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+STANDARD_CELL_PREFIX = "sg13g2_"
+HIGH_VOLTAGE_PREFIX = "sg13_hv_"
+GROUND_NETS = ("0", "gnd")
+GATE_SUFFIX = "gate"
+SOURCE_PREFIX = "Vdose_"
+RESISTOR_PREFIX = "Rdose_"
+
+
+def level_of(name):
+    try:
+        return LEVELS[name.lower()]
+    except KeyError:
+        raise DoseError(f"unknown dose level {name!r}, expected one of {', '.join(LEVELS)}") from None
+
+
+def default_seed(environ=None):
+    environ = os.environ if environ is None else environ
+    text = environ.get(SEED_VARIABLE, "").strip()
+    if not text:
+        return FIXED_SEED
+    try:
+        seed = int(text)
+    except ValueError:
+        raise DoseError(f"{SEED_VARIABLE}={text!r} is not an integer seed") from None
+    if seed < 0:
+        raise DoseError(f"{SEED_VARIABLE}={seed} is negative")
+    return seed
+
+
+# READING
+
+@dataclass
+class Line:
+    where: str
+    text: str
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    parameters: list
+    where: str
+    body: list = field(default_factory=list)
+
+
+@dataclass
+class Library:
+    subckts: dict
+    global_nets: set
+
+
+OPENERS = {"(": ")", "{": "}", "'": "'"}
+INLINE_COMMENT = re.compile(r"(^|\s)\$|;")
+
+
+def logical_lines(text, source):
+    pending = None
+    in_control = False
+    for number, raw in enumerate(text.splitlines(), start=1):
+        where = f"{source}:{number}"
+        stripped = raw.strip()
+        first = stripped.split(None, 1)[0].lower() if stripped else ""
+
+        # control blocks belong to the deck around the netlist
+        if in_control:
+            if first == ".endc":
+                in_control = False
+            continue
+        if first == ".control":
+            in_control = True
+            continue
+
+        if not stripped or stripped.startswith("*"):
+            continue
+        match = INLINE_COMMENT.search(stripped)
+        if match:
+            stripped = stripped[:match.start()].rstrip()
+            if not stripped:
+                continue
+
+        if stripped.startswith("+"):
+            if pending is None:
+                raise DoseError(f"{where}: continuation line with nothing to continue")
+            pending.text += " " + stripped[1:].strip()
+            continue
+        if pending is not None:
+            yield pending
+        if first == ".end":
+            pending = None
+            break
+        pending = Line(where, stripped)
+
+    if in_control:
+        raise DoseError(f"{source}: .control without .endc")
+    if pending is not None:
+        yield pending
+
+
+def split_tokens(line):
+    tokens, current, closing = [], [], []
+    for character in line.text:
+        if closing:
+            current.append(character)
+            if character == closing[-1]:
+                closing.pop()
+            elif character in OPENERS and closing[-1] != "'":
+                closing.append(OPENERS[character])
+            continue
+        if character.isspace():
+            if current:
+                tokens.append("".join(current))
+                current = []
+            continue
+        current.append(character)
+        if character in OPENERS:
+            closing.append(OPENERS[character])
+    if closing:
+        raise DoseError(f"{line.where}: unbalanced brackets or quotes")
+    if current:
+        tokens.append("".join(current))
+
+    # join "w = 1u" into "w=1u"
+    merged = []
+    for token in tokens:
+        if merged and (token.startswith("=") or merged[-1].endswith("=")):
+            merged[-1] += token
+        else:
+            merged.append(token)
+    if merged and (merged[0].startswith("=") or merged[-1].endswith("=")):
+        raise DoseError(f"{line.where}: parameter without a name or a value")
+    return merged
+
+
+def is_parameter(token):
+    return "=" in token or token.lower() == "params:"
+
+
+def read_sources(sources):
+    if isinstance(sources, (str, os.PathLike)):
+        sources = [sources]
+    loaded = []
+    for source in sources:
+        if isinstance(source, os.PathLike):
+            try:
+                loaded.append((str(source), Path(source).read_text()))
+            except (OSError, UnicodeDecodeError) as error:
+                raise DoseError(f"cannot read netlist {source}: {error}") from None
+        elif isinstance(source, str):
+            loaded.append(("<text>", source))
+        else:
+            raise DoseError(f"netlist source must be text or a path, not {type(source).__name__}")
+    if not loaded:
+        raise DoseError("no netlist given")
+    return loaded
+
+
+def read_library(sources):
+    subckts = {}
+    global_nets = set(GROUND_NETS)
+    for source, text in read_sources(sources):
+        current = None
+        for line in logical_lines(text, source):
+            keyword = line.text.split(None, 1)[0].lower()
+            tokens = split_tokens(line) if keyword in (".subckt", ".ends", ".global") else []
+
+            if keyword == ".subckt":
+                if current is not None:
+                    raise DoseError(f"{line.where}: .subckt inside .subckt {current.name} "
+                                    f"({current.where}), which is missing its .ends")
+                if len(tokens) < 2 or is_parameter(tokens[1]):
+                    raise DoseError(f"{line.where}: .subckt without a name")
+                ports, parameters = [], []
+                for token in tokens[2:]:
+                    if token.lower() == "params:":
+                        continue
+                    if "=" in token:
+                        parameters.append(token.split("=", 1)[0].lower())
+                    elif parameters:
+                        raise DoseError(f"{line.where}: port {token} after parameters")
+                    else:
+                        ports.append(token)
+                current = Subckt(tokens[1], ports, parameters, line.where)
+
+            elif keyword == ".ends":
+                if current is None:
+                    raise DoseError(f"{line.where}: .ends without .subckt")
+                if len(tokens) > 1 and tokens[1].lower() != current.name.lower():
+                    raise DoseError(f"{line.where}: .ends {tokens[1]} closes .subckt {current.name}")
+                key = current.name.lower()
+                if key in subckts:
+                    raise DoseError(f"{current.where}: subcircuit {current.name} is also defined "
+                                    f"at {subckts[key].where}")
+                subckts[key] = current
+                current = None
+
+            elif current is not None:
+                current.body.append(line)
+
+            elif keyword == ".global":
+                global_nets.update(token.lower() for token in tokens[1:])
+
+        if current is not None:
+            raise DoseError(f"{current.where}: .subckt {current.name} has no .ends")
+    return Library(subckts, global_nets)
+
+
+# FLATTENING
+
+@dataclass
+class FlatElement:
+    letter: str
+    path: tuple
+    nodes: list
+    tail: list  # subcircuit name and parameters, or value and parameters
+    where: str
+    kind: str = ""  # nmos, pmos, or empty for anything kept as it is
+    multiplier: int = 1
+
+    @property
+    def dotted(self):
+        return ".".join(self.path)
+
+    @property
+    def flat_name(self):
+        return self.letter.upper() + "_".join(self.path)
+
+
+@dataclass
+class Flat:
+    top: Subckt
+    elements: list
+
+    @property
+    def devices(self):
+        return [element for element in self.elements if element.kind]
+
+
+def multiplier_of(parameters, where):
+    for token in parameters:
+        name, _, value = token.partition("=")
+        if name.lower() != "m":
+            continue
+        try:
+            number = float(value)
+        except ValueError:
+            raise DoseError(f"{where}: m={value} must be a plain number") from None
+        if number < 1 or number != int(number):
+            raise DoseError(f"{where}: m={value} must be a positive integer")
+        return int(number)
+    return 1
+
+
+def check_own_parameters(subckt):
+    if not subckt.parameters:
+        return
+    names = set(subckt.parameters)
+    for line in subckt.body:
+        for expression in re.findall(r"\{[^}]*\}|'[^']*'", line.text):
+            for word in re.findall(r"[A-Za-z_]\w*", expression):
+                if word.lower() in names:
+                    raise DoseError(f"{line.where}: {subckt.name} uses its own parameter {word}, "
+                                    "which a flat copy cannot carry")
+
+
+def flatten(library, top):
+    subckts = library.subckts
+    if top.lower() not in subckts:
+        raise DoseError(f"top subcircuit {top} is not defined in the netlist")
+    root = subckts[top.lower()]
+    elements = []
+
+    def expand(subckt, path, port_map, stack):
+        check_own_parameters(subckt)
+
+        def resolve(net):
+            key = net.lower()
+            if key in port_map:
+                return port_map[key]
+            if key in library.global_nets:
+                return key
+            return ".".join(path + (key,))
+
+        for line in subckt.body:
+            tokens = split_tokens(line)
+            name = tokens[0]
+            letter = name[0].lower()
+            here = path + (name.lower(),)
+
+            if letter == ".":
+                raise DoseError(f"{line.where}: {name} inside .subckt {subckt.name} is not supported")
+
+            if letter in "rc":
+                if len(tokens) < 4:
+                    raise DoseError(f"{line.where}: {name} needs two nodes and a value")
+                nodes = [resolve(net) for net in tokens[1:3]]
+                elements.append(FlatElement(letter, here, nodes, tokens[3:], line.where))
+                continue
+
+            if letter == "m":
+                raise DoseError(f"{line.where}: {name} is a bare MOS line, but kit devices are "
+                                f"subcircuits ({NMOS}, {PMOS})")
+            if letter != "x":
+                raise DoseError(f"{line.where}: element {name} is not supported in a dose netlist")
+
+            split = next((i for i, token in enumerate(tokens) if is_parameter(token)), len(tokens))
+            if split < 2:
+                raise DoseError(f"{line.where}: instance {name} has no subcircuit name")
+            nets, model, parameters = tokens[1:split - 1], tokens[split - 1], tokens[split:]
+            key = model.lower()
+
+            if key in (NMOS, PMOS):
+                if len(nets) != 4:
+                    raise DoseError(f"{line.where}: {model} {name} needs 4 nodes, has {len(nets)}")
+                elements.append(FlatElement(
+                    "x", here, [resolve(net) for net in nets], [model] + parameters, line.where,
+                    kind="nmos" if key == NMOS else "pmos",
+                    multiplier=multiplier_of(parameters, line.where)))
+            elif key.startswith(HIGH_VOLTAGE_PREFIX):
+                raise DoseError(f"{line.where}: {model} is a high-voltage device, and this macro "
+                                "uses sg13_lv devices only")
+            elif key in subckts:
+                child = subckts[key]
+                if key in stack:
+                    raise DoseError(f"{line.where}: {child.name} instantiates itself")
+                if parameters:
+                    raise DoseError(f"{line.where}: instance parameters on {name} ({child.name}) "
+                                    "are not supported in a flat copy")
+                if len(nets) != len(child.ports):
+                    raise DoseError(f"{line.where}: {name} connects {len(nets)} nets to "
+                                    f"{child.name}, which has {len(child.ports)} ports")
+                child_map = {port.lower(): resolve(net) for port, net in zip(child.ports, nets)}
+                expand(child, here, child_map, stack | {key})
+            elif key.startswith(STANDARD_CELL_PREFIX):
+                elements.append(FlatElement(
+                    "x", here, [resolve(net) for net in nets], [model] + parameters, line.where))
+            else:
+                raise DoseError(f"{line.where}: {name} instantiates {model}, which is neither "
+                                "defined in the netlist nor a kit standard cell")
+
+    top_map = {port.lower(): port for port in root.ports}
+    if len(top_map) != len(root.ports):
+        raise DoseError(f"{root.where}: {root.name} repeats a port name")
+    expand(root, (), top_map, {root.name.lower()})
+    return Flat(root, elements)
+
+
+# DRAWING
+
+@dataclass
+class Stressed:
+    text: str
+    devices: int
+    nmos: int
+    pmos: int
+    offsets: dict  # dotted device path to gate offset, V
+
+
+def adverse_matches(path, prefixes):
+    return [prefix for prefix in prefixes if path[:len(prefix)] == prefix]
+
+
+def build(sources, top, level, seed=None, adverse=()):
+    dose = level_of(level)
+    seed = default_seed() if seed is None else seed
+    if not isinstance(seed, (int, np.integer)) or seed < 0:
+        raise DoseError(f"seed {seed!r} must be a non-negative integer")
+    prefixes = [tuple(part.lower() for part in path.split(".")) for path in adverse]
+    if any("" in prefix for prefix in prefixes):
+        raise DoseError(f"adverse path in {list(adverse)} has an empty part")
+
+    flat = flatten(read_library(sources), top)
+    devices = flat.devices
+    if not devices:
+        raise DoseError(f"{flat.top.name} holds no {NMOS} or {PMOS} device")
+
+    # The level is not mixed into the seed, so a device gets the same normal deviate at both
+    # levels and a 300krad copy is a harder version of the 100krad copy with the same seed.
+    deviates = np.random.default_rng(seed).standard_normal(len(devices))
+
+    offsets, matched = {}, set()
+    for device, deviate in zip(devices, deviates):
+        if device.kind == "nmos":
+            shift, sigma = dose.nmos_shift, dose.nmos_sigma
+        else:
+            shift, sigma = dose.pmos_shift, dose.pmos_sigma
+        hits = adverse_matches(device.path, prefixes)
+        if hits:
+            matched.update(hits)
+            offsets[device.dotted] = shift - ADVERSE_SIGMAS * sigma
+        else:
+            offsets[device.dotted] = shift + sigma * float(deviate)
+    missing = [".".join(prefix) for prefix in prefixes if prefix not in matched]
+    if missing:
+        raise DoseError(f"adverse path {', '.join(missing)} matches no device under {flat.top.name}")
+
+    text = write_flat(flat, dose, level.lower(), seed, offsets)
+    nmos = sum(device.kind == "nmos" for device in devices)
+    return Stressed(text, len(devices), nmos, len(devices) - nmos, offsets)
+
+
+def stress(sources, top, level, seed=None, adverse=()):
+    """Flat stressed copy of top as text. A str source is netlist text and a Path is a file."""
+    return build(sources, top, level, seed, adverse).text
+
+
+# WRITING
+
+def ohms_text(ohms):
+    return f"{ohms / 1e6:.6g}meg"
+
+
+def write_flat(flat, dose, level, seed, offsets):
+    top = flat.top
+    lines = [f"* {top.name} stressed at {level} with seed {seed}",
+             f".subckt {top.name} {' '.join(top.ports)}".rstrip()]
+    names, gate_nodes = set(), set()
+    used_nets = {net.lower() for element in flat.elements for net in element.nodes}
+
+    def claim(name, where):
+        if name.lower() in names:
+            raise DoseError(f"{where}: flat name {name} is not unique")
+        names.add(name.lower())
+
+    for element in flat.elements:
+        claim(element.flat_name, element.where)
+        if not element.kind:
+            lines.append(" ".join([element.flat_name] + element.nodes + element.tail))
+            continue
+
+        # gate source and leakage path
+        drain, gate, source, bulk = element.nodes
+        inner = f"{element.dotted}.{GATE_SUFFIX}"
+        if inner in used_nets or inner in gate_nodes:
+            raise DoseError(f"{element.where}: gate node {inner} is already a net")
+        gate_nodes.add(inner)
+        joined = "_".join(element.path)
+        lines.append(" ".join([element.flat_name, drain, inner, source, bulk] + element.tail))
+        claim(SOURCE_PREFIX + joined, element.where)
+        lines.append(f"{SOURCE_PREFIX}{joined} {inner} {gate} dc {offsets[element.dotted] * 1e3:.4f}m")
+        if element.kind == "nmos":
+            # m copies in parallel leak m times as much but share one gate draw
+            claim(RESISTOR_PREFIX + joined, element.where)
+            lines.append(f"{RESISTOR_PREFIX}{joined} {drain} {source} "
+                         f"{ohms_text(dose.leakage_ohms / element.multiplier)}")
+
+    lines.append(f".ends {top.name}")
+    return "\n".join(lines) + "\n"
+
+
+def offsets_of(text):
+    offsets = {}
+    for line in text.splitlines():
+        tokens = line.split()
+        if not tokens or not tokens[0].lower().startswith(SOURCE_PREFIX.lower()):
+            continue
+        if len(tokens) != 5 or not tokens[4].endswith("m"):
+            raise DoseError(f"gate source line not understood: {line}")
+        path = tokens[1][:-len(GATE_SUFFIX) - 1]
+        offsets[path] = float(tokens[4][:-1]) * 1e-3
+    if not offsets:
+        raise DoseError("no gate source in the stressed copy")
+    return offsets
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m sram.dose",
+        description="Write a flat stressed copy of a subcircuit with per-device dose offsets. "
+                    ".include lines are not followed, so every file must be named.")
+    parser.add_argument("netlists", nargs="+", type=Path, help="SPICE files holding the subcircuits")
+    parser.add_argument("--top", required=True, help="subcircuit to stress")
+    parser.add_argument("--level", required=True, help=" or ".join(LEVELS))
+    parser.add_argument("--seed", type=int, help=f"default ${SEED_VARIABLE}, else {FIXED_SEED}")
+    parser.add_argument("--adverse", action="append", default=[], metavar="PATH",
+                        help="instance path whose devices get the slow-write corner of the dose")
+    parser.add_argument("--out", type=Path, help="output file (default stdout)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        result = build(arguments.netlists, arguments.top, arguments.level, arguments.seed,
+                       arguments.adverse)
+        if arguments.out:
+            arguments.out.write_text(result.text)
+        else:
+            sys.stdout.write(result.text)
+    except (DoseError, OSError) as error:
+        print(f"dose: error: {error}", file=sys.stderr)
+        return 1
+    print(f"dose: {arguments.top} {result.devices} devices, {result.nmos} NMOS, {result.pmos} PMOS",
+          file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

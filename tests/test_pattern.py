@@ -1,0 +1,136 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sram import pattern, stimulus
+from sram.edges import WaveformError
+
+ROOT = Path(__file__).resolve().parents[1]
+VDD = 1.2
+NS = 1e-9
+
+
+def write_record(path, time, outputs):
+    names = ["time"] + [f"v(q{bit})" for bit in range(8)]
+    rows = np.column_stack([time] + outputs)
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows) + "\n")
+
+
+def record_of(words, cycle=20 * NS):
+    """Q holds each word for one cycle, the first from 0 s."""
+    time = np.arange(0, cycle * len(words), 0.1 * NS)
+    index = np.minimum((time // cycle).astype(int), len(words) - 1)
+    outputs = [np.where((np.array(words)[index] >> bit) & 1, VDD, 0.0) for bit in range(8)]
+    return time, outputs
+
+
+def reads_of(words, cycle=20 * NS):
+    return "".join(f"{number} {number * cycle + 10 * NS:.6e} {word}\n" for number, word in enumerate(words))
+
+
+def count(tmp_path, record_words, expected_words, *options):
+    write_record(tmp_path / "q.txt", *record_of(record_words))
+    (tmp_path / "expected.reads").write_text(reads_of(expected_words))
+    return subprocess.run([sys.executable, "-m", "sram.pattern", tmp_path / "q.txt", tmp_path / "expected.reads",
+                           "--vdd", str(VDD), *options], cwd=ROOT, capture_output=True, text=True)
+
+
+def errors_of(done):
+    lines = [line for line in done.stdout.splitlines() if line.startswith("errors = ")]
+    assert done.returncode == 0 and len(lines) == 1, done.stdout + done.stderr
+    return int(lines[0].split("=")[1])
+
+
+# COUNTS
+def test_clean_record_has_no_error(tmp_path):
+    assert errors_of(count(tmp_path, [0x00, 0xFF, 0x5A], [0x00, 0xFF, 0x5A])) == 0
+
+
+def test_each_wrong_bit_counts_once(tmp_path):
+    # 0x5A against 0x58 differs in bit 1, 0xFF against 0x7E in bits 0 and 7
+    assert errors_of(count(tmp_path, [0x58, 0x7E], [0x5A, 0xFF])) == 3
+
+
+def test_inverted_record_counts_every_bit(tmp_path):
+    assert errors_of(count(tmp_path, [0xFF, 0x00], [0x00, 0xFF])) == 16
+
+
+def test_level_between_rails_is_an_error():
+    time = np.array([0.0, 20 * NS])
+    waves = type("Record", (), {"scale": time, "column": lambda self, name: np.full(2, 0.6 if name == "v(q3)" else 0.0)})()
+    errors, details = pattern.count_errors(waves, [(0, 10 * NS, 0)], VDD)
+    assert errors == 1 and "bit 3" in details[0]
+
+
+# BROKEN INPUTS
+def test_record_cut_before_last_sample_fails(tmp_path):
+    write_record(tmp_path / "q.txt", *record_of([0x00]))
+    (tmp_path / "expected.reads").write_text(reads_of([0x00, 0x00]))
+    done = subprocess.run([sys.executable, "-m", "sram.pattern", tmp_path / "q.txt", tmp_path / "expected.reads", "--vdd", "1.2"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0 and "errors =" not in done.stdout
+
+
+def test_fewer_reads_than_asked_fails(tmp_path):
+    done = count(tmp_path, [0x00, 0xFF], [0x00, 0xFF], "--minimum-reads", "64")
+    assert done.returncode != 0 and "errors =" not in done.stdout
+
+
+def test_garbled_reads_fail(tmp_path):
+    (tmp_path / "bad.reads").write_text("0 1e-8\n")
+    with pytest.raises(WaveformError):
+        pattern.load_reads(tmp_path / "bad.reads")
+
+
+def test_missing_output_column_fails(tmp_path):
+    (tmp_path / "q.txt").write_text("time v(q0)\n0 0\n1e-8 0\n")
+    (tmp_path / "expected.reads").write_text(reads_of([0x00]))
+    done = subprocess.run([sys.executable, "-m", "sram.pattern", tmp_path / "q.txt", tmp_path / "expected.reads", "--vdd", "1.2"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
+
+
+# STIMULUS
+def test_checkerboard_is_physical():
+    # row 0 with A0 = 0 holds 0x00; its neighbours across the column pair and the next row hold 0xFF
+    assert [stimulus.checker_word(address) for address in (0, 1, 2, 3)] == [0x00, 0xFF, 0xFF, 0x00]
+    assert stimulus.checker_word(0, inverse=True) == 0xFF
+
+
+def test_checkerboard_reads_every_word_in_both_polarities():
+    operations = stimulus.checkerboard()
+    reads = [line.split() for line in stimulus.expected_reads(operations).splitlines()]
+    assert len(operations) == 129 and len(reads) == 64
+    assert {int(word) for _, _, word in reads[:32]} == {0x00, 0xFF}
+    assert all(int(first[2]) ^ int(second[2]) == 0xFF for first, second in zip(reads[:32], reads[32:]))
+
+
+def test_read_before_write_is_refused():
+    with pytest.raises(ValueError):
+        stimulus.expected_reads([stimulus.idle(), stimulus.read(3)])
+
+
+def test_access_read_starts_from_the_wrong_side():
+    operations = stimulus.access_sequence()
+    for cycle, operation in enumerate(operations):
+        if operation.kind == "read":
+            target, last = operations[cycle - 2], operations[cycle - 1]
+            assert target.address == operation.address and last.kind == "write"
+            assert last.address & 1 == operation.address & 1
+            assert last.data == target.data ^ 0xFF
+
+
+def test_pwl_times_increase_past_one_microsecond():
+    text = stimulus.netlist(stimulus.checkerboard())
+    line = next(line for line in text.splitlines() if line.startswith("VA0_DRV"))
+    times = [float(word[:-1]) for word in line[line.index("(") + 1:-1].split()[::2]]
+    assert all(later > earlier for earlier, later in zip(times, times[1:])) and times[-1] > 1000
+
+
+def test_idle_states_set_every_cell_and_latch():
+    lines = stimulus.idle_states().splitlines()
+    assert len(lines) == 256 + 8
+    assert len({line.split()[1] for line in lines}) == len(lines)
