@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SEQUENCES := checkerboard checkerboard_solid access write power standby smoke
+SEQUENCES := checkerboard access_low access_high solid_low solid_high write power standby smoke
 STIMULI := $(SEQUENCES:%=build/stim/%.spice)
 
 .PHONY: all stimulus pytest signoff test checkerboard leakage pending clean

@@ -1,16 +1,21 @@
 #!/usr/bin/env bash
-# usage: stressed.sh [--adverse PATH]... LEVEL TOP PART...
+# usage: stressed.sh [--name FOLDER] [--adverse PATH]... LEVEL TOP PART...
 set -euo pipefail
 
 dose_options=()
+name=.
 while [[ ${1:-} == --* ]]; do
-    dose_options+=("$1" "$2")
+    case $1 in
+        --name) name=$2 ;;
+        *) dose_options+=("$1" "$2") ;;
+    esac
     shift 2
 done
 level=$1 top=$2
 shift 2
 root=$PWD
-run=$SIGNOFF_DIR
+run=$SIGNOFF_DIR/$name
+mkdir -p "$run"
 
 # STRESSED COPY
 # Every level is flattened into the top before the draw, so each device of each instance gets its own offset.

@@ -156,7 +156,7 @@ hand in the same way, and nothing was simulated at the time.
        overturned before it is sensed. The cross-coupled PMOS of the write driver can then reinforce
        the wrong side.
      - Medium (stretch row)
-     - None yet. The 300 krad row stays on the pending list with its figure. The mending needs
+     - None yet. The 300 krad row is a stretch row, printed with its figure whether met or not. The mending needs
        precharge held until WL rises, an earlier SAE and a cell current budgeted against 15 uA of
        opposing leakage. It changes the phases of the host and the cell, and is left to the corner
        work.
@@ -167,6 +167,7 @@ hand in the same way, and nothing was simulated at the time.
        (107 mV) above the mean threshold, and that row missed it.
      - Medium
      - ``write_100krad`` gives the target cell adverse 3 sigma dose offsets through the adverse
-       option of the stress script, with all NMOS of the cell weak by 3 sigma and all PMOS
-       strong by 3 sigma, for both written values.
+       option of the stress script, for both written values. Its two access devices are weak by
+       3 sigma and its two pull-ups strong by 3 sigma. The pull-downs keep their random draws,
+       because a weak pull-down on the rising side helps the flip.
      - ``write_100krad`` at every corner at -40 and 125 C.

@@ -113,14 +113,25 @@ def test_read_before_write_is_refused():
         stimulus.expected_reads([stimulus.idle(), stimulus.read(3)])
 
 
-def test_access_read_starts_from_the_wrong_side():
-    operations = stimulus.access_sequence()
-    for cycle, operation in enumerate(operations):
-        if operation.kind == "read":
-            target, last = operations[cycle - 2], operations[cycle - 1]
-            assert target.address == operation.address and last.kind == "write"
-            assert last.address & 1 == operation.address & 1
-            assert last.data == target.data ^ 0xFF
+@pytest.mark.parametrize("name, value", [("access_low", 0x00), ("access_high", 0xFF)])
+def test_access_read_starts_from_the_wrong_side(name, value):
+    sequence, state = stimulus.SEQUENCES[name]
+    operations = sequence()
+    cycle = next(cycle for cycle, operation in enumerate(operations) if operation.kind == "read")
+    target, last = operations[cycle - 2], operations[cycle - 1]
+    assert target == stimulus.write(0, value) and operations[cycle].address == 0
+    assert last.kind == "write" and last.address & 1 == 0 and last.data == value ^ 0xFF
+    # every other row of the read columns starts opposite, in every bit
+    assert {state(bit, 0, row) for bit in range(8) for row in range(1, 16)} == {1 - (value & 1)}
+    assert stimulus.expected_reads(operations).split()[2] == str(value)
+
+
+def test_solid_reads_sit_against_the_opposite_column():
+    for name, value in (("solid_low", 0x00), ("solid_high", 0xFF)):
+        sequence, state = stimulus.SEQUENCES[name]
+        assert stimulus.write(0, value) in sequence()
+        assert all(state(bit, 0, row) != value & 1 for bit in range(8) for row in range(1, 16))
+        assert state(0, 1, 0) == stimulus.checkerboard_state(0, 1, 0)
 
 
 def test_pwl_times_increase_past_one_microsecond():
@@ -132,5 +143,6 @@ def test_pwl_times_increase_past_one_microsecond():
 
 def test_idle_states_set_every_cell_and_latch():
     lines = stimulus.idle_states().splitlines()
+    assert stimulus.idle_states(stimulus.SEQUENCES["checkerboard"][1]) == stimulus.idle_states()
     assert len(lines) == 256 + 8
     assert len({line.split()[1] for line in lines}) == len(lines)

@@ -27,29 +27,35 @@ held low with WLE, SAE and WE low.
 
 ## Results
 
-Every row of the locked limits, as last measured. "Schematic" means the leaf cells' SPICE with the
-estimated wire loads of `netlist/` (0.2 fF per um of metal), since nothing is drawn yet. The
-100 krad and 300 krad figures come from the stressed copy that `sram/dose.py` writes.
+Every row of the locked limits, from one whole `signoff run signoff/preserve_sram.toml` on commit
+210c6ca (the first cut). The access and 300 krad benches were changed after that run to start
+the unselected rows from initial states (see the design notes), and the access figure of the new
+bench at ss_cold and -40 C was 2.27 ns in a `signoff sim` run. "Schematic" means the leaf cells' SPICE
+with the estimated wire loads of `netlist/` (0.2 fF per um of metal), since nothing is drawn yet.
+The 100 krad and 300 krad figures come from the stressed copy that `sram/dose.py` writes, with
+the kit's mismatch models on the sampled rows.
 
-| Row | Limit | Figure | Where | Run |
-|---|---|---|---|---|
-| function_typical | 0 bits | 0 | tt, unstressed, schematic | `signoff sim ... pattern_fresh --corner tt` |
-| function_corners | 0 bits | pending the full run | every corner, unstressed, schematic | |
-| pattern_100krad | 0 bits | pending the full run | every corner, 100 krad, 2 samples, schematic | |
-| read_access | 5 ns | 2.15 ns at ss_cold, 125 C | 100 krad, fixed seed, schematic | `signoff sim ... access_100krad --corner ss_cold --at temp=125` |
-| read_noise_margin | 50 mV | pending the full run | 1.08 V, 100 krad, 100 samples, schematic cell | |
-| write_flip | 1.5 ns | 0.24 ns at sf_cold, -40 C | 100 krad, adverse 3 sigma target cell, schematic | `signoff sim ... write_100krad --corner sf_cold --at temp=-40` |
-| sense_offset | 12 mV | pending the full run | 50 samples, schematic mismatch | |
-| standby | 400 nA | 3029 nA, unmet | ff_hot, 1.2 V, 125 C, schematic | `signoff sim ... standby --corner ff_hot` |
-| power | 120 uW | pending the full run | tt, schematic | |
-| model_agreement | 15 % | not built | model against transistors | |
-| pattern_300krad (stretch) | 0 bits | pending the full run | every corner, 300 krad, schematic | |
-| fail_probability (stretch) | 1e-6 | not built | model | |
-| march_rtl, reset_unknown, self_test | 0 | not built | RTL | |
-| march_cosim | 0 bits | not built | tt, transistors | |
-| flow_setup_slack, flow_hold_slack, flow_violations | 0 | not built | OpenROAD flow | |
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| function_typical | 0 bits | 0 | tt, unstressed, schematic |
+| function_corners | 0 bits | 0 at every corner | unstressed, schematic |
+| pattern_100krad | 0 bits | 0 in all 10 runs | every corner, 100 krad, 2 samples, 60 mV supply step, schematic |
+| read_access | 5 ns | 2.27 ns worst (ss_cold, -40 C) | every corner at -40 and 125 C, 100 krad, schematic |
+| read_noise_margin | 50 mV | 78.1 mV worst (ff_hot), mean 136.8 mV, sigma 19.6 mV | 1.08 V, 100 krad, 100 samples a corner, schematic cell |
+| write_flip | 1.5 ns | 0.31 ns worst (ss_cold, -40 C) | every corner at -40 and 125 C, 100 krad, adverse 3 sigma target cell, schematic |
+| sense_offset | 12 mV | 10.65 mV worst (ff_hot) | 50 samples a corner, kit mismatch, schematic |
+| standby | 400 nA | 3817 nA, unmet | ff_hot, 1.2 V, 125 C, schematic |
+| power | 120 uW | 96.6 uW | tt, schematic |
+| model_agreement | 15 % | not built | model against transistors |
+| pattern_300krad (stretch) | 0 bits | P300_FIGURE | every corner, 300 krad, schematic |
+| fail_probability (stretch) | 1e-6 | not built | model |
+| march_rtl, reset_unknown, self_test | 0 | not built | RTL |
+| march_cosim | 0 bits | not built | tt, transistors |
+| flow_setup_slack, flow_hold_slack, flow_violations | 0 | not built | OpenROAD flow |
 
-Rows that are not met or not built stand in `signoff/pending`, each with its reason.
+Rows that are not met or not built stand in `signoff/pending`, each with its reason. The read
+access is set mostly by the bench-timed SAE, 1.5 ns after the wordline, so it says little yet
+about the margin of the read path.
 
 ## Use
 
@@ -84,8 +90,21 @@ and runs `make test`.
 
 ## Run time
 
-Measured on this machine, one thread a run.
+CPU minutes of one run, from the sign-off run above, with eight runs sharing the eight cores of
+this machine. One run is one thread.
 
-| Bench | CPU minutes a run | Runs in sign-off |
-|---|---|---|
-| pattern_fresh (129 cycles) | 21.4 at tt | 5 |
+| Bench | Cycles | CPU minutes a run | Runs in sign-off |
+|---|---|---|---|
+| pattern_fresh | 129 | 22 | 5 |
+| pattern_100krad | 129 | 25 (43 at most) | 10 |
+| pattern_300krad | 129, then 2 runs of 4 | P300_TIME | 5 |
+| access_100krad | 2 runs of 5 | 4.5 (the old bench of 38 cycles took 10) | 10 |
+| write_100krad | 5 | 2 | 10 |
+| butterfly_100krad | DC | under 0.1 | 500 |
+| sense_offset | 13 short transients | 0.15 | 250, and 250 more for the planted fault |
+| standby | 10 idle | 1 | 1 |
+| power | 65 | 10 | 1 |
+
+Alone on the machine, a whole-macro pattern run of 129 cycles takes 21.4 CPU minutes at tt on the
+schematic, twice the plan's budget of 10. The whole sign-off run took SIGNOFF_TIME minutes of wall time
+on eight cores.

@@ -33,8 +33,8 @@ What we read from it:
   pull-ups of the row drivers and phase buffers are drawn longer than minimum.
 
 We kept the access device at 0.15/0.18 um for the dose margin (below), at a cost of about 2.6 nA
-a cell over a minimum-length access device. The cell is then 9.45 nA and the macro 3029 nA at the
-fast corner (standby bench, schematic). Standby stays open. Closing it needs the bitlines to float
+a cell over a minimum-length access device. The cell is then 9.45 nA and the macro 3817 nA at the
+fast corner (standby bench in the sign-off run, schematic, with the two-stage sense amplifier). Standby stays open. Closing it needs the bitlines to float
 in idle or a source bias on the array, and either changes the interface.
 
 ## Cell sizing
@@ -59,11 +59,25 @@ The read current stays twice the 15 uA budget.
   to a known state with `.ic`, as a real latch resolves from noise at power-up.
 - **Stressed runs stopped with a timestep too small at node a0.** The operating point left 256
   cells metastable, and the stressed copy could not follow them as they resolved. Every
-  whole-macro sequence now starts from set cell and latch states (`.ic`). Gear still failed on the
-  stressed copy after that, so the stressed benches use trapezoidal integration.
+  whole-macro sequence now starts from set cell and latch states (`.ic`). Gear then still stopped
+  a stressed write run and a schematic power run, and trapezoidal integration set by a second
+  `.option` line in the stressed deck still stopped two 100 krad pattern runs at ss_cold (cycles
+  63 and 71). Tighter tolerance (reltol 1e-4) got past that point at twice the run time, while
+  rshunt, vntol, itl4, Sparse 1.3 in place of KLU and a damped trapezoid (xmu 0.4) did not.
+  The configuration now sets trapezoidal integration for every run, and the sense amplifier was
+  redesigned in the same step (below). After both changes the ten 100 krad pattern runs of the
+  sign-off run completed. Which of the two cured the stop was not isolated.
 - **Stressed runs took 60 % more Newton iterations than the schematic.** The gate-series dose
-  sources carry tiny displacement currents, which the default abstol of 1 pA held back. The
-  stressed benches use abstol 0.1 nA, which brought them back within 15 % of the schematic.
+  sources carry tiny displacement currents, which the default abstol of 1 pA held back. Every run
+  uses abstol 0.1 nA, which brought the stressed runs back within 15 % of the schematic.
+- **The first sense amplifier could not meet 12 mV.** Its SR latch hung straight on the StrongARM
+  nodes and loaded them by the stored bit, so the offset followed the previous read by about
+  42 mV, and the kit mismatch alone gave about 29 mV sigma at tt. With the data lines near VDD
+  the StrongARM pair leaves saturation before its latch fires, so no sizing of it reached 12 mV.
+  The amplifier is now a two-stage latch with inverters in front of the SR latch. Its offset no
+  longer depends on the last read, and a `signoff sim` run of 50 samples a corner gave 8.1 to
+  10.7 mV sigma (ff_hot the worst). After dose, about 35.7 mV per NMOS threshold is expected to
+  give 51 to 59 mV of offset sigma, estimated from the measured sensitivities and not simulated.
 - **The first pattern run projected to 75 CPU minutes.** A print step of 20 ps also capped the
   internal step. At 200 ps the run takes 21.4 CPU minutes at tt, which is still twice the plan's
   10-minute budget. The load of about 2100 PSP devices is 90 % of the time.
@@ -71,5 +85,13 @@ The read current stays twice the 15 uA budget.
   named vdd, which the first sweep's node voltage vdd replaced. It is now named supply.
 - **PWL times collided after 1 us.** Four significant digits made 2.0001 us equal to 2 us. The
   stimulus now prints times in ns to 1 ps.
-- **Input pins with no capacitance.** Once every gate hangs behind a dose source, a top-level
-  input has only its 200 ohm feed. The top level now carries 4 fF of estimated wire on each input.
+- **Input pins had no wire load.** The top level left its input pins with only their 200 ohm feed
+  and the gates behind them. It now carries 4 fF of estimated wire on each input. This was found
+  while chasing the timestep stop above, which it did not cure.
+- **The whole sign-off run came to about 110 minutes.** The 300 krad pattern row is the last in
+  the limits, so its five runs of 165 cycles started after an hour and set the end of the run,
+  close to the two hours that CI allows. The access bench wrote the 15 other rows of its column
+  before each of its two reads (38 cycles), and the 300 krad bench wrote 16 rows before each
+  solid-column read. Both now start those rows from initial states (`.ic`) and write only the
+  target and one neighbour, so the access bench runs 2 runs of 5 cycles and the 300 krad bench
+  129 cycles and 2 runs of 4. The access time at ss_cold and -40 C moved from 2.274 to 2.272 ns.
