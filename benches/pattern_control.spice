@@ -5,9 +5,9 @@ VSTEP SUP STEP PULSE(0 0.06 6.6n 0.2n 0.2n 19.8n 40n)
 RSUP STEP VDD 1
 
 .control
-save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.xarray.xbit0.dl) v(xdut.xarray.xbit0.dlb)
 tran 200p $&tstop
 set wr_singlescale
 set wr_vecnames
-wrdata q.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+wrdata q.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.xarray.xbit0.dl) v(xdut.xarray.xbit0.dlb)
 .endc

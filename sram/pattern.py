@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from sram.edges import WaveformError, read_wrdata
+from sram.stimulus import SAE_RISE, SAMPLE_OFFSET
 
 BITS = 8
 HIGH_SHARE = 0.9  # a one must be within 10 % of the supply
@@ -49,6 +50,17 @@ def count_errors(waves, reads, vdd, outputs=None):
     return errors, details
 
 
+def smallest_split(waves, reads, line, line_bar, bit=0):
+    """Smallest data-line split at SAE over the reads, in V, signed towards the expected bit."""
+    time = waves.scale
+    splits = []
+    for cycle, sample, word in reads:
+        sense = sample - SAMPLE_OFFSET + SAE_RISE
+        split = float(np.interp(sense, time, waves.column(line)) - np.interp(sense, time, waves.column(line_bar)))
+        splits.append(split if (word >> bit) & 1 else -split)
+    return min(splits)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="count bit errors of a pattern run")
     parser.add_argument("waves", help="wrdata file with time and v(q0) to v(q7)")
@@ -56,18 +68,24 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--name", default="errors")
     parser.add_argument("--minimum-reads", type=int, default=1)
+    parser.add_argument("--split", nargs=2, metavar=("DL", "DLB"),
+                        help="data-line columns of bit 0, whose smallest split at SAE is printed as split_mv")
     arguments = parser.parse_args(argv)
     try:
         reads = load_reads(arguments.reads)
         if len(reads) < arguments.minimum_reads:
             raise WaveformError(f"only {len(reads)} reads, fewer than {arguments.minimum_reads}")
-        errors, details = count_errors(read_wrdata(arguments.waves), reads, arguments.vdd)
+        waves = read_wrdata(arguments.waves)
+        errors, details = count_errors(waves, reads, arguments.vdd)
+        split = smallest_split(waves, reads, *arguments.split) if arguments.split else None
     except WaveformError as error:
         print(f"pattern: {error}", file=sys.stderr)
         return 1
     for line in details[:40]:
         print(f"* {line}")
     print(f"* {len(reads)} reads of {BITS} bits sampled")
+    if split is not None:
+        print(f"split_mv = {split * 1e3:.9g}")
     print(f"{arguments.name} = {errors}")
     return 0
 

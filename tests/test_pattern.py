@@ -146,3 +146,24 @@ def test_idle_states_set_every_cell_and_latch():
     assert stimulus.idle_states(stimulus.SEQUENCES["checkerboard"][1]) == stimulus.idle_states()
     assert len(lines) == 256 + 8
     assert len({line.split()[1] for line in lines}) == len(lines)
+
+
+# DATA-LINE SPLIT
+def split_record():
+    # DL falls to 0.9 V for a 0 in cycle 0 and DLB to 0.8 V for a 1 in cycle 1, both before SAE at 6.6 ns
+    time = np.linspace(0, 40, 4001) * NS
+    line = np.where((time > 3 * NS) & (time < 20 * NS), 0.9, VDD)
+    line_bar = np.where(time > 23 * NS, 0.8, VDD)
+    return type("Record", (), {"scale": time, "column": lambda self, name: {"dl": line, "dlb": line_bar}[name]})()
+
+
+SPLIT_READS = [(0, 19.95 * NS, 0x00), (1, 39.95 * NS, 0xFF)]
+
+
+def test_smallest_split_is_the_weaker_read():
+    assert pattern.smallest_split(split_record(), SPLIT_READS, "dl", "dlb") == pytest.approx(0.3)
+    assert pattern.smallest_split(split_record(), SPLIT_READS[::-1], "dl", "dlb") == pytest.approx(0.3)
+
+
+def test_swapped_lines_give_a_negative_split():
+    assert pattern.smallest_split(split_record(), SPLIT_READS, "dlb", "dl") == pytest.approx(-0.4)

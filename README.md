@@ -6,8 +6,9 @@ registers of a satellite power-management chip. It is organised as 16 rows by 16
 1.32 V and -40 to 125 C, untrimmed. It must still read correctly within 5 ns after 100 krad of
 total ionizing dose. SG13G2 has one threshold per device and no enclosed-gate layout, so the dose
 is absorbed by sizing. The cell ratio is 5.5 and the access device is drawn at 0.18 um rather
-than 0.13 um, which keeps about 175 mV of read margin at 1.08 V after the mean dose shift (see
-`doc/design_notes.md`).
+than 0.13 um. At 1.08 V and 100 krad this leaves a read noise margin of 78 mV at mean minus
+3 sigma at the worst corner (ff_hot, sign-off run, schematic cell), and the sizing runs are in
+`doc/design_notes.md`.
 
 ```
  A[4:1] --> predecoders --> 16 row drivers (NAND3 + inverter, gated by WLE) --> WL[15:0]
@@ -47,13 +48,17 @@ the kit's mismatch models on the sampled rows.
 | standby | 400 nA | 3817 nA, unmet | ff_hot, 1.2 V, 125 C, schematic |
 | power | 120 uW | 96.6 uW | tt, schematic |
 | model_agreement | 15 % | not built | model against transistors |
-| pattern_300krad (stretch) | 0 bits | P300_FIGURE | every corner, 300 krad, schematic |
+| pattern_300krad (stretch) | 0 bits | not measured in the sign-off run (see below); 0 at tt with the current bench in a `signoff sim` run | every corner, 300 krad, schematic |
 | fail_probability (stretch) | 1e-6 | not built | model |
 | march_rtl, reset_unknown, self_test | 0 | not built | RTL |
 | march_cosim | 0 bits | not built | tt, transistors |
 | flow_setup_slack, flow_hold_slack, flow_violations | 0 | not built | OpenROAD flow |
 
-Rows that are not met or not built stand in `signoff/pending`, each with its reason. The read
+Rows that are not met or not built stand in `signoff/pending`, each with its reason. The pattern
+benches also print `split_mv`, the smallest data-line split of bit 0 at SAE over the reads, so
+that samples of the 100 krad row differ where the error count alone does not. This was added
+after the sign-off run, which refused two identical samples at tt, and it was run only on a
+short schematic sequence at tt (1139 mV). The read
 access is set mostly by the bench-timed SAE, 1.5 ns after the wordline, so it says little yet
 about the margin of the read path.
 
@@ -97,7 +102,7 @@ this machine. One run is one thread.
 |---|---|---|---|
 | pattern_fresh | 129 | 22 | 5 |
 | pattern_100krad | 129 | 25 (43 at most) | 10 |
-| pattern_300krad | 129, then 2 runs of 4 | P300_TIME | 5 |
+| pattern_300krad | 129, then 2 runs of 4 | 28 at tt, with three other runs on the machine | 5 |
 | access_100krad | 2 runs of 5 | 4.5 (the old bench of 38 cycles took 10) | 10 |
 | write_100krad | 5 | 2 | 10 |
 | butterfly_100krad | DC | under 0.1 | 500 |
@@ -106,5 +111,8 @@ this machine. One run is one thread.
 | power | 65 | 10 | 1 |
 
 Alone on the machine, a whole-macro pattern run of 129 cycles takes 21.4 CPU minutes at tt on the
-schematic, twice the plan's budget of 10. The whole sign-off run took SIGNOFF_TIME minutes of wall time
-on eight cores.
+schematic, twice the plan's budget of 10. The whole sign-off run took 112 minutes of wall time on eight cores
+(759 CPU minutes), with other work on the machine at the same time. Its 300 krad runs stopped
+after their transients with exit 127, because their script was edited while they ran, so that
+row has no figure from it. The two bench changes after it were made to bring CI back under two
+hours, and the next whole run is projected at about 100 minutes, not measured.

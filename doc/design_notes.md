@@ -50,7 +50,10 @@ shift applied (NMOS threshold 29.7 mV lower, PMOS 8.0 mV higher), at 1.08 V.
 
 The fast corner at 125 C is the worst for read margin. With a margin sigma of about 35 mV under
 dose, 175 mV leaves mean minus 3 sigma near 70 mV, where the minimum-length access leaves 55 mV.
-The read current stays twice the 15 uA budget.
+The read current stays twice the 15 uA budget. With every device drawn
+separately (100 samples a corner, kit mismatch and dose together) the sign-off run measured a
+mean of 136.8 mV and a sigma of 19.6 mV at ff_hot, so 78.1 mV at mean minus 3 sigma. The mean
+is lower than the half-cell estimate because the smaller lobe of each sample is taken.
 
 ## Failures met
 
@@ -95,3 +98,7 @@ The read current stays twice the 15 uA budget.
   solid-column read. Both now start those rows from initial states (`.ic`) and write only the
   target and one neighbour, so the access bench runs 2 runs of 5 cycles and the 300 krad bench
   129 cycles and 2 runs of 4. The access time at ss_cold and -40 C moved from 2.274 to 2.272 ns.
+- **Two samples of the 100 krad pattern row printed the same.** Both printed 0 errors and nothing
+  else, and sign-off refuses a sampled row whose runs all print the same, since it cannot show
+  that mismatch acted. The pattern benches now also print `split_mv`, the smallest split of the
+  bit 0 data lines at SAE over all reads, signed towards the expected bit.
