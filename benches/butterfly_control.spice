@@ -3,7 +3,7 @@ VSUP VDD 0 {vdd}
 VWL WL 0 {vdd}
 VBL BL 0 {vdd}
 VBLB BLB 0 {vdd}
-XCELL BL BLB WL Q QB VDD 0 sram_cell
+XCELL BL BLB WL Q QB VDD 0 0 sram_cell
 
 * NODE FORCING
 * One cell is swept from each side in turn, so both halves of the butterfly carry the same mismatch and dose draw.

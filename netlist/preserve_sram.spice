@@ -1,7 +1,7 @@
-.subckt preserve_sram A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 WE PCH_N WLE SAE VDD VSS
+.subckt preserve_sram A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 WE PCH_N WLE SAE SLP VDD VSS
 
-XCTL A0 PCH_N WLE SAE WE SEL SEL_N PCH_I WLE_I SAE_I WE_I VDD VSS sram_control
-XARRAY A1 A2 A3 A4 WLE_I PCH_I SEL SEL_N D0 D1 D2 D3 D4 D5 D6 D7 WE_I SAE_I Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS sram_array
+XCTL A0 SLP PCH_N WLE SAE WE SEL SEL_N PCH_I WLE_I SAE_I WE_I SLEEP VDD VSS sram_control
+XARRAY A1 A2 A3 A4 WLE_I PCH_I SEL SEL_N D0 D1 D2 D3 D4 D5 D6 D7 WE_I SAE_I SLEEP Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS sram_array
 
 * WIRE LOAD
 * 50 um across the 16 columns and 40 um down to the row drivers for each phase line
@@ -28,4 +28,5 @@ CWINWE WE VSS 4f
 CWINPCH_N PCH_N VSS 4f
 CWINWLE WLE VSS 4f
 CWINSAE SAE VSS 4f
+CWINSLP SLP VSS 4f
 .ends preserve_sram

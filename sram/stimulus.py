@@ -162,6 +162,7 @@ def netlist(operations, phases=True):
     else:
         for name in ("PCH_N", "WLE", "SAE"):
             text += f"V{name}_DRV {name}_DRV 0 0\nR{name}_DRV {name}_DRV {name} {SOURCE_OHMS}\n"
+    text += f"VSLP_DRV SLP_DRV 0 0\nRSLP_DRV SLP_DRV SLP {SOURCE_OHMS}\n"
     text += f".csparam tstop={cycles * CYCLE:.6g}\n"
     return text
 
