@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCES := checkerboard access_low access_high solid_low solid_high write power standby smoke
 STIMULI := $(SEQUENCES:%=build/stim/%.spice)
 
-.PHONY: all stimulus pytest signoff test checkerboard leakage pending clean
+.PHONY: all stimulus pytest signoff test checkerboard leakage retention pending clean
 
 all: stimulus
 
@@ -34,6 +34,11 @@ leakage:
 	mkdir -p build/leakage
 	cp $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/leakage/
 	PDK=ihp-sg13g2 SPICE_USERINIT_DIR=build/leakage ngspice -b benches/leakage_sweep.sp | grep -E '^(length_um|[0-9.]+ |cell_)'
+	PDK=ihp-sg13g2 SPICE_USERINIT_DIR=build/leakage ngspice -b benches/leakage_blocks.sp | grep '^block_na'
+
+# Retention limit of VSS_CELL for one dosed cell at its worst draws
+retention:
+	bash benches/retention.sh build/retention
 
 clean:
 	rm -rf build

@@ -20,9 +20,9 @@ XPAIR DN DP 0 VDD off_pair
 
 * ONE CELL IN EACH STATE, BITLINES PRECHARGED, WORDLINE LOW
 VWL WL 0 0
-XCELL0 VDD VDD WL Q0 QB0 VDD GND0 sram_cell
+XCELL0 VDD VDD WL Q0 QB0 VDD GND0 GND0 sram_cell
 VGND0 GND0 0 0
-XCELL1 VDD VDD WL Q1 QB1 VDD GND1 sram_cell
+XCELL1 VDD VDD WL Q1 QB1 VDD GND1 GND1 sram_cell
 VGND1 GND1 0 0
 .ic v(Q0)=0 v(QB0)={supply} v(Q1)={supply} v(QB1)=0
 

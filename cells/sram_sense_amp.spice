@@ -17,8 +17,9 @@ XMRR DP SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 * 0.5/0.13 pair: turns the latch supply on one gate delay after the first stage starts
 XMEN SAEB SAE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMEP SAEB SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-* 4.0/0.13: a stiff supply lets the latch decide while DN and DP are still far apart at ff_hot
-XMT2 T2 SAEB VDD VDD sg13_lv_pmos w=4.0u l=0.13u
+* 4.0/0.18: a stiff supply lets the latch decide while DN and DP are still far apart at ff_hot,
+* and 0.18 um leaks a third of 0.13 um with the whole supply across it in idle
+XMT2 T2 SAEB VDD VDD sg13_lv_pmos w=4.0u l=0.18u
 
 * LATCH
 * 2.5/0.3 PMOS: area and length against the kit's threshold and length mismatch
@@ -43,28 +44,29 @@ XMSPN SP OP VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 XMSPP SP OP VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * SR OUTPUT LATCH
-* NAND pair at 0.6/0.13 NMOS and 1.0/0.13 PMOS: SQB turns within 0.1 ns of SN falling
-XMQ1 SQ SP VDD VDD sg13_lv_pmos w=1.0u l=0.13u
-XMQ2 SQ SQB VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+* NAND pair at 0.6/0.13 NMOS and 1.0/0.25 PMOS: SQB turns within 0.2 ns of SN falling, and
+* two of the PMOS sit off with the whole supply across them while the latch holds
+XMQ1 SQ SP VDD VDD sg13_lv_pmos w=1.0u l=0.25u
+XMQ2 SQ SQB VDD VDD sg13_lv_pmos w=1.0u l=0.25u
 XMQ3 SQ SQB NQ VSS sg13_lv_nmos w=0.6u l=0.13u
 XMQ4 NQ SP VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XMB1 SQB SN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
-XMB2 SQB SQ VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMB1 SQB SN VDD VDD sg13_lv_pmos w=1.0u l=0.25u
+XMB2 SQB SQ VDD VDD sg13_lv_pmos w=1.0u l=0.25u
 XMB3 SQB SQ NB VSS sg13_lv_nmos w=0.6u l=0.13u
 XMB4 NB SN VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * OUTPUT GATE
 * Copy of the SQ gate that drives Q, so a read of 1 reaches Q one gate after SP falls.
-* 1.0/0.13: drives a kit buffer and its wire
-XMO1 Q SP VDD VDD sg13_lv_pmos w=1.0u l=0.13u
-XMO2 Q SQB VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+* 1.0/0.13 NMOS and 1.0/0.25 PMOS: drives a kit buffer and its wire, PMOS long against idle leakage
+XMO1 Q SP VDD VDD sg13_lv_pmos w=1.0u l=0.25u
+XMO2 Q SQB VDD VDD sg13_lv_pmos w=1.0u l=0.25u
 XMO3 Q SQB NO VSS sg13_lv_nmos w=1.0u l=0.13u
 XMO4 NO SP VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 
 * MIRROR
 * 1.0/0.13: copy of the output gate on SN, so SN and SP carry the same load
-XMM1 QM SN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
-XMM2 QM SQ VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMM1 QM SN VDD VDD sg13_lv_pmos w=1.0u l=0.25u
+XMM2 QM SQ VDD VDD sg13_lv_pmos w=1.0u l=0.25u
 XMM3 QM SQ NM VSS sg13_lv_nmos w=1.0u l=0.13u
 XMM4 NM SN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 .ends sram_sense_amp

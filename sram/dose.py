@@ -398,14 +398,29 @@ def adverse_matches(path, prefixes):
     return [prefix for prefix in prefixes if path[:len(prefix)] == prefix]
 
 
-def build(sources, top, level, seed=None, adverse=()):
+# Sign of the 3 sigma step for each kind: a positive gate offset strengthens an NMOS and weakens
+# a PMOS. The slow-write corner (adverse) is a weak NMOS with a strong PMOS.
+DIRECTIONS = {
+    "adverse": {"nmos": -1, "pmos": -1},
+    "weak": {"nmos": -1, "pmos": 1},
+    "strong": {"nmos": 1, "pmos": -1},
+}
+
+
+def parse_prefixes(paths, direction):
+    prefixes = [tuple(part.lower() for part in path.split(".")) for path in paths]
+    if any("" in prefix for prefix in prefixes):
+        raise DoseError(f"{direction} path in {list(paths)} has an empty part")
+    return prefixes
+
+
+def build(sources, top, level, seed=None, adverse=(), weak=(), strong=()):
     dose = level_of(level)
     seed = default_seed() if seed is None else seed
     if not isinstance(seed, (int, np.integer)) or seed < 0:
         raise DoseError(f"seed {seed!r} must be a non-negative integer")
-    prefixes = [tuple(part.lower() for part in path.split(".")) for path in adverse]
-    if any("" in prefix for prefix in prefixes):
-        raise DoseError(f"adverse path in {list(adverse)} has an empty part")
+    chosen = {direction: parse_prefixes(paths, direction)
+              for direction, paths in (("adverse", adverse), ("weak", weak), ("strong", strong))}
 
     flat = flatten(read_library(sources), top)
     devices = flat.devices
@@ -422,24 +437,31 @@ def build(sources, top, level, seed=None, adverse=()):
             shift, sigma = dose.nmos_shift, dose.nmos_sigma
         else:
             shift, sigma = dose.pmos_shift, dose.pmos_sigma
-        hits = adverse_matches(device.path, prefixes)
-        if hits:
-            matched.update(hits)
-            offsets[device.dotted] = shift - ADVERSE_SIGMAS * sigma
-        else:
-            offsets[device.dotted] = shift + sigma * float(deviate)
-    missing = [".".join(prefix) for prefix in prefixes if prefix not in matched]
-    if missing:
-        raise DoseError(f"adverse path {', '.join(missing)} matches no device under {flat.top.name}")
+        offsets[device.dotted] = shift + sigma * float(deviate)
+        hit_directions = []
+        for direction, prefixes in chosen.items():
+            hits = adverse_matches(device.path, prefixes)
+            if hits:
+                matched.update((direction, hit) for hit in hits)
+                hit_directions.append(direction)
+        if len(hit_directions) > 1:
+            raise DoseError(f"device {device.dotted} is both {' and '.join(hit_directions)}")
+        if hit_directions:
+            sign = DIRECTIONS[hit_directions[0]][device.kind]
+            offsets[device.dotted] = shift + sign * ADVERSE_SIGMAS * sigma
+    for direction, prefixes in chosen.items():
+        missing = [".".join(prefix) for prefix in prefixes if (direction, prefix) not in matched]
+        if missing:
+            raise DoseError(f"{direction} path {', '.join(missing)} matches no device under {flat.top.name}")
 
     text = write_flat(flat, dose, level.lower(), seed, offsets)
     nmos = sum(device.kind == "nmos" for device in devices)
     return Stressed(text, len(devices), nmos, len(devices) - nmos, offsets)
 
 
-def stress(sources, top, level, seed=None, adverse=()):
+def stress(sources, top, level, seed=None, adverse=(), weak=(), strong=()):
     """Flat stressed copy of top as text. A str source is netlist text and a Path is a file."""
-    return build(sources, top, level, seed, adverse).text
+    return build(sources, top, level, seed, adverse, weak, strong).text
 
 
 # WRITING
@@ -514,12 +536,16 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, help=f"default ${SEED_VARIABLE}, else {FIXED_SEED}")
     parser.add_argument("--adverse", action="append", default=[], metavar="PATH",
                         help="instance path whose devices get the slow-write corner of the dose")
+    parser.add_argument("--weak", action="append", default=[], metavar="PATH",
+                        help="instance path whose devices get a threshold magnitude 3 sigma above the mean shift")
+    parser.add_argument("--strong", action="append", default=[], metavar="PATH",
+                        help="instance path whose devices get a threshold magnitude 3 sigma below the mean shift")
     parser.add_argument("--out", type=Path, help="output file (default stdout)")
     arguments = parser.parse_args(argv)
 
     try:
         result = build(arguments.netlists, arguments.top, arguments.level, arguments.seed,
-                       arguments.adverse)
+                       arguments.adverse, arguments.weak, arguments.strong)
         if arguments.out:
             arguments.out.write_text(result.text)
         else:

@@ -22,10 +22,12 @@ PCH_N_FALL = 14.0e-9
 # Q is sampled at the host's next clock edge, which is the start of the following cycle.
 SAMPLE_OFFSET = CYCLE - 0.05e-9
 
+HELD = ("sleep", "wake")
+
 
 @dataclasses.dataclass(frozen=True)
 class Operation:
-    kind: str  # "read", "write" or "idle"
+    kind: str  # "read", "write", "idle", "sleep" or "wake"
     address: int = 0
     data: int = 0
 
@@ -40,6 +42,16 @@ def write(address, data):
 
 def idle():
     return Operation("idle")
+
+
+def sleep():
+    """A cycle with SLP high and the phases held idle."""
+    return Operation("sleep")
+
+
+def wake():
+    """The cycle after SLP falls, with the phases still held idle."""
+    return Operation("wake")
 
 
 def row_of(address):
@@ -86,7 +98,9 @@ def alternating(seed_word=0x5A):
 
 
 def standby():
-    return [idle()] * 10
+    """Two cycles asleep from a DC start, one awake idle cycle, then a read of each column
+    in each value of the checkerboard."""
+    return [sleep(), sleep(), wake(), read(0), read(1), read(2), read(3)]
 
 
 def smoke():
@@ -120,13 +134,14 @@ SEQUENCES = {
 # WAVEFORMS
 def _levels(operations):
     """Logic level of each bench-driven pin in each cycle."""
-    pins = {f"A{bit}": [] for bit in range(5)} | {f"D{bit}": [] for bit in range(BITS)} | {"WE": []}
+    pins = {f"A{bit}": [] for bit in range(5)} | {f"D{bit}": [] for bit in range(BITS)} | {"WE": [], "SLP": []}
     for operation in operations:
         for bit in range(5):
             pins[f"A{bit}"].append((operation.address >> bit) & 1)
         for bit in range(BITS):
             pins[f"D{bit}"].append((operation.data >> bit) & 1)
         pins["WE"].append(int(operation.kind == "write"))
+        pins["SLP"].append(int(operation.kind == "sleep"))
     return pins
 
 
@@ -139,14 +154,24 @@ def _pwl(values):
     return " ".join(f"{time * 1e9:.3f}n {'{vdd}' if level else 0}" for time, level in points)
 
 
-def _phase(name, rise, fall, cycles):
-    """A periodic phase pulse from the bench's timing generator."""
-    width = fall - rise - EDGE
-    return (f"V{name}_DRV {name}_DRV 0 PULSE(0 {{vdd}} {rise:.4g} {EDGE:.4g} {EDGE:.4g} {width:.4g} {CYCLE:.4g})\n"
-            f"R{name}_DRV {name}_DRV {name} {SOURCE_OHMS}\n")
+def _phase(name, rise, fall, operations):
+    """A phase from the bench's timing generator, held low in sleep and wake cycles."""
+    held = [operation.kind in HELD for operation in operations]
+    if not any(held):
+        width = fall - rise - EDGE
+        source = f"PULSE(0 {{vdd}} {rise:.4g} {EDGE:.4g} {EDGE:.4g} {width:.4g} {CYCLE:.4g})"
+    else:
+        points = []
+        for cycle, idle_cycle in enumerate(held):
+            if not idle_cycle:
+                start = cycle * CYCLE
+                points += [(start + rise, 0), (start + rise + EDGE, 1), (start + fall - EDGE, 1), (start + fall, 0)]
+        points = [(0.0, 0)] + points
+        source = "PWL(" + " ".join(f"{time * 1e9:.3f}n {'{vdd}' if level else 0}" for time, level in points) + ")"
+    return f"V{name}_DRV {name}_DRV 0 {source}\nR{name}_DRV {name}_DRV {name} {SOURCE_OHMS}\n"
 
 
-def netlist(operations, phases=True):
+def netlist(operations):
     cycles = len(operations)
     lines = [f"* {cycles} cycles of {CYCLE * 1e9:.0f} ns"]
     for pin, values in _levels(operations).items():
@@ -155,37 +180,44 @@ def netlist(operations, phases=True):
 
     # Precharge is low from 14 ns of a cycle to 4 ns of the next, so it is a high pulse.
     text = "\n".join(lines) + "\n"
-    if phases:
-        text += _phase("PCH_N", PCH_N_RISE, PCH_N_FALL, cycles)
-        text += _phase("WLE", WLE_RISE, WLE_FALL, cycles)
-        text += _phase("SAE", SAE_RISE, SAE_FALL, cycles)
-    else:
-        for name in ("PCH_N", "WLE", "SAE"):
-            text += f"V{name}_DRV {name}_DRV 0 0\nR{name}_DRV {name}_DRV {name} {SOURCE_OHMS}\n"
-    text += f"VSLP_DRV SLP_DRV 0 0\nRSLP_DRV SLP_DRV SLP {SOURCE_OHMS}\n"
+    text += _phase("PCH_N", PCH_N_RISE, PCH_N_FALL, operations)
+    text += _phase("WLE", WLE_RISE, WLE_FALL, operations)
+    text += _phase("SAE", SAE_RISE, SAE_FALL, operations)
     text += f".csparam tstop={cycles * CYCLE:.6g}\n"
     return text
 
 
-def idle_states(state=checkerboard_state, instance="xdut"):
+def idle_states(state=checkerboard_state, instance="xdut", high_only=False):
     """Initial conditions for an idle macro: each cell as state(bit, select, row) gives, and each
     output latch holding a one, since both of its inputs sit high from the start and it would
-    otherwise rest at its metastable point."""
+    otherwise rest at its metastable point. With high_only, only the high node of each cell is
+    set, so the low node and VSS_CELL are left free for a sleep operating point."""
     lines = []
     for bit in range(BITS):
         latch = f"{instance}.xarray.xbit{bit}.xio.xsa"
         lines.append(f".ic v({latch}.sq)={{vdd}} v({latch}.sqb)=0")
         for select, column in ((0, f"xarray.xbit{bit}.xio.xcol"), (1, f"xarray.xbit{bit}.xodd")):
             for row in range(16):
-                high = state(bit, select, row)
                 node = f"{instance}.{column}"
-                lines.append(f".ic v({node}.q{row})={'{vdd}' if high else 0} v({node}.qb{row})={0 if high else '{vdd}'}")
+                high, low = (f"q{row}", f"qb{row}") if state(bit, select, row) else (f"qb{row}", f"q{row}")
+                if high_only:
+                    lines.append(f".ic v({node}.{high})={{vdd}}")
+                else:
+                    lines.append(f".ic v({node}.{high})={{vdd}} v({node}.{low})=0")
     return "\n".join(lines) + "\n"
 
 
-def expected_reads(operations):
-    """One line a read: cycle, sample time and expected word, as the array holds it then."""
-    memory, lines = {}, []
+def storage_list():
+    """A control block that names every storage node as $storage, for the sleep benches."""
+    from sram.sleep import storage_pairs
+    names = [name for q, qb, _ in storage_pairs() for name in (q, qb)]
+    return ".control\nset storage = ( " + " ".join(names) + " )\n.endc\n"
+
+
+def expected_reads(operations, memory=None):
+    """One line a read: cycle, sample time and expected word, as the array holds it then.
+    memory maps the words that hold a value before the first cycle."""
+    memory, lines = dict(memory or {}), []
     for cycle, operation in enumerate(operations):
         if operation.kind == "write":
             memory[operation.address] = operation.data
@@ -209,9 +241,16 @@ def main(argv=None):
     header = f"* Generated by sram/stimulus.py ({arguments.sequence}); do not edit.\n"
     # Every run starts from set states, because an operating point with 256 metastable cells
     # leaves the stressed copy stuck at a timestep too small as they resolve.
-    text = netlist(operations, phases=arguments.sequence != "standby") + idle_states(state)
+    # A sleep run starts from a DC point. Setting the low storage nodes there would pin VSS_CELL
+    # to 0 V with them, and .nodeset is lost once ngspice falls back to gmin stepping on the
+    # whole macro, so only the high node of each cell is set.
+    asleep = any(operation.kind == "sleep" for operation in operations)
+    text = netlist(operations) + idle_states(state, high_only=asleep)
+    if asleep:
+        text += storage_list()
     stem.with_suffix(".spice").write_text(header + text)
-    reads = expected_reads(operations)
+    initial = {address: checker_word(address) for address in range(WORDS)} if asleep else None
+    reads = expected_reads(operations, initial)
     if reads.strip():
         stem.with_suffix(".reads").write_text(reads)
     print(f"{arguments.sequence}: {len(operations)} cycles", file=sys.stderr)

@@ -165,6 +165,30 @@ def test_adverse_path_matching_nothing_fails(path):
         dose.stress([PAIR], "sram_pair", "100krad", seed=1, adverse=[path])
 
 
+# WEAK AND STRONG DEVICES
+# A weak NMOS sits at 29.7 - 107.1 mV and a strong one at 29.7 + 107.1 mV; a weak PMOS at
+# 8.0 + 8.46 mV and a strong one at 8.0 - 8.46 mV.
+
+def test_weak_and_strong_devices_of_each_kind():
+    offsets = dose.offsets_of(dose.stress([PAIR], "sram_pair", "100krad", seed=1,
+                                          weak=["xbit1.xm1", "xbit1.xm3"],
+                                          strong=["xbit1.xm2", "xbit1.xm4"]))
+    assert offsets["xbit1.xm1"] == pytest.approx(-77.4e-3, abs=1e-9)
+    assert offsets["xbit1.xm2"] == pytest.approx(136.8e-3, abs=1e-9)
+    assert offsets["xbit1.xm3"] == pytest.approx(16.46e-3, abs=1e-9)
+    assert offsets["xbit1.xm4"] == pytest.approx(-0.46e-3, abs=1e-9)
+
+
+def test_device_both_weak_and_strong_fails():
+    with pytest.raises(dose.DoseError, match="both weak and strong"):
+        dose.stress([PAIR], "sram_pair", "100krad", seed=1, weak=["xbit1"], strong=["xbit1.xm1"])
+
+
+def test_strong_path_matching_nothing_fails():
+    with pytest.raises(dose.DoseError, match="strong path xbit3 matches no device"):
+        dose.stress([PAIR], "sram_pair", "100krad", seed=1, strong=["xbit3"])
+
+
 # NAMES
 
 def test_hierarchical_net_names_and_top_ports():

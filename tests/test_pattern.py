@@ -148,6 +148,15 @@ def test_idle_states_set_every_cell_and_latch():
     assert len({line.split()[1] for line in lines}) == len(lines)
 
 
+def test_sleep_states_set_only_the_high_node():
+    lines = stimulus.idle_states(high_only=True).splitlines()
+    cells = [line for line in lines if ".xsa." not in line]
+    assert len(cells) == 256 and all(line.count("=") == 1 and line.endswith("={vdd}") for line in cells)
+    # row 0 of the even column of bit 0 holds 0, row 1 holds 1
+    assert ".ic v(xdut.xarray.xbit0.xio.xcol.qb0)={vdd}" in cells
+    assert ".ic v(xdut.xarray.xbit0.xio.xcol.q1)={vdd}" in cells
+
+
 # DATA-LINE SPLIT
 def split_record():
     # DL falls to 0.9 V for a 0 in cycle 0 and DLB to 0.8 V for a 1 in cycle 1, both before SAE at 6.6 ns

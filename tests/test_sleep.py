@@ -1,0 +1,112 @@
+import numpy as np
+import pytest
+
+from sram import sleep, stimulus
+from sram.edges import WaveformError
+
+VDD = 1.2
+NS = 1e-9
+SAMPLE = 38 * NS
+
+
+def write_record(path, flipped=(), wrong_bits=0, end=140 * NS):
+    """Every cell holds the checkerboard, but the listed cells flip at 20 ns. Q reads back the
+    four checkerboard words after wake, with the lowest wrong_bits bits of each read inverted."""
+    time = np.linspace(0, end, 281)
+    pairs = sleep.storage_pairs()
+    reads = [line.split() for line in stimulus.expected_reads(
+        stimulus.standby(), {address: stimulus.checker_word(address) for address in range(32)}).splitlines()]
+    names, columns = ["time"], [time]
+    for bit in range(8):
+        level = np.zeros_like(time)
+        for cycle, sample, word in reads:
+            value = (int(word) >> bit) & 1
+            if bit < wrong_bits:
+                value ^= 1
+            start = float(sample) - 19 * NS
+            level = np.where((time >= start) & (time < start + 20 * NS), VDD * value, level)
+        names.append(f"v(q{bit})")
+        columns.append(level)
+    for index, (q, qb, expected) in enumerate(pairs):
+        held = np.full_like(time, 1.0 if expected else -1.0)
+        if index in flipped:
+            held = np.where(time > 20 * NS, -held, held)
+        names += [q, qb]
+        columns += [0.2 + (VDD - 0.2) * (held > 0), 0.2 + (VDD - 0.2) * (held < 0)]
+    rows = np.column_stack(columns)
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows) + "\n")
+    return path
+
+
+def reads_file(tmp_path):
+    path = tmp_path / "standby.reads"
+    path.write_text(stimulus.expected_reads(
+        stimulus.standby(), {address: stimulus.checker_word(address) for address in range(32)}))
+    return path
+
+
+def clean_log(tmp_path, text="Note: Dynamic gmin stepping completed\nidd_na = 1.0e+02\n"):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    return path
+
+
+def run(tmp_path, capsys, waves, log=None):
+    status = sleep.main([str(waves), str(reads_file(tmp_path)), "--vdd", str(VDD), "--sample", "38n",
+                         "--log", str(log or clean_log(tmp_path))])
+    return status, capsys.readouterr().out
+
+
+def figures(out):
+    return {line.split(" = ")[0]: int(line.split(" = ")[1]) for line in out.splitlines() if " = " in line and not line.startswith("*")}
+
+
+def test_every_cell_held_and_read_back(tmp_path, capsys):
+    status, out = run(tmp_path, capsys, write_record(tmp_path / "w.txt"))
+    assert status == 0
+    assert figures(out) == {"retention_errors": 0, "wake_errors": 0, "errors": 0}
+
+
+def test_flipped_cells_and_wrong_bits_are_counted(tmp_path, capsys):
+    status, out = run(tmp_path, capsys, write_record(tmp_path / "w.txt", flipped=(0, 255), wrong_bits=2))
+    assert status == 0
+    assert figures(out) == {"retention_errors": 2, "wake_errors": 8, "errors": 10}
+
+
+def test_sample_before_the_flip_sees_no_loss(tmp_path):
+    waves = sleep.read_wrdata(write_record(tmp_path / "w.txt", flipped=(3,)))
+    assert sleep.retention_errors(waves, 10 * NS, sleep.storage_pairs()) == []
+    assert len(sleep.retention_errors(waves, SAMPLE, sleep.storage_pairs())) == 1
+
+
+def test_every_cell_is_listed_once_with_the_checkerboard():
+    pairs = sleep.storage_pairs()
+    assert len(pairs) == 256 and len({q for q, _, _ in pairs}) == 256
+    assert sum(expected for _, _, expected in pairs) == 128
+    assert pairs[0] == ("v(xdut.xarray.xbit0.xio.xcol.q0)", "v(xdut.xarray.xbit0.xio.xcol.qb0)", 0)
+
+
+@pytest.mark.parametrize("log", ["Warning: source stepping failed\n", "Note: Transient op started\n",
+                                 "Error: no such vector\n"])
+def test_failed_operating_point_fails(tmp_path, capsys, log):
+    status, _ = run(tmp_path, capsys, write_record(tmp_path / "w.txt"), clean_log(tmp_path, log))
+    assert status == 1
+
+
+def test_record_ending_before_the_reads_fails(tmp_path, capsys):
+    status, _ = run(tmp_path, capsys, write_record(tmp_path / "w.txt", end=30 * NS))
+    assert status == 1
+
+
+def test_garbled_record_fails(tmp_path, capsys):
+    waves = write_record(tmp_path / "w.txt")
+    lines = waves.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 3)
+    waves.write_text("\n".join(lines) + "\n")
+    status, _ = run(tmp_path, capsys, waves)
+    assert status == 1
+
+
+def test_missing_log_fails(tmp_path, capsys):
+    status, _ = run(tmp_path, capsys, write_record(tmp_path / "w.txt"), tmp_path / "absent.log")
+    assert status == 1
