@@ -1,0 +1,636 @@
+namespace eval sram_io {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable unit 0.005         ;# Magic internal unit in um
+    variable pitch 0.41         ;# metal3 track pitch
+    variable stub_gap 0.42      ;# metal2 stub centres inside one row
+    variable row_gap 0.52       ;# metal2 stub centres across rows, so shared tracks keep their end gap
+    variable wmax 2.0           ;# widest finger before a device is split
+    variable edge 0.35          ;# cell edge to the first diffusion
+}
+
+# SCHEMATIC SIZES
+
+proc sram_io::read_devices {cell} {
+    variable root
+    set path [file join $root cells $cell.spice]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    set devices [dict create]
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+            set inside [expr {$name eq $cell}]
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![regexp -nocase {^x} $line]} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        lassign $fields instance drain gate source bulk model
+        set size [dict create]
+        foreach field [lrange $fields 6 end] {
+            if {![regexp -nocase {^([wl])=([0-9.]+)u$} $field -> key value]} {
+                error "$path: cannot read '$field' of $instance"
+            }
+            dict set size [string tolower $key] $value
+        }
+        if {![dict exists $size w] || ![dict exists $size l]} {
+            error "$path: $instance lacks w or l"
+        }
+        dict set devices $instance [dict create model $model drain $drain gate $gate \
+            source $source bulk $bulk w [dict get $size w] l [dict get $size l]]
+    }
+    if {[dict size $devices] == 0} {
+        error "$path: no devices in $cell"
+    }
+    return $devices
+}
+
+# Smallest finger count that keeps every finger at most wmax wide and on the 10 nm grid.
+proc sram_io::fingers {w} {
+    variable wmax
+    for {set nf 1} {$nf < 64} {incr nf} {
+        set finger [expr {$w / $nf}]
+        if {$finger <= $wmax + 1e-9 && abs($finger * 100 - round($finger * 100)) < 1e-6} {
+            return $nf
+        }
+    }
+    error "no finger count for w=$w"
+}
+
+# GENERATED DEVICES
+
+# Magic writes a cell at the coarsest scale that holds it, so read the scale of each file.
+proc sram_io::read_mag {path} {
+    set unit 0.01
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set layers [dict create]
+    set layer ""
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            set unit [expr {0.01 * $numerator / $denominator}]
+            continue
+        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend layers $layer [list [expr {$x1 * $unit}] [expr {$y1 * $unit}] \
+                [expr {$x2 * $unit}] [expr {$y2 * $unit}]]
+        }
+    }
+    return $layers
+}
+
+proc sram_io::extent {layers names} {
+    set box {}
+    foreach name $names {
+        if {![dict exists $layers $name]} {
+            continue
+        }
+        foreach rect [dict get $layers $name] {
+            lassign $rect x1 y1 x2 y2
+            if {$box eq {}} {
+                set box $rect
+            } else {
+                lassign $box bx1 by1 bx2 by2
+                set box [list [expr {min($bx1, $x1)}] [expr {min($by1, $y1)}] \
+                    [expr {max($bx2, $x2)}] [expr {max($by2, $y2)}]]
+            }
+        }
+    }
+    return $box
+}
+
+# Generate one device cell, save it beside the block and return its geometry.
+proc sram_io::device {model w l nf topc botc} {
+    variable made
+    set key [list $model $w $l $nf $topc $botc]
+    if {[info exists made] && [dict exists $made $key]} {
+        return [dict get $made $key]
+    }
+    set name [magic::gencell_makecell sg13g2::$model w $w l $l nf $nf topc $topc botc $botc \
+        viasrc 0 viadrn 0 viagate 0 guard 0 doports 0]
+    load $name
+    save $name
+    set layers [read_mag $name.mag]
+
+    if {[string match *pmos $model]} {
+        set kind p
+        set contact pdiffc
+        set diffs {pdiff pdiffc pmos}
+        set gate pmos
+    } else {
+        set kind n
+        set contact ndiffc
+        set diffs {ndiff ndiffc nmos}
+        set gate nmos
+    }
+
+    set stripes {}
+    foreach rect [lsort -real -index 0 [dict get $layers $contact]] {
+        lassign $rect x1 y1 x2 y2
+        lappend stripes [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
+    }
+    lassign [extent $layers $gate] - gy1 - gy2
+    set middle [expr {($gy1 + $gy2) / 2.0}]
+    set tops {}
+    set bottoms {}
+    foreach rect [lsort -real -index 0 [dict get $layers polycont]] {
+        lassign $rect x1 y1 x2 y2
+        set centre [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+        if {[lindex $centre 1] > $middle} {
+            lappend tops $centre
+        } else {
+            lappend bottoms $centre
+        }
+    }
+    if {[llength $stripes] != $nf + 1} {
+        error "$name: [llength $stripes] diffusion contacts for $nf fingers"
+    }
+
+    set geometry [dict create name $name kind $kind stripes $stripes tops $tops bottoms $bottoms \
+        diff [extent $layers $diffs] poly [extent $layers [list poly polycont $gate]] \
+        bbox [extent $layers [list $contact {*}$diffs poly polycont nwell metal1]]]
+    dict set made $key $geometry
+    return $geometry
+}
+
+# ROWS
+#
+# A row is built in its own coordinates (device origin at x = 0, y = 0), then shifted into
+# place. Every terminal leaves its row as a horizontal metal2 stub ("hline") at a height of
+# its own and ends on the vertical metal3 track of its net.
+
+proc sram_io::new_row {kind} {
+    return [dict create kind $kind instances {} paint {} hlines {} \
+        diff {} poly {} m1 {} dx 0 dy 0]
+}
+
+proc sram_io::grow {range y1 y2} {
+    if {$range eq {}} {
+        return [list $y1 $y2]
+    }
+    lassign $range a b
+    return [list [expr {min($a, $y1)}] [expr {max($b, $y2)}]]
+}
+
+proc sram_io::add_paint {rowName layer x1 y1 x2 y2} {
+    upvar $rowName row
+    dict lappend row paint [list $layer $x1 $y1 $x2 $y2]
+    if {$layer eq "metal1"} {
+        dict set row m1 [grow [dict get $row m1] $y1 $y2]
+    }
+}
+
+proc sram_io::add_via1 {rowName x y} {
+    upvar $rowName row
+    add_paint row via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Metal1 pad on a gate contact, grown away from the channel to clear the diffusion contacts.
+proc sram_io::gate_pad {rowName x1 x2 y side} {
+    upvar $rowName row
+    if {$side eq "top"} {
+        add_paint row metal1 [expr {$x1 - 0.15}] [expr {$y - 0.105}] [expr {$x2 + 0.15}] [expr {$y + 0.25}]
+    } else {
+        add_paint row metal1 [expr {$x1 - 0.15}] [expr {$y - 0.25}] [expr {$x2 + 0.15}] [expr {$y + 0.105}]
+    }
+}
+
+# Metal1 on a diffusion stripe, stretched to hold a via at height y. It reaches 0.36 um
+# below the via top, so a short stripe still has the minimum metal1 area.
+proc sram_io::stripe_via {rowName stripe y} {
+    upvar $rowName row
+    lassign $stripe x sy1 sy2
+    add_paint row metal1 [expr {$x - 0.13}] [expr {min($sy1, $y - 0.21)}] \
+        [expr {$x + 0.13}] [expr {max($sy2, $y + 0.15)}]
+    add_via1 row $x $y
+}
+
+proc sram_io::add_hline {rowName net y half xs} {
+    upvar $rowName row
+    dict lappend row hlines [list $net $y $half [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+
+proc sram_io::place_device {rowName geometry} {
+    upvar $rowName row
+    dict lappend row instances [list [dict get $geometry name] 0 0]
+    lassign [dict get $geometry diff] x1 y1 x2 y2
+    dict set row diff [list $y1 $y2]
+    dict set row diffx [list $x1 $x2]
+    lassign [dict get $geometry poly] - y1 - y2
+    dict set row poly [list $y1 $y2]
+    dict set row bbox [dict get $geometry bbox]
+}
+
+# One transistor: gate contacts on top, drain stub high and source stub low in the stripes.
+proc sram_io::device_row {device} {
+    variable stub_gap
+    set w [dict get $device w]
+    set nf [fingers $w]
+    set finger [format %.3f [expr {$w / $nf}]]
+    set geometry [device [dict get $device model] $finger [dict get $device l] $nf 1 0]
+
+    set row [new_row [dict get $geometry kind]]
+    place_device row $geometry
+    set stripes [dict get $geometry stripes]
+    set tops [dict get $geometry tops]
+
+    set first [lindex $tops 0]
+    set last [lindex $tops end]
+    set gy [lindex $first 1]
+    gate_pad row [lindex $first 0] [lindex $last 0] $gy top
+    add_via1 row [lindex $last 0] $gy
+    add_hline row [dict get $device gate] $gy 0.1 [list [lindex $last 0]]
+
+    set top [lindex $stripes 0 2]
+    set yd [expr {$top - 0.15}]
+    set ys [expr {$yd - $stub_gap}]
+    set drains {}
+    set sources {}
+    set index 0
+    foreach stripe $stripes {
+        if {$index % 2 == 0} {
+            stripe_via row $stripe $yd
+            lappend drains [lindex $stripe 0]
+        } else {
+            stripe_via row $stripe $ys
+            lappend sources [lindex $stripe 0]
+        }
+        incr index
+    }
+    add_hline row [dict get $device drain] $yd 0.1 $drains
+    add_hline row [dict get $device source] $ys 0.1 $sources
+    return $row
+}
+
+# Input pair of the sense amplifier in one row, dummy A A B B B B A A dummy. The
+# pairs of fingers share a drain, so every drain stripe is inside the row and both
+# sides see the same diffusion. The dummies share the tail stripe and have gate,
+# source and drain on TAIL.
+proc sram_io::pair_row {left right} {
+    variable stub_gap
+    foreach key {model w l bulk} {
+        if {[dict get $left $key] ne [dict get $right $key]} {
+            error "input pair differs in $key"
+        }
+    }
+    if {[dict get $left source] ne [dict get $right source]} {
+        error "input pair has no common source"
+    }
+    set finger [format %.3f [expr {[dict get $left w] / 4.0}]]
+    if {$finger < 1.28} {
+        error "input pair fingers of $finger um leave no room for three stubs"
+    }
+    set geometry [device [dict get $left model] $finger [dict get $left l] 10 1 1]
+    set row [new_row [dict get $geometry kind]]
+    place_device row $geometry
+    set stripes [dict get $geometry stripes]
+    set tops [dict get $geometry tops]
+    set bottoms [dict get $geometry bottoms]
+    set x [lmap stripe $stripes {lindex $stripe 0}]
+    set tx [lmap contact $tops {lindex $contact 0}]
+    set bx [lmap contact $bottoms {lindex $contact 0}]
+    set ty [lindex $tops 0 1]
+    set by [lindex $bottoms 0 1]
+    lassign [lindex $stripes 0] - sy1 sy2
+    set middle [expr {($sy1 + $sy2) / 2.0}]
+
+    # gate bars
+    foreach {from to} {1 2 3 6 7 8} {
+        gate_pad row [lindex $tx $from] [lindex $tx $to] $ty top
+        gate_pad row [lindex $bx $from] [lindex $bx $to] $by bottom
+    }
+    foreach {from to} {1 2 7 8} {
+        add_via1 row [expr {([lindex $tx $from] + [lindex $tx $to]) / 2.0}] $ty
+    }
+    foreach {from to} {3 4 5 6} {
+        add_via1 row [expr {([lindex $bx $from] + [lindex $bx $to]) / 2.0}] $by
+    }
+
+    # dummy gates tied to their outer stripes
+    foreach {gate stripe} {0 0 9 10} {
+        set sx [lindex $x $stripe]
+        gate_pad row [lindex $tx $gate] [lindex $tx $gate] $ty top
+        gate_pad row [lindex $bx $gate] [lindex $bx $gate] $by bottom
+        add_paint row metal1 [expr {$sx - 0.13}] [expr {$by - 0.25}] [expr {$sx + 0.13}] [expr {$ty + 0.25}]
+    }
+
+    # drain and tail stubs, each across the whole row so both sides carry the same metal
+    set yn [expr {$middle + $stub_gap}]
+    set yp [expr {$middle - $stub_gap}]
+    foreach stripe {2 8} {
+        stripe_via row [lindex $stripes $stripe] $yn
+    }
+    foreach stripe {4 6} {
+        stripe_via row [lindex $stripes $stripe] $yp
+    }
+    foreach stripe {0 1 3 5 7 9 10} {
+        stripe_via row [lindex $stripes $stripe] $middle
+    }
+    set span [list [lindex $x 0] [lindex $x end]]
+    add_hline row [dict get $left gate] $ty 0.1 $span
+    add_hline row [dict get $left drain] $yn 0.1 $span
+    add_hline row [dict get $left source] $middle 0.1 $span
+    add_hline row [dict get $right drain] $yp 0.1 $span
+    add_hline row [dict get $right gate] $by 0.1 $span
+    return $row
+}
+
+# Substrate or well tie under a metal1 and metal2 strap across the cell.
+proc sram_io::tap_row {kind net} {
+    set row [new_row $kind]
+    dict set row net $net
+    dict set row diff {-0.17 0.17}
+    dict set row poly {-0.17 0.17}
+    dict set row m1 {-0.15 0.15}
+    dict lappend row hlines [list $net 0.0 0.15 strap strap]
+    return $row
+}
+
+# STACKING
+
+proc sram_io::diff_space {upper lower} {
+    set pair [lsort [list $upper $lower]]
+    if {$upper eq $lower} {
+        return 0.30
+    }
+    if {$pair in {{n pt} {nt p}}} {
+        return 0.40
+    }
+    return 0.75
+}
+
+# Shift each row below the one above it until every layer keeps its spacing.
+proc sram_io::stack {rows} {
+    variable row_gap
+    set placed {}
+    set previous {}
+    foreach row $rows {
+        if {$previous eq {}} {
+            dict set row dy 0.0
+        } else {
+            set pdy [dict get $previous dy]
+            set needs {}
+            set space [diff_space [dict get $previous kind] [dict get $row kind]]
+            lappend needs [expr {[lindex [dict get $previous diff] 0] + $pdy - $space - [lindex [dict get $row diff] 1]}]
+            lappend needs [expr {[lindex [dict get $previous poly] 0] + $pdy - 0.25 - [lindex [dict get $row poly] 1]}]
+            if {[dict get $previous m1] ne {} && [dict get $row m1] ne {}} {
+                lappend needs [expr {[lindex [dict get $previous m1] 0] + $pdy - 0.22 - [lindex [dict get $row m1] 1]}]
+            }
+            foreach upper [dict get $previous hlines] {
+                foreach lower [dict get $row hlines] {
+                    set gap [expr {max($row_gap, [lindex $upper 2] + [lindex $lower 2] + 0.21)}]
+                    lappend needs [expr {[lindex $upper 1] + $pdy - $gap - [lindex $lower 1]}]
+                }
+            }
+            dict set row dy [snap [tcl::mathfunc::min {*}$needs] floor]
+        }
+        lappend placed $row
+        set previous $row
+    }
+    return $placed
+}
+
+proc sram_io::snap {value {mode round}} {
+    variable unit
+    set steps [expr {$value / $unit}]
+    if {$mode eq "floor"} {
+        set steps [expr {floor($steps + 1e-6)}]
+    } else {
+        set steps [expr {round($steps)}]
+    }
+    return [expr {$steps * $unit}]
+}
+
+# DRAWING
+
+proc sram_io::rect {layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+proc sram_io::pin {name layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# Build a block from its rows: devices left-aligned at the cell edge, one metal3 track
+# per net (tracks is a list of track columns, each a list of nets that take it from top
+# to bottom), wells and ties, then the pins. Returns the pin places.
+proc sram_io::build {cell rows tracks top_pins pins} {
+    variable pitch
+    variable edge
+
+    # left edge of every device diffusion at the cell edge clearance
+    set shifted {}
+    foreach row $rows {
+        if {[dict exists $row diffx]} {
+            dict set row dx [expr {$edge - [lindex [dict get $row diffx] 0]}]
+        }
+        lappend shifted $row
+    }
+    set rows [stack $shifted]
+
+    set trackx [dict create]
+    set column 0
+    foreach nets $tracks {
+        foreach net $nets {
+            dict set trackx $net [snap [expr {0.2 + $column * $pitch}]]
+        }
+        incr column
+    }
+    set width [expr {0.2 + ($column - 1) * $pitch + 0.2}]
+    foreach row $rows {
+        if {[dict exists $row bbox]} {
+            lassign [dict get $row bbox] x1 - x2
+            set width [expr {max($width, $x2 + [dict get $row dx] + $edge)}]
+        }
+    }
+    set width [snap [expr {ceil($width / 0.01) * 0.01}]]
+
+    # extent of the block, then the shift that puts its lower left corner at the origin
+    set ytop -1e9
+    set ybottom 1e9
+    foreach row $rows {
+        set dy [dict get $row dy]
+        set margin [expr {[dict get $row kind] in {p nt} ? 0.31 : 0.0}]
+        lassign [dict get $row diff] y1 y2
+        set ytop [expr {max($ytop, $y2 + $dy + $margin)}]
+        set ybottom [expr {min($ybottom, $y1 + $dy - $margin)}]
+        foreach key {poly m1} {
+            if {[dict get $row $key] ne {}} {
+                lassign [dict get $row $key] y1 y2
+                set ytop [expr {max($ytop, $y2 + $dy)}]
+                set ybottom [expr {min($ybottom, $y1 + $dy)}]
+            }
+        }
+        foreach hline [dict get $row hlines] {
+            lassign $hline - y half
+            set ytop [expr {max($ytop, $y + $dy + $half)}]
+            set ybottom [expr {min($ybottom, $y + $dy - $half)}]
+        }
+    }
+    set lift [snap [expr {-$ybottom}]]
+    set shifted {}
+    foreach row $rows {
+        dict set row dy [snap [expr {[dict get $row dy] + $lift}]]
+        lappend shifted $row
+    }
+    set rows $shifted
+    set ytop [snap [expr {$ytop + $lift}]]
+
+    cellname create $cell
+    load $cell
+    box values 0 0 0 0
+
+    # wells first, so the ties and devices paint over them
+    set region {}
+    foreach row [concat $rows [list [dict create kind end]]] {
+        set kind [dict get $row kind]
+        if {$kind in {p nt}} {
+            set dy [dict get $row dy]
+            lassign [dict get $row diff] y1 y2
+            set region [grow $region [expr {$y1 + $dy - 0.31}] [expr {$y2 + $dy + 0.31}]]
+        } elseif {$region ne {}} {
+            rect nwell 0 [lindex $region 0] $width [lindex $region 1]
+            set region {}
+        }
+    }
+
+    set hlines {}
+    foreach row $rows {
+        set dx [dict get $row dx]
+        set dy [dict get $row dy]
+        foreach instance [dict get $row instances] {
+            lassign $instance name ix iy
+            box values 0 0 0 0
+            getcell $name child 0 0 parent [snap [expr {$ix + $dx}]]um [snap [expr {$iy + $dy}]]um
+        }
+        foreach item [dict get $row paint] {
+            lassign $item layer x1 y1 x2 y2
+            rect $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+        }
+        set kind [dict get $row kind]
+        if {$kind in {pt nt}} {
+            if {$kind eq "pt"} {
+                set diff psd
+                set contact psc
+            } else {
+                set diff nsd
+                set contact nsc
+            }
+            rect $diff 0.31 [expr {$dy - 0.17}] [expr {$width - 0.31}] [expr {$dy + 0.17}]
+            rect $contact 0.38 [expr {$dy - 0.08}] [expr {$width - 0.38}] [expr {$dy + 0.08}]
+            rect metal1 0 [expr {$dy - 0.15}] $width [expr {$dy + 0.15}]
+            rect via1 0.2 [expr {$dy - 0.1}] [expr {$width - 0.2}] [expr {$dy + 0.1}]
+            rect metal2 0 [expr {$dy - 0.15}] $width [expr {$dy + 0.15}]
+        }
+        foreach hline [dict get $row hlines] {
+            lassign $hline net y half x1 x2
+            lappend hlines [list $net [expr {$y + $dy}] $half \
+                [expr {$x1 eq "strap" ? "strap" : $x1 + $dx}] [expr {$x2 eq "strap" ? "strap" : $x2 + $dx}]]
+        }
+    }
+
+    # stubs and tracks
+    set spans [dict create]
+    foreach hline $hlines {
+        lassign $hline net y half x1 x2
+        if {![dict exists $trackx $net]} {
+            error "$cell: net $net has no track"
+        }
+        set tx [dict get $trackx $net]
+        if {$x1 ne "strap"} {
+            set left [expr {min($x1, $tx) - 0.15}]
+            set right [expr {max($x2, $tx) + 0.15}]
+            # a short stub is lengthened to the minimum metal2 area
+            if {$right - $left < 0.76} {
+                set right [expr {$left + 0.76}]
+                if {$right > $width} {
+                    set left [expr {$width - 0.76}]
+                    set right $width
+                }
+            }
+            rect metal2 $left [expr {$y - $half}] $right [expr {$y + $half}]
+        }
+        rect via2 [expr {$tx - 0.1}] [expr {$y - 0.1}] [expr {$tx + 0.1}] [expr {$y + 0.1}]
+        dict set spans $net [grow [expr {[dict exists $spans $net] ? [dict get $spans $net] : {}}] \
+            [expr {$y - 0.15}] [expr {$y + 0.15}]]
+    }
+    foreach net $top_pins {
+        dict set spans $net [grow [dict get $spans $net] $ytop $ytop]
+    }
+    dict for {net span} $spans {
+        set tx [dict get $trackx $net]
+        rect metal3 [expr {$tx - 0.1}] [lindex $span 0] [expr {$tx + 0.1}] [lindex $span 1]
+    }
+
+    # pins: signals on their tracks, at the top end; rails on their first strap
+    set places [dict create]
+    foreach net $pins {
+        set tx [dict get $trackx $net]
+        set y2 [lindex [dict get $spans $net] 1]
+        pin $net metal3 [expr {$tx - 0.1}] [expr {$y2 - 0.2}] [expr {$tx + 0.1}] $y2
+        dict set places $net [list metal3 [snap [expr {$tx - 0.1}]] [snap [expr {$y2 - 0.2}]] [snap [expr {$tx + 0.1}]] [snap $y2]]
+    }
+    foreach row $rows {
+        if {[dict get $row kind] in {pt nt}} {
+            set net [dict get $row net]
+            if {![dict exists $places $net]} {
+                set dy [dict get $row dy]
+                pin $net metal2 0 [expr {$dy - 0.15}] $width [expr {$dy + 0.15}]
+                dict set places $net [list metal2 0 [snap [expr {$dy - 0.15}]] $width [snap [expr {$dy + 0.15}]]]
+            }
+        }
+    }
+
+    dict set places _size [list $width $ytop]
+    save $cell
+    return $places
+}
+
+# CELLS
+
+proc sram_io::rows {devices names} {
+    return [lmap name $names {device_row [dict get $devices $name]}]
+}
+
+proc draw_write_driver {} {
+    set devices [sram_io::read_devices sram_write_driver]
+    set rows [sram_io::rows $devices {XMLW XMLP XMLD XMRW XMRP XMRD XMDN}]
+    lappend rows [sram_io::tap_row pt VSS]
+    lappend rows {*}[sram_io::rows $devices {XMDP XMKL XMKR}]
+    lappend rows [sram_io::tap_row nt VDD]
+    set tracks {DL DLB {NL1 NR1 VDD} {NL2 NR2} {WE D} PCH_N DN VSS}
+    return [sram_io::build sram_write_driver $rows $tracks {DL DLB} {DL DLB D WE PCH_N}]
+}
+
+proc draw_sense_amp {} {
+    set devices [sram_io::read_devices sram_sense_amp]
+    set rows [list [sram_io::tap_row pt VSS]]
+    lappend rows [sram_io::pair_row [dict get $devices XMIL] [dict get $devices XMIR]]
+    lappend rows {*}[sram_io::rows $devices {XMT XMRL XMRR XMEP XMT2 XMPL XMPR}]
+    lappend rows [sram_io::tap_row nt VDD]
+    lappend rows {*}[sram_io::rows $devices {XMEN XMNL XMNR XMHL XMHR XMSNN XMSPN}]
+    lappend rows [sram_io::tap_row pt VSS]
+    lappend rows {*}[sram_io::rows $devices {XMSNP XMSPP XMB1 XMM1 XMM2 XMB2 XMQ2 XMO2 XMO1 XMQ1}]
+    lappend rows [sram_io::tap_row nt VDD]
+    lappend rows {*}[sram_io::rows $devices {XMQ4 XMQ3 XMO4 XMO3 XMB3 XMB4 XMM4 XMM3}]
+    lappend rows [sram_io::tap_row pt VSS]
+    set tracks {{DL SAE SN} {DLB SAEB SP NB} {TAIL T2 SQB NM} {DN SQ} {DP QM} {ON Q} {OP NQ NO} VDD VSS}
+    return [sram_io::build sram_sense_amp $rows $tracks {DL DLB} {DL DLB SAE Q}]
+}
