@@ -430,8 +430,10 @@ proc sram_io::pin {name layer x1 y1 x2 y2} {
 
 # Build a block from its rows: devices left-aligned at the cell edge, one metal3 track
 # per net (tracks is a list of track columns, each a list of nets that take it from top
-# to bottom), wells and ties, then the pins. Returns the pin places.
-proc sram_io::build {cell rows tracks top_pins pins} {
+# to bottom), wells and ties, then the pins. The tracks of the nets in top_pins reach the
+# upper edge. The track columns run over the devices, so
+# they set no width of their own beyond their count. Returns the pin places.
+proc sram_io::build {cell rows tracks top_pins pins {pairs {}}} {
     variable pitch
     variable edge
 
@@ -574,6 +576,13 @@ proc sram_io::build {cell rows tracks top_pins pins} {
     foreach net $top_pins {
         dict set spans $net [grow [dict get $spans $net] $ytop $ytop]
     }
+    # the two nets of a pair get tracks of the same length
+    foreach pair $pairs {
+        lassign $pair one other
+        set union [grow [dict get $spans $one] {*}[dict get $spans $other]]
+        dict set spans $one $union
+        dict set spans $other $union
+    }
     dict for {net span} $spans {
         set tx [dict get $trackx $net]
         rect metal3 [expr {$tx - 0.1}] [lindex $span 0] [expr {$tx + 0.1}] [lindex $span 1]
@@ -615,8 +624,9 @@ proc draw_write_driver {} {
     lappend rows [sram_io::tap_row pt VSS]
     lappend rows {*}[sram_io::rows $devices {XMDP XMKL XMKR}]
     lappend rows [sram_io::tap_row nt VDD]
-    set tracks {DL DLB {NL1 NR1 VDD} {NL2 NR2} {WE D} PCH_N DN VSS}
-    return [sram_io::build sram_write_driver $rows $tracks {DL DLB} {DL DLB D WE PCH_N}]
+    # data lines apart, each between a rail and an inner node
+    set tracks {VSS DL {NL1 NR1} {WE D} PCH_N DN {NL2 NR2} DLB VDD}
+    return [sram_io::build sram_write_driver $rows $tracks {DL DLB} {DL DLB D WE PCH_N} {{DL DLB}}]
 }
 
 proc draw_sense_amp {} {
@@ -631,6 +641,10 @@ proc draw_sense_amp {} {
     lappend rows [sram_io::tap_row nt VDD]
     lappend rows {*}[sram_io::rows $devices {XMQ4 XMQ3 XMO4 XMO3 XMB3 XMB4 XMM4 XMM3}]
     lappend rows [sram_io::tap_row pt VSS]
-    set tracks {{DL SAE SN} {DLB SAEB SP NB} {TAIL T2 SQB NM} {DN SQ} {DP QM} {ON Q} {OP NQ NO} VDD VSS}
-    return [sram_io::build sram_sense_amp $rows $tracks {DL DLB} {DL DLB SAE Q}]
+    # Tracks mirror about the TAIL and T2 column, so each net of a pair has the same
+    # neighbours as its partner. SAE and SAEB switch in opposite directions and stay
+    # outside the rails, away from DN, DP, ON and OP.
+    set tracks {{SAE NQ NB} {SAEB NO NM} VSS {DL SN} {DN SQ} {ON QM} {TAIL T2} {OP Q} {DP SQB} {DLB SP} VDD}
+    set pairs {{DL DLB} {DN DP} {ON OP} {SN SP} {SQ SQB} {Q QM}}
+    return [sram_io::build sram_sense_amp $rows $tracks {DL DLB VDD VSS} {DL DLB SAE Q} $pairs]
 }
