@@ -219,12 +219,12 @@ proc sram_io::stripe_via {rowName stripe y} {
 
 proc sram_io::add_hline {rowName net y half xs} {
     upvar $rowName row
-    dict lappend row hlines [list $net $y $half [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    dict lappend row hlines [list $net $y $half [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] left]
 }
 
 proc sram_io::place_device {rowName geometry} {
     upvar $rowName row
-    dict lappend row instances [list [dict get $geometry name] 0 0]
+    dict lappend row instances [list [dict get $geometry name] 0 0 0]
     lassign [dict get $geometry diff] x1 y1 x2 y2
     dict set row diff [list $y1 $y2]
     dict set row diffx [list $x1 $x2]
@@ -344,7 +344,7 @@ proc sram_io::pair_row {left right} {
     add_hline row [dict get $left source] $middle 0.1 $span
     add_hline row [dict get $right drain] $yp 0.1 $span
     add_hline row [dict get $right gate] $by 0.1 $span
-    return $row
+    return [centred $row]
 }
 
 # Substrate or well tie under a metal1 and metal2 strap across the cell.
@@ -354,7 +354,7 @@ proc sram_io::tap_row {kind net} {
     dict set row diff {-0.17 0.17}
     dict set row poly {-0.17 0.17}
     dict set row m1 {-0.15 0.15}
-    dict lappend row hlines [list $net 0.0 0.15 strap strap]
+    dict lappend row hlines [list $net 0.0 0.15 strap strap both]
     return $row
 }
 
@@ -428,41 +428,135 @@ proc sram_io::pin {name layer x1 y1 x2 y2} {
     select clear
 }
 
-# Build a block from its rows: devices left-aligned at the cell edge, one metal3 track
-# per net (tracks is a list of track columns, each a list of nets that take it from top
-# to bottom), wells and ties, then the pins. The tracks of the nets in top_pins reach the
-# upper edge. The track columns run over the devices, so
-# they set no width of their own beyond their count. Returns the pin places.
-proc sram_io::build {cell rows tracks top_pins pins {pairs {}}} {
-    variable pitch
-    variable edge
+# A row placed on the cell's vertical centre line, whose stubs reach the tracks of both halves.
+proc sram_io::centred {row} {
+    dict set row place centre
+    dict set row hlines [lmap hline [dict get $row hlines] {lreplace $hline 5 5 both}]
+    return $row
+}
 
-    # left edge of every device diffusion at the cell edge clearance
-    set shifted {}
-    foreach row $rows {
+# Two mirror partners in one row: the left device as drawn, the right one flipped about
+# the cell's centre line.
+proc sram_io::double_row {left right} {
+    if {[dict get $left kind] ne [dict get $right kind]} {
+        error "a double row needs two devices of one kind"
+    }
+    return [dict create place double left $left right $right kind [dict get $left kind]]
+}
+
+proc sram_io::row_width {row} {
+    lassign [dict get $row bbox] x1 - x2
+    return [expr {$x2 - $x1}]
+}
+
+# Fix the x position of a row once the cell width is known.
+proc sram_io::place_row {row width} {
+    variable edge
+    set place [expr {[dict exists $row place] ? [dict get $row place] : "left"}]
+    if {$place eq "left"} {
         if {[dict exists $row diffx]} {
             dict set row dx [expr {$edge - [lindex [dict get $row diffx] 0]}]
         }
-        lappend shifted $row
+        return $row
     }
-    set rows [stack $shifted]
+    if {$place eq "centre"} {
+        lassign [dict get $row diffx] x1 x2
+        dict set row dx [snap [expr {$width / 2.0 - ($x1 + $x2) / 2.0}]]
+        return $row
+    }
 
+    set left [place_row [dict get $row left] $width]
+    set right [place_row [dict get $row right] $width]
+    set merged [new_row [dict get $row kind]]
+    set dx [dict get $left dx]
+    foreach instance [dict get $left instances] {
+        lassign $instance name ix iy
+        dict lappend merged instances [list $name [expr {$ix + $dx}] $iy 0]
+    }
+    foreach item [dict get $left paint] {
+        lassign $item layer x1 y1 x2 y2
+        dict lappend merged paint [list $layer [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2]
+    }
+    foreach hline [dict get $left hlines] {
+        lassign $hline net y half x1 x2
+        dict lappend merged hlines [list $net $y $half [expr {$x1 + $dx}] [expr {$x2 + $dx}] left]
+    }
+    set dx [dict get $right dx]
+    foreach instance [dict get $right instances] {
+        lassign $instance name ix iy
+        dict lappend merged instances [list $name [expr {$width - $ix - $dx}] $iy 1]
+    }
+    foreach item [dict get $right paint] {
+        lassign $item layer x1 y1 x2 y2
+        dict lappend merged paint [list $layer [expr {$width - $x2 - $dx}] $y1 [expr {$width - $x1 - $dx}] $y2]
+    }
+    foreach hline [dict get $right hlines] {
+        lassign $hline net y half x1 x2
+        dict lappend merged hlines [list $net $y $half [expr {$width - $x2 - $dx}] [expr {$width - $x1 - $dx}] right]
+    }
+    foreach key {diff poly} {
+        lassign [dict get $right $key] y1 y2
+        dict set merged $key [grow [dict get $left $key] $y1 $y2]
+    }
+    set m1 [dict get $left m1]
+    if {[dict get $right m1] ne {}} {
+        set m1 [grow $m1 {*}[dict get $right m1]]
+    }
+    dict set merged m1 $m1
+    dict set merged place fixed
+    return $merged
+}
+
+# Build a block from its rows: one metal3 track per net (columns is a list of track
+# columns from the left edge, each a list of nets that take it from top to bottom),
+# wells and ties, then the pins. The tracks run over the devices, so they set no width
+# beyond their count. With a mirror map the right half of the cell repeats the columns
+# flipped, carrying each net's partner; left rows use the left tracks, right rows the
+# right ones, centred rows both, and a net with tracks in both halves that no centred
+# row joins gets a metal4 bridge. The tracks of the nets in top_pins reach the upper
+# edge. Returns the pin places.
+proc sram_io::build {cell rows columns top_pins pins {pairs {}} {mirror {}}} {
+    variable pitch
+    variable edge
+
+    # cell width
+    set count [llength $columns]
+    if {$mirror eq {}} {
+        set width [expr {0.2 + ($count - 1) * $pitch + 0.2}]
+    } else {
+        set width [expr {2 * (0.2 + ($count - 1) * $pitch) + 0.51}]
+    }
+    foreach row $rows {
+        set place [expr {[dict exists $row place] ? [dict get $row place] : "left"}]
+        if {$place eq "double"} {
+            set need [expr {[row_width [dict get $row left]] + [row_width [dict get $row right]] + 2 * $edge + 0.3}]
+        } elseif {$place eq "centre"} {
+            set need [expr {[row_width $row] + 2 * $edge}]
+        } elseif {[dict exists $row bbox]} {
+            set need [expr {[row_width $row] + 2 * $edge}]
+        } else {
+            set need 0
+        }
+        set width [expr {max($width, $need)}]
+    }
+    set width [snap [expr {ceil($width / 0.01 - 1e-6) * 0.01}]]
+
+    set rows [stack [lmap row $rows {place_row $row $width}]]
+
+    # track places, key NET for the left half and NET/r for the right half
     set trackx [dict create]
     set column 0
-    foreach nets $tracks {
+    foreach nets $columns {
+        set x [snap [expr {0.2 + $column * $pitch}]]
         foreach net $nets {
-            dict set trackx $net [snap [expr {0.2 + $column * $pitch}]]
+            dict set trackx $net $x
+            if {$mirror ne {}} {
+                set partner [expr {[dict exists $mirror $net] ? [dict get $mirror $net] : $net}]
+                dict set trackx $partner/r [snap [expr {$width - $x}]]
+            }
         }
         incr column
     }
-    set width [expr {0.2 + ($column - 1) * $pitch + 0.2}]
-    foreach row $rows {
-        if {[dict exists $row bbox]} {
-            lassign [dict get $row bbox] x1 - x2
-            set width [expr {max($width, $x2 + [dict get $row dx] + $edge)}]
-        }
-    }
-    set width [snap [expr {ceil($width / 0.01) * 0.01}]]
 
     # extent of the block, then the shift that puts its lower left corner at the origin
     set ytop -1e9
@@ -518,9 +612,15 @@ proc sram_io::build {cell rows tracks top_pins pins {pairs {}}} {
         set dx [dict get $row dx]
         set dy [dict get $row dy]
         foreach instance [dict get $row instances] {
-            lassign $instance name ix iy
+            lassign $instance name ix iy flipped
             box values 0 0 0 0
-            getcell $name child 0 0 parent [snap [expr {$ix + $dx}]]um [snap [expr {$iy + $dy}]]um
+            set x [snap [expr {$ix + $dx}]]um
+            set y [snap [expr {$iy + $dy}]]um
+            if {$flipped} {
+                getcell $name h child 0 0 parent $x $y
+            } else {
+                getcell $name child 0 0 parent $x $y
+            }
         }
         foreach item [dict get $row paint] {
             lassign $item layer x1 y1 x2 y2
@@ -542,23 +642,37 @@ proc sram_io::build {cell rows tracks top_pins pins {pairs {}}} {
             rect metal2 0 [expr {$dy - 0.15}] $width [expr {$dy + 0.15}]
         }
         foreach hline [dict get $row hlines] {
-            lassign $hline net y half x1 x2
-            lappend hlines [list $net [expr {$y + $dy}] $half \
-                [expr {$x1 eq "strap" ? "strap" : $x1 + $dx}] [expr {$x2 eq "strap" ? "strap" : $x2 + $dx}]]
+            lassign $hline net y half x1 x2 side
+            if {$x1 ne "strap"} {
+                set x1 [expr {$x1 + $dx}]
+                set x2 [expr {$x2 + $dx}]
+            }
+            lappend hlines [list $net [expr {$y + $dy}] $half $x1 $x2 $side]
         }
     }
 
     # stubs and tracks
     set spans [dict create]
+    set joined {}
     foreach hline $hlines {
-        lassign $hline net y half x1 x2
-        if {![dict exists $trackx $net]} {
-            error "$cell: net $net has no track"
+        lassign $hline net y half x1 x2 side
+        set keys {}
+        if {$side in {left both} && [dict exists $trackx $net]} {
+            lappend keys $net
         }
-        set tx [dict get $trackx $net]
+        if {$side in {right both} && [dict exists $trackx $net/r]} {
+            lappend keys $net/r
+        }
+        if {$keys eq {}} {
+            error "$cell: net $net has no track on the $side side"
+        }
+        if {$side eq "both"} {
+            lappend joined $net
+        }
+        set xs [lmap key $keys {dict get $trackx $key}]
         if {$x1 ne "strap"} {
-            set left [expr {min($x1, $tx) - 0.15}]
-            set right [expr {max($x2, $tx) + 0.15}]
+            set left [expr {min($x1, [tcl::mathfunc::min {*}$xs]) - 0.15}]
+            set right [expr {max($x2, [tcl::mathfunc::max {*}$xs]) + 0.15}]
             # a short stub is lengthened to the minimum metal2 area
             if {$right - $left < 0.76} {
                 set right [expr {$left + 0.76}]
@@ -569,12 +683,14 @@ proc sram_io::build {cell rows tracks top_pins pins {pairs {}}} {
             }
             rect metal2 $left [expr {$y - $half}] $right [expr {$y + $half}]
         }
-        rect via2 [expr {$tx - 0.1}] [expr {$y - 0.1}] [expr {$tx + 0.1}] [expr {$y + 0.1}]
-        dict set spans $net [grow [expr {[dict exists $spans $net] ? [dict get $spans $net] : {}}] \
-            [expr {$y - 0.15}] [expr {$y + 0.15}]]
+        foreach key $keys tx $xs {
+            rect via2 [expr {$tx - 0.1}] [expr {$y - 0.1}] [expr {$tx + 0.1}] [expr {$y + 0.1}]
+            dict set spans $key [grow [expr {[dict exists $spans $key] ? [dict get $spans $key] : {}}] \
+                [expr {$y - 0.15}] [expr {$y + 0.15}]]
+        }
     }
-    foreach net $top_pins {
-        dict set spans $net [grow [dict get $spans $net] $ytop $ytop]
+    foreach key $top_pins {
+        dict set spans $key [grow [dict get $spans $key] $ytop $ytop]
     }
     # the two nets of a pair get tracks of the same length
     foreach pair $pairs {
@@ -583,31 +699,68 @@ proc sram_io::build {cell rows tracks top_pins pins {pairs {}}} {
         dict set spans $one $union
         dict set spans $other $union
     }
-    dict for {net span} $spans {
-        set tx [dict get $trackx $net]
+    dict for {key span} $spans {
+        set tx [dict get $trackx $key]
         rect metal3 [expr {$tx - 0.1}] [lindex $span 0] [expr {$tx + 0.1}] [lindex $span 1]
+    }
+
+    # metal4 bridges between the halves, in the overlap of the two tracks, 0.45 um apart
+    set bridges {}
+    dict for {key span} $spans {
+        if {[string match */r $key]} {
+            continue
+        }
+        if {![dict exists $spans $key/r] || $key in $joined} {
+            continue
+        }
+        lassign $span a b
+        lassign [dict get $spans $key/r] c d
+        set low [expr {max($a, $c) + 0.15}]
+        set high [expr {min($b, $d) - 0.15}]
+        if {$high < $low} {
+            error "$cell: the two tracks of $key do not overlap"
+        }
+        set y [snap [expr {($low + $high) / 2.0}]]
+        set step 0.45
+        while {[lsearch -exact [lmap other $bridges {expr {abs($other - $y) < 0.449}}] 1] >= 0} {
+            set y [snap [expr {$y + $step}]]
+            set step [expr {$step > 0 ? -$step - 0.45 : -$step + 0.45}]
+            if {$y < $low || $y > $high} {
+                error "$cell: no room for the bridge of $key"
+            }
+        }
+        lappend bridges $y
+        set x1 [dict get $trackx $key]
+        set x2 [dict get $trackx $key/r]
+        rect metal4 [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.1}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.1}]
+        foreach tx [list $x1 $x2] {
+            rect via3 [expr {$tx - 0.1}] [expr {$y - 0.1}] [expr {$tx + 0.1}] [expr {$y + 0.1}]
+        }
     }
 
     # pins: signals on their tracks, at the top end; rails on their first strap
     set places [dict create]
-    foreach net $pins {
-        set tx [dict get $trackx $net]
-        set y2 [lindex [dict get $spans $net] 1]
-        pin $net metal3 [expr {$tx - 0.1}] [expr {$y2 - 0.2}] [expr {$tx + 0.1}] $y2
-        dict set places $net [list metal3 [snap [expr {$tx - 0.1}]] [snap [expr {$y2 - 0.2}]] [snap [expr {$tx + 0.1}]] [snap $y2]]
+    foreach key $pins {
+        set net [string map {/r {}} $key]
+        set tx [dict get $trackx $key]
+        set y2 [lindex [dict get $spans $key] 1]
+        set place [lmap value [list [expr {$tx - 0.1}] [expr {$y2 - 0.2}] [expr {$tx + 0.1}] $y2] {format %.3f $value}]
+        pin $net metal3 {*}$place
+        dict set places $net [list metal3 {*}$place]
     }
     foreach row $rows {
         if {[dict get $row kind] in {pt nt}} {
             set net [dict get $row net]
             if {![dict exists $places $net]} {
                 set dy [dict get $row dy]
-                pin $net metal2 0 [expr {$dy - 0.15}] $width [expr {$dy + 0.15}]
-                dict set places $net [list metal2 0 [snap [expr {$dy - 0.15}]] $width [snap [expr {$dy + 0.15}]]]
+                set place [lmap value [list 0 [expr {$dy - 0.15}] $width [expr {$dy + 0.15}]] {format %.3f $value}]
+                pin $net metal2 {*}$place
+                dict set places $net [list metal2 {*}$place]
             }
         }
     }
 
-    dict set places _size [list $width $ytop]
+    dict set places size [list [format %.3f $width] [format %.3f $ytop]]
     save $cell
     return $places
 }
@@ -616,6 +769,18 @@ proc sram_io::build {cell rows tracks top_pins pins {pairs {}}} {
 
 proc sram_io::rows {devices names} {
     return [lmap name $names {device_row [dict get $devices $name]}]
+}
+
+proc sram_io::centred_rows {devices names} {
+    return [lmap name $names {centred [device_row [dict get $devices $name]]}]
+}
+
+proc sram_io::double_rows {devices names} {
+    set rows {}
+    foreach {left right} $names {
+        lappend rows [double_row [device_row [dict get $devices $left]] [device_row [dict get $devices $right]]]
+    }
+    return $rows
 }
 
 proc draw_write_driver {} {
@@ -631,20 +796,22 @@ proc draw_write_driver {} {
 
 proc draw_sense_amp {} {
     set devices [sram_io::read_devices sram_sense_amp]
+    set mirror {DL DLB DLB DL DN DP DP DN ON OP OP ON SN SP SP SN SQB SQ SQ SQB QM Q Q QM NB NQ NQ NB NM NO NO NM}
     set rows [list [sram_io::tap_row pt VSS]]
     lappend rows [sram_io::pair_row [dict get $devices XMIL] [dict get $devices XMIR]]
-    lappend rows {*}[sram_io::rows $devices {XMT XMRL XMRR XMEP XMT2 XMPL XMPR}]
-    lappend rows [sram_io::tap_row nt VDD]
-    lappend rows {*}[sram_io::rows $devices {XMEN XMNL XMNR XMHL XMHR XMSNN XMSPN}]
+    # second strap under the pair, so that DLB, like DL, runs beside VSS and not beside SAE
     lappend rows [sram_io::tap_row pt VSS]
-    lappend rows {*}[sram_io::rows $devices {XMSNP XMSPP XMB1 XMM1 XMM2 XMB2 XMQ2 XMO2 XMO1 XMQ1}]
+    lappend rows {*}[sram_io::centred_rows $devices {XMT XMEN}]
+    lappend rows {*}[sram_io::double_rows $devices {XMHL XMHR XMNL XMNR XMSNN XMSPN}]
     lappend rows [sram_io::tap_row nt VDD]
-    lappend rows {*}[sram_io::rows $devices {XMQ4 XMQ3 XMO4 XMO3 XMB3 XMB4 XMM4 XMM3}]
+    lappend rows {*}[sram_io::double_rows $devices {XMRL XMRR}]
+    lappend rows {*}[sram_io::centred_rows $devices {XMEP XMT2}]
+    lappend rows {*}[sram_io::double_rows $devices {XMPL XMPR XMSNP XMSPP XMB1 XMQ1 XMB2 XMQ2 XMM1 XMO1 XMM2 XMO2}]
+    lappend rows {*}[sram_io::double_rows $devices {XMB3 XMQ3 XMB4 XMQ4 XMM3 XMO3 XMM4 XMO4}]
     lappend rows [sram_io::tap_row pt VSS]
-    # Tracks mirror about the TAIL and T2 column, so each net of a pair has the same
-    # neighbours as its partner. SAE and SAEB switch in opposite directions and stay
-    # outside the rails, away from DN, DP, ON and OP.
-    set tracks {{SAE NQ NB} {SAEB NO NM} VSS {DL SN} {DN SQ} {ON QM} {TAIL T2} {OP Q} {DP SQB} {DLB SP} VDD}
-    set pairs {{DL DLB} {DN DP} {ON OP} {SN SP} {SQ SQB} {Q QM}}
-    return [sram_io::build sram_sense_amp $rows $tracks {DL DLB VDD VSS} {DL DLB SAE Q} $pairs]
+
+    # Left half of the tracks. The right half is its mirror image with each net's partner,
+    # so DN and DP, ON and OP, SN and SP see the same neighbours and the same lengths.
+    set columns {VSS {DL SAE T2 SQB NM} {TAIL SAEB SQ} {DN QM} {DP SN} {ON NB} OP VDD}
+    return [sram_io::build sram_sense_amp $rows $columns {DL DLB/r} {DL DLB/r SAE Q/r} {{DL DLB/r}} $mirror]
 }
