@@ -507,22 +507,16 @@ proc sram_io::place_row {row width} {
     return $merged
 }
 
-# Build a block from its rows: one metal3 track per net (columns is a list of track
-# columns from the left edge, each a list of nets that take it from top to bottom),
-# wells and ties, then the pins. The tracks run over the devices, so they set no width
-# beyond their count. With a mirror map the right half of the cell repeats the columns
-# flipped, carrying each net's partner; left rows use the left tracks, right rows the
-# right ones, centred rows both, and a net with tracks in both halves that no centred
-# row joins gets a metal4 bridge. The tracks of the nets in top_pins reach the upper
-# edge. Returns the pin places.
-proc sram_io::build {cell rows columns top_pins pins {pairs {}} {mirror {}}} {
+# Width that a block needs for its rows and its track columns.
+proc sram_io::need_width {rows plan} {
     variable pitch
     variable edge
-
-    # cell width
-    set count [llength $columns]
-    if {$mirror eq {}} {
+    set plan [dict merge {mirror {} centre {}} $plan]
+    set count [llength [dict get $plan columns]]
+    if {[dict get $plan mirror] eq {}} {
         set width [expr {0.2 + ($count - 1) * $pitch + 0.2}]
+    } elseif {[dict get $plan centre] ne {}} {
+        set width [expr {2 * (0.2 + ($count - 1) * $pitch) + 0.82}]
     } else {
         set width [expr {2 * (0.2 + ($count - 1) * $pitch) + 0.51}]
     }
@@ -530,8 +524,6 @@ proc sram_io::build {cell rows columns top_pins pins {pairs {}} {mirror {}}} {
         set place [expr {[dict exists $row place] ? [dict get $row place] : "left"}]
         if {$place eq "double"} {
             set need [expr {[row_width [dict get $row left]] + [row_width [dict get $row right]] + 2 * $edge + 0.3}]
-        } elseif {$place eq "centre"} {
-            set need [expr {[row_width $row] + 2 * $edge}]
         } elseif {[dict exists $row bbox]} {
             set need [expr {[row_width $row] + 2 * $edge}]
         } else {
@@ -539,14 +531,38 @@ proc sram_io::build {cell rows columns top_pins pins {pairs {}} {mirror {}}} {
         }
         set width [expr {max($width, $need)}]
     }
-    set width [snap [expr {ceil($width / 0.01 - 1e-6) * 0.01}]]
+    return [snap [expr {ceil($width / 0.01 - 1e-6) * 0.01}]]
+}
+
+# Build a block from its rows: one metal3 track per net, wells and ties, then the pins.
+# The plan holds:
+#   columns   track columns from the left edge, each a list of nets that take it from top to bottom
+#   mirror    net partners; the right half of the cell then repeats the columns flipped, with
+#             each net's partner. Left rows use the left tracks, right rows the right ones,
+#             centred rows both, and a net with tracks in both halves that no centred row
+#             joins gets a metal4 bridge.
+#   centre    nets of a track on the centre line, which both halves reach
+#   top_pins  tracks that reach the upper edge (NET for the left half, NET/r for the right)
+#   pins      tracks labelled as pins at their upper end
+#   pairs     pairs of tracks drawn at the same length
+#   width     a width to keep, so that blocks stacked together share their track places
+# The tracks run over the devices, so they set no width beyond their count. Returns the
+# pin places and the size.
+proc sram_io::build {cell rows plan} {
+    variable pitch
+    set plan [dict merge {mirror {} centre {} top_pins {} pins {} pairs {} width 0} $plan]
+    set mirror [dict get $plan mirror]
+    set width [expr {max([need_width $rows $plan], [dict get $plan width])}]
 
     set rows [stack [lmap row $rows {place_row $row $width}]]
 
-    # track places, key NET for the left half and NET/r for the right half
+    # track places, key NET for the left half, NET/r for the right half, NET/c on the centre line
     set trackx [dict create]
+    foreach net [dict get $plan centre] {
+        dict set trackx $net/c [snap [expr {$width / 2.0}]]
+    }
     set column 0
-    foreach nets $columns {
+    foreach nets [dict get $plan columns] {
         set x [snap [expr {0.2 + $column * $pitch}]]
         foreach net $nets {
             dict set trackx $net $x
@@ -663,6 +679,9 @@ proc sram_io::build {cell rows columns top_pins pins {pairs {}} {mirror {}}} {
         if {$side in {right both} && [dict exists $trackx $net/r]} {
             lappend keys $net/r
         }
+        if {$keys eq {} && [dict exists $trackx $net/c]} {
+            lappend keys $net/c
+        }
         if {$keys eq {}} {
             error "$cell: net $net has no track on the $side side"
         }
@@ -689,11 +708,19 @@ proc sram_io::build {cell rows columns top_pins pins {pairs {}} {mirror {}}} {
                 [expr {$y - 0.15}] [expr {$y + 0.15}]]
         }
     }
-    foreach key $top_pins {
+    foreach key [dict get $plan top_pins] {
         dict set spans $key [grow [dict get $spans $key] $ytop $ytop]
     }
+    # a track with one stub is lengthened to the minimum metal3 area
+    dict for {key span} $spans {
+        lassign $span y1 y2
+        if {$y2 - $y1 < 0.76} {
+            set low [expr {min(max(($y1 + $y2) / 2.0 - 0.38, 0.0), $ytop - 0.76)}]
+            dict set spans $key [list $low [expr {$low + 0.76}]]
+        }
+    }
     # the two nets of a pair get tracks of the same length
-    foreach pair $pairs {
+    foreach pair [dict get $plan pairs] {
         lassign $pair one other
         set union [grow [dict get $spans $one] {*}[dict get $spans $other]]
         dict set spans $one $union
@@ -707,7 +734,7 @@ proc sram_io::build {cell rows columns top_pins pins {pairs {}} {mirror {}}} {
     # metal4 bridges between the halves, in the overlap of the two tracks, 0.45 um apart
     set bridges {}
     dict for {key span} $spans {
-        if {[string match */r $key]} {
+        if {[string match */? $key]} {
             continue
         }
         if {![dict exists $spans $key/r] || $key in $joined} {
@@ -740,8 +767,8 @@ proc sram_io::build {cell rows columns top_pins pins {pairs {}} {mirror {}}} {
 
     # pins: signals on their tracks, at the top end; rails on their first strap
     set places [dict create]
-    foreach key $pins {
-        set net [string map {/r {}} $key]
+    foreach key [dict get $plan pins] {
+        set net [regsub {/[rc]$} $key {}]
         set tx [dict get $trackx $key]
         set y2 [lindex [dict get $spans $key] 1]
         set place [lmap value [list [expr {$tx - 0.1}] [expr {$y2 - 0.2}] [expr {$tx + 0.1}] $y2] {format %.3f $value}]
@@ -760,16 +787,12 @@ proc sram_io::build {cell rows columns top_pins pins {pairs {}} {mirror {}}} {
         }
     }
 
-    dict set places size [list [format %.3f $width] [format %.3f $ytop]]
+    dict set places _size [list [format %.3f $width] [format %.3f $ytop]]
     save $cell
     return $places
 }
 
 # CELLS
-
-proc sram_io::rows {devices names} {
-    return [lmap name $names {device_row [dict get $devices $name]}]
-}
 
 proc sram_io::centred_rows {devices names} {
     return [lmap name $names {centred [device_row [dict get $devices $name]]}]
@@ -783,35 +806,72 @@ proc sram_io::double_rows {devices names} {
     return $rows
 }
 
+# Rows and track plans of the two blocks. DL and DLB take the same tracks in both, so the
+# column's data lines can drop straight through the write driver onto the sense amplifier.
+
+proc sram_io::write_driver {} {
+    set devices [read_devices sram_write_driver]
+    set rows [double_rows $devices {XMLW XMRW XMLP XMRP XMLD XMRD}]
+    lappend rows {*}[centred_rows $devices XMDN]
+    lappend rows [tap_row pt VSS]
+    lappend rows {*}[centred_rows $devices {XMDP XMKL XMKR}]
+    lappend rows [tap_row nt VDD]
+    set plan [dict create \
+        columns {{VSS VDD} DL NL1 NL2 DN} \
+        mirror {DL DLB DLB DL NL1 NR1 NR1 NL1 NL2 NR2 NR2 NL2 DN D D DN} \
+        centre {WE PCH_N} \
+        top_pins {DL DLB/r} \
+        pins {DL DLB/r D/r WE/c PCH_N/c} \
+        pairs {{DL DLB/r}}]
+    return [list $rows $plan]
+}
+
+proc sram_io::sense_amp {} {
+    set devices [read_devices sram_sense_amp]
+    set rows [list [tap_row pt VSS]]
+    lappend rows [pair_row [dict get $devices XMIL] [dict get $devices XMIR]]
+    # second strap under the pair, so that DLB, like DL, runs beside VSS and not beside SAE
+    lappend rows [tap_row pt VSS]
+    lappend rows {*}[centred_rows $devices {XMT XMEN}]
+    lappend rows {*}[double_rows $devices {XMHL XMHR XMNL XMNR XMSNN XMSPN}]
+    lappend rows [tap_row nt VDD]
+    lappend rows {*}[double_rows $devices {XMRL XMRR}]
+    lappend rows {*}[centred_rows $devices {XMEP XMT2}]
+    lappend rows {*}[double_rows $devices {XMPL XMPR XMSNP XMSPP XMB1 XMQ1 XMB2 XMQ2 XMM1 XMO1 XMM2 XMO2}]
+    lappend rows {*}[double_rows $devices {XMB3 XMQ3 XMB4 XMQ4 XMM3 XMO3 XMM4 XMO4}]
+    lappend rows [tap_row pt VSS]
+
+    # The right half of the tracks is the mirror image of the left with each net's partner,
+    # so DN and DP, ON and OP, SN and SP see the same neighbours and the same lengths.
+    set plan [dict create \
+        columns {VSS {DL SAE T2 SQB NM} {TAIL SAEB SQ} {DN QM} {DP SN} {ON NB} OP VDD} \
+        mirror {DL DLB DLB DL DN DP DP DN ON OP OP ON SN SP SP SN SQB SQ SQ SQB QM Q Q QM NB NQ NQ NB NM NO NO NM} \
+        top_pins {DL DLB/r} \
+        pins {DL DLB/r SAE Q/r} \
+        pairs {{DL DLB/r}}]
+    return [list $rows $plan]
+}
+
+# Both blocks take the width of the wider one.
+proc sram_io::shared_width {} {
+    set width 0
+    foreach block {write_driver sense_amp} {
+        lassign [$block] rows plan
+        set width [expr {max($width, [need_width $rows $plan])}]
+    }
+    return $width
+}
+
 proc draw_write_driver {} {
-    set devices [sram_io::read_devices sram_write_driver]
-    set rows [sram_io::rows $devices {XMLW XMLP XMLD XMRW XMRP XMRD XMDN}]
-    lappend rows [sram_io::tap_row pt VSS]
-    lappend rows {*}[sram_io::rows $devices {XMDP XMKL XMKR}]
-    lappend rows [sram_io::tap_row nt VDD]
-    # data lines apart, each between a rail and an inner node
-    set tracks {VSS DL {NL1 NR1} {WE D} PCH_N DN {NL2 NR2} DLB VDD}
-    return [sram_io::build sram_write_driver $rows $tracks {DL DLB} {DL DLB D WE PCH_N} {{DL DLB}}]
+    set width [sram_io::shared_width]
+    lassign [sram_io::write_driver] rows plan
+    dict set plan width $width
+    return [sram_io::build sram_write_driver $rows $plan]
 }
 
 proc draw_sense_amp {} {
-    set devices [sram_io::read_devices sram_sense_amp]
-    set mirror {DL DLB DLB DL DN DP DP DN ON OP OP ON SN SP SP SN SQB SQ SQ SQB QM Q Q QM NB NQ NQ NB NM NO NO NM}
-    set rows [list [sram_io::tap_row pt VSS]]
-    lappend rows [sram_io::pair_row [dict get $devices XMIL] [dict get $devices XMIR]]
-    # second strap under the pair, so that DLB, like DL, runs beside VSS and not beside SAE
-    lappend rows [sram_io::tap_row pt VSS]
-    lappend rows {*}[sram_io::centred_rows $devices {XMT XMEN}]
-    lappend rows {*}[sram_io::double_rows $devices {XMHL XMHR XMNL XMNR XMSNN XMSPN}]
-    lappend rows [sram_io::tap_row nt VDD]
-    lappend rows {*}[sram_io::double_rows $devices {XMRL XMRR}]
-    lappend rows {*}[sram_io::centred_rows $devices {XMEP XMT2}]
-    lappend rows {*}[sram_io::double_rows $devices {XMPL XMPR XMSNP XMSPP XMB1 XMQ1 XMB2 XMQ2 XMM1 XMO1 XMM2 XMO2}]
-    lappend rows {*}[sram_io::double_rows $devices {XMB3 XMQ3 XMB4 XMQ4 XMM3 XMO3 XMM4 XMO4}]
-    lappend rows [sram_io::tap_row pt VSS]
-
-    # Left half of the tracks. The right half is its mirror image with each net's partner,
-    # so DN and DP, ON and OP, SN and SP see the same neighbours and the same lengths.
-    set columns {VSS {DL SAE T2 SQB NM} {TAIL SAEB SQ} {DN QM} {DP SN} {ON NB} OP VDD}
-    return [sram_io::build sram_sense_amp $rows $columns {DL DLB/r} {DL DLB/r SAE Q/r} {{DL DLB/r}} $mirror]
+    set width [sram_io::shared_width]
+    lassign [sram_io::sense_amp] rows plan
+    dict set plan width $width
+    return [sram_io::build sram_sense_amp $rows $plan]
 }
