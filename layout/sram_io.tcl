@@ -274,11 +274,14 @@ proc sram_io::device_row {device} {
     return $row
 }
 
-# Input pair of the sense amplifier in one row, dummy A A B B B B A A dummy. The
-# pairs of fingers share a drain, so every drain stripe is inside the row and both
-# sides see the same diffusion. The dummies share the tail stripe and have gate,
-# source and drain on TAIL.
-proc sram_io::pair_row {left right} {
+# Half of the input pair of the sense amplifier: one row of dummy, two fingers of one
+# device, two of the other, dummy. The two fingers of a device share their drain, so
+# every drain stripe is inside the row. The second row takes the devices in the other
+# order, which puts the pair on a common centroid and gives each device one end of a row
+# beside a dummy. The dummies share the tail stripes and have gate, source and drain on
+# TAIL. Gates of the first device (DL) are joined by vias above the row, those of the
+# second (DLB) below it.
+proc sram_io::pair_row {left right order} {
     variable stub_gap
     foreach key {model w l bulk} {
         if {[dict get $left $key] ne [dict get $right $key]} {
@@ -292,7 +295,7 @@ proc sram_io::pair_row {left right} {
     if {$finger < 1.28} {
         error "input pair fingers of $finger um leave no room for three stubs"
     }
-    set geometry [device [dict get $left model] $finger [dict get $left l] 10 1 1]
+    set geometry [device [dict get $left model] $finger [dict get $left l] 6 1 1]
     set row [new_row [dict get $geometry kind]]
     place_device row $geometry
     set stripes [dict get $geometry stripes]
@@ -305,45 +308,48 @@ proc sram_io::pair_row {left right} {
     set by [lindex $bottoms 0 1]
     lassign [lindex $stripes 0] - sy1 sy2
     set middle [expr {($sy1 + $sy2) / 2.0}]
+    if {$order eq "left first"} {
+        set first {1 2}
+        set second {3 4}
+    } else {
+        set first {3 4}
+        set second {1 2}
+    }
 
-    # gate bars
-    foreach {from to} {1 2 3 6 7 8} {
+    # gate bars, with vias on the left device's upper bar and the right device's lower bar
+    foreach {from to} {1 2 3 4} {
         gate_pad row [lindex $tx $from] [lindex $tx $to] $ty top
         gate_pad row [lindex $bx $from] [lindex $bx $to] $by bottom
     }
-    foreach {from to} {1 2 7 8} {
-        add_via1 row [expr {([lindex $tx $from] + [lindex $tx $to]) / 2.0}] $ty
-    }
-    foreach {from to} {3 4 5 6} {
-        add_via1 row [expr {([lindex $bx $from] + [lindex $bx $to]) / 2.0}] $by
-    }
+    lassign $first from to
+    set xl [expr {([lindex $tx $from] + [lindex $tx $to]) / 2.0}]
+    add_via1 row $xl $ty
+    lassign $second from to
+    set xr [expr {([lindex $bx $from] + [lindex $bx $to]) / 2.0}]
+    add_via1 row $xr $by
 
     # dummy gates tied to their outer stripes
-    foreach {gate stripe} {0 0 9 10} {
+    foreach {gate stripe} {0 0 5 6} {
         set sx [lindex $x $stripe]
         gate_pad row [lindex $tx $gate] [lindex $tx $gate] $ty top
         gate_pad row [lindex $bx $gate] [lindex $bx $gate] $by bottom
         add_paint row metal1 [expr {$sx - 0.13}] [expr {$by - 0.25}] [expr {$sx + 0.13}] [expr {$ty + 0.25}]
     }
 
-    # drain and tail stubs, each across the whole row so both sides carry the same metal
+    # drain and tail stubs, each across the whole row
     set yn [expr {$middle + $stub_gap}]
     set yp [expr {$middle - $stub_gap}]
-    foreach stripe {2 8} {
-        stripe_via row [lindex $stripes $stripe] $yn
-    }
-    foreach stripe {4 6} {
-        stripe_via row [lindex $stripes $stripe] $yp
-    }
-    foreach stripe {0 1 3 5 7 9 10} {
+    stripe_via row [lindex $stripes [lindex $first 1]] $yn
+    stripe_via row [lindex $stripes [lindex $second 1]] $yp
+    foreach stripe {0 1 3 5 6} {
         stripe_via row [lindex $stripes $stripe] $middle
     }
     set span [list [lindex $x 0] [lindex $x end]]
-    add_hline row [dict get $left gate] $ty 0.1 $span
+    add_hline row [dict get $left gate] $ty 0.1 $xl
     add_hline row [dict get $left drain] $yn 0.1 $span
     add_hline row [dict get $left source] $middle 0.1 $span
     add_hline row [dict get $right drain] $yp 0.1 $span
-    add_hline row [dict get $right gate] $by 0.1 $span
+    add_hline row [dict get $right gate] $by 0.1 $xr
     return [centred $row]
 }
 
@@ -829,7 +835,8 @@ proc sram_io::write_driver {} {
 proc sram_io::sense_amp {} {
     set devices [read_devices sram_sense_amp]
     set rows [list [tap_row pt VSS]]
-    lappend rows [pair_row [dict get $devices XMIL] [dict get $devices XMIR]]
+    lappend rows [pair_row [dict get $devices XMIL] [dict get $devices XMIR] "left first"]
+    lappend rows [pair_row [dict get $devices XMIL] [dict get $devices XMIR] "right first"]
     # second strap under the pair, so that DLB, like DL, runs beside VSS and not beside SAE
     lappend rows [tap_row pt VSS]
     lappend rows {*}[centred_rows $devices {XMT XMEN}]
