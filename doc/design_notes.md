@@ -102,3 +102,98 @@ is lower than the half-cell estimate because the smaller lobe of each sample is 
   else, and sign-off refuses a sampled row whose runs all print the same, since it cannot show
   that mismatch acted. The pattern benches now also print `split_mv`, the smallest split of the
   bit 0 data lines at SAE over all reads, signed towards the expected bit.
+
+## Write driver and sense amplifier layout
+
+`layout/sram_io.tcl` draws `sram_write_driver` and `sram_sense_amp` in Magic with the kit's
+device generators. `draw_write_driver` and `draw_sense_amp` each build their cell in Magic's
+working directory and return the pin places. Each device takes its `w` and `l` from the leaf's
+schematic at build time. A device wider than 2 um is split into fingers of at most 2 um. Devices
+are stacked in rows, each placed from the generated cell's own geometry, so a change of size
+moves the rows and keeps the rules. Every terminal leaves its row on a Metal2 stub at a height of
+its own and ends on a vertical Metal3 track of its net. The tracks run over the devices.
+
+Both cells are drawn as two mirrored halves. A row holds a device on the left and its partner
+(XMNL and XMNR, XMB1 and XMQ1, XMLW and XMRW) flipped on the right. The right half of the tracks
+is the mirror image of the left with each net's partner (DN and DP, ON and OP, SN and SP). Devices
+without a partner (XMT, XMEN, XMEP, XMT2, the data inverter and the keepers) sit on the centre
+line and reach the tracks of both halves. ON, OP, SQ and SQB are joined across the halves by
+Metal4 bridges. Each cell ties its substrate with p-tap straps on VSS and each n-well with n-tap
+straps on VDD. The straps carry Metal1 and Metal2 across the full width.
+
+| Cell | Width (um) | Height (um) | Area (um2) | Devices |
+|---|---|---|---|---|
+| sram_write_driver | 6.65 | 12.79 | 85.1 | 10 |
+| sram_sense_amp | 6.65 | 39.40 | 262.4 | 34 and 4 dummies |
+
+Both cells take the width of the wider one, so DL and DLB sit on the same tracks in each and the
+column's data lines can run straight down through the write driver onto the sense amplifier.
+Coordinates are from each cell's lower left corner.
+
+| Cell | Pin | Layer | Rectangle (um) |
+|---|---|---|---|
+| both | DL | Metal3 | 0.51 to 0.71, top edge down 0.2 |
+| both | DLB | Metal3 | 5.94 to 6.14, top edge down 0.2 |
+| sram_write_driver | WE | Metal3 | 3.225 to 3.425, 12.59 to 12.79 |
+| sram_write_driver | PCH_N | Metal3 | 3.225 to 3.425, 10.92 to 11.12 |
+| sram_write_driver | D | Metal3 | 4.71 to 4.91, 8.89 to 9.09 |
+| sram_write_driver | VSS | Metal2 | full width, 5.55 to 5.85 |
+| sram_write_driver | VDD | Metal2 | full width, 0.33 to 0.63 |
+| sram_sense_amp | SAE | Metal3 | 0.51 to 0.71, 32.72 to 32.92 |
+| sram_sense_amp | Q | Metal3 | 5.12 to 5.32, 9.98 to 10.18 |
+| sram_sense_amp | VSS | Metal2 | full width, 39.08 to 39.38 (also straps at 33.24 to 33.54 and 0.02 to 0.32) |
+| sram_sense_amp | VDD | Metal2 | full width, 24.01 to 24.31 |
+
+The signal pins are the upper ends of their tracks. The sense amplifier has three VSS straps and
+the write driver one of each rail. Every strap is joined inside its cell.
+
+### Input pair
+
+XMIL and XMIR are drawn as four fingers each, at a quarter of their width (1.5 um for 6.0 um), in
+two rows of six fingers: dummy, A A, B B, dummy over dummy, B B, A A, dummy. The two fingers of
+one device share their drain, so every drain stripe is inside a row and DN and DP see the same
+diffusion. The second row takes the devices in the other order, which puts the pair on a common
+centroid in both directions and gives each device one end beside a dummy. The dummies share the
+tail stripes and have gate, source and drain on TAIL, so LVS drops them. A's gates are joined by
+vias above each row and B's below it, and a VSS strap lies both above and below the pair, so DL
+and DLB have the same neighbours. The drawing stops with an error if a finger would be shorter
+than 1.28 um, since three stubs then no longer fit in a stripe.
+
+### Results
+
+From a `signoff run` of a scratch analog configuration (drc, lvs and pex) on the extracted
+layout, capacitance only:
+
+| Cell | DRC (kit KLayout deck) | LVS | Wiring (fF) | DL (fF) | DLB (fF) |
+|---|---|---|---|---|---|
+| sram_write_driver | no violation | 10 devices and 7 ports match | 17.0 | 4.43 | 4.59 |
+| sram_sense_amp | no violation | 34 devices and 6 ports match | 112.4 | 5.64 | 5.75 |
+
+DL and DLB are the total wiring capacitance on each net inside the cell, to every other net.
+Gate and junction capacitance is not included. In the sense amplifier, the wiring on the nets of
+each pair agrees within 2 %: DN 13.31 and DP 13.06 fF, ON and OP 14.99 fF each, SN 9.91 and SP
+9.81 fF. DL and DLB couple 1.48 and 1.49 fF to TAIL. Antenna rules were not run. The same two
+cells were also drawn from copies of the schematics with other sizes (input pair 7.2 um, latch
+PMOS 3.0/0.35, stacks 1.4 um, keepers 0.2 um) and passed DRC and LVS unchanged.
+
+### Failures met
+
+- **Every PMOS of the sense amplifier extracted as a thick-oxide device.** The geometry reader took
+  Magic's internal unit as 5 nm, but Magic saves a cell at the coarsest scale that holds it, and the
+  cells of the 0.3 um latch devices were saved at 10 nm. Those devices were placed 0.4 um off and
+  overlapped their neighbours, and Magic's GDS output grew a ThickGateOx over the n-well. The reader
+  now takes the scale from each file.
+- **Minimum metal area (M1.d, M2.d) failed on 36 shapes.** Via pads on short diffusion stripes and
+  stubs whose track lay right above the terminal were below 0.09 and 0.144 um2. Stripe metal now
+  reaches 0.36 um below each via top, stubs are at least 0.76 um long, and a track with one stub is
+  0.76 um long.
+- **The first sense amplifier was one column of devices and badly unbalanced.** With a single set
+  of tracks, ON carried 11.8 fF and OP 14.5 fF of wiring, SN 9.1 fF and SP 12.2 fF, mostly from
+  their neighbours (OP ran 5.3 fF beside VDD). It was also 61.6 um tall. Drawing the two halves as
+  mirror images balanced every pair and brought the height to 39.4 um.
+- **DLB coupled 0.56 fF to SAE.** Under a one-row input pair, DLB's stub ran beside the gate stub of
+  XMT, while DL's ran beside the VSS strap. A second VSS strap under the pair brought it to
+  0.01 fF.
+- **DL coupled 0.79 fF to TAIL and DLB 0.56 fF.** In the one-row pattern A A B B B B A A, only A had
+  fingers beside the dummies, whose gates are on TAIL. The two-row pattern above gives each device
+  one end, which brought both to 1.48 fF, at about 1 fF more wiring on each data line.
