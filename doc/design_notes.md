@@ -116,9 +116,9 @@ its own and ends on a vertical Metal3 track of its net. The tracks run over the 
 Both cells are drawn as two mirrored halves. A row holds a device on the left and its partner
 (XMNL and XMNR, XMB1 and XMQ1, XMLW and XMRW) flipped on the right. The right half of the tracks
 is the mirror image of the left with each net's partner (DN and DP, ON and OP, SN and SP). Devices
-without a partner (XMT, XMEN, XMEP, XMT2, the data inverter and the keepers) sit on the centre
-line and reach the tracks of both halves. ON, OP, SQ and SQB are joined across the halves by
-Metal4 bridges. Each cell ties its substrate with p-tap straps on VSS and each n-well with n-tap
+without a partner (XMT, XMEN, XMEP, XMT2 and the data inverter) and the cross-coupled keepers sit
+on the centre line and reach the tracks of both halves. ON, OP, SQ and SQB are joined across the
+halves by Metal4 bridges. Each cell ties its substrate with p-tap straps on VSS and each n-well with n-tap
 straps on VDD. The straps carry Metal1 and Metal2 across the full width.
 
 | Cell | Width (um) | Height (um) | Area (um2) | Devices |
@@ -132,13 +132,15 @@ Coordinates are from each cell's lower left corner.
 
 | Cell | Pin | Layer | Rectangle (um) |
 |---|---|---|---|
-| both | DL | Metal3 | 0.51 to 0.71, top edge down 0.2 |
-| both | DLB | Metal3 | 5.94 to 6.14, top edge down 0.2 |
+| sram_write_driver | DL | Metal3 | 0.51 to 0.71, 12.59 to 12.79 |
+| sram_write_driver | DLB | Metal3 | 5.94 to 6.14, 12.59 to 12.79 |
 | sram_write_driver | WE | Metal3 | 3.225 to 3.425, 12.59 to 12.79 |
 | sram_write_driver | PCH_N | Metal3 | 3.225 to 3.425, 10.92 to 11.12 |
 | sram_write_driver | D | Metal3 | 4.71 to 4.91, 8.89 to 9.09 |
 | sram_write_driver | VSS | Metal2 | full width, 5.55 to 5.85 |
 | sram_write_driver | VDD | Metal2 | full width, 0.33 to 0.63 |
+| sram_sense_amp | DL | Metal3 | 0.51 to 0.71, 39.20 to 39.40 |
+| sram_sense_amp | DLB | Metal3 | 5.94 to 6.14, 39.20 to 39.40 |
 | sram_sense_amp | SAE | Metal3 | 0.51 to 0.71, 32.72 to 32.92 |
 | sram_sense_amp | Q | Metal3 | 5.12 to 5.32, 9.98 to 10.18 |
 | sram_sense_amp | VSS | Metal2 | full width, 39.08 to 39.38 (also straps at 33.24 to 33.54 and 0.02 to 0.32) |
