@@ -1,6 +1,6 @@
 namespace eval sram_io {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable unit 0.005         ;# Magic internal unit in um
+    variable unit 0.005         ;# drawing grid in um
     variable pitch 0.41         ;# metal3 track pitch
     variable stub_gap 0.42      ;# metal2 stub centres inside one row
     variable row_gap 0.52       ;# metal2 stub centres across rows, so shared tracks keep their end gap
