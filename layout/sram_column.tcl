@@ -1,0 +1,332 @@
+# Run with: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sram_column.tcl
+# Writes build/layout/<cell>.gds for sram_cell, sram_precharge, sram_colmux, sram_column and,
+# when layout/sram_io.tcl is present, sram_column_io.
+
+set layout_dir [file dirname [file normalize [info script]]]
+set root [file dirname $layout_dir]
+if {[info exists env(LAYOUT_OUT)]} {
+    set out_dir $env(LAYOUT_OUT)
+} else {
+    set out_dir $root/build/layout
+}
+file mkdir $out_dir
+cd $out_dir
+units microns
+drc off
+snap internal
+
+# SIZES FROM THE SCHEMATIC
+
+# Returns instance -> {model w l} for every MOS line of a leaf, so the layout never holds a size.
+proc read_sizes {cell} {
+    global root
+    set sizes [dict create]
+    set file [open $root/cells/$cell.spice]
+    foreach line [split [read $file] "\n"] {
+        if {![regexp -nocase {^(X\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_lv_[np]mos)\s+(.*)$} $line -> name model params]} {
+            continue
+        }
+        regexp -nocase {\mw=([0-9.]+)u} $params -> w
+        regexp -nocase {\ml=([0-9.]+)u} $params -> l
+        dict set sizes [string toupper $name] [list $model $w $l]
+    }
+    close $file
+    if {[dict size $sizes] == 0} {error "no devices read from cells/$cell.spice"}
+    return $sizes
+}
+
+# DEVICES
+
+# Generates one device with the kit's generator and records its geometry in its own coordinates:
+# bbox, diffusion, poly, the left and right diffusion contacts and any gate contacts.
+proc device {sizes name args} {
+    global geometry
+    lassign [dict get $sizes $name] model w l
+    set options [dict create nf 1 m 1 guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0]
+    set options [dict merge $options $args]
+    set cell [magic::gencell_makecell sg13g2::$model w $w l $l {*}$options]
+    if {[info exists geometry($cell)]} {return $cell}
+
+    set current [cellname list self]
+    load $cell
+    select top cell
+    set bbox [box values]
+    lassign $bbox x1 y1 x2 y2
+    if {$model eq "sg13_lv_nmos"} {set diff ndiff; set contact ndc} else {set diff pdiff; set contact pdc}
+    set g [dict create bbox $bbox w $w l $l]
+    box values $x1 $y1 0 $y2
+    select area $contact
+    dict set g left [select bbox]
+    box values 0 $y1 $x2 $y2
+    select area $contact
+    dict set g right [select bbox]
+    box values $x1 $y1 $x2 $y2
+    select area $diff
+    dict set g diff [select bbox]
+    select area poly
+    dict set g poly [select bbox]
+    box values $x1 0 $x2 $y2
+    select area pc
+    dict set g top [select bbox]
+    box values $x1 $y1 $x2 0
+    select area pc
+    dict set g bottom [select bbox]
+    select clear
+    set geometry($cell) $g
+    load $current
+    return $cell
+}
+
+proc geo {cell key} {
+    global geometry
+    return [dict get $geometry($cell) $key]
+}
+
+proc center {box} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+proc width {box} {return [expr {[lindex $box 2] - [lindex $box 0]}]}
+
+# Places a device with its own origin at x y; returns the offset for its geometry.
+proc place {cell x y} {
+    lassign [geo $cell bbox] x1 y1
+    box values [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x1}] [expr {$y + $y1}]
+    getcell $cell
+    return [list $x $y]
+}
+
+proc at {cell key offset} {
+    lassign [geo $cell $key] x1 y1 x2 y2
+    lassign $offset dx dy
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+# PAINT
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+# A wire along a centreline, squared off half a width beyond each end.
+proc wire {layer width x1 y1 x2 y2} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# Via1 with its Metal2 ends along y, for a vertical track, and its Metal1 ends along x.
+proc via1 {x y {m1_width 0.30} {m1_height 0.22}} {
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m1 [expr {$x - $m1_width / 2.0}] [expr {$y - $m1_height / 2.0}] [expr {$x + $m1_width / 2.0}] [expr {$y + $m1_height / 2.0}]
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+}
+
+# Via2 with Metal2 and Metal3 pads large enough for the minimum area of a lone pad.
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.15}] [expr {$x + 0.19}] [expr {$y + 0.15}]
+}
+
+# Substrate tie (p+ in the substrate) or well tie (n+ in the n-well). The diffusion is at
+# least 0.36 um square, so that a tie alone meets the minimum Activ and pSD areas.
+proc tap {kind x y length {height 0.36}} {
+    set h [expr {max($length, 0.36) / 2.0}]
+    set v [expr {$height / 2.0}]
+    if {$kind eq "p"} {set contact psc; set diff psd} else {set contact nsc; set diff nsd}
+    rect $diff [expr {$x - $h}] [expr {$y - $v}] [expr {$x + $h}] [expr {$y + $v}]
+    rect $contact [expr {$x - $h + 0.07}] [expr {$y - 0.08}] [expr {$x + $h - 0.07}] [expr {$y + 0.08}]
+    rect m1 [expr {$x - $h}] [expr {$y - $v}] [expr {$x + $h}] [expr {$y + $v}]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+proc start_cell {name} {
+    load $name -silent
+    select top cell
+    erase *
+    select area
+    delete
+    box values 0 0 0 0
+}
+
+proc write_cell {name} {
+    global out_dir
+    gds write $out_dir/$name.gds
+}
+
+# COLUMN TRACKS
+
+# Metal2 tracks that every tile of the column shares, at the pitch that keeps Metal2 apart.
+set track_pitch 0.45
+set rail 0.30
+
+# CELL TILE
+
+proc draw_cell {} {
+    global track_pitch rail tile
+    set sizes [read_sizes sram_cell]
+    set access_q [device $sizes XMAQ botc 1]
+    set access_qb [device $sizes XMAQB botc 1]
+    set down_q [device $sizes XMDQ]
+    set down_qb [device $sizes XMDQB]
+    set up_q [device $sizes XMUQ]
+    set up_qb [device $sizes XMUQB]
+
+    # Horizontal plan: tracks VSS and BL, then access, pull-down, pull-down, access, then BLB,
+    # VSS_CELL and VDD. A riser for Q and QB runs in the gap beside each pull-down, and the
+    # VSS_CELL drop in the gap between them.
+    set gap 0.56
+    set x_vss 0.25
+    set x_bl [expr {$x_vss + $track_pitch}]
+    set x_aq [expr {$x_bl + 0.5}]
+    set half_down [expr {max(-[lindex [geo $down_q bbox] 0], -[lindex [geo $up_q bbox] 0])}]
+    set x_dq [expr {$x_aq + [lindex [geo $access_q bbox] 2] + $gap + $half_down}]
+    set middle [expr {max([lindex [geo $down_q bbox] 2] + $gap / 2.0, [lindex [geo $up_q bbox] 2] + 0.12)}]
+    set x_mid [expr {$x_dq + $middle}]
+    set x_dqb [expr {$x_mid + $middle}]
+    set half_down_b [expr {max([lindex [geo $down_qb bbox] 2], [lindex [geo $up_qb bbox] 2])}]
+    set x_aqb [expr {$x_dqb + $half_down_b + $gap - [lindex [geo $access_qb bbox] 0]}]
+    set x_blb [expr {$x_aqb + 0.5}]
+    set x_vct [expr {$x_blb + $track_pitch}]
+    set x_vdt [expr {$x_vct + $track_pitch}]
+    set tile_width [expr {$x_vdt + 0.25}]
+
+    # Vertical plan: VSS_CELL rail on the lower edge, the wordline contacts, the NMOS row, a
+    # channel with the two cross-coupling wires, the PMOS row, and VDD on the upper edge.
+    set y_floor [expr {$rail / 2.0 + 0.18}]
+    set y_nb 0
+    foreach cell [list $access_q $access_qb $down_q $down_qb] {
+        set below [expr {[lindex [geo $cell diff] 1] - [lindex [geo $cell bbox] 1]}]
+        set y_nb [expr {max($y_nb, $y_floor + $below - [lindex [geo $cell diff] 1])}]
+    }
+    set y_ntop [expr {$y_nb + max([lindex [geo $down_q diff] 3], [lindex [geo $access_q diff] 3])}]
+    set y_q [expr {$y_ntop + 0.25}]
+    set y_qb [expr {$y_q + 0.36}]
+    set y_pbot [expr {max($y_ntop + 0.62, $y_qb + 0.25)}]
+    set y_pb [expr {$y_pbot - [lindex [geo $up_q diff] 1]}]
+    set y_ptop [expr {$y_pb + [lindex [geo $up_q diff] 3]}]
+    set y_pbox [expr {$y_pb + [lindex [geo $up_q bbox] 3]}]
+    set height [expr {max($y_pbox + 0.18 + $rail / 2.0, $y_ptop + 0.21 + 0.15)}]
+    set height [expr {ceil($height * 100.0 - 1e-6) / 100.0}]
+
+    start_cell sram_cell
+
+    # devices
+    set o_aq [place $access_q $x_aq $y_nb]
+    set o_dq [place $down_q $x_dq $y_nb]
+    set o_dqb [place $down_qb $x_dqb $y_nb]
+    set o_aqb [place $access_qb $x_aqb $y_nb]
+    set o_uq [place $up_q $x_dq $y_pb]
+    set o_uqb [place $up_qb $x_dqb $y_pb]
+
+    # joined gates of each inverter
+    foreach down [list $down_q $down_qb] up [list $up_q $up_qb] x [list $x_dq $x_dqb] {
+        set lg [expr {min([geo $down l], [geo $up l])}]
+        set y1 [expr {$y_nb + [lindex [geo $down poly] 3] - 0.01}]
+        set y2 [expr {$y_pb + [lindex [geo $up poly] 1] + 0.01}]
+        rect poly [expr {$x - $lg / 2.0}] $y1 [expr {$x + $lg / 2.0}] $y2
+    }
+
+    # cross-coupling: Q to the QB inverter's gate, QB to the Q inverter's gate
+    lassign [center [at $access_q right $o_aq]] x_aqr y_nc
+    lassign [center [at $down_q left $o_dq]] x_dql
+    lassign [center [at $down_q right $o_dq]] x_dqr
+    lassign [center [at $down_qb left $o_dqb]] x_dqbl
+    lassign [center [at $down_qb right $o_dqb]] x_dqbr
+    lassign [center [at $access_qb left $o_aqb]] x_aqbl
+    lassign [center [at $up_q left $o_uq]] x_uql y_pc
+    lassign [center [at $up_q right $o_uq]] x_uqr
+    lassign [center [at $up_qb left $o_uqb]] x_uqbl
+    lassign [center [at $up_qb right $o_uqb]] x_uqbr
+    set x_rq [expr {($x_aqr + $x_dql) / 2.0}]
+    set x_rqb [expr {($x_dqbr + $x_aqbl) / 2.0}]
+
+    wire m1 0.16 $x_aqr $y_nc $x_dql $y_nc
+    wire m1 0.16 $x_rq $y_nc $x_rq $y_pc
+    wire m1 0.16 $x_rq $y_pc $x_uql $y_pc
+    wire m1 0.16 $x_rq $y_q $x_dqb $y_q
+    gate_contact $x_dqb $y_q
+
+    wire m1 0.16 $x_dqbr $y_nc $x_aqbl $y_nc
+    wire m1 0.16 $x_rqb $y_nc $x_rqb $y_pc
+    wire m1 0.16 $x_rqb $y_pc $x_uqbr $y_pc
+    wire m1 0.16 $x_dq $y_qb $x_rqb $y_qb
+    gate_contact $x_dq $y_qb
+
+    # VSS_CELL drop and rail
+    wire m1 0.16 $x_dqr $y_nc $x_dqbl $y_nc
+    wire m1 0.26 $x_mid $y_nc $x_mid 0
+    rect m1 [expr {$x_vss + 0.45}] [expr {-$rail / 2.0}] [expr {$x_vct + 0.15}] [expr {$rail / 2.0}]
+    via1 $x_vct 0
+
+    # VDD rise, rail and well tie
+    wire m1 0.16 $x_uqr $y_pc $x_uqbl $y_pc
+    wire m1 0.26 $x_mid $y_pc $x_mid $height
+    rect m1 0.1 [expr {$height - $rail / 2.0}] [expr {$x_vdt + 0.15}] [expr {$height + $rail / 2.0}]
+    tap n [expr {$x_mid}] $height [expr {$x_vdt - $x_bl - 0.6}] $rail
+    via1 $x_vdt $height
+    set well_bottom [expr {$y_pbot - 0.31}]
+    rect nwell 0 $well_bottom $tile_width [expr {$height + 0.15 + 0.31}]
+
+    # substrate tie on the lower edge, under the VSS track
+    tap p $x_vss 0 0.46 0.46
+    via1 $x_vss 0
+
+    # bitlines
+    lassign [center [at $access_q left $o_aq]] x_aql
+    lassign [center [at $access_qb right $o_aqb]] x_aqbr
+    wire m1 0.16 $x_bl $y_nc $x_aql $y_nc
+    via1 $x_bl $y_nc
+    wire m1 0.16 $x_aqbr $y_nc $x_blb $y_nc
+    via1 $x_blb $y_nc
+
+    # wordline
+    lassign [center [at $access_q bottom $o_aq]] x_wq y_wl
+    lassign [center [at $access_qb bottom $o_aqb]] x_wqb
+    # The stack sits below the contact, so the pad keeps the generator's spacing to the diffusion contacts.
+    foreach x [list $x_wq $x_wqb] {
+        rect m1 [expr {$x - 0.17}] [expr {$y_wl - 0.22}] [expr {$x + 0.17}] [expr {$y_wl + 0.08}]
+        via1 $x [expr {$y_wl - 0.07}]
+        via2 $x [expr {$y_wl - 0.07}]
+    }
+    set y_wl [expr {$y_wl - 0.07}]
+    rect m3 0 [expr {$y_wl - 0.15}] $tile_width [expr {$y_wl + 0.15}]
+
+    # tracks
+    foreach x [list $x_vss $x_bl $x_blb $x_vct $x_vdt] {
+        rect m2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $height
+    }
+
+    # ports
+    pin BL m2 [expr {$x_bl - 0.1}] [expr {$height / 2.0}] [expr {$x_bl + 0.1}] [expr {$height / 2.0 + 0.2}]
+    pin BLB m2 [expr {$x_blb - 0.1}] [expr {$height / 2.0}] [expr {$x_blb + 0.1}] [expr {$height / 2.0 + 0.2}]
+    pin WL m3 [expr {$x_mid - 0.1}] [expr {$y_wl - 0.15}] [expr {$x_mid + 0.1}] [expr {$y_wl + 0.15}]
+    pin Q m1 [expr {$x_rq - 0.08}] [expr {$y_nc + 0.2}] [expr {$x_rq + 0.08}] [expr {$y_nc + 0.36}]
+    pin QB m1 [expr {$x_rqb - 0.08}] [expr {$y_nc + 0.2}] [expr {$x_rqb + 0.08}] [expr {$y_nc + 0.36}]
+    pin VDD m2 [expr {$x_vdt - 0.1}] [expr {$height / 2.0}] [expr {$x_vdt + 0.1}] [expr {$height / 2.0 + 0.2}]
+    pin VSS_CELL m2 [expr {$x_vct - 0.1}] [expr {$height / 2.0}] [expr {$x_vct + 0.1}] [expr {$height / 2.0 + 0.2}]
+    pin VSS m2 [expr {$x_vss - 0.1}] [expr {$height / 2.0}] [expr {$x_vss + 0.1}] [expr {$height / 2.0 + 0.2}]
+
+    property FIXED_BBOX "0 0 [magic::u2i $tile_width] [magic::u2i $height]"
+    write_cell sram_cell
+    set tile [dict create width $tile_width height $height x_vss $x_vss x_bl $x_bl x_blb $x_blb \
+        x_vct $x_vct x_vdt $x_vdt y_wl $y_wl]
+}
+
+# Poly contact on a joined gate, with its Metal1 pad.
+proc gate_contact {x y} {
+    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.08}]
+}
+
+draw_cell
+puts "sram_cell tile [dict get $tile width] x [dict get $tile height] um"
+quit -noprompt
