@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCES := checkerboard access_low access_high solid_low solid_high write power standby smoke
 STIMULI := $(SEQUENCES:%=build/stim/%.spice)
 
-.PHONY: all stimulus pytest signoff test checkerboard leakage pending clean
+.PHONY: all stimulus layout pytest signoff test checkerboard leakage pending clean
 
 all: stimulus
 
@@ -11,6 +11,18 @@ stimulus: $(STIMULI)
 
 build/stim/%.spice: sram/stimulus.py
 	$(PYTHON) -m sram.stimulus $* --out build/stim/$*
+
+# LAYOUT
+# The drawn column's LVS schematic is its netlist without the estimated wire loads, which the
+# extraction replaces.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/sram_column.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sram_column.tcl </dev/null
+
+build/layout/sram_column.spice: netlist/sram_column.spice
+	mkdir -p build/layout
+	sed '/^C/d' $< > $@
 
 # MAIN JOB
 checkerboard: stimulus

@@ -314,7 +314,6 @@ proc draw_cell {} {
     pin VSS_CELL m2 [expr {$x_vct - 0.1}] [expr {$height / 2.0}] [expr {$x_vct + 0.1}] [expr {$height / 2.0 + 0.2}]
     pin VSS m2 [expr {$x_vss - 0.1}] [expr {$height / 2.0}] [expr {$x_vss + 0.1}] [expr {$height / 2.0 + 0.2}]
 
-    property FIXED_BBOX "0 0 [magic::u2i $tile_width] [magic::u2i $height]"
     write_cell sram_cell
     set tile [dict create width $tile_width height $height x_vss $x_vss x_bl $x_bl x_blb $x_blb \
         x_vct $x_vct x_vdt $x_vdt y_wl $y_wl]
@@ -327,6 +326,232 @@ proc gate_contact {x y} {
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.08}]
 }
 
+# PRECHARGE TILE
+
+# Three PMOS in a row in one well: precharge BL, equalize, precharge BLB, gates joined below on
+# PCH_N, VDD on the upper edge. The lower edge meets the last cell tile's VSS_CELL rail and half
+# substrate tie, so the first Metal1 sits 0.41 um above it.
+proc draw_precharge {} {
+    global track_pitch rail tile precharge
+    set sizes [read_sizes sram_precharge]
+    set left [device $sizes XMPBL botc 1]
+    set middle [device $sizes XMEQ botc 1]
+    set right [device $sizes XMPBLB botc 1]
+    set x_bl [dict get $tile x_bl]
+    set x_blb [dict get $tile x_blb]
+    set x_vdt [dict get $tile x_vdt]
+    set tile_width [dict get $tile width]
+
+    set gap 0.3
+    set x_left [expr {$x_bl + 0.55 - [lindex [geo $left bbox] 0]}]
+    set x_middle [expr {$x_left + [lindex [geo $left bbox] 2] + $gap - [lindex [geo $middle bbox] 0]}]
+    set x_right [expr {$x_middle + [lindex [geo $middle bbox] 2] + $gap - [lindex [geo $right bbox] 0]}]
+    if {$x_right + [lindex [geo $right bbox] 2] > $x_blb - 0.3} {error "precharge devices do not fit between the bitlines"}
+
+    set y_gate 0.57
+    set y_row 0
+    foreach cell [list $left $middle $right] {
+        lassign [center [geo $cell bottom]] x y
+        set y_row [expr {max($y_row, $y_gate - $y)}]
+    }
+    set y_row [expr {$y_gate - [lindex [center [geo $left bottom]] 1]}]
+    set y_ptop [expr {$y_row + [lindex [geo $left diff] 3]}]
+    set y_pbox [expr {$y_row + [lindex [geo $left bbox] 3]}]
+    set height [expr {max($y_pbox + 0.18 + $rail / 2.0, $y_ptop + 0.21 + 0.15)}]
+    set height [expr {ceil($height * 100.0 - 1e-6) / 100.0}]
+
+    start_cell sram_precharge
+    set o_left [place $left $x_left $y_row]
+    set o_middle [place $middle $x_middle $y_row]
+    set o_right [place $right $x_right $y_row]
+
+    # gates
+    lassign [center [at $left bottom $o_left]] x_g1 y_g
+    lassign [center [at $right bottom $o_right]] x_g3
+    wire m1 0.16 $x_g1 $y_g $x_g3 $y_g
+
+    # BL and BLB junctions to their tracks
+    lassign [center [at $left left $o_left]] x_vl y_c
+    lassign [center [at $left right $o_left]] x_l2
+    lassign [center [at $middle left $o_middle]] x_m1
+    lassign [center [at $middle right $o_middle]] x_m2
+    lassign [center [at $right left $o_right]] x_r1
+    lassign [center [at $right right $o_right]] x_vr
+    wire m1 0.16 $x_l2 $y_c $x_m1 $y_c
+    wire m1 0.16 $x_m2 $y_c $x_r1 $y_c
+    set x_jbl [expr {($x_l2 + $x_m1) / 2.0}]
+    set x_jblb [expr {($x_m2 + $x_r1) / 2.0}]
+    via1 $x_jbl $y_c
+    via1 $x_jblb $y_c
+    wire m2 0.2 $x_bl $y_c $x_jbl $y_c
+    wire m2 0.2 $x_jblb $y_c $x_blb $y_c
+    rect m2 [expr {$x_bl - 0.1}] 0 [expr {$x_bl + 0.1}] $y_c
+    rect m2 [expr {$x_blb - 0.1}] 0 [expr {$x_blb + 0.1}] $y_c
+
+    # VDD
+    wire m1 0.16 $x_vl $y_c $x_vl $height
+    wire m1 0.16 $x_vr $y_c $x_vr $height
+    rect m1 0.1 [expr {$height - $rail / 2.0}] [expr {$x_vdt + 0.15}] [expr {$height + $rail / 2.0}]
+    tap n [expr {($x_vl + $x_vr) / 2.0}] $height [expr {$x_vr - $x_vl - 0.6}] $rail
+    via1 $x_vdt $height
+    rect m2 [expr {$x_vdt - 0.1}] 0 [expr {$x_vdt + 0.1}] $height
+    rect nwell 0 [expr {$y_row + [lindex [geo $left diff] 1] - 0.31}] $tile_width [expr {$height + 0.46}]
+
+    pin BL m2 [expr {$x_bl - 0.1}] 0 [expr {$x_bl + 0.1}] 0.2
+    pin BLB m2 [expr {$x_blb - 0.1}] 0 [expr {$x_blb + 0.1}] 0.2
+    pin PCH_N m1 [expr {$x_g1 - 0.08}] [expr {$y_g - 0.08}] [expr {$x_g1 + 0.08}] [expr {$y_g + 0.08}]
+    pin VDD m2 [expr {$x_vdt - 0.1}] 0 [expr {$x_vdt + 0.1}] 0.2
+
+    write_cell sram_precharge
+    set precharge [dict create height $height y_gate $y_g x_gate $x_g1]
+}
+
+# COLUMN MUX TILE
+
+# NMOS pair on top with SEL above it, PMOS pair below with SEL_N under it and VDD on the lower
+# edge. The upper edge meets the first cell tile's VSS_CELL rail and carries the same half
+# substrate tie, so the mux alone has its NMOS bodies tied. DL and DLB leave downwards on Metal2.
+proc draw_colmux {} {
+    global track_pitch rail tile colmux
+    set sizes [read_sizes sram_colmux]
+    set n_left [device $sizes XMNBL topc 1]
+    set n_right [device $sizes XMNBLB topc 1]
+    set p_left [device $sizes XMPBL botc 1]
+    set p_right [device $sizes XMPBLB botc 1]
+    set x_vss [dict get $tile x_vss]
+    set x_bl [dict get $tile x_bl]
+    set x_blb [dict get $tile x_blb]
+    set x_vdt [dict get $tile x_vdt]
+    set tile_width [dict get $tile width]
+
+    set x_left [expr {$x_bl + 0.55 - min([lindex [geo $n_left bbox] 0], [lindex [geo $p_left bbox] 0])}]
+    set x_right [expr {$x_blb - 0.55 - max([lindex [geo $n_right bbox] 2], [lindex [geo $p_right bbox] 2])}]
+
+    # vertical plan from the lower edge
+    set y_rail_top [expr {$rail / 2.0}]
+    set y_seln [expr {$y_rail_top + 0.18 + 0.08 + 0.02}]
+    set y_prow [expr {$y_seln - [lindex [center [geo $p_left bottom]] 1]}]
+    set y_pdiff_top [expr {$y_prow + [lindex [geo $p_left diff] 3]}]
+    set y_nrow [expr {$y_pdiff_top + 0.62 - [lindex [geo $n_left diff] 1]}]
+    set y_nrow [expr {max($y_nrow, $y_prow + [lindex [geo $p_left bbox] 3] + 0.18 - [lindex [geo $n_left bbox] 1])}]
+    set y_sel [expr {$y_nrow + [lindex [center [geo $n_left top]] 1]}]
+    set height [expr {$y_sel + 0.08 + 0.18 + 0.23 + 0.02}]
+    set height [expr {ceil($height * 100.0 - 1e-6) / 100.0}]
+
+    start_cell sram_colmux
+    set o_nl [place $n_left $x_left $y_nrow]
+    set o_nr [place $n_right $x_right $y_nrow]
+    set o_pl [place $p_left $x_left $y_prow]
+    set o_pr [place $p_right $x_right $y_prow]
+
+    # gates
+    wire m1 0.16 $x_left $y_sel $x_right $y_sel
+    wire m1 0.16 $x_left $y_seln $x_right $y_seln
+
+    # transmission gates: outer contacts to the bitlines, inner ones to the data lines
+    lassign [center [at $n_left left $o_nl]] x_nl1 y_nc
+    lassign [center [at $n_left right $o_nl]] x_nl2
+    lassign [center [at $n_right left $o_nr]] x_nr1
+    lassign [center [at $n_right right $o_nr]] x_nr2
+    lassign [center [at $p_left left $o_pl]] x_pl1 y_pc
+    lassign [center [at $p_left right $o_pl]] x_pl2
+    lassign [center [at $p_right left $o_pr]] x_pr1
+    lassign [center [at $p_right right $o_pr]] x_pr2
+    foreach {xn xp} [list $x_nl1 $x_pl1 $x_nl2 $x_pl2 $x_nr1 $x_pr1 $x_nr2 $x_pr2] {
+        wire m1 0.16 $xn $y_nc $xn $y_pc
+        wire m1 0.16 $xn $y_pc $xp $y_pc
+    }
+    wire m1 0.16 $x_bl $y_nc $x_nl1 $y_nc
+    wire m1 0.16 $x_nr2 $y_nc $x_blb $y_nc
+    via1 $x_bl $y_nc
+    via1 $x_blb $y_nc
+    rect m2 [expr {$x_bl - 0.1}] $y_nc [expr {$x_bl + 0.1}] $height
+    rect m2 [expr {$x_blb - 0.1}] $y_nc [expr {$x_blb + 0.1}] $height
+    foreach x [list $x_nl2 $x_nr1] {
+        via1 $x $y_nc
+        rect m2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $y_nc
+    }
+
+    # VDD rail and well tie on the lower edge, substrate tie on the upper edge
+    rect m1 0.1 [expr {-$rail / 2.0}] [expr {$x_vdt + 0.15}] [expr {$rail / 2.0}]
+    tap n [expr {($x_nl2 + $x_nr1) / 2.0}] 0 [expr {$x_nr1 - $x_nl2}] $rail
+    via1 $x_vdt 0
+    rect m2 [expr {$x_vdt - 0.1}] 0 [expr {$x_vdt + 0.1}] $height
+    rect nwell 0 -0.46 $tile_width [expr {$y_pdiff_top + 0.31}]
+    tap p $x_vss $height 0.46 0.46
+    via1 $x_vss $height
+    rect m2 [expr {$x_vss - 0.1}] 0 [expr {$x_vss + 0.1}] $height
+
+    pin BL m2 [expr {$x_bl - 0.1}] [expr {$height - 0.2}] [expr {$x_bl + 0.1}] $height
+    pin BLB m2 [expr {$x_blb - 0.1}] [expr {$height - 0.2}] [expr {$x_blb + 0.1}] $height
+    pin DL m2 [expr {$x_nl2 - 0.1}] 0 [expr {$x_nl2 + 0.1}] 0.2
+    pin DLB m2 [expr {$x_nr1 - 0.1}] 0 [expr {$x_nr1 + 0.1}] 0.2
+    pin SEL m1 [expr {$x_left - 0.08}] [expr {$y_sel - 0.08}] [expr {$x_left + 0.08}] [expr {$y_sel + 0.08}]
+    pin SEL_N m1 [expr {$x_left - 0.08}] [expr {$y_seln - 0.08}] [expr {$x_left + 0.08}] [expr {$y_seln + 0.08}]
+    pin VDD m2 [expr {$x_vdt - 0.1}] 0 [expr {$x_vdt + 0.1}] 0.2
+    pin VSS m2 [expr {$x_vss - 0.1}] 0 [expr {$x_vss + 0.1}] 0.2
+
+    write_cell sram_colmux
+    set colmux [dict create height $height x_dl $x_nl2 x_dlb $x_nr1 y_sel $y_sel y_seln $y_seln x_gate $x_left]
+}
+
+# COLUMN
+
+# A label on the top cell over a subcell's metal, with a scrap of the same metal under it.
+proc top_pin {name layer x y {w 0.2} {h 0.2}} {
+    pin $name $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+proc draw_column {} {
+    global tile precharge colmux column
+    set height [dict get $tile height]
+    set mux_height [dict get $colmux height]
+    set rows 16
+
+    start_cell sram_column
+    box values 0 0 0 0
+    getcell sram_colmux child 0 $mux_height parent 0 0
+    for {set row 0} {$row < $rows} {incr row} {
+        set y [expr {$row * $height}]
+        if {$row % 2 == 0} {
+            getcell sram_cell child 0 0 parent 0 $y
+        } else {
+            getcell sram_cell v child 0 $height parent 0 $y
+        }
+    }
+    set y_top [expr {$rows * $height}]
+    getcell sram_precharge child 0 0 parent 0 $y_top
+
+    set y_mux [expr {-$mux_height}]
+    top_pin DL m2 [dict get $colmux x_dl] [expr {$y_mux + 0.1}]
+    top_pin DLB m2 [dict get $colmux x_dlb] [expr {$y_mux + 0.1}]
+    for {set row 0} {$row < $rows} {incr row} {
+        set y_wl [dict get $tile y_wl]
+        if {$row % 2 == 0} {
+            set y [expr {$row * $height + $y_wl}]
+        } else {
+            set y [expr {($row + 1) * $height - $y_wl}]
+        }
+        top_pin WL$row m3 [expr {[dict get $tile width] / 2.0}] $y 0.2 0.3
+    }
+    top_pin PCH_N m1 [dict get $precharge x_gate] [expr {$y_top + [dict get $precharge y_gate]}] 0.16 0.16
+    top_pin SEL m1 [dict get $colmux x_gate] [expr {$y_mux + [dict get $colmux y_sel]}] 0.16 0.16
+    top_pin SEL_N m1 [dict get $colmux x_gate] [expr {$y_mux + [dict get $colmux y_seln]}] 0.16 0.16
+    set y_middle [expr {$height / 2.0 + 0.1}]
+    top_pin VDD m2 [dict get $tile x_vdt] $y_middle
+    top_pin VSS_CELL m2 [dict get $tile x_vct] $y_middle
+    top_pin VSS m2 [dict get $tile x_vss] $y_middle
+
+    write_cell sram_column
+    set column [dict create width [dict get $tile width] bottom $y_mux top [expr {$y_top + [dict get $precharge height]}]]
+}
+
 draw_cell
+draw_precharge
+draw_colmux
+draw_column
 puts "sram_cell tile [dict get $tile width] x [dict get $tile height] um"
+puts "sram_precharge tile [dict get $tile width] x [dict get $precharge height] um"
+puts "sram_colmux tile [dict get $tile width] x [dict get $colmux height] um"
+puts "sram_column [dict get $column width] x [expr {[dict get $column top] - [dict get $column bottom]}] um"
 quit -noprompt
