@@ -319,6 +319,15 @@ proc draw_cell {} {
         x_vct $x_vct x_vdt $x_vdt y_wl $y_wl]
 }
 
+# Metal1 across two facing diffusion contacts, over the heights they share; returns its centre.
+proc link {a b} {
+    set y1 [expr {max([lindex $a 1], [lindex $b 1])}]
+    set y2 [expr {min([lindex $a 3], [lindex $b 3])}]
+    if {$y2 - $y1 < 0.16} {error "contacts at [center $a] and [center $b] share too little height"}
+    rect m1 [lindex [center $a] 0] $y1 [lindex [center $b] 0] $y2
+    return [expr {($y1 + $y2) / 2.0}]
+}
+
 # Poly contact on a joined gate, with its Metal1 pad.
 proc gate_contact {x y} {
     rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
@@ -349,21 +358,23 @@ proc draw_precharge {} {
     if {$x_right + [lindex [geo $right bbox] 2] > $x_blb - 0.3} {error "precharge devices do not fit between the bitlines"}
 
     set y_gate 0.57
-    set y_row 0
+    # each device stands on its own gate contact, so the PCH_N wire is straight
+    set y_ptop 0
+    set y_pbox 0
+    set y_pbot 1e9
     foreach cell [list $left $middle $right] {
-        lassign [center [geo $cell bottom]] x y
-        set y_row [expr {max($y_row, $y_gate - $y)}]
+        set y_row($cell) [expr {$y_gate - [lindex [center [geo $cell bottom]] 1]}]
+        set y_ptop [expr {max($y_ptop, $y_row($cell) + [lindex [geo $cell diff] 3])}]
+        set y_pbox [expr {max($y_pbox, $y_row($cell) + [lindex [geo $cell bbox] 3])}]
+        set y_pbot [expr {min($y_pbot, $y_row($cell) + [lindex [geo $cell diff] 1])}]
     }
-    set y_row [expr {$y_gate - [lindex [center [geo $left bottom]] 1]}]
-    set y_ptop [expr {$y_row + [lindex [geo $left diff] 3]}]
-    set y_pbox [expr {$y_row + [lindex [geo $left bbox] 3]}]
     set height [expr {max($y_pbox + 0.18 + $rail / 2.0, $y_ptop + 0.21 + 0.15)}]
     set height [expr {ceil($height * 100.0 - 1e-6) / 100.0}]
 
     start_cell sram_precharge
-    set o_left [place $left $x_left $y_row]
-    set o_middle [place $middle $x_middle $y_row]
-    set o_right [place $right $x_right $y_row]
+    set o_left [place $left $x_left $y_row($left)]
+    set o_middle [place $middle $x_middle $y_row($middle)]
+    set o_right [place $right $x_right $y_row($right)]
 
     # gates
     lassign [center [at $left bottom $o_left]] x_g1 y_g
@@ -371,31 +382,28 @@ proc draw_precharge {} {
     wire m1 0.16 $x_g1 $y_g $x_g3 $y_g
 
     # BL and BLB junctions to their tracks
-    lassign [center [at $left left $o_left]] x_vl y_c
-    lassign [center [at $left right $o_left]] x_l2
-    lassign [center [at $middle left $o_middle]] x_m1
-    lassign [center [at $middle right $o_middle]] x_m2
-    lassign [center [at $right left $o_right]] x_r1
+    lassign [center [at $left left $o_left]] x_vl
     lassign [center [at $right right $o_right]] x_vr
-    wire m1 0.16 $x_l2 $y_c $x_m1 $y_c
-    wire m1 0.16 $x_m2 $y_c $x_r1 $y_c
-    set x_jbl [expr {($x_l2 + $x_m1) / 2.0}]
-    set x_jblb [expr {($x_m2 + $x_r1) / 2.0}]
-    via1 $x_jbl $y_c
-    via1 $x_jblb $y_c
-    wire m2 0.2 $x_bl $y_c $x_jbl $y_c
-    wire m2 0.2 $x_jblb $y_c $x_blb $y_c
-    rect m2 [expr {$x_bl - 0.1}] 0 [expr {$x_bl + 0.1}] $y_c
-    rect m2 [expr {$x_blb - 0.1}] 0 [expr {$x_blb + 0.1}] $y_c
+    set y_jbl [link [at $left right $o_left] [at $middle left $o_middle]]
+    set y_jblb [link [at $middle right $o_middle] [at $right left $o_right]]
+    set y_c [expr {min($y_jbl, $y_jblb)}]
+    set x_jbl [expr {([lindex [at $left right $o_left] 2] + [lindex [at $middle left $o_middle] 0]) / 2.0}]
+    set x_jblb [expr {([lindex [at $middle right $o_middle] 2] + [lindex [at $right left $o_right] 0]) / 2.0}]
+    via1 $x_jbl $y_jbl
+    via1 $x_jblb $y_jblb
+    wire m2 0.2 $x_bl $y_jbl $x_jbl $y_jbl
+    wire m2 0.2 $x_jblb $y_jblb $x_blb $y_jblb
+    rect m2 [expr {$x_bl - 0.1}] 0 [expr {$x_bl + 0.1}] $y_jbl
+    rect m2 [expr {$x_blb - 0.1}] 0 [expr {$x_blb + 0.1}] $y_jblb
 
     # VDD
-    wire m1 0.16 $x_vl $y_c $x_vl $height
-    wire m1 0.16 $x_vr $y_c $x_vr $height
+    wire m1 0.16 $x_vl [lindex [center [at $left left $o_left]] 1] $x_vl $height
+    wire m1 0.16 $x_vr [lindex [center [at $right right $o_right]] 1] $x_vr $height
     rect m1 0.1 [expr {$height - $rail / 2.0}] [expr {$x_vdt + 0.15}] [expr {$height + $rail / 2.0}]
     tap n [expr {($x_vl + $x_vr) / 2.0}] $height [expr {$x_vr - $x_vl - 0.6}] $rail
     via1 $x_vdt $height
     rect m2 [expr {$x_vdt - 0.1}] 0 [expr {$x_vdt + 0.1}] $height
-    rect nwell 0 [expr {$y_row + [lindex [geo $left diff] 1] - 0.31}] $tile_width [expr {$height + 0.46}]
+    rect nwell 0 [expr {$y_pbot - 0.31}] $tile_width [expr {$height + 0.46}]
 
     pin BL m2 [expr {$x_bl - 0.1}] 0 [expr {$x_bl + 0.1}] 0.2
     pin BLB m2 [expr {$x_blb - 0.1}] 0 [expr {$x_blb + 0.1}] 0.2
@@ -403,7 +411,7 @@ proc draw_precharge {} {
     pin VDD m2 [expr {$x_vdt - 0.1}] 0 [expr {$x_vdt + 0.1}] 0.2
 
     write_cell sram_precharge
-    set precharge [dict create height $height y_gate $y_g x_gate $x_g1]
+    set precharge [dict create height $height y_gate $y_g x_gate $x_g1 y_junction $y_c]
 }
 
 # COLUMN MUX TILE
