@@ -123,11 +123,16 @@ proc via1 {x y {m1_width 0.30} {m1_height 0.22}} {
     rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
 }
 
-# Via2 with Metal2 and Metal3 pads large enough for the minimum area of a lone pad.
-proc via2 {x y} {
+# Via2 with Metal2 and Metal3 pads large enough for the minimum area of a lone pad; on a
+# vertical Metal3 track the Metal3 pad keeps to the track's width.
+proc via2 {x y {metal3 horizontal}} {
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.15}] [expr {$x + 0.19}] [expr {$y + 0.15}]
+    if {$metal3 eq "vertical"} {
+        rect m3 [expr {$x - 0.1}] [expr {$y - 0.19}] [expr {$x + 0.1}] [expr {$y + 0.19}]
+    } else {
+        rect m3 [expr {$x - 0.19}] [expr {$y - 0.15}] [expr {$x + 0.19}] [expr {$y + 0.15}]
+    }
 }
 
 # Substrate tie (p+ in the substrate) or well tie (n+ in the n-well). The diffusion is at
@@ -386,11 +391,15 @@ proc draw_precharge {} {
     lassign [center [at $right right $o_right]] x_vr
     set y_jbl [link [at $left right $o_left] [at $middle left $o_middle]]
     set y_jblb [link [at $middle right $o_middle] [at $right left $o_right]]
+
+    # The vias sit high on the precharge devices' contacts, to leave room below for a PCH_N stack.
+    lassign [center [at $left right $o_left]] x_jbl
+    set y_jbl [expr {max($y_jbl, [lindex [at $left right $o_left] 3] - 0.11)}]
+    lassign [center [at $right left $o_right]] x_jblb
+    set y_jblb [expr {max($y_jblb, [lindex [at $right left $o_right] 3] - 0.11)}]
     set y_c [expr {min($y_jbl, $y_jblb)}]
-    set x_jbl [expr {([lindex [at $left right $o_left] 2] + [lindex [at $middle left $o_middle] 0]) / 2.0}]
-    set x_jblb [expr {([lindex [at $middle right $o_middle] 2] + [lindex [at $right left $o_right] 0]) / 2.0}]
-    via1 $x_jbl $y_jbl
-    via1 $x_jblb $y_jblb
+    via1 $x_jbl $y_jbl 0.22 0.30
+    via1 $x_jblb $y_jblb 0.22 0.30
     wire m2 0.2 $x_bl $y_jbl $x_jbl $y_jbl
     wire m2 0.2 $x_jblb $y_jblb $x_blb $y_jblb
     rect m2 [expr {$x_bl - 0.1}] 0 [expr {$x_bl + 0.1}] $y_jbl
@@ -554,10 +563,139 @@ proc draw_column {} {
     set column [dict create width [dict get $tile width] bottom $y_mux top [expr {$y_top + [dict get $precharge height]}]]
 }
 
+# COLUMN WITH ITS WRITE DRIVER AND SENSE AMPLIFIER
+
+# Via stack from Metal2 up to Metal4, with pads for the minimum area of each lone metal.
+proc via23 {x y {top m4}} {
+    via2 $x $y
+    if {$top eq "m4"} {
+        rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+        rect m4 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    }
+}
+
+proc shifted {place dx dy} {
+    lassign $place layer x1 y1 x2 y2
+    return [list $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+# The write driver and then the sense amplifier hang below the mux, both shifted right so that
+# the VSS strap on Metal4 passes left of them. DL and DLB leave the mux on Metal2, jog to the
+# blocks' Metal3 tracks and run down both blocks. PCH_N comes from the precharge gates down a
+# Metal4 strap, and VDD and VSS reach the blocks' Metal2 straps from Metal4 straps under the
+# column's own tracks.
+proc draw_column_io {} {
+    global tile colmux precharge column out_dir
+    set driver [draw_write_driver]
+    set amplifier [draw_sense_amp]
+    foreach cell {sram_write_driver sram_sense_amp} {
+        load $cell
+        gds write $out_dir/$cell.gds
+    }
+    lassign [dict get $driver _size] driver_width driver_height
+    lassign [dict get $amplifier _size] amplifier_width amplifier_height
+
+    set x_io 0.8
+    set y_mux [dict get $column bottom]
+    set y_dl [expr {$y_mux - 0.6}]
+    set y_dlb [expr {$y_mux - 1.2}]
+    set y_driver [expr {$y_mux - 1.8 - $driver_height}]
+    set y_amplifier [expr {$y_driver - 1.0 - $amplifier_height}]
+    set x_vss [dict get $tile x_vss]
+    set x_vdd [dict get $tile x_vdt]
+    if {$x_io + max($driver_width, $amplifier_width) + 0.6 > $x_vdd} {error "the sense amplifier does not fit beside the VDD strap"}
+
+    start_cell sram_column_io
+    getcell sram_column child 0 0 parent 0 0
+    getcell sram_write_driver child 0 0 parent $x_io $y_driver
+    getcell sram_sense_amp child 0 0 parent $x_io $y_amplifier
+
+    # data lines
+    foreach net {DL DLB} y_jog [list $y_dl $y_dlb] x_column [list [dict get $colmux x_dl] [dict get $colmux x_dlb]] {
+        lassign [shifted [dict get $driver $net] $x_io $y_driver] - x1 - x2 y_driver_top
+        lassign [shifted [dict get $amplifier $net] $x_io $y_amplifier] - - y_amplifier_pin
+        set x_track [expr {($x1 + $x2) / 2.0}]
+        rect m2 [expr {$x_column - 0.1}] $y_jog [expr {$x_column + 0.1}] $y_mux
+        wire m2 0.2 $x_column $y_jog $x_track $y_jog
+        via2 $x_track $y_jog vertical
+        rect m3 [expr {$x_track - 0.1}] $y_amplifier_pin [expr {$x_track + 0.1}] $y_jog
+        set y_pin($net) $y_jog
+        set x_pin($net) $x_track
+    }
+
+    # precharge
+    set x_pch [dict get $precharge x_gate]
+    set y_pch [expr {[dict get $column top] - [dict get $precharge height] + [dict get $precharge y_gate]}]
+    set y_clear [expr {[dict get $column top] - [dict get $precharge height] + [dict get $precharge y_junction] - 0.15}]
+    if {$y_pch + 0.19 + 0.21 > $y_clear} {error "no room for the PCH_N via stack under the bitline jogs"}
+    via1 $x_pch $y_pch
+    via23 $x_pch $y_pch
+    lassign [shifted [dict get $driver PCH_N] $x_io $y_driver] - x1 y1 x2 y2
+    # The pin is the upper end of the driver's track, so the via stands back from the end.
+    set x_driver_pch [expr {($x1 + $x2) / 2.0}]
+    set y_driver_pch [expr {$y2 - 0.16}]
+    rect via3 [expr {$x_driver_pch - 0.1}] [expr {$y_driver_pch - 0.1}] [expr {$x_driver_pch + 0.1}] [expr {$y_driver_pch + 0.1}]
+    rect m3 [expr {$x_driver_pch - 0.1}] [expr {$y2 - 0.4}] [expr {$x_driver_pch + 0.1}] $y2
+    wire m4 0.3 $x_pch $y_pch $x_pch $y_driver_pch
+    wire m4 0.3 $x_pch $y_driver_pch $x_driver_pch $y_driver_pch
+
+    # supplies
+    set y_stack [expr {$y_mux - 0.3}]
+    rect m2 [expr {$x_vss - 0.1}] $y_stack [expr {$x_vss + 0.1}] $y_mux
+    rect m2 [expr {$x_vdd - 0.1}] $y_stack [expr {$x_vdd + 0.1}] $y_mux
+    via23 $x_vss $y_stack
+    via23 $x_vdd $y_stack
+    set y_bottom $y_stack
+    foreach block [list $driver $amplifier] y_block [list $y_driver $y_amplifier] {
+        foreach net {VSS VDD} x_strap [list $x_vss $x_vdd] {
+            lassign [shifted [dict get $block $net] $x_io $y_block] - x1 y1 x2 y2
+            set y [expr {($y1 + $y2) / 2.0}]
+            rect m2 [expr {min($x1, $x_strap - 0.19)}] $y1 [expr {max($x2, $x_strap + 0.19)}] $y2
+            via23 $x_strap $y
+            set y_bottom [expr {min($y_bottom, $y)}]
+        }
+    }
+    wire m4 0.4 $x_vss $y_stack $x_vss $y_bottom
+    wire m4 0.4 $x_vdd $y_stack $x_vdd $y_bottom
+
+    # ports
+    top_pin DL m3 $x_pin(DL) [expr {$y_pin(DL) - 0.4}]
+    top_pin DLB m3 $x_pin(DLB) [expr {$y_pin(DLB) - 0.4}]
+    for {set row 0} {$row < 16} {incr row} {
+        set y_wl [dict get $tile y_wl]
+        set height [dict get $tile height]
+        if {$row % 2 == 0} {
+            set y [expr {$row * $height + $y_wl}]
+        } else {
+            set y [expr {($row + 1) * $height - $y_wl}]
+        }
+        top_pin WL$row m3 [expr {[dict get $tile width] / 2.0}] $y 0.2 0.3
+    }
+    top_pin PCH_N m4 $x_pch [expr {$y_pch - 1.0}]
+    set y_mux_bottom [expr {$y_mux}]
+    top_pin SEL m1 [dict get $colmux x_gate] [expr {$y_mux + [dict get $colmux y_sel]}] 0.16 0.16
+    top_pin SEL_N m1 [dict get $colmux x_gate] [expr {$y_mux + [dict get $colmux y_seln]}] 0.16 0.16
+    foreach {net block y_block} [list D $driver $y_driver WE $driver $y_driver SAE $amplifier $y_amplifier Q $amplifier $y_amplifier] {
+        lassign [shifted [dict get $block $net] $x_io $y_block] layer x1 y1 x2 y2
+        pin $net m3 $x1 $y1 $x2 $y2
+    }
+    top_pin VDD m4 $x_vdd [expr {$y_stack - 1.0}]
+    top_pin VSS_CELL m2 [dict get $tile x_vct] [expr {[dict get $tile height] / 2.0 + 0.1}]
+    top_pin VSS m4 $x_vss [expr {$y_stack - 1.0}]
+
+    write_cell sram_column_io
+    puts "sram_column_io [dict get $tile width] x [expr {[dict get $column top] - $y_amplifier}] um"
+}
+
 draw_cell
 draw_precharge
 draw_colmux
 draw_column
+if {[file exists $layout_dir/sram_io.tcl]} {
+    source $layout_dir/sram_io.tcl
+    draw_column_io
+}
 puts "sram_cell tile [dict get $tile width] x [dict get $tile height] um"
 puts "sram_precharge tile [dict get $tile width] x [dict get $precharge height] um"
 puts "sram_colmux tile [dict get $tile width] x [dict get $colmux height] um"
