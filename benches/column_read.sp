@@ -34,9 +34,13 @@ RWL14 WL14 0 200
 RWL15 WL15 0 200
 
 * DATA-LINE LOADS
-* 10 fF a line for the sense amplifier's 6.0/0.13 um input gate and the write driver's drains.
-CDL DL 0 10f
-CDLB DLB 0 10f
+* 20 fF a line: 11 to 13 fF of wiring through the drawn write driver and sense amplifier (their
+* extraction), and the sense amplifier's 6.0/0.13 um input gate with the write driver's drains.
+CDL DL 0 20f
+CDLB DLB 0 20f
+
+* SPLIT PROBE
+ESPLIT SPLIT 0 DLB DL 1
 
 XDUT DL DLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N SEL SEL_N VDD VSS_CELL 0 sram_column
 
@@ -54,5 +58,7 @@ XDUT DL DLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL1
 .meas tran dl_sae find v(dl) at=6.55n
 .meas tran dlb_sae find v(dlb) at=6.55n
 .meas tran split_mv param='1000 * (dlb_sae - dl_sae)'
+.meas tran split_350 when v(split)=0.35 rise=1
+.meas tran wl_to_350mv_ns param='(split_350 - 5.05n) * 1e9'
 
 .end
