@@ -187,17 +187,15 @@ proc draw_cell {} {
     # Horizontal plan: tracks VSS and BL, then access, pull-down, pull-down, access, then BLB,
     # VSS_CELL and VDD. A riser for Q and QB runs in the gap beside each pull-down, and the
     # VSS_CELL drop in the gap between them.
-    set gap 0.56
+    set gap 0.3
     set x_vss 0.25
     set x_bl [expr {$x_vss + $track_pitch}]
     set x_aq [expr {$x_bl + 0.5}]
-    set half_down [expr {max(-[lindex [geo $down_q bbox] 0], -[lindex [geo $up_q bbox] 0])}]
-    set x_dq [expr {$x_aq + [lindex [geo $access_q bbox] 2] + $gap + $half_down}]
-    set middle [expr {max([lindex [geo $down_q bbox] 2] + $gap / 2.0, [lindex [geo $up_q bbox] 2] + 0.12)}]
+    set x_dq [expr {$x_aq + [lindex [geo $access_q bbox] 2] + $gap - [lindex [geo $down_q bbox] 0]}]
+    set middle [expr {max([lindex [geo $down_q bbox] 2] + $gap / 2.0, [lindex [geo $up_q diff] 2] + 0.12)}]
     set x_mid [expr {$x_dq + $middle}]
     set x_dqb [expr {$x_mid + $middle}]
-    set half_down_b [expr {max([lindex [geo $down_qb bbox] 2], [lindex [geo $up_qb bbox] 2])}]
-    set x_aqb [expr {$x_dqb + $half_down_b + $gap - [lindex [geo $access_qb bbox] 0]}]
+    set x_aqb [expr {$x_dqb + [lindex [geo $down_qb bbox] 2] + $gap - [lindex [geo $access_qb bbox] 0]}]
     set x_blb [expr {$x_aqb + 0.5}]
     set x_vct [expr {$x_blb + $track_pitch}]
     set x_vdt [expr {$x_vct + $track_pitch}]
@@ -250,8 +248,9 @@ proc draw_cell {} {
     lassign [center [at $up_q right $o_uq]] x_uqr
     lassign [center [at $up_qb left $o_uqb]] x_uqbl
     lassign [center [at $up_qb right $o_uqb]] x_uqbr
-    set x_rq [expr {($x_aqr + $x_dql) / 2.0}]
-    set x_rqb [expr {($x_dqbr + $x_aqbl) / 2.0}]
+    # Each riser stands on the access device's contact, clear of the pull-down's contact and gate.
+    set x_rq $x_aqr
+    set x_rqb $x_aqbl
 
     wire m1 0.16 $x_aqr $y_nc $x_dql $y_nc
     wire m1 0.16 $x_rq $y_nc $x_rq $y_pc
@@ -266,14 +265,15 @@ proc draw_cell {} {
     gate_contact $x_dq $y_qb
 
     # VSS_CELL drop and rail
-    wire m1 0.16 $x_dqr $y_nc $x_dqbl $y_nc
-    wire m1 0.26 $x_mid $y_nc $x_mid 0
+    # one solid plate between the pull-down sources, so no notch opens beside the contacts
+    set y_top [expr {min([lindex [at $down_q right $o_dq] 3], [lindex [at $down_qb left $o_dqb] 3])}]
+    rect m1 [expr {$x_dqr - 0.13}] 0 [expr {$x_dqbl + 0.13}] $y_top
     rect m1 [expr {$x_vss + 0.45}] [expr {-$rail / 2.0}] [expr {$x_vct + 0.15}] [expr {$rail / 2.0}]
     via1 $x_vct 0
 
     # VDD rise, rail and well tie
-    wire m1 0.16 $x_uqr $y_pc $x_uqbl $y_pc
-    wire m1 0.26 $x_mid $y_pc $x_mid $height
+    set y_bottom [expr {max([lindex [at $up_q right $o_uq] 1], [lindex [at $up_qb left $o_uqb] 1])}]
+    rect m1 [expr {$x_uqr - 0.13}] $y_bottom [expr {$x_uqbl + 0.13}] $height
     rect m1 0.1 [expr {$height - $rail / 2.0}] [expr {$x_vdt + 0.15}] [expr {$height + $rail / 2.0}]
     tap n [expr {$x_mid}] $height [expr {$x_vdt - $x_bl - 0.6}] $rail
     via1 $x_vdt $height
@@ -356,11 +356,12 @@ proc draw_precharge {} {
     set x_vdt [dict get $tile x_vdt]
     set tile_width [dict get $tile width]
 
+    # PMOS bounding boxes hold their own well, so the devices are spaced by their diffusions.
     set gap 0.3
-    set x_left [expr {$x_bl + 0.55 - [lindex [geo $left bbox] 0]}]
-    set x_middle [expr {$x_left + [lindex [geo $left bbox] 2] + $gap - [lindex [geo $middle bbox] 0]}]
-    set x_right [expr {$x_middle + [lindex [geo $middle bbox] 2] + $gap - [lindex [geo $right bbox] 0]}]
-    if {$x_right + [lindex [geo $right bbox] 2] > $x_blb - 0.3} {error "precharge devices do not fit between the bitlines"}
+    set x_left [expr {$x_bl + 0.3 - [lindex [geo $left diff] 0]}]
+    set x_middle [expr {$x_left + [lindex [geo $left diff] 2] + $gap - [lindex [geo $middle diff] 0]}]
+    set x_right [expr {$x_middle + [lindex [geo $middle diff] 2] + $gap - [lindex [geo $right diff] 0]}]
+    if {$x_right + [lindex [geo $right diff] 2] > $x_blb - 0.3} {error "precharge devices do not fit between the bitlines"}
 
     set y_gate 0.57
     # each device stands on its own gate contact, so the PCH_N wire is straight
@@ -441,8 +442,8 @@ proc draw_colmux {} {
     set x_vdt [dict get $tile x_vdt]
     set tile_width [dict get $tile width]
 
-    set x_left [expr {$x_bl + 0.55 - min([lindex [geo $n_left bbox] 0], [lindex [geo $p_left bbox] 0])}]
-    set x_right [expr {$x_blb - 0.55 - max([lindex [geo $n_right bbox] 2], [lindex [geo $p_right bbox] 2])}]
+    set x_left [expr {$x_bl + 0.55 - min([lindex [geo $n_left bbox] 0], [lindex [geo $p_left diff] 0])}]
+    set x_right [expr {$x_blb - 0.55 - max([lindex [geo $n_right bbox] 2], [lindex [geo $p_right diff] 2])}]
 
     # vertical plan from the lower edge
     set y_rail_top [expr {$rail / 2.0}]
@@ -603,8 +604,8 @@ proc draw_column_io {} {
     set y_driver [expr {$y_mux - 1.8 - $driver_height}]
     set y_amplifier [expr {$y_driver - 1.0 - $amplifier_height}]
     set x_vss [dict get $tile x_vss]
-    set x_vdd [dict get $tile x_vdt]
-    if {$x_io + max($driver_width, $amplifier_width) + 0.6 > $x_vdd} {error "the sense amplifier does not fit beside the VDD strap"}
+    set x_column_vdd [dict get $tile x_vdt]
+    set x_vdd [expr {max($x_column_vdd, $x_io + max($driver_width, $amplifier_width) + 0.6)}]
 
     start_cell sram_column_io
     getcell sram_column child 0 0 parent 0 0
@@ -643,9 +644,10 @@ proc draw_column_io {} {
     # supplies
     set y_stack [expr {$y_mux - 0.3}]
     rect m2 [expr {$x_vss - 0.1}] $y_stack [expr {$x_vss + 0.1}] $y_mux
-    rect m2 [expr {$x_vdd - 0.1}] $y_stack [expr {$x_vdd + 0.1}] $y_mux
+    rect m2 [expr {$x_column_vdd - 0.1}] $y_stack [expr {$x_column_vdd + 0.1}] $y_mux
     via23 $x_vss $y_stack
-    via23 $x_vdd $y_stack
+    via23 $x_column_vdd $y_stack
+    wire m4 0.4 $x_column_vdd $y_stack $x_vdd $y_stack
     set y_bottom $y_stack
     foreach block [list $driver $amplifier] y_block [list $y_driver $y_amplifier] {
         foreach net {VSS VDD} x_strap [list $x_vss $x_vdd] {
@@ -685,7 +687,7 @@ proc draw_column_io {} {
     top_pin VSS m4 $x_vss [expr {$y_stack - 1.0}]
 
     write_cell sram_column_io
-    puts "sram_column_io [dict get $tile width] x [expr {[dict get $column top] - $y_amplifier}] um"
+    puts "sram_column_io [expr {max([dict get $tile width], $x_vdd + 0.3)}] x [expr {[dict get $column top] - $y_amplifier}] um"
 }
 
 draw_cell
