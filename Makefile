@@ -36,7 +36,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 
-signoff: stimulus pending
+signoff: stimulus layout pending
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 test: pytest signoff
