@@ -102,3 +102,113 @@ is lower than the half-cell estimate because the smaller lobe of each sample is 
   else, and sign-off refuses a sampled row whose runs all print the same, since it cannot show
   that mismatch acted. The pattern benches now also print `split_mv`, the smallest split of the
   bit 0 data lines at SAE over all reads, signed towards the expected bit.
+
+## Drawn column
+
+`layout/sram_column.tcl` draws the cell, precharge and mux tiles in Magic with the kit's device
+generators and stacks them into `sram_column`. Every device takes its `w` and `l` from the leaf's
+schematic at build time, and each tile is placed from the generated cells' own geometry, so a
+change of size moves the devices and keeps the rules. `make layout` writes the GDS of each tile and
+of the column to `build/layout/`, and with `layout/sram_io.tcl` beside it also the write driver, the
+sense amplifier and `sram_column_io`. The column's LVS schematic is `netlist/sram_column.spice`
+without its estimated wire loads, which `make layout` writes beside the GDS.
+
+The cell tile holds its NMOS in one row (access, pull-down, pull-down, access) and the two pull-ups
+above the pull-downs, each inverter's gates joined by a poly strip. Q and QB cross between the rows
+on Metal1 to a poly contact on the other inverter's strip. VSS_CELL runs on Metal1 along the lower
+edge and VDD with its n-tap along the upper edge, so tiles mirror about both rails. The p-tap on VSS
+sits at the lower left corner as a half-tap under the VSS track. Five Metal2 tracks run the length
+of the column (VSS, BL, BLB, VSS_CELL, VDD) and each wordline runs across on Metal3. Q and QB are
+labelled on their Metal1 risers in the tile. The mux sits below the cells and passes DL and DLB down
+on Metal2, and the precharge sits above them.
+
+| Tile | Width (um) | Height (um) | Devices |
+|---|---|---|---|
+| sram_cell | 6.46 | 2.91 | 6 |
+| sram_precharge | 6.46 | 2.03 | 3 |
+| sram_colmux | 6.46 | 3.25 | 4 |
+| sram_column | 6.46 | 51.84 | 103 |
+| sram_column_io | 8.35 | 106.83 | 147 (with the sense amplifier's 4 dummies) |
+
+The sizes are drawn pitches. Sign-off's area figure of the cell, 23.5 um2, also counts the half-taps
+and well that overhang the tile edges. The column pitch is the tile width, 6.46 um. Rails stop
+0.1 um and tracks 0.15 um short of the side edges, so columns can abut unmirrored, but no array was
+drawn and no DRC was run on abutting columns. In `sram_column_io` the write driver and the sense
+amplifier hang below the mux, shifted 0.8 um right. DL and DLB jog on Metal2 to the blocks' Metal3
+tracks and run straight down both blocks. PCH_N comes down from the precharge gates on a Metal4
+strap, and Metal4 straps take VDD and VSS from the column's tracks to the blocks' Metal2 straps.
+
+### Extracted capacitance
+
+Wiring capacitance to all other nets, summed from the netlists of the whole
+`signoff run signoff/sram_column.toml` on commit 9d0ad98 with `layout/sram_io.tcl` of the layout-io
+branch at d0cb3c2 (Magic, capacitance only, extracted layout). The junctions of the devices come on
+top from the MOS model, with the drawn areas.
+
+| Net | In sram_column (fF) | In sram_column_io (fF) |
+|---|---|---|
+| BL | 14.9 | 15.2 |
+| BLB | 15.0 | 15.1 |
+| DL | 0.6 | 11.5 |
+| DLB | 0.6 | 12.0 |
+| WL0 | 1.2 | 1.3 |
+
+A bitline with its data line carries 26.7 fF (DL side) and 27.1 fF (DLB side) of wiring before
+any junction, against the 20 fF per side budgeted for swing and power. The bitline is 46.6 um of
+Metal2 between four other tracks, and each data line runs the height of the write driver and
+sense amplifier on Metal3. The read still splits wide (below), and the power row has not been rerun
+on the drawn column.
+
+### Read split
+
+`benches/column_read.sp` reads row 0 holding 0 while the other 15 rows hold 1 (set by `.ic`), with
+every control through 200 ohm and 0.1 ns edges and 20 fF on each data line for the blocks below.
+The split of DL and DLB is taken 1.5 ns after the wordline crosses half supply, where the
+bench-timed SAE fires. Figures from the same sign-off run, unstressed, extracted column.
+
+| Corner | Split at SAE (mV) | Wordline to a 350 mV split (ns) |
+|---|---|---|
+| tt | 1187 | 0.35 |
+| ss_cold | 939 | 0.69 |
+| ff_hot | 1303 | 0.25 |
+
+The row `column_read_split` holds the split to at least 350 mV, the differential budgeted at SAE
+after 100 krad. The whole analog run (DRC, LVS and extraction of seven cells, three corners of the
+bench and the planted fault) took 32 s of wall time and 44 CPU seconds on two cores, and one run of
+the bench takes about 1.5 s of ngspice analysis.
+
+The planted fault `tests/faults/cell_gate_contact_missing.patch` drops the poly contact that joins
+Q to the gates of the QB inverter. LVS of `sram_cell` then finds the QB inverter's gates on a net
+of their own, and the faults check passes.
+
+We also built the layout from a scratch copy with the pull-ups at 0.15/1.0 um. The tile grew to
+7.16 um wide and every cell passed DRC and LVS (`signoff run --only drc,lvs`, not committed).
+
+### Failures met in the layout
+
+- **A DRC error that no edit moved.** The script saved each tile as a `.mag` beside the GDS, and the
+  next run's `load` read that file back, so the old paint stayed under the new. The script now
+  writes GDS only and erases a cell's paint and instances before drawing it.
+- **The cell's area figure read 9.8e5 um2.** A `FIXED_BBOX` property on the tile made sign-off's
+  area figure about 40,000 times the drawn area. Tiles are placed by coordinates, so the property
+  was dropped.
+- **Half-taps under the minimum areas.** A one-contact p-tap broke the minimum Activ (0.122 um2)
+  and pSD (0.25 um2) areas, since the tile alone must pass DRC. The p-tap is now 0.46 um square.
+- **The wordline via stack crowded the access device's contacts.** A larger Metal1 pad centred on
+  the gate contact came within 0.18 um of the diffusion contacts. The stack now hangs below the
+  gate contact, and its pad keeps the generator's upper edge.
+- **LVS refused the column's schematic.** `netlist/sram_column.spice` carries the estimated
+  bitline loads as capacitors, which LVS counts as ideal elements. `make layout` writes the LVS
+  schematic without them.
+- **No room for the PCH_N via stack.** The bitline jogs of the precharge sat 0.03 um above where
+  the stack's Metal2 pad had to go. The jog vias now sit high on the precharge devices' contacts.
+- **A wide tile.** Devices were first spaced by their generated bounding boxes, and a PMOS box
+  holds its own n-well, 0.31 um each side, so the tile came out 8.45 um wide and a narrower one no
+  longer took the precharge. PMOS are now spaced by diffusion. Narrowing then opened Metal1 notches
+  between the Q riser and the pull-down's contact and between the supply drops and their contacts,
+  so each riser stands on the access device's contact and each supply joins its two contacts with
+  one solid plate. The tile is 6.46 um wide.
+- **Metal3 rules at the blocks.** A square Metal3 pad of the DLB jog via reached within 0.12 um of
+  the DL track (M3.b), and a via3 at the upper end of the driver's PCH_N track lacked its end
+  enclosure (V3.c1). The jog's Metal3 pad now keeps to the track width, and the via3 stands back
+  0.16 um from the end.
