@@ -128,7 +128,7 @@ on Metal2, and the precharge sits above them.
 | sram_precharge | 6.46 | 2.03 | 3 |
 | sram_colmux | 6.46 | 3.25 | 4 |
 | sram_column | 6.46 | 51.84 | 103 |
-| sram_column_io | 8.35 | 106.83 | 147 (with the sense amplifier's 4 dummies) |
+| sram_column_io | 8.35 | 106.83 | 147, and the sense amplifier's 4 dummies |
 
 The sizes are drawn pitches. Sign-off's area figure of the cell, 23.5 um2, also counts the half-taps
 and well that overhang the tile edges. The column pitch is the tile width, 6.46 um. Rails stop
@@ -155,7 +155,7 @@ top from the MOS model, with the drawn areas.
 
 A bitline with its data line carries 26.7 fF (DL side) and 27.1 fF (DLB side) of wiring before
 any junction, against the 20 fF per side budgeted for swing and power. The bitline is 46.6 um of
-Metal2 between four other tracks, and each data line runs the height of the write driver and
+Metal2 beside a supply track and under 16 Metal3 wordlines, and each data line runs the height of the write driver and
 sense amplifier on Metal3. The read still splits wide (below), and the power row has not been rerun
 on the drawn column.
 
