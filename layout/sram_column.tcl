@@ -1,14 +1,8 @@
 # Run with: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sram_column.tcl
-# Writes build/layout/<cell>.gds for sram_cell, sram_precharge, sram_colmux, sram_column and,
-# when layout/sram_io.tcl is present, sram_column_io.
 
 set layout_dir [file dirname [file normalize [info script]]]
 set root [file dirname $layout_dir]
-if {[info exists env(LAYOUT_OUT)]} {
-    set out_dir $env(LAYOUT_OUT)
-} else {
-    set out_dir $root/build/layout
-}
+set out_dir $root/build/layout
 file mkdir $out_dir
 cd $out_dir
 units microns
@@ -87,8 +81,6 @@ proc center {box} {
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
-proc width {box} {return [expr {[lindex $box 2] - [lindex $box 0]}]}
-
 # Places a device with its own origin at x y; returns the offset for its geometry.
 proc place {cell x y} {
     lassign [geo $cell bbox] x1 y1
@@ -135,8 +127,8 @@ proc via2 {x y {metal3 horizontal}} {
     }
 }
 
-# Substrate tie (p+ in the substrate) or well tie (n+ in the n-well). The diffusion is at
-# least 0.36 um square, so that a tie alone meets the minimum Activ and pSD areas.
+# Substrate tie (p+ in the substrate) or well tie (n+ in the n-well). A tie that stands alone
+# must meet the minimum Activ area at 0.36 um square, and a p-tap the pSD area at 0.46 um.
 proc tap {kind x y length {height 0.36}} {
     set h [expr {max($length, 0.36) / 2.0}]
     set v [expr {$height / 2.0}]
@@ -185,8 +177,8 @@ proc draw_cell {} {
     set up_qb [device $sizes XMUQB]
 
     # Horizontal plan: tracks VSS and BL, then access, pull-down, pull-down, access, then BLB,
-    # VSS_CELL and VDD. A riser for Q and QB runs in the gap beside each pull-down, and the
-    # VSS_CELL drop in the gap between them.
+    # VSS_CELL and VDD. The Q and QB risers stand on the access devices' inner contacts, and the
+    # VSS_CELL plate fills the gap between the pull-downs.
     set gap 0.3
     set x_vss 0.25
     set x_bl [expr {$x_vss + $track_pitch}]
@@ -567,13 +559,11 @@ proc draw_column {} {
 # COLUMN WITH ITS WRITE DRIVER AND SENSE AMPLIFIER
 
 # Via stack from Metal2 up to Metal4, with pads for the minimum area of each lone metal.
-proc via23 {x y {top m4}} {
+proc via23 {x y} {
     via2 $x $y
-    if {$top eq "m4"} {
-        rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-        rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-        rect m4 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    }
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect m4 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
 }
 
 proc shifted {place dx dy} {
@@ -584,8 +574,8 @@ proc shifted {place dx dy} {
 # The write driver and then the sense amplifier hang below the mux, both shifted right so that
 # the VSS strap on Metal4 passes left of them. DL and DLB leave the mux on Metal2, jog to the
 # blocks' Metal3 tracks and run down both blocks. PCH_N comes from the precharge gates down a
-# Metal4 strap, and VDD and VSS reach the blocks' Metal2 straps from Metal4 straps under the
-# column's own tracks.
+# Metal4 strap. VDD and VSS reach the blocks' Metal2 straps on Metal4, VSS straight down from the
+# column's track and VDD right of the blocks when they are wider than the column.
 proc draw_column_io {} {
     global tile colmux precharge column out_dir
     set driver [draw_write_driver]
@@ -675,7 +665,6 @@ proc draw_column_io {} {
         top_pin WL$row m3 [expr {[dict get $tile width] / 2.0}] $y 0.2 0.3
     }
     top_pin PCH_N m4 $x_pch [expr {$y_pch - 1.0}]
-    set y_mux_bottom [expr {$y_mux}]
     top_pin SEL m1 [dict get $colmux x_gate] [expr {$y_mux + [dict get $colmux y_sel]}] 0.16 0.16
     top_pin SEL_N m1 [dict get $colmux x_gate] [expr {$y_mux + [dict get $colmux y_seln]}] 0.16 0.16
     foreach {net block y_block} [list D $driver $y_driver WE $driver $y_driver SAE $amplifier $y_amplifier Q $amplifier $y_amplifier] {
