@@ -141,7 +141,7 @@ strap, and Metal4 straps take VDD and VSS from the column's tracks to the blocks
 ### Extracted capacitance
 
 Wiring capacitance to all other nets, summed from the netlists of the whole
-`signoff run signoff/sram_column.toml` on commit 9d0ad98 with `layout/sram_io.tcl` of the layout-io
+`signoff run signoff/sram_column.toml` on commit ce597da with `layout/sram_io.tcl` of the layout-io
 branch at d0cb3c2 (Magic, capacitance only, extracted layout). The junctions of the devices come on
 top from the MOS model, with the drawn areas.
 
@@ -174,8 +174,8 @@ bench-timed SAE fires. Figures from the same sign-off run, unstressed, extracted
 
 The row `column_read_split` holds the split to at least 350 mV, the differential budgeted at SAE
 after 100 krad. The whole analog run (DRC, LVS and extraction of seven cells, three corners of the
-bench and the planted fault) took 32 s of wall time and 44 CPU seconds on two cores, and one run of
-the bench takes about 1.5 s of ngspice analysis.
+bench and the planted fault) took 28 s of wall time and 40 CPU seconds on two cores, and one run of
+the bench takes 0.6 to 1.5 s of ngspice analysis, depending on the load of the machine.
 
 The planted fault `tests/faults/cell_gate_contact_missing.patch` drops the poly contact that joins
 Q to the gates of the QB inverter. LVS of `sram_cell` then finds the QB inverter's gates on a net
