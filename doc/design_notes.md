@@ -175,7 +175,7 @@ bench-timed SAE fires. Figures from the same sign-off run, unstressed, extracted
 The row `column_read_split` holds the split to at least 350 mV, the differential budgeted at SAE
 after 100 krad. The whole analog run (DRC, LVS and extraction of seven cells, three corners of the
 bench and the planted fault) took 28 s of wall time and 40 CPU seconds on two cores, and one run of
-the bench takes 0.6 to 1.5 s of ngspice analysis, depending on the load of the machine.
+the bench took 0.6 to 1.5 s of ngspice analysis in the runs made here.
 
 The planted fault `tests/faults/cell_gate_contact_missing.patch` drops the poly contact that joins
 Q to the gates of the QB inverter. LVS of `sram_cell` then finds the QB inverter's gates on a net
