@@ -141,8 +141,8 @@ strap, and Metal4 straps take VDD and VSS from the column's tracks to the blocks
 ### Extracted capacitance
 
 Wiring capacitance to all other nets, summed from the netlists of the whole
-`signoff run signoff/sram_column.toml` on commit ce597da with `layout/sram_io.tcl` of the layout-io
-branch at d0cb3c2 (Magic, capacitance only, extracted layout). The junctions of the devices come on
+`signoff run signoff/sram_column.toml` on commit 6d1d85f with `layout/sram_io.tcl` of the layout-io
+branch at 19e9f98 (Magic, capacitance only, extracted layout). The junctions of the devices come on
 top from the MOS model, with the drawn areas.
 
 | Net | In sram_column (fF) | In sram_column_io (fF) |
@@ -174,7 +174,7 @@ bench-timed SAE fires. Figures from the same sign-off run, unstressed, extracted
 
 The row `column_read_split` holds the split to at least 350 mV, the differential budgeted at SAE
 after 100 krad. The whole analog run (DRC, LVS and extraction of seven cells, three corners of the
-bench and the planted fault) took 28 s of wall time and 40 CPU seconds on two cores, and one run of
+bench and the planted fault) took 21 s of wall time and 34 CPU seconds on two cores, and one run of
 the bench took 0.6 to 1.5 s of ngspice analysis in the runs made here.
 
 The planted fault `tests/faults/cell_gate_contact_missing.patch` drops the poly contact that joins
