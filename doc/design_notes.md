@@ -212,3 +212,6 @@ We also built the layout from a scratch copy with the pull-ups at 0.15/1.0 um. T
   the DL track (M3.b), and a via3 at the upper end of the driver's PCH_N track lacked its end
   enclosure (V3.c1). The jog's Metal3 pad now keeps to the track width, and the via3 stands back
   0.16 um from the end.
+- **The planted fault went uncaught in a copy merged with main.** The merge dropped `layout` from
+  the Makefile's phony targets, and make then took the folder `layout/` for the target and built
+  nothing, so the faulty script never reached the GDS. The fault's build is now `make -B layout`.
