@@ -155,9 +155,9 @@ top from the MOS model, with the drawn areas.
 
 A bitline with its data line carries 26.7 fF (DL side) and 27.1 fF (DLB side) of wiring before
 any junction, against the 20 fF per side budgeted for swing and power. The bitline is 46.6 um of
-Metal2 beside a supply track and under 16 Metal3 wordlines, and each data line runs the height of the write driver and
-sense amplifier on Metal3. The read still splits wide (below), and the power row has not been rerun
-on the drawn column.
+Metal2 beside a supply track and under 16 Metal3 wordlines, and each data line runs the height of
+the write driver and sense amplifier on Metal3. The read still splits wide (below), and the power
+row has not been rerun on the drawn column.
 
 ### Read split
 
