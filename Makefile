@@ -13,16 +13,11 @@ build/stim/%.spice: sram/stimulus.py
 	$(PYTHON) -m sram.stimulus $* --out build/stim/$*
 
 # LAYOUT
-# The drawn column's LVS schematic is its netlist without the estimated wire loads, which the
-# extraction replaces.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/sram_column.spice
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sram_column.tcl </dev/null
-
-build/layout/sram_column.spice: netlist/sram_column.spice
+layout:
 	mkdir -p build/layout
-	sed '/^C/d' $< > $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sram_column.tcl </dev/null
 
 # MAIN JOB
 checkerboard: stimulus

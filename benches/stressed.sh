@@ -19,8 +19,14 @@ mkdir -p "$run"
 
 # STRESSED COPY
 # Every level is flattened into the top before the draw, so each device of each instance gets its own offset.
+# A level that sign-off already gives, extracted from its layout, is not read again from netlist/.
+levels=()
+for level_file in "$root"/netlist/*.spice; do
+    name=$(basename "$level_file" .spice)
+    grep -qiE "^\.subckt $name( |$)" "$SIGNOFF_NETLIST" || levels+=("$level_file")
+done
 python3 -m sram.dose --level "$level" --top "$top" "${dose_options[@]}" \
-    --out "$run/stressed.spice" "$SIGNOFF_NETLIST" "$root"/netlist/*.spice
+    --out "$run/stressed.spice" "$SIGNOFF_NETLIST" "${levels[@]}"
 
 # DECK
 {

@@ -17,9 +17,8 @@ XMRR DP SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 * 0.5/0.13 pair: turns the latch supply on one gate delay after the first stage starts
 XMEN SAEB SAE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMEP SAEB SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-* 4.0/0.18: a stiff supply lets the latch decide while DN and DP are still far apart at ff_hot,
-* and 0.18 um leaks a third of 0.13 um with the whole supply across it in idle
-XMT2 T2 SAEB VDD VDD sg13_lv_pmos w=4.0u l=0.18u
+* 4.0/0.13: a stiff supply lets the latch decide while DN and DP are still far apart at ff_hot
+XMT2 T2 SAEB VDD VDD sg13_lv_pmos w=4.0u l=0.13u
 
 * LATCH
 * 2.5/0.3 PMOS: area and length against the kit's threshold and length mismatch

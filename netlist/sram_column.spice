@@ -21,9 +21,4 @@ XC15 BL BLB WL15 Q15 QB15 VDD VSS_CELL VSS sram_cell
 * PRECHARGE AND MUX
 XPC BL BLB PCH_N VDD sram_precharge
 XMUX BL BLB DL DLB SEL SEL_N VDD VSS sram_colmux
-
-* WIRE LOAD
-* 52 um of bitline each side: 16 tiles of 2.6 um and 10 um to the mux
-CWBL BL VSS 10.4f
-CWBLB BLB VSS 10.4f
 .ends sram_column
