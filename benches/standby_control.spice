@@ -2,9 +2,10 @@
 VSUP SUP 0 {vdd}
 RSUP SUP VDD 1
 
-* Gmin stepping failed on the whole macro asleep at ff_hot and hit a singular matrix at ss_cold after
-* dose, where source stepping converged at once, so the operating point goes to it directly.
-.option gminsteps=0
+* Every node gets 1 pS to ground, because gmin stepping failed on the whole macro asleep, where
+* the floating bitlines and data lines are held only by leakage. See the design notes for what it
+* adds at the cold corners.
+.option rshunt=1e12
 
 * The macro starts asleep from a DC point, and the current is averaged over the settled first
 * cycles. The storage pairs are read at 38 ns, before SLP falls at 40 ns.

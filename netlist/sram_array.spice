@@ -33,23 +33,23 @@ XBIT6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_
 XBIT7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N SEL SEL_N D7 WE SAE SLEEP Q7 VDD VSS sram_bitslice
 
 * WIRE LOAD
-* 40 um of wordline across 16 tiles of 2.0 um and the row driver
-CWWL0 WL0 VSS 8f
-CWWL1 WL1 VSS 8f
-CWWL2 WL2 VSS 8f
-CWWL3 WL3 VSS 8f
-CWWL4 WL4 VSS 8f
-CWWL5 WL5 VSS 8f
-CWWL6 WL6 VSS 8f
-CWWL7 WL7 VSS 8f
-CWWL8 WL8 VSS 8f
-CWWL9 WL9 VSS 8f
-CWWL10 WL10 VSS 8f
-CWWL11 WL11 VSS 8f
-CWWL12 WL12 VSS 8f
-CWWL13 WL13 VSS 8f
-CWWL14 WL14 VSS 8f
-CWWL15 WL15 VSS 8f
+* 1.3 fF of wordline in each of the 16 drawn columns (extraction) and 10 um to the row driver
+CWWL0 WL0 VSS 23f
+CWWL1 WL1 VSS 23f
+CWWL2 WL2 VSS 23f
+CWWL3 WL3 VSS 23f
+CWWL4 WL4 VSS 23f
+CWWL5 WL5 VSS 23f
+CWWL6 WL6 VSS 23f
+CWWL7 WL7 VSS 23f
+CWWL8 WL8 VSS 23f
+CWWL9 WL9 VSS 23f
+CWWL10 WL10 VSS 23f
+CWWL11 WL11 VSS 23f
+CWWL12 WL12 VSS 23f
+CWWL13 WL13 VSS 23f
+CWWL14 WL14 VSS 23f
+CWWL15 WL15 VSS 23f
 * 42 um of predecode line along 16 rows
 CWP0 P0 VSS 8.4f
 CWP1 P1 VSS 8.4f

@@ -10,9 +10,9 @@ XODD DL DLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL1
 XSLP SLEEP VSS_CELL VDD VSS sram_sleep
 
 * WIRE LOAD
-* 12 um of data line each side across the column pair and into the sense amplifier
-CWDL DL VSS 2.4f
-CWDLB DLB VSS 2.4f
-* 60 um of VSS_CELL down the pair and 10 um to the footer
-CWVC VSS_CELL VSS 14f
+* 7 um of data line each side from the odd column's mux across to the column io
+CWDL DL VSS 1.4f
+CWDLB DLB VSS 1.4f
+* 10 um of VSS_CELL from the pair to the footer
+CWVC VSS_CELL VSS 2f
 .ends sram_bitslice

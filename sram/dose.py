@@ -394,10 +394,6 @@ class Stressed:
     offsets: dict  # dotted device path to gate offset, V
 
 
-def adverse_matches(path, prefixes):
-    return [prefix for prefix in prefixes if path[:len(prefix)] == prefix]
-
-
 # Sign of the 3 sigma step for each kind: a positive gate offset strengthens an NMOS and weakens
 # a PMOS. The slow-write corner (adverse) is a weak NMOS with a strong PMOS.
 DIRECTIONS = {
@@ -405,13 +401,45 @@ DIRECTIONS = {
     "weak": {"nmos": -1, "pmos": 1},
     "strong": {"nmos": 1, "pmos": -1},
 }
+CONDITIONS = ("gate", "net", "kind")
 
 
-def parse_prefixes(paths, direction):
-    prefixes = [tuple(part.lower() for part in path.split(".")) for path in paths]
-    if any("" in prefix for prefix in prefixes):
-        raise DoseError(f"{direction} path in {list(paths)} has an empty part")
-    return prefixes
+@dataclass(frozen=True)
+class Selector:
+    """Devices below an instance path, narrowed by flat net names where an extracted block has
+    no device hierarchy: PATH@gate=NET@net=NET@kind=nmos (net is the drain or the source)."""
+    text: str
+    direction: str
+    prefix: tuple
+    conditions: tuple
+
+    def matches(self, device):
+        if device.path[:len(self.prefix)] != self.prefix:
+            return False
+        drain, gate, source, _ = device.nodes
+        for key, value in self.conditions:
+            if key == "gate" and gate.lower() != value:
+                return False
+            if key == "net" and value not in (drain.lower(), source.lower()):
+                return False
+            if key == "kind" and device.kind != value:
+                return False
+        return True
+
+
+def parse_selector(text, direction):
+    path, *terms = text.split("@")
+    prefix = tuple(part.lower() for part in path.split("."))
+    if "" in prefix:
+        raise DoseError(f"{direction} path {text!r} has an empty part")
+    conditions = []
+    for term in terms:
+        key, _, value = term.partition("=")
+        if key.lower() not in CONDITIONS or not value:
+            raise DoseError(f"{direction} path {text!r}: {term!r} is not one of "
+                            f"{', '.join(key + '=NAME' for key in CONDITIONS)}")
+        conditions.append((key.lower(), value.lower()))
+    return Selector(text, direction, prefix, tuple(conditions))
 
 
 def build(sources, top, level, seed=None, adverse=(), weak=(), strong=()):
@@ -419,8 +447,9 @@ def build(sources, top, level, seed=None, adverse=(), weak=(), strong=()):
     seed = default_seed() if seed is None else seed
     if not isinstance(seed, (int, np.integer)) or seed < 0:
         raise DoseError(f"seed {seed!r} must be a non-negative integer")
-    chosen = {direction: parse_prefixes(paths, direction)
-              for direction, paths in (("adverse", adverse), ("weak", weak), ("strong", strong))}
+    selectors = [parse_selector(text, direction)
+                 for direction, texts in (("adverse", adverse), ("weak", weak), ("strong", strong))
+                 for text in texts]
 
     flat = flatten(read_library(sources), top)
     devices = flat.devices
@@ -438,21 +467,17 @@ def build(sources, top, level, seed=None, adverse=(), weak=(), strong=()):
         else:
             shift, sigma = dose.pmos_shift, dose.pmos_sigma
         offsets[device.dotted] = shift + sigma * float(deviate)
-        hit_directions = []
-        for direction, prefixes in chosen.items():
-            hits = adverse_matches(device.path, prefixes)
-            if hits:
-                matched.update((direction, hit) for hit in hits)
-                hit_directions.append(direction)
-        if len(hit_directions) > 1:
-            raise DoseError(f"device {device.dotted} is both {' and '.join(hit_directions)}")
-        if hit_directions:
-            sign = DIRECTIONS[hit_directions[0]][device.kind]
+        hits = [selector for selector in selectors if selector.matches(device)]
+        matched.update(hits)
+        directions = [direction for direction in DIRECTIONS if any(selector.direction == direction for selector in hits)]
+        if len(directions) > 1:
+            raise DoseError(f"device {device.dotted} is both {' and '.join(directions)}")
+        if directions:
+            sign = DIRECTIONS[directions[0]][device.kind]
             offsets[device.dotted] = shift + sign * ADVERSE_SIGMAS * sigma
-    for direction, prefixes in chosen.items():
-        missing = [".".join(prefix) for prefix in prefixes if (direction, prefix) not in matched]
-        if missing:
-            raise DoseError(f"{direction} path {', '.join(missing)} matches no device under {flat.top.name}")
+    for selector in selectors:
+        if selector not in matched:
+            raise DoseError(f"{selector.direction} path {selector.text} matches no device under {flat.top.name}")
 
     text = write_flat(flat, dose, level.lower(), seed, offsets)
     nmos = sum(device.kind == "nmos" for device in devices)

@@ -8,10 +8,9 @@ import numpy as np
 
 from sram.edges import WaveformError, read_wrdata, spice_number
 from sram.pattern import count_errors, load_reads
-from sram.stimulus import BITS, checkerboard_state
+from sram.stimulus import BITS, checkerboard_state, storage_node
 
 ROWS = 16
-COLUMNS = (("xio.xcol", 0), ("xodd", 1))  # column instance and its A0
 
 # ngspice falls back to stepping or a transient operating point when the plain one fails, and a
 # cell left between its states there would read as held.
@@ -23,10 +22,10 @@ def storage_pairs(instance="xdut", state=checkerboard_state):
     """(Q node, QB node, expected Q) of every cell."""
     pairs = []
     for bit in range(BITS):
-        for column, select in COLUMNS:
+        for select in (0, 1):
             for row in range(ROWS):
-                prefix = f"v({instance}.xarray.xbit{bit}.{column}"
-                pairs.append((f"{prefix}.q{row})", f"{prefix}.qb{row})", state(bit, select, row)))
+                pairs.append((f"v({storage_node(bit, select, f'q{row}', instance)})",
+                              f"v({storage_node(bit, select, f'qb{row}', instance)})", state(bit, select, row)))
     return pairs
 
 

@@ -187,6 +187,18 @@ def netlist(operations):
     return text
 
 
+# NODE NAMES
+# The even column of a bit sits inside its column io, the odd one beside it.
+def storage_node(bit, select, name, instance="xdut"):
+    if select == 0:
+        return f"{instance}.xarray.xbit{bit}.xio.xcol.{name}"
+    return f"{instance}.xarray.xbit{bit}.xodd.{name}"
+
+
+def latch_node(bit, name, instance="xdut"):
+    return f"{instance}.xarray.xbit{bit}.xio.xsa.{name}"
+
+
 def idle_states(state=checkerboard_state, instance="xdut", high_only=False):
     """Initial conditions for an idle macro: each cell as state(bit, select, row) gives, and each
     output latch holding a one, since both of its inputs sit high from the start and it would
@@ -194,16 +206,15 @@ def idle_states(state=checkerboard_state, instance="xdut", high_only=False):
     set, so the low node and VSS_CELL are left free for a sleep operating point."""
     lines = []
     for bit in range(BITS):
-        latch = f"{instance}.xarray.xbit{bit}.xio.xsa"
-        lines.append(f".ic v({latch}.sq)={{vdd}} v({latch}.sqb)=0")
-        for select, column in ((0, f"xarray.xbit{bit}.xio.xcol"), (1, f"xarray.xbit{bit}.xodd")):
+        lines.append(f".ic v({latch_node(bit, 'sq', instance)})={{vdd}} v({latch_node(bit, 'sqb', instance)})=0")
+        for select in (0, 1):
             for row in range(16):
-                node = f"{instance}.{column}"
                 high, low = (f"q{row}", f"qb{row}") if state(bit, select, row) else (f"qb{row}", f"q{row}")
+                high, low = storage_node(bit, select, high, instance), storage_node(bit, select, low, instance)
                 if high_only:
-                    lines.append(f".ic v({node}.{high})={{vdd}}")
+                    lines.append(f".ic v({high})={{vdd}}")
                 else:
-                    lines.append(f".ic v({node}.{high})={{vdd}} v({node}.{low})=0")
+                    lines.append(f".ic v({high})={{vdd}} v({low})=0")
     return "\n".join(lines) + "\n"
 
 

@@ -184,6 +184,25 @@ def test_device_both_weak_and_strong_fails():
         dose.stress([PAIR], "sram_pair", "100krad", seed=1, weak=["xbit1"], strong=["xbit1.xm1"])
 
 
+def test_devices_chosen_by_flat_nets_in_an_extracted_block():
+    # xbit1 stands in for an extracted cell: its devices are told apart by their nets alone
+    offsets = dose.offsets_of(dose.stress([PAIR], "sram_pair", "100krad", seed=1,
+                                          adverse=["xbit1@gate=wl1@net=q1", "xbit1@kind=pmos@net=q1"]))
+    plain = dose.offsets_of(dose.stress([PAIR], "sram_pair", "100krad", seed=1))
+    changed = {key for key in plain if offsets[key] != plain[key]}
+    assert changed == {"xbit1.xm5", "xbit1.xm3"}
+    assert offsets["xbit1.xm5"] == pytest.approx(-77.4e-3, abs=1e-9)
+    assert offsets["xbit1.xm3"] == pytest.approx(-0.46e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("selector, message", [("xbit1@gate=nowhere", "matches no device"),
+                                               ("xbit1@drain=q1", "is not one of"),
+                                               ("xbit1@net=", "is not one of")])
+def test_bad_net_selector_fails(selector, message):
+    with pytest.raises(dose.DoseError, match=message):
+        dose.stress([PAIR], "sram_pair", "100krad", seed=1, adverse=[selector])
+
+
 def test_strong_path_matching_nothing_fails():
     with pytest.raises(dose.DoseError, match="strong path xbit3 matches no device"):
         dose.stress([PAIR], "sram_pair", "100krad", seed=1, strong=["xbit3"])

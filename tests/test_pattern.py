@@ -155,6 +155,7 @@ def test_sleep_states_set_only_the_high_node():
     # row 0 of the even column of bit 0 holds 0, row 1 holds 1
     assert ".ic v(xdut.xarray.xbit0.xio.xcol.qb0)={vdd}" in cells
     assert ".ic v(xdut.xarray.xbit0.xio.xcol.q1)={vdd}" in cells
+    assert ".ic v(xdut.xarray.xbit0.xodd.q0)={vdd}" in cells
 
 
 # DATA-LINE SPLIT

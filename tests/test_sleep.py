@@ -84,6 +84,7 @@ def test_every_cell_is_listed_once_with_the_checkerboard():
     assert len(pairs) == 256 and len({q for q, _, _ in pairs}) == 256
     assert sum(expected for _, _, expected in pairs) == 128
     assert pairs[0] == ("v(xdut.xarray.xbit0.xio.xcol.q0)", "v(xdut.xarray.xbit0.xio.xcol.qb0)", 0)
+    assert pairs[16] == ("v(xdut.xarray.xbit0.xodd.q0)", "v(xdut.xarray.xbit0.xodd.qb0)", 1)
 
 
 @pytest.mark.parametrize("log", ["Warning: source stepping failed\n", "Note: Transient op started\n",

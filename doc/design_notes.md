@@ -55,6 +55,104 @@ separately (100 samples a corner, kit mismatch and dose together) the sign-off r
 mean of 136.8 mV and a sigma of 19.6 mV at ff_hot, so 78.1 mV at mean minus 3 sigma. The mean
 is lower than the half-cell estimate because the smaller lobe of each sample is taken.
 
+## Sleep mode
+
+Standby is met, where it can be, in a retention mode entered with SLP. The pull-down sources of
+every cell sit on VSS_CELL, one rail per column pair, and `sram_sleep` holds the footer (4.0/0.13,
+on while SLP is low) and a diode-connected clamp (0.3/0.13) from VSS_CELL to VSS. In sleep the
+control holds PCH_N high, so precharge is off and the bitlines float, and the footer turns off, so
+VSS_CELL rises until the clamp and the footer's own leakage carry what the cells leak. The row
+drivers are never gated, so the wordlines stay low through their pull-downs. Q holds the last
+word read, because the output latches keep their supply.
+
+### Leakage by block
+
+`benches/leakage_blocks.sp` (`make leakage`, schematic, ff, 1.2 V, 125 C) gives each block its own
+supply, with the lines the macro holds high fed from it too. The macro figures multiply the
+block by its count (row drivers by how many see both, one or neither predecode line high at
+address 0).
+
+| Block | Count | First cut, awake idle (nA) | Sleep, sizes now (nA) |
+|---|---|---|---|
+| Cells, with their sleep switches | 256 (8 pairs) | 2422 | 685 |
+| Sense amplifiers | 8 | 1034 | 684 |
+| Write drivers | 8 | 65 | 82 |
+| Row drivers | 16 | 82 | 66 |
+| Predecoders | 2 | 104 | 61 |
+| Control | 1 | 157 | 73 |
+| Precharge and mux | 16 | 0 | 0 |
+| Sum | | 3864 | 1651 |
+
+The first-cut sum agrees with the 3817 nA of the first sign-off run's standby bench. Asleep, a
+column pair settles at VSS_CELL = 217 mV and 85.7 nA (2.7 nA a cell against 9.5 nA awake). The
+sense amplifiers are now the other half: each holds its latch supply device (4.0/0.13 PMOS, 55 nA)
+off with the whole supply across it, and that device sets the amplifier's offset.
+
+### Retention limit of VSS_CELL
+
+`benches/retention.sh` (`make retention`) sweeps VSS_CELL on one 100 krad column at 1.08 V and
+-40 C, with row 0 holding its value through its three worst 3 sigma dose draws (pull-down on the
+low side and pull-up on the high side weak, access device on the low side strong) and the other
+rows at their own seeded draws. The limit is the highest VSS_CELL at which row 0 still holds
+(schematic, the run of this change).
+
+| Process | Bitlines | Holding 0 (mV) | Holding 1 (mV) |
+|---|---|---|---|
+| ss | precharged | 526 | 525 |
+| ss | floating | 612 | 545 |
+| sf | precharged | 569 | 577 |
+| sf | floating | 728 | 719 |
+
+Floating bitlines raise the limit by 20 to 150 mV, since the access device's dose resistor then
+no longer feeds the low node from a precharged line. The clamp must therefore hold VSS_CELL below
+545 mV at ss_cold after 100 krad. A column pair with the stressed copy (schematic, one seeded
+draw, DC) settled at 466 mV at ss_cold, 452 mV at sf_cold and 463 mV at fs_hot, 80 to 90 mV under
+the limit, and the whole macro at ss_cold after 100 krad settled at 481 mV and held every cell.
+
+### Choosing the clamp
+
+The two bounds pull the clamp in opposite directions. At ff_hot, unstressed, the cells leak less
+the higher VSS_CELL rises, about a decade per 0.3 V. At ss_cold after 100 krad every NMOS carries
+its 120 Mohm dose resistor, the pair leaks about 0.2 uA whatever the bias, and the clamp must sink
+that below the retention limit. A diode-connected device conducts far more at 125 C than at
+-40 C, so no passive clamp sits high at ff_hot and low at ss_cold at once. Column pairs run at
+the pair level (schematic, DC, ff 1.2 V 125 C unstressed and ss 1.08 V -40 C at 100 krad):
+
+| Clamp | VSS_CELL ff_hot (mV) | Pair leakage ff_hot (nA) | VSS_CELL ss_cold, 100 krad (mV) |
+|---|---|---|---|
+| none, 4.0 um footer alone | 557 | 27 | runs away with the dose current |
+| NMOS diode 0.3/0.13 (chosen) | 217 | 86 | 466 |
+| NMOS diode 0.15/0.13 | 193 | 71 | 490 |
+| PMOS diode 0.6/0.13 | 263 | 64 | 552 |
+| PMOS diode 0.15/0.13 | 297 | 55 | 596 |
+
+We keep the NMOS diode at 0.3/0.13, which leaves 80 mV to the floating-bitline limit at ss_cold.
+A longer NMOS leaks more on this kit (0.15/2.0 gave 121 mV at ff_hot), so length is no lever. The
+way out is a clamp referenced to a bias that follows temperature, which is not built.
+
+### Standby attempts
+
+The locked standby row (whole macro, ff, 1.2 V, 125 C, unstressed) is 400 nA, and the design
+target was 300 nA. It is not met.
+
+1. Sleep mode with the first-cut periphery: 2125 nA (standby bench, schematic, run by hand at ff,
+   1.2 V, 125 C), VSS_CELL 217 mV, every cell held and read back.
+2. The periphery's idle-off PMOS drawn longer where timing allows (sense amplifier output latch,
+   output gate and its mirror at 0.25 um, row driver pull-up 1.2/0.3, predecoder and select
+   inverters, write driver data inverter, the SLP device of the precharge NOR), and the sense
+   latch supply at 4.0/0.18: 1463 nA (`signoff sim` of the standby bench on the schematic). The
+   latch supply at 0.18 um raised the sense offset sigma at ff_hot from 10.65 to 11.38 mV (50
+   samples), so it went back to 0.13 um, at about 280 nA more.
+3. The cell pull-up at 0.15/1.0, the first lever against the off pull-up's leakage: a column pair
+   asleep fell from 85.7 to 68.5 nA, but the read noise margin at ff_hot fell to 25.7 mV at mean
+   minus 3 sigma (100 samples, limit 50 mV), so the pull-up stays at 0.15/0.3. The PMOS clamps of
+   the table above were the other part of this attempt.
+
+What remains is the sense amplifiers (684 nA) and the cells (685 nA). Meeting 400 nA needs the
+sense amplifier's supply gated in sleep with its output held, and a clamp referenced to a bias.
+Both change the periphery's ports or add a bias block, which this change does not do. The row
+stays pending with the figure of the final sign-off run.
+
 ## Failures met
 
 - **Standby read 384 uA.** Both inputs of each output SR latch start high, so the operating point
