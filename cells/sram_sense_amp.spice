@@ -43,29 +43,28 @@ XMSPN SP OP VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 XMSPP SP OP VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * SR OUTPUT LATCH
-* NAND pair at 0.6/0.13 NMOS and 1.0/0.25 PMOS: SQB turns within 0.2 ns of SN falling, and
-* two of the PMOS sit off with the whole supply across them while the latch holds
-XMQ1 SQ SP VDD VDD sg13_lv_pmos w=1.0u l=0.25u
-XMQ2 SQ SQB VDD VDD sg13_lv_pmos w=1.0u l=0.25u
+* NAND pair at 0.6/0.13 NMOS and 1.0/0.13 PMOS: SQB turns within 0.1 ns of SN falling
+XMQ1 SQ SP VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMQ2 SQ SQB VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 XMQ3 SQ SQB NQ VSS sg13_lv_nmos w=0.6u l=0.13u
 XMQ4 NQ SP VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XMB1 SQB SN VDD VDD sg13_lv_pmos w=1.0u l=0.25u
-XMB2 SQB SQ VDD VDD sg13_lv_pmos w=1.0u l=0.25u
+XMB1 SQB SN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMB2 SQB SQ VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 XMB3 SQB SQ NB VSS sg13_lv_nmos w=0.6u l=0.13u
 XMB4 NB SN VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * OUTPUT GATE
 * Copy of the SQ gate that drives Q, so a read of 1 reaches Q one gate after SP falls.
-* 1.0/0.13 NMOS and 1.0/0.25 PMOS: drives a kit buffer and its wire, PMOS long against idle leakage
-XMO1 Q SP VDD VDD sg13_lv_pmos w=1.0u l=0.25u
-XMO2 Q SQB VDD VDD sg13_lv_pmos w=1.0u l=0.25u
+* 1.0/0.13: drives a kit buffer and its wire
+XMO1 Q SP VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMO2 Q SQB VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 XMO3 Q SQB NO VSS sg13_lv_nmos w=1.0u l=0.13u
 XMO4 NO SP VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 
 * MIRROR
 * 1.0/0.13: copy of the output gate on SN, so SN and SP carry the same load
-XMM1 QM SN VDD VDD sg13_lv_pmos w=1.0u l=0.25u
-XMM2 QM SQ VDD VDD sg13_lv_pmos w=1.0u l=0.25u
+XMM1 QM SN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMM2 QM SQ VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 XMM3 QM SQ NM VSS sg13_lv_nmos w=1.0u l=0.13u
 XMM4 NM SN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 .ends sram_sense_amp

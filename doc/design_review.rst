@@ -25,9 +25,10 @@ or in the limits.
        and QB as labelled ports of the cell tile, and adds ``signoff/sram_column.toml`` (kind analog)
        for DRC, LVS and extraction with one row on each drawn block. Rows whose benches reach a
        column carry no ``cell`` key.
-     - The drawn column, with ``sram_cell``, ``sram_column`` and ``sram_column_io`` listed with
-       their layouts, and the analog configuration ``signoff/sram_column.toml``. These come with the
-       layout stage and are on the pending list until then.
+     - The analog configuration ``signoff/sram_column.toml`` (DRC, LVS, extraction and a read
+       split on the drawn column). The models configuration still runs the schematic leaves with
+       wire loads taken from that extraction, because the whole macro on the extracted column ran
+       two to three times slower, and that listing stays on the pending list.
    * - D2
      - Slow NMOS was checked only at -40 C, although the slowest corner of the PDK at 1.08 V is ss
        at 125 C (its 64x64 macro reads in 5.22 ns there against 3.11 ns at typical). The slowest
@@ -171,3 +172,70 @@ hand in the same way, and nothing was simulated at the time.
        3 sigma and its two pull-ups strong by 3 sigma. The pull-downs keep their random draws,
        because a weak pull-down on the rising side helps the flip.
      - ``write_100krad`` at every corner at -40 and 125 C.
+
+Review of the sleep mode and the drawn column
+---------------------------------------------
+
+The first cut met every row but standby, so the plan gained a sleep mode with a source-biased
+cell ground (VSS_CELL) and set how the column is drawn and listed. This change was read against the
+specification and the whole plan, and the cases below were worked by hand. The awake read and
+write and the wake itself were found sound: a 20 mV footer drop acts as a 20 mV lower cell supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - At ss, 1.08 V, -40 C and 100 krad every NMOS carries its 120 Mohm dose resistor, so a column
+       pair leaks about 0.3 uA into VSS_CELL, ten times what the clamp carries at ff_hot. A clamp
+       sized to lift VSS_CELL far at ff_hot then sits near 0.5 V, where a worst-draw pull-down can
+       no longer sink what its access device's resistor feeds in from the bitline, and the cell
+       flips.
+     - High
+     - The retention limit of VSS_CELL was found first, by a DC sweep of one dosed cell at its
+       adverse 3 sigma draws with the bitlines precharged and floating, and the clamp was chosen
+       below it. The bitlines float in sleep. The clamp is a plain NMOS diode, which keeps VSS_CELL
+       about 80 mV under the limit at ss_cold and so gives up standby at ff_hot.
+     - ``benches/retention.sh`` (``make retention``) and its table in ``doc/design_notes.md``, and
+       the project's ``sleep_100krad`` row at every corner.
+   * - R2
+     - At ff, 1.2 V and 125 C the budget's parts (cells 256 nA, periphery 100 nA) came to more than
+       the 300 nA target. In sleep the off pull-up keeps its whole gate drive and leaks 0.8 to
+       0.9 nA, and the footer, wide for a 20 mV awake drop, leaks tens of nA.
+     - High
+     - The block leakage table was measured before and after sleep. The longer pull-up (0.15/1.0)
+       cut the pair's sleep current by a fifth but took the read noise margin at ff_hot to 25.7 mV,
+       so the pull-up stays at 0.15/0.3. Standby is not met and stays pending with three recorded
+       attempts.
+     - ``benches/leakage_blocks.sp`` (``make leakage``) and its table in the design notes, and the
+       locked ``standby`` row.
+   * - R3
+     - At -40 C a cell leaks well under 1 pA and VSS_CELL holds about 0.1 pF, so it takes about
+       0.7 ms to rise. A transient sized for ff_hot would leave VSS_CELL near 0 V at cold and test
+       a cell that is in effect awake.
+     - Medium
+     - The sleep benches start from a DC point with SLP high. Only the high node of each cell is
+       set, since setting the low node would pin VSS_CELL to 0 V and ``.nodeset`` is lost once
+       ngspice falls back to gmin stepping. The log is checked for a converged operating point and
+       the VSS_CELL drift over the sleep window is printed.
+     - The ``standby`` and ``sleep_100krad`` benches, which print ``vss_cell_drift_mv``.
+   * - R4
+     - The CI budget left out the sleep benches and counted 15 CPU minutes for stressed runs,
+       which are slower.
+     - Medium
+     - Each sleep run starts from a DC point and reads back four words. The stressed budget is 18
+       CPU minutes a run and the whole CI 500. The whole-macro rows come first in the limits.
+     - The run-time table of the README, from the final whole run.
+   * - R5
+     - With ties only in the column's tap rows, the cell tile extracted alone has a floating n-well
+       and no conductor on its VSS port, so its LVS cannot match and a butterfly on it runs with
+       the PMOS bodies floating.
+     - Medium
+     - Each cell tile carries half-taps at its edge, an n-tap on VDD and a p-tap on VSS.
+     - LVS of ``sram_cell`` in ``signoff/sram_column.toml``, and the butterfly run on the extracted
+       tile outside CI.

@@ -22,6 +22,10 @@ PCH_N_FALL = 14.0e-9
 # Q is sampled at the host's next clock edge, which is the start of the following cycle.
 SAMPLE_OFFSET = CYCLE - 0.05e-9
 
+# VSS_CELL takes several ms to settle after sleep is entered at the cold corners unstressed,
+# where the cells leak a few pA. A static macro takes steps of 0.2 ms, so a long sleep costs little.
+SLEEP_TIME = 20e-3
+
 HELD = ("sleep", "wake")
 
 
@@ -30,6 +34,7 @@ class Operation:
     kind: str  # "read", "write", "idle", "sleep" or "wake"
     address: int = 0
     data: int = 0
+    duration: float = CYCLE
 
 
 def read(address):
@@ -45,8 +50,8 @@ def idle():
 
 
 def sleep():
-    """A cycle with SLP high and the phases held idle."""
-    return Operation("sleep")
+    """SLP high with the phases held idle, long enough for VSS_CELL to settle at every corner."""
+    return Operation("sleep", duration=SLEEP_TIME)
 
 
 def wake():
@@ -98,9 +103,9 @@ def alternating(seed_word=0x5A):
 
 
 def standby():
-    """Two cycles asleep from a DC start, one awake idle cycle, then a read of each column
-    in each value of the checkerboard."""
-    return [sleep(), sleep(), wake(), read(0), read(1), read(2), read(3)]
+    """Sleep entered from idle, one awake idle cycle after it, then a read of each column in
+    each value of the checkerboard."""
+    return [sleep(), wake(), read(0), read(1), read(2), read(3)]
 
 
 def smoke():
@@ -145,11 +150,19 @@ def _levels(operations):
     return pins
 
 
-def _pwl(values):
+def starts(operations):
+    """Start time of each operation and the end of the last."""
+    times = [0.0]
+    for operation in operations:
+        times.append(times[-1] + operation.duration)
+    return times
+
+
+def _pwl(values, times):
     points = [(0.0, values[0])]
     for cycle in range(1, len(values)):
         if values[cycle] != values[cycle - 1]:
-            start = cycle * CYCLE
+            start = times[cycle]
             points += [(start, values[cycle - 1]), (start + EDGE, values[cycle])]
     return " ".join(f"{time * 1e9:.3f}n {'{vdd}' if level else 0}" for time, level in points)
 
@@ -161,10 +174,10 @@ def _phase(name, rise, fall, operations):
         width = fall - rise - EDGE
         source = f"PULSE(0 {{vdd}} {rise:.4g} {EDGE:.4g} {EDGE:.4g} {width:.4g} {CYCLE:.4g})"
     else:
-        points = []
+        points, times = [], starts(operations)
         for cycle, idle_cycle in enumerate(held):
             if not idle_cycle:
-                start = cycle * CYCLE
+                start = times[cycle]
                 points += [(start + rise, 0), (start + rise + EDGE, 1), (start + fall - EDGE, 1), (start + fall, 0)]
         points = [(0.0, 0)] + points
         source = "PWL(" + " ".join(f"{time * 1e9:.3f}n {'{vdd}' if level else 0}" for time, level in points) + ")"
@@ -172,10 +185,10 @@ def _phase(name, rise, fall, operations):
 
 
 def netlist(operations):
-    cycles = len(operations)
+    cycles, times = len(operations), starts(operations)
     lines = [f"* {cycles} cycles of {CYCLE * 1e9:.0f} ns"]
     for pin, values in _levels(operations).items():
-        lines.append(f"V{pin}_DRV {pin}_DRV 0 PWL({_pwl(values)})")
+        lines.append(f"V{pin}_DRV {pin}_DRV 0 PWL({_pwl(values, times)})")
         lines.append(f"R{pin}_DRV {pin}_DRV {pin} {SOURCE_OHMS}")
 
     # Precharge is low from 14 ns of a cycle to 4 ns of the next, so it is a high pulse.
@@ -183,7 +196,10 @@ def netlist(operations):
     text += _phase("PCH_N", PCH_N_RISE, PCH_N_FALL, operations)
     text += _phase("WLE", WLE_RISE, WLE_FALL, operations)
     text += _phase("SAE", SAE_RISE, SAE_FALL, operations)
-    text += f".csparam tstop={cycles * CYCLE:.6g}\n"
+    text += f".csparam tstop={times[-1]:.9g}\n"
+    asleep = [end for operation, end in zip(operations, times[1:]) if operation.kind == "sleep"]
+    if asleep:
+        text += f".csparam tsleep={asleep[-1]:.9g}\n"
     return text
 
 
@@ -199,22 +215,18 @@ def latch_node(bit, name, instance="xdut"):
     return f"{instance}.xarray.xbit{bit}.xio.xsa.{name}"
 
 
-def idle_states(state=checkerboard_state, instance="xdut", high_only=False):
+def idle_states(state=checkerboard_state, instance="xdut"):
     """Initial conditions for an idle macro: each cell as state(bit, select, row) gives, and each
     output latch holding a one, since both of its inputs sit high from the start and it would
-    otherwise rest at its metastable point. With high_only, only the high node of each cell is
-    set, so the low node and VSS_CELL are left free for a sleep operating point."""
+    otherwise rest at its metastable point."""
     lines = []
     for bit in range(BITS):
         lines.append(f".ic v({latch_node(bit, 'sq', instance)})={{vdd}} v({latch_node(bit, 'sqb', instance)})=0")
         for select in (0, 1):
             for row in range(16):
                 high, low = (f"q{row}", f"qb{row}") if state(bit, select, row) else (f"qb{row}", f"q{row}")
-                high, low = storage_node(bit, select, high, instance), storage_node(bit, select, low, instance)
-                if high_only:
-                    lines.append(f".ic v({high})={{vdd}}")
-                else:
-                    lines.append(f".ic v({high})={{vdd}} v({low})=0")
+                lines.append(f".ic v({storage_node(bit, select, high, instance)})={{vdd}} "
+                             f"v({storage_node(bit, select, low, instance)})=0")
     return "\n".join(lines) + "\n"
 
 
@@ -228,15 +240,15 @@ def storage_list():
 def expected_reads(operations, memory=None):
     """One line a read: cycle, sample time and expected word, as the array holds it then.
     memory maps the words that hold a value before the first cycle."""
-    memory, lines = dict(memory or {}), []
+    memory, lines, times = dict(memory or {}), [], starts(operations)
     for cycle, operation in enumerate(operations):
         if operation.kind == "write":
             memory[operation.address] = operation.data
         elif operation.kind == "read":
             if operation.address not in memory:
                 raise ValueError(f"cycle {cycle} reads word {operation.address} before any write")
-            sample = cycle * CYCLE + SAMPLE_OFFSET
-            lines.append(f"{cycle} {sample:.6e} {memory[operation.address]}")
+            sample = times[cycle] + SAMPLE_OFFSET
+            lines.append(f"{cycle} {sample:.12g} {memory[operation.address]}")
     return "".join(line + "\n" for line in lines)
 
 
@@ -252,11 +264,8 @@ def main(argv=None):
     header = f"* Generated by sram/stimulus.py ({arguments.sequence}); do not edit.\n"
     # Every run starts from set states, because an operating point with 256 metastable cells
     # leaves the stressed copy stuck at a timestep too small as they resolve.
-    # A sleep run starts from a DC point. Setting the low storage nodes there would pin VSS_CELL
-    # to 0 V with them, and .nodeset is lost once ngspice falls back to gmin stepping on the
-    # whole macro, so only the high node of each cell is set.
     asleep = any(operation.kind == "sleep" for operation in operations)
-    text = netlist(operations) + idle_states(state, high_only=asleep)
+    text = netlist(operations) + idle_states(state)
     if asleep:
         text += storage_list()
     stem.with_suffix(".spice").write_text(header + text)

@@ -148,14 +148,17 @@ def test_idle_states_set_every_cell_and_latch():
     assert len({line.split()[1] for line in lines}) == len(lines)
 
 
-def test_sleep_states_set_only_the_high_node():
-    lines = stimulus.idle_states(high_only=True).splitlines()
-    cells = [line for line in lines if ".xsa." not in line]
-    assert len(cells) == 256 and all(line.count("=") == 1 and line.endswith("={vdd}") for line in cells)
-    # row 0 of the even column of bit 0 holds 0, row 1 holds 1
-    assert ".ic v(xdut.xarray.xbit0.xio.xcol.qb0)={vdd}" in cells
-    assert ".ic v(xdut.xarray.xbit0.xio.xcol.q1)={vdd}" in cells
-    assert ".ic v(xdut.xarray.xbit0.xodd.q0)={vdd}" in cells
+def test_sleep_is_long_and_reads_follow_it():
+    operations = stimulus.standby()
+    times = stimulus.starts(operations)
+    assert operations[0].kind == "sleep" and times[1] == pytest.approx(stimulus.SLEEP_TIME)
+    text = stimulus.netlist(operations)
+    assert f".csparam tsleep={stimulus.SLEEP_TIME:.9g}" in text
+    reads = [line.split() for line in stimulus.expected_reads(
+        operations, {address: stimulus.checker_word(address) for address in range(32)}).splitlines()]
+    # the first read follows one awake idle cycle, sampled at the next clock edge
+    assert float(reads[0][1]) == pytest.approx(stimulus.SLEEP_TIME + stimulus.CYCLE + stimulus.SAMPLE_OFFSET)
+    assert [int(word) for _, _, word in reads] == [0x00, 0xFF, 0xFF, 0x00]
 
 
 # DATA-LINE SPLIT

@@ -6,13 +6,16 @@ from sram.edges import WaveformError
 
 VDD = 1.2
 NS = 1e-9
-SAMPLE = 38 * NS
+ASLEEP = stimulus.SLEEP_TIME
+SAMPLE = ASLEEP - 100 * NS
+END = stimulus.starts(stimulus.standby())[-1]
 
 
-def write_record(path, flipped=(), wrong_bits=0, end=140 * NS):
-    """Every cell holds the checkerboard, but the listed cells flip at 20 ns. Q reads back the
-    four checkerboard words after wake, with the lowest wrong_bits bits of each read inverted."""
-    time = np.linspace(0, end, 281)
+def write_record(path, flipped=(), wrong_bits=0, end=END):
+    """Every cell holds the checkerboard, but the listed cells flip half way through sleep. Q reads
+    back the four checkerboard words after wake, with the lowest wrong_bits bits of each read
+    inverted."""
+    time = np.concatenate([np.linspace(0, ASLEEP, 41)[:-1], np.linspace(ASLEEP, end, 401)])
     pairs = sleep.storage_pairs()
     reads = [line.split() for line in stimulus.expected_reads(
         stimulus.standby(), {address: stimulus.checker_word(address) for address in range(32)}).splitlines()]
@@ -30,7 +33,7 @@ def write_record(path, flipped=(), wrong_bits=0, end=140 * NS):
     for index, (q, qb, expected) in enumerate(pairs):
         held = np.full_like(time, 1.0 if expected else -1.0)
         if index in flipped:
-            held = np.where(time > 20 * NS, -held, held)
+            held = np.where(time > ASLEEP / 2, -held, held)
         names += [q, qb]
         columns += [0.2 + (VDD - 0.2) * (held > 0), 0.2 + (VDD - 0.2) * (held < 0)]
     rows = np.column_stack(columns)
@@ -52,7 +55,7 @@ def clean_log(tmp_path, text="Note: Dynamic gmin stepping completed\nidd_na = 1.
 
 
 def run(tmp_path, capsys, waves, log=None):
-    status = sleep.main([str(waves), str(reads_file(tmp_path)), "--vdd", str(VDD), "--sample", "38n",
+    status = sleep.main([str(waves), str(reads_file(tmp_path)), "--vdd", str(VDD), "--sample", "19.9999m",
                          "--log", str(log or clean_log(tmp_path))])
     return status, capsys.readouterr().out
 
@@ -75,7 +78,7 @@ def test_flipped_cells_and_wrong_bits_are_counted(tmp_path, capsys):
 
 def test_sample_before_the_flip_sees_no_loss(tmp_path):
     waves = sleep.read_wrdata(write_record(tmp_path / "w.txt", flipped=(3,)))
-    assert sleep.retention_errors(waves, 10 * NS, sleep.storage_pairs()) == []
+    assert sleep.retention_errors(waves, ASLEEP / 4, sleep.storage_pairs()) == []
     assert len(sleep.retention_errors(waves, SAMPLE, sleep.storage_pairs())) == 1
 
 
@@ -95,7 +98,7 @@ def test_failed_operating_point_fails(tmp_path, capsys, log):
 
 
 def test_record_ending_before_the_reads_fails(tmp_path, capsys):
-    status, _ = run(tmp_path, capsys, write_record(tmp_path / "w.txt", end=30 * NS))
+    status, _ = run(tmp_path, capsys, write_record(tmp_path / "w.txt", end=ASLEEP + 30 * NS))
     assert status == 1
 
 
