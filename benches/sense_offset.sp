@@ -79,6 +79,7 @@ if resolved
 else
   echo "Error: the sense amplifier does not read a 100 mV split both ways"
 end
+rusage all > rusage.txt
 .endc
 
 .end

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from sram.edges import WaveformError, read_wrdata, voltage
+from sram.edges import voltage
+from sram.waveform import WaveformError, read_wrdata
 
 SPAN_FRACTION = 0.9  # a sweep must reach this fraction of vdd
 SPAN_TOLERANCE = 1e-3  # and start within this fraction of vdd of zero

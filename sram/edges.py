@@ -5,12 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
+from sram.waveform import WaveformError, read_wrdata
+
 BAND_FRACTION = 0.1  # settled means within this fraction of vdd of the rail
 RISING, FALLING = 1, -1
-
-
-class WaveformError(Exception):
-    pass
 
 
 class EdgeError(Exception):
@@ -35,59 +33,6 @@ class NotSettled(EdgeError):
 
 class WrongDirection(EdgeError):
     pass
-
-
-# READING
-
-class Waveforms:
-    def __init__(self, names, data, source):
-        self.names = names
-        self.source = source
-        self.columns = {name.lower(): data[:, i] for i, name in enumerate(names)}
-
-    @property
-    def scale(self):
-        return self.columns[self.names[0].lower()]
-
-    def column(self, name):
-        try:
-            return self.columns[name.lower()]
-        except KeyError:
-            raise WaveformError(f"{self.source}: no column {name!r}, the columns are "
-                                f"{' '.join(self.names)}") from None
-
-    def __len__(self):
-        return len(self.scale)
-
-
-def read_wrdata(path):
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise WaveformError(f"cannot read {path}: {error}") from None
-
-    rows = [(number, line.split()) for number, line in enumerate(lines, start=1) if line.strip()]
-    if not rows:
-        raise WaveformError(f"{path}: empty file")
-    header_number, names = rows[0]
-    if len({name.lower() for name in names}) != len(names):
-        raise WaveformError(f"{path}:{header_number}: repeated column name in {' '.join(names)}")
-
-    values = []
-    for number, fields in rows[1:]:
-        if len(fields) != len(names):
-            raise WaveformError(f"{path}:{number}: {len(fields)} values under {len(names)} columns")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise WaveformError(f"{path}:{number}: not a number in {' '.join(fields)}") from None
-        if not all(np.isfinite(row)):
-            raise WaveformError(f"{path}:{number}: value is not finite")
-        values.append(row)
-    if len(values) < 2:
-        raise WaveformError(f"{path}: {len(values)} data rows, at least 2 are needed")
-    return Waveforms(names, np.array(values), str(path))
 
 
 def require_increasing(time, source="record"):
@@ -218,11 +163,14 @@ def worst(values):
 # COMMAND LINE
 
 def window(text):
-    parts = text.split(":")
-    if len(parts) != 3 or parts[2].strip() not in ("0", "1"):
-        raise argparse.ArgumentTypeError(f"{text!r} is not START:END:EXPECT with EXPECT 0 or 1")
+    # The record is optional and may itself hold colons, so the fields are split from the right.
+    parts = text.rsplit(":", 3)
+    record = Path(parts[0]) if len(parts) == 4 else None
+    times = parts[-3:]
+    if len(times) != 3 or times[2].strip() not in ("0", "1") or (record is not None and not parts[0]):
+        raise argparse.ArgumentTypeError(f"{text!r} is not [RECORD:]START:END:EXPECT with EXPECT 0 or 1")
     try:
-        return spice_number(parts[0]), spice_number(parts[1]), int(parts[2])
+        return record, spice_number(times[0]), spice_number(times[1]), int(times[2])
     except ValueError as error:
         raise argparse.ArgumentTypeError(str(error)) from None
 
@@ -244,7 +192,8 @@ def main(argv=None):
     for command, option, figure in (("access", "--read", "access_ns"),
                                     ("flip", "--write", "flip_ns")):
         sub = commands.add_parser(command)
-        sub.add_argument("file", type=Path, help="wrdata file with wr_singlescale and wr_vecnames")
+        sub.add_argument("file", type=Path, nargs="?",
+                         help="wrdata file with wr_singlescale and wr_vecnames, for windows that name none")
         sub.add_argument("--vdd", type=voltage, required=True)
         sub.add_argument("--wl", required=True, help="wordline column, as in the header")
         sub.add_argument("--q", required=True, action="append",
@@ -252,34 +201,40 @@ def main(argv=None):
         if command == "flip":
             sub.add_argument("--qb", required=True, help="QB column")
         sub.add_argument(option, dest="windows", type=window, action="append", required=True,
-                         metavar="START:END:EXPECT", help="times in s, suffixes allowed")
+                         metavar="[RECORD:]START:END:EXPECT",
+                         help="times in s, suffixes allowed; RECORD is a wrdata file in place of FILE")
         sub.add_argument("--name", default=figure)
     arguments = parser.parse_args(argv)
 
     try:
-        record = read_wrdata(arguments.file)
-        time = record.scale
-        require_increasing(time, str(arguments.file))
-        wl = record.column(arguments.wl)
         if arguments.command == "flip" and len(arguments.q) != 1:
             raise ValueError("flip takes one Q column")
-        qb = record.column(arguments.qb) if arguments.command == "flip" else None
-
+        records = {}
         results = []
-        for name in arguments.q:
-            q = record.column(name)
-            for number, (start, end, expect) in enumerate(arguments.windows, start=1):
+        for number, (path, start, end, expect) in enumerate(arguments.windows, start=1):
+            path = path or arguments.file
+            if path is None:
+                raise ValueError(f"window {number} names no record and no record was given")
+            if path not in records:
+                records[path] = read_wrdata(path)
+                require_increasing(records[path].scale, str(path))
+            record = records[path]
+            time = record.scale
+            wl = record.column(arguments.wl)
+            qb = record.column(arguments.qb) if arguments.command == "flip" else None
+            for name in arguments.q:
+                q = record.column(name)
                 try:
                     if arguments.command == "access":
                         value = access_ns(time, wl, q, arguments.vdd, start, end, expect)
                     else:
                         value = flip_ns(time, wl, q, qb, arguments.vdd, start, end, expect)
                 except (EdgeError, ValueError) as error:
-                    raise EdgeError(f"{arguments.command} {number} of {name} ({start:.6g} s to "
-                                    f"{end:.6g} s, expect {expect}): {error}") from None
+                    raise EdgeError(f"{arguments.command} {number} of {name} in {path} ({start:.6g} s "
+                                    f"to {end:.6g} s, expect {expect}): {error}") from None
                 results.append(value)
-                print(f"* {arguments.command} {number} of {name} from {start:.6g} s to {end:.6g} s "
-                      f"expecting {expect} takes {value:.6g} ns")
+                print(f"* {arguments.command} {number} of {name} in {path} from {start:.6g} s to "
+                      f"{end:.6g} s expecting {expect} takes {value:.6g} ns")
         print(f"{arguments.name} = {worst(results):.6g}")
     except (WaveformError, EdgeError, ValueError) as error:
         print(f"edges: error: {error}", file=sys.stderr)

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from sram.edges import WaveformError, read_wrdata
+from sram.waveform import WaveformError, read_wrdata
 from sram.stimulus import SAE_RISE, SAMPLE_OFFSET
 
 BITS = 8

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from sram import butterfly
-from sram.edges import WaveformError
+from sram.waveform import WaveformError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"

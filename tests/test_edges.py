@@ -154,34 +154,7 @@ def test_worst_of_nothing_fails():
         edges.worst([])
 
 
-# READING
-
-def test_read_wrdata_columns():
-    record = edges.read_wrdata(CASES / "edges_read.txt")
-    assert record.names == ["time", "v(wl)", "v(sae)", "v(q)"]
-    assert record.column("V(SAE)").max() == pytest.approx(VDD)
-
-
-@pytest.mark.parametrize("text", [
-    "",
-    "time v(wl)\n0 0\n",
-    "time v(wl)\n0 0\n1e-9\n",
-    "time v(wl)\n0 0\n1e-9 x\n",
-])
-def test_read_wrdata_rejects_bad_files(tmp_path, text):
-    path = tmp_path / "bad.txt"
-    path.write_text(text)
-    with pytest.raises(edges.WaveformError):
-        edges.read_wrdata(path)
-
-
-def test_read_wrdata_missing_column_and_file(tmp_path):
-    record = edges.read_wrdata(CASES / "edges_read.txt")
-    with pytest.raises(edges.WaveformError):
-        record.column("v(bl)")
-    with pytest.raises(edges.WaveformError):
-        edges.read_wrdata(tmp_path / "absent.txt")
-
+# RECORD CHECKS
 
 def test_time_must_increase():
     with pytest.raises(edges.WaveformError):
@@ -252,3 +225,42 @@ def test_cli_missing_column_fails():
                  "--q", "v(q)", "--read", "4n:26.6n:1")
     assert result.returncode != 0
     assert "v(wordline)" in result.stderr
+
+
+# TWO RECORDS IN ONE CALL
+# The read record copied under a second name stands in for the second run, so the worst of
+# 2.1 ns (1 in the first) and 2.3 ns (0 in the second) is printed once.
+
+def test_cli_access_over_two_records(tmp_path):
+    second = tmp_path / "high" / "access.txt"
+    second.parent.mkdir()
+    second.write_text((CASES / "edges_read.txt").read_text())
+    common = ["--vdd", "1.2", "--wl", "v(wl)", "--q", "v(q)"]
+    result = run("access", *common, "--read", f"{CASES / 'edges_read.txt'}:4n:26.6n:1",
+                 "--read", f"{second}:24n:46.6n:0")
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "access_ns") == pytest.approx(2.3, abs=1e-4)
+    details = [line for line in result.stdout.splitlines() if line.startswith("*")]
+    assert len(details) == 2 and str(second) in details[1]
+
+
+def test_cli_access_failure_in_the_second_record_fails(tmp_path):
+    common = ["--vdd", "1.2", "--wl", "v(wl)", "--q", "v(q)"]
+    result = run("access", *common, "--read", f"{CASES / 'edges_read.txt'}:4n:26.6n:1",
+                 "--read", f"{CASES / 'edges_cut.txt'}:4n:26.6n:1")
+    assert result.returncode != 0
+    assert "access_ns" not in result.stdout
+    assert "edges_cut.txt" in result.stderr
+
+
+def test_cli_window_without_a_record_fails():
+    result = run("access", "--vdd", "1.2", "--wl", "v(wl)", "--q", "v(q)", "--read", "4n:26.6n:1")
+    assert result.returncode != 0
+    assert "access_ns" not in result.stdout
+    assert "names no record" in result.stderr
+
+
+def test_window_record_may_hold_colons():
+    assert edges.window("run:a/access.txt:60n:86.6n:0") == (
+        Path("run:a/access.txt"), pytest.approx(60e-9), pytest.approx(86.6e-9), 0)
+    assert edges.window("60n:86.6n:1") == (None, pytest.approx(60e-9), pytest.approx(86.6e-9), 1)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from sram import pattern, stimulus
-from sram.edges import WaveformError
+from sram.waveform import WaveformError
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
