@@ -6,9 +6,7 @@ RSUP STEP VDD 1
 
 .control
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.xarray.xbit0.dl) v(xdut.xarray.xbit0.dlb)
-* Trapezoidal integration rings on Q for some ten steps after each edge, which a 1 ns step would
-* carry to the sampling edge, so xmu 0.4 damps it.
-option reltol=2e-3 trtol=20 xmu=0.4
+option reltol=2e-3 trtol=20
 tran 200p $&tstop 0 1n
 set wr_singlescale
 set wr_vecnames

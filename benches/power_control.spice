@@ -6,8 +6,7 @@ RSUP SUP VDD 1
 * Cycle 0 is the idle start, so the average runs over the 64 access cycles after it.
 .control
 save i(vsup)
-option reltol=2e-3 trtol=20
-tran 200p $&tstop 0 1n
+tran 200p $&tstop
 meas tran supply_current avg i(vsup) from=20n to=$&tstop
 let power_uw = -supply_current * supply * 1e6
 print power_uw

@@ -33,6 +33,7 @@ XLOAD LQ Q VLOAD 0 sg13g2_buf_1
 
 .control
 save q vdd
+* Every trial holds its step to 25 ps, which moved no offset by more than 0.1 mV from 5 ps steps.
 let low = -0.1
 let high = 0.1
 let resolved = 1
@@ -44,14 +45,14 @@ let opposite = 0
 * ENDS OF THE RANGE
 alter vsplitl dc = 0.05
 alter vsplitr dc = -0.05
-tran 5p 7.4n
+tran 5p 7.4n 0 25p
 let last = length(v(q)) - 1
 if v(q)[last] < v(vdd)[last] / 2
   let resolved = 0
 end
 alter vsplitl dc = -0.05
 alter vsplitr dc = 0.05
-tran 5p 7.4n
+tran 5p 7.4n 0 25p
 let last = length(v(q)) - 1
 if v(q)[last] > v(vdd)[last] / 2
   let resolved = 0
@@ -66,7 +67,7 @@ if resolved
     let opposite = -half
     alter vsplitl dc = $&half
     alter vsplitr dc = $&opposite
-    tran 5p 7.4n
+    tran 5p 7.4n 0 25p
     let last = length(v(q)) - 1
     if v(q)[last] > v(vdd)[last] / 2
       let high = split
