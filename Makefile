@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCES := checkerboard access_low access_high solid_low solid_high write power standby smoke
 STIMULI := $(SEQUENCES:%=build/stim/%.spice)
 
-.PHONY: all stimulus pytest signoff test checkerboard leakage crossings pending clean
+.PHONY: all stimulus pytest signoff test checkerboard leakage crossings $(CROSSING_RUNS) pending clean
 
 all: stimulus
 
@@ -37,26 +37,35 @@ leakage:
 
 # CROSSINGS OUTSIDE THE CORNERS
 # The shortest bench of each block, stressed where the bench is, once at each supply and
-# temperature pairing that the corners leave out. Every crossing runs even when one fails, and
-# the target fails if any did.
+# temperature pairing that the corners leave out. Each bench and crossing is its own target, so
+# `make -j 3 crossings` keeps three runs going. Every pair runs even when one fails, and the
+# target fails if any did.
 CROSSING_BENCHES := butterfly_100krad sense_offset write_100krad access_100krad
-CROSSING_SAMPLES := 8
-CROSSING_JOBS := 3
+CROSSING_SAMPLES_butterfly_100krad := 8
+CROSSING_SAMPLES_sense_offset := 8
 CROSSINGS := ss_1v08_125c ff_1v08_125c ff_1v32_m40c sf_1v08_125c fs_1v08_m40c
 CROSSING_ss_1v08_125c := --corner ss_cold --at temp=125
 CROSSING_ff_1v08_125c := --corner ff_hot --at vdd=1.08
 CROSSING_ff_1v32_m40c := --corner ff_hot --at temp=-40
 CROSSING_sf_1v08_125c := --corner sf_cold --at temp=125
 CROSSING_fs_1v08_m40c := --corner fs_hot --at temp=-40
+CROSSING_RUNS := $(foreach crossing,$(CROSSINGS),$(CROSSING_BENCHES:%=crossing-$(crossing)-%))
 
-crossings: stimulus
-	@mkdir -p build/crossings
-	@status=0; $(foreach crossing,$(CROSSINGS),\
-	echo "== $(crossing)"; \
-	signoff sim signoff/preserve_sram.toml $(CROSSING_BENCHES) $(CROSSING_$(crossing)) \
-	    --samples $(CROSSING_SAMPLES) -j $(CROSSING_JOBS) --out build/crossings/$(crossing) \
-	    > build/crossings/$(crossing).txt 2>&1 || { status=1; echo "$(crossing) failed"; }; \
-	cat build/crossings/$(crossing).txt;) exit $$status
+# Benches without a sampled row still take --samples, so the count is 0 unless set above.
+define crossing_run
+crossing-$(1)-$(2): stimulus
+	@mkdir -p build/crossings/$(1)
+	@signoff sim signoff/preserve_sram.toml $(2) $(CROSSING_$(1)) \
+	    --samples $(or $(CROSSING_SAMPLES_$(2)),0) -j 1 --out build/crossings/$(1)/$(2) \
+	    > build/crossings/$(1)/$(2).txt 2>&1; echo $$$$? > build/crossings/$(1)/$(2).status
+endef
+$(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(eval $(call crossing_run,$(crossing),$(bench)))))
+
+crossings: $(CROSSING_RUNS)
+	@status=0; for crossing in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    echo "== $$crossing $$bench"; cat build/crossings/$$crossing/$$bench.txt; \
+	    test "$$(cat build/crossings/$$crossing/$$bench.status)" = 0 || { status=1; echo "FAILED"; }; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build
