@@ -44,14 +44,15 @@ CROSSING_BENCHES := butterfly_100krad sense_offset write_100krad access_100krad
 CROSSING_SAMPLES_butterfly_100krad := 8
 CROSSING_SAMPLES_sense_offset := 8
 CROSSINGS := ss_1v08_125c ff_1v08_125c ff_1v32_m40c sf_1v08_125c fs_1v08_m40c
-CROSSING_ss_1v08_125c := --corner ss_cold --at temp=125
-CROSSING_ff_1v08_125c := --corner ff_hot --at vdd=1.08
-CROSSING_ff_1v32_m40c := --corner ff_hot --at temp=-40
-CROSSING_sf_1v08_125c := --corner sf_cold --at temp=125
-CROSSING_fs_1v08_m40c := --corner fs_hot --at temp=-40
+CROSSING_ss_1v08_125c := --corner ss_cold --at vdd=1.08 --at temp=125
+CROSSING_ff_1v08_125c := --corner ff_hot --at vdd=1.08 --at temp=125
+CROSSING_ff_1v32_m40c := --corner ff_hot --at vdd=1.32 --at temp=-40
+CROSSING_sf_1v08_125c := --corner sf_cold --at vdd=1.08 --at temp=125
+CROSSING_fs_1v08_m40c := --corner fs_hot --at vdd=1.08 --at temp=-40
 CROSSING_RUNS := $(foreach crossing,$(CROSSINGS),$(CROSSING_BENCHES:%=crossing-$(crossing)-%))
 
-# Benches without a sampled row still take --samples, so the count is 0 unless set above.
+# Benches without a sampled row still take --samples, so the count is 0 unless set above. Both
+# vdd and temp are given, since a row's own sweep of either stands where the command line is silent.
 define crossing_run
 crossing-$(1)-$(2): stimulus
 	@mkdir -p build/crossings/$(1)

@@ -78,6 +78,11 @@ whole on every configuration in `signoff/`:
 
     make test
 
+The shortest bench of each block runs once at each supply and temperature pairing that the
+corners leave out, outside CI, three runs at a time:
+
+    make -j 3 crossings
+
 `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, pytest, matplotlib)
 and runs `make test`.
 

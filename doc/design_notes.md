@@ -102,3 +102,106 @@ is lower than the half-cell estimate because the smaller lobe of each sample is 
   else, and sign-off refuses a sampled row whose runs all print the same, since it cannot show
   that mismatch acted. The pattern benches now also print `split_mv`, the smallest split of the
   bit 0 data lines at SAE over all reads, signed towards the expected bit.
+
+## Run time and crossings
+
+Each transient bench now holds its own largest step and tolerances in its control block. The
+configuration still sets trapezoidal integration, reltol 1e-3, abstol 0.1 nA and KLU for every
+run, and a control block only overrides them with `option` ahead of its `tran`. Every control
+block writes `rusage all` to `rusage.txt` in its run folder, which gives the Newton iterations,
+the timepoints and the analysis time of each run. All runs below are schematic, one thread, and
+`signoff sim` in build/.
+
+| Bench | Largest step | Options in the control block | Why |
+|---|---|---|---|
+| pattern_fresh | 1 ns | reltol 2e-3, trtol 20 | 37 % fewer iterations at tt, same reads |
+| pattern_100krad, pattern_300krad | 200 ps | none | larger steps or looser tolerances cost more or stopped (below) |
+| access_100krad | 200 ps | xmu 0.4 | damps the ringing on Q in the settling band |
+| write_100krad | 200 ps | none | looser settings moved the flip by more than 1 % |
+| sense_offset | 25 ps (was 5 ps) | none | offsets within 0.1 mV, about three times faster |
+| power, standby | 200 ps | none | not timed, left as they were |
+
+The unstressed pattern bench has its own control block (`pattern_fresh_control.spice`), since
+the stressed pattern runs must keep 200 ps steps.
+
+### Comparison with the tight setting
+
+The tight setting is the one the benches had before: 200 ps largest step (5 ps for the sense
+amplifier) and the configuration's options alone. The 100 krad pattern run used `--samples 0`,
+which keeps the fixed dose draw of every device (seed 20261222) and the nominal kit models. CPU
+minutes are the analysis time that `rusage` prints.
+
+| Bench and corner | Setting | Figures | Newton iterations | CPU min |
+|---|---|---|---|---|
+| pattern_fresh, tt | tight | 0 errors, split 1139.1 mV | 83866 | 28.5 |
+| pattern_fresh, tt | new | 0 errors, split 1138.2 mV | 52974 | 19.5 |
+| pattern_100krad, ss_cold | tight (kept) | stopped at 1.684 us, timestep too small at a0 | 151622 up to the stop | 27.9 up to the stop |
+| access_100krad, ss_cold, -40 C | tight | 2.3001 ns (low 2.3001, high 2.2409) | 4878 + 5446 | 2.6 + 3.0 |
+| access_100krad, ss_cold, -40 C | new | ACCESSNEW | ACCESSIT | ACCESSMIN |
+| write_100krad, ss_cold, -40 C | tight (kept) | 0.3023 ns | 5226 | 2.5 |
+| sense_offset, tt, 4 samples | tight | -0.73, 14.60, 14.99, 7.18 mV | 44258 to 44403 a run | 0.18 to 0.20 a run |
+| sense_offset, tt, 4 samples | new | -0.73, 14.70, 14.99, 7.18 mV | 10718 to 11045 a run | 0.05 to 0.06 a run |
+| sense_offset, ff_hot, 4 samples | tight | -2.10, 14.70, 19.48, 3.76 mV | 43557 to 43920 a run | 0.17 to 0.18 a run |
+| sense_offset, ff_hot, 4 samples | new | -2.10, 14.70, 19.58, 3.76 mV | 10800 to 10946 a run | 0.05 a run |
+
+The stressed benches took no larger step. These trials, on the stressed write and access runs at
+ss_cold and -40 C, are why:
+
+| Trial | Write flip | Write iterations, CPU min | Access, low read |
+|---|---|---|---|
+| tight | 0.3023 ns | 5226, 2.5 | 2.3001 ns, 4878, 2.6 |
+| 1 ns step | 0.3031 ns | 9581, 3.8 | not run |
+| 1 ns step, reltol 2e-3, trtol 20 | stopped at 45.4 ns, timestep too small at a0 | | not run |
+| 1 ns step, reltol 2e-3, trtol 20, xmu 0.4 | stopped at 4.85 ns, timestep too small at a0 | | 9222 iterations, 4.3 min; the high read passed the 10-minute limit |
+| reltol 2e-3, trtol 20 | 0.3073 ns (+1.7 %) | 5090, 2.6 | not run |
+| xmu 0.4 | 0.2961 ns (-2.1 %) | 6885, 3.4 | 2.2766 ns (-1.0 %), 6051, 2.9 |
+
+The stressed copy takes more Newton iterations a timepoint as the step grows (14 to 17 at 1 ns,
+6 at 200 ps), so a larger step saves nothing there. We read that as the same stiffness at the
+input pins that stops these runs at node a0, which the 4 fF pin load and 200 ohm feed put below
+a picosecond. It was not isolated.
+
+### Ringing
+
+Q rings from step to step after every edge under trapezoidal integration and decays by about
+12 % a step. It touches one measurement:
+
+- **Access settling band.** Q at the low read at ss_cold and -40 C swings from -77 mV to +70 mV
+  after its edge (tight setting), which leaves as little as 38 mV of the 108 mV band that
+  `sram.edges` requires Q to keep. With xmu 0.4 the least margin is 81 mV, and no run stopped.
+  The access bench now sets xmu 0.4. It costs 24 % more iterations, and the access time moved
+  by 1.0 %, which is within one step of the 200 ps grid that the crossing is read from.
+- **Pattern sampling.** At the sample times Q changes by at most 0.5 mV a step (tight) and
+  5.3 mV a step with 1 ns steps, against a least margin of 60.1 mV to the 90 % and 10 % levels in
+  both runs. The pattern benches are not damped.
+- **Write flip.** Q and QB ring by up to 64 mV after the flip, but the flip is their first
+  crossing after the wordline and they are about 1 V apart before it. The write bench is not
+  damped, and xmu 0.4 moved its flip by 2.1 %.
+
+### Run time with the new settings
+
+RUNTIMETABLE
+
+### Crossings
+
+`make -j 3 crossings` runs the shortest bench of each block once at each supply and temperature
+pairing that the corners leave out, stressed where the bench is. The cell and the sense
+amplifier take 8 mismatch samples each, and each crossing and bench has its own folder under
+build/crossings. The read noise margin bench forces 1.08 V by its row, so its ff crossing at
+1.32 V runs at 1.08 V. The sleep benches go into `CROSSING_BENCHES` when they land.
+
+CROSSINGTABLE
+
+### Failures met
+
+- **A 100 krad pattern run stopped at ss_cold with the configuration's settings.** With the
+  fixed dose draw and nominal kit models (`--samples 0`), the checkerboard stopped at 1.684 us
+  (cycle 84) with a timestep too small at node a0, after 27.9 CPU minutes. This is the stop of
+  the earlier notes, on the design with the cell ground on VSS_CELL. It was not cured here, since
+  the cell and periphery are changing in main.
+- **Larger steps brought the stop back in stressed runs.** A 1 ns step with reltol 2e-3 and
+  trtol 20 stopped the stressed write at 45.4 ns, and with xmu 0.4 as well at 4.85 ns. The
+  stressed benches keep 200 ps steps and the configuration's tolerances.
+- **The crossings first ran every bench on every sample.** `signoff sim --samples 8` also
+  sampled the write and access benches, whose rows have no samples. Each bench now runs in its
+  own call with its own count, 0 unless it is sampled.
