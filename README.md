@@ -121,3 +121,9 @@ schematic, twice the plan's budget of 10. The whole sign-off run took 112 minute
 after their transients with exit 127, because their script was edited while they ran, so that
 row has no figure from it. The two bench changes after it were made to bring CI back under two
 hours, and the next whole run is projected at about 100 minutes, not measured.
+
+Each bench now sets its own largest step and tolerances (design notes, Run time and crossings).
+Measured one run at a time with other work on the machine, pattern_fresh at tt took 19.5 CPU
+minutes against 28.5 with the old setting, and a sense offset run 0.05 against 0.18. The stressed
+benches kept the old setting, since larger steps cost them more iterations or stopped them, so a
+whole CI run is still well over the budget of 500 CPU minutes.

@@ -109,86 +109,108 @@ Each transient bench now holds its own largest step and tolerances in its contro
 configuration still sets trapezoidal integration, reltol 1e-3, abstol 0.1 nA and KLU for every
 run, and a control block only overrides them with `option` ahead of its `tran`. Every control
 block writes `rusage all` to `rusage.txt` in its run folder, which gives the Newton iterations,
-the timepoints and the analysis time of each run. All runs below are schematic, one thread, and
-`signoff sim` in build/.
+the timepoints and the analysis time of each run. All runs below are schematic, one thread,
+`signoff sim` in build/, with other simulations on the machine at the same time.
 
 | Bench | Largest step | Options in the control block | Why |
 |---|---|---|---|
 | pattern_fresh | 1 ns | reltol 2e-3, trtol 20 | 37 % fewer iterations at tt, same reads |
-| pattern_100krad, pattern_300krad | 200 ps | none | larger steps or looser tolerances cost more or stopped (below) |
-| access_100krad | 200 ps | xmu 0.4 | damps the ringing on Q in the settling band |
+| pattern_100krad, pattern_300krad | 200 ps | none | larger steps or looser tolerances cost more or stopped stressed runs |
+| access_100krad | 200 ps | none | the same, and xmu 0.4 stopped a run (below) |
 | write_100krad | 200 ps | none | looser settings moved the flip by more than 1 % |
 | sense_offset | 25 ps (was 5 ps) | none | offsets within 0.1 mV, about three times faster |
-| power, standby | 200 ps | none | not timed, left as they were |
+| power | 200 ps | none | not timed, left as it was |
 
 The unstressed pattern bench has its own control block (`pattern_fresh_control.spice`), since
-the stressed pattern runs must keep 200 ps steps.
+the stressed pattern runs must keep 200 ps steps. The standby bench was not touched.
 
 ### Comparison with the tight setting
 
 The tight setting is the one the benches had before: 200 ps largest step (5 ps for the sense
 amplifier) and the configuration's options alone. The 100 krad pattern run used `--samples 0`,
-which keeps the fixed dose draw of every device (seed 20261222) and the nominal kit models. CPU
-minutes are the analysis time that `rusage` prints.
+which keeps the fixed dose draw of every device (seed 20261222) with the nominal kit models.
+CPU minutes are the analysis time that `rusage` prints.
 
 | Bench and corner | Setting | Figures | Newton iterations | CPU min |
 |---|---|---|---|---|
 | pattern_fresh, tt | tight | 0 errors, split 1139.1 mV | 83866 | 28.5 |
 | pattern_fresh, tt | new | 0 errors, split 1138.2 mV | 52974 | 19.5 |
-| pattern_100krad, ss_cold | tight (kept) | stopped at 1.684 us, timestep too small at a0 | 151622 up to the stop | 27.9 up to the stop |
-| access_100krad, ss_cold, -40 C | tight | 2.3001 ns (low 2.3001, high 2.2409) | 4878 + 5446 | 2.6 + 3.0 |
-| access_100krad, ss_cold, -40 C | new | ACCESSNEW | ACCESSIT | ACCESSMIN |
-| write_100krad, ss_cold, -40 C | tight (kept) | 0.3023 ns | 5226 | 2.5 |
+| pattern_100krad, ss_cold | tight, kept | stopped at 1.684 us, timestep too small at a0 | 151622 up to the stop | 27.9 up to the stop |
+| access_100krad, ss_cold, -40 C | tight, kept | 2.3001 ns (low read 2.3001, high read 2.2409) | 4878 + 5446 | 2.6 + 3.0 |
+| write_100krad, ss_cold, -40 C | tight, kept | 0.3023 ns | 5226 | 2.5 |
 | sense_offset, tt, 4 samples | tight | -0.73, 14.60, 14.99, 7.18 mV | 44258 to 44403 a run | 0.18 to 0.20 a run |
 | sense_offset, tt, 4 samples | new | -0.73, 14.70, 14.99, 7.18 mV | 10718 to 11045 a run | 0.05 to 0.06 a run |
 | sense_offset, ff_hot, 4 samples | tight | -2.10, 14.70, 19.48, 3.76 mV | 43557 to 43920 a run | 0.17 to 0.18 a run |
 | sense_offset, ff_hot, 4 samples | new | -2.10, 14.70, 19.58, 3.76 mV | 10800 to 10946 a run | 0.05 a run |
 
-The stressed benches took no larger step. These trials, on the stressed write and access runs at
-ss_cold and -40 C, are why:
+The stressed benches kept the tight setting. These trials, on the stressed write and access
+runs at ss_cold and -40 C unless noted, are why:
 
 | Trial | Write flip | Write iterations, CPU min | Access, low read |
 |---|---|---|---|
 | tight | 0.3023 ns | 5226, 2.5 | 2.3001 ns, 4878, 2.6 |
 | 1 ns step | 0.3031 ns | 9581, 3.8 | not run |
 | 1 ns step, reltol 2e-3, trtol 20 | stopped at 45.4 ns, timestep too small at a0 | | not run |
-| 1 ns step, reltol 2e-3, trtol 20, xmu 0.4 | stopped at 4.85 ns, timestep too small at a0 | | 9222 iterations, 4.3 min; the high read passed the 10-minute limit |
+| 1 ns step, reltol 2e-3, trtol 20, xmu 0.4 | stopped at 4.85 ns, timestep too small at a0 | | 9222 iterations, 4.3 min, and the high read passed the 10-minute limit |
 | reltol 2e-3, trtol 20 | 0.3073 ns (+1.7 %) | 5090, 2.6 | not run |
 | xmu 0.4 | 0.2961 ns (-2.1 %) | 6885, 3.4 | 2.2766 ns (-1.0 %), 6051, 2.9 |
+| xmu 0.4, ff_hot at 1.08 V and -40 C | not run | | stopped at 85.6 ns, timestep too small at a0 |
+| tight, ff_hot at 1.08 V and -40 C | not run | | 2.2307 ns, 6974, 3.6 |
 
 The stressed copy takes more Newton iterations a timepoint as the step grows (14 to 17 at 1 ns,
-6 at 200 ps), so a larger step saves nothing there. We read that as the same stiffness at the
-input pins that stops these runs at node a0, which the 4 fF pin load and 200 ohm feed put below
-a picosecond. It was not isolated.
+6 at 200 ps), so a larger step saves nothing there. Every stop was at node a0, the address pin
+that also feeds the column select in the control block, and the 200 ohm feed and 4 fF pin load
+of that node have a time constant below a picosecond. We did not isolate the cause.
 
 ### Ringing
 
 Q rings from step to step after every edge under trapezoidal integration and decays by about
-12 % a step. It touches one measurement:
+12 % a step. What it touches:
 
-- **Access settling band.** Q at the low read at ss_cold and -40 C swings from -77 mV to +70 mV
-  after its edge (tight setting), which leaves as little as 38 mV of the 108 mV band that
-  `sram.edges` requires Q to keep. With xmu 0.4 the least margin is 81 mV, and no run stopped.
-  The access bench now sets xmu 0.4. It costs 24 % more iterations, and the access time moved
-  by 1.0 %, which is within one step of the 200 ps grid that the crossing is read from.
+- **Access settling band.** After the low read at ss_cold and -40 C, Q swings from -77 mV to
+  +70 mV, which leaves as little as 38 mV of the 108 mV band that `sram.edges` requires Q to
+  keep. With xmu 0.4 the least margin was 81 mV, at 24 % more iterations, but the same setting
+  stopped the low read at ff_hot, 1.08 V and -40 C, which completes undamped. The access bench is
+  left undamped, and its band check passes with the margin above. A gentler xmu was not tried.
 - **Pattern sampling.** At the sample times Q changes by at most 0.5 mV a step (tight) and
   5.3 mV a step with 1 ns steps, against a least margin of 60.1 mV to the 90 % and 10 % levels in
-  both runs. The pattern benches are not damped.
+  both runs of pattern_fresh at tt. The pattern benches are not damped.
 - **Write flip.** Q and QB ring by up to 64 mV after the flip, but the flip is their first
-  crossing after the wordline and they are about 1 V apart before it. The write bench is not
-  damped, and xmu 0.4 moved its flip by 2.1 %.
+  crossing after the wordline and they are about 1 V apart before it, so the ringing cannot
+  move it. The write bench is not damped.
 
 ### Run time with the new settings
 
-RUNTIMETABLE
+CPU minutes of one run (analysis time), one run at a time with other simulations on the
+machine, and the time-out (`minutes`) now set for each bench in the configuration. A time-out is
+about one and a half to two times the slowest run seen, for eight runs sharing the machine.
+
+| Bench | Setting | Run and corner | CPU minutes a run | Time-out |
+|---|---|---|---|---|
+| pattern_fresh | new | tt | 19.5 | 45 |
+| pattern_100krad | tight | ss_cold, stopped at 65 % of the run | 27.9 up to the stop, about 43 projected | 90 |
+| pattern_300krad | tight | ff_hot | 39.3 for the checkerboard, 1.4 and 2.0 for the solid-column runs, 42.7 in all | 90 |
+| access_100krad | tight | ss_cold, -40 C, and the five crossings | 5.6 to 10 for both reads (the second figure under full load) | 20 |
+| write_100krad | tight | ss_cold, -40 C, and the five crossings | 2.5 to 3.7 | 10 |
+| sense_offset | new | tt and ff_hot, 4 samples each | 0.05 to 0.06 | 5 |
+| butterfly_100krad | DC | the five crossings, 8 samples each | about 1 s a sample | 5 |
+| standby | not changed | not timed | | 15 |
+| power | not changed | not timed | | 30 |
+
+The 300 krad checkerboard at ff_hot printed 0 errors and a split of 1112.8 mV, and both
+solid-column reads 0 errors. At these figures a whole CI run stays far above the budget of 500
+CPU minutes: the ten 100 krad pattern runs alone come to about 430 by the projection above, since their stressed copies
+gain nothing from larger steps. The budget needs a shorter stressed sequence or a smaller
+stressed netlist, not integration settings.
 
 ### Crossings
 
 `make -j 3 crossings` runs the shortest bench of each block once at each supply and temperature
 pairing that the corners leave out, stressed where the bench is. The cell and the sense
 amplifier take 8 mismatch samples each, and each crossing and bench has its own folder under
-build/crossings. The read noise margin bench forces 1.08 V by its row, so its ff crossing at
-1.32 V runs at 1.08 V. The sleep benches go into `CROSSING_BENCHES` when they land.
+build/crossings. The sleep benches go into `CROSSING_BENCHES` when they land. The limits are
+a read noise margin of at least 50 mV (mean minus 3 sigma), an offset sigma of at most 12 mV, a
+flip of at most 1.5 ns and an access time of at most 5 ns.
 
 CROSSINGTABLE
 
@@ -197,11 +219,15 @@ CROSSINGTABLE
 - **A 100 krad pattern run stopped at ss_cold with the configuration's settings.** With the
   fixed dose draw and nominal kit models (`--samples 0`), the checkerboard stopped at 1.684 us
   (cycle 84) with a timestep too small at node a0, after 27.9 CPU minutes. This is the stop of
-  the earlier notes, on the design with the cell ground on VSS_CELL. It was not cured here, since
-  the cell and periphery are changing in main.
-- **Larger steps brought the stop back in stressed runs.** A 1 ns step with reltol 2e-3 and
-  trtol 20 stopped the stressed write at 45.4 ns, and with xmu 0.4 as well at 4.85 ns. The
-  stressed benches keep 200 ps steps and the configuration's tolerances.
+  the earlier notes, now on the design with the cell ground on VSS_CELL. It was not cured here,
+  since the cell and periphery are changing in main.
+- **The stressed write stopped at ff_hot, 1.32 V and -40 C** (crossing run, configuration's
+  settings), at 50.8 ns with a timestep too small at node a0. The write path has no figure there.
+- **Larger steps and a damped trapezoid brought the stop back.** A 1 ns step with reltol 2e-3 and
+  trtol 20 stopped the stressed write at 45.4 ns, and with xmu 0.4 as well at 4.85 ns. xmu 0.4
+  alone stopped an access read at ff_hot, 1.08 V and -40 C. The stressed benches keep 200 ps
+  steps and the configuration's tolerances, undamped.
 - **The crossings first ran every bench on every sample.** `signoff sim --samples 8` also
-  sampled the write and access benches, whose rows have no samples. Each bench now runs in its
-  own call with its own count, 0 unless it is sampled.
+  sampled the write and access benches, whose rows have no samples, and a crossing that set only
+  vdd kept the row's own temperature sweep. Each bench now runs in its own call with its own
+  count (0 unless it is sampled), and every crossing gives both vdd and temp.
