@@ -212,7 +212,28 @@ build/crossings. The sleep benches go into `CROSSING_BENCHES` when they land. Th
 a read noise margin of at least 50 mV (mean minus 3 sigma), an offset sigma of at most 12 mV, a
 flip of at most 1.5 ns and an access time of at most 5 ns.
 
-CROSSINGTABLE
+All runs are schematic, stressed at 100 krad where the bench is, with the committed benches.
+
+| Crossing | Cell read noise margin, 8 samples | Sense offset sigma, 8 samples | Write flip | Read access |
+|---|---|---|---|---|
+| ss, 1.08 V, 125 C | 124.9 mV | 10.44 mV | 0.292 ns | 2.306 ns |
+| ff, 1.08 V, 125 C | 62.3 mV | 10.77 mV | 0.168 ns | 2.258 ns |
+| ff, 1.32 V, -40 C | 167.5 mV | 10.22 mV | no figure: stopped at 50.8 ns, timestep too small at a0 | 2.205 ns |
+| sf, 1.08 V, 125 C | 116.1 mV | 10.39 mV | 0.253 ns | 2.304 ns |
+| fs, 1.08 V, -40 C | 117.2 mV | 10.11 mV | 0.206 ns | ACCFS |
+
+Every figure meets its limit. The write path has no figure at ff, 1.32 V and -40 C, where its
+stressed run stopped (Failures met, below), so that row is missed there. The read noise margin
+row holds the cell at 1.08 V at every corner, so its ff crossing at 1.08 V and 125 C is the
+condition of the sign-off row at ff_hot, and it is the closest to its limit (62.3 mV against
+50 mV). The command line's 1.32 V overrides the row's supply at the other ff crossing. The offset sigmas come from 8 samples each, so they are
+rough, and they lie between 10.1 and 10.8 mV against the 12 mV limit.
+
+The first version of the target gave the ff crossing at 1.08 V only the supply, so the write
+and access rows also ran at -40 C there. The write flipped in 0.1675 ns, and the access run
+(then with xmu 0.4) stopped, which it does not without it (trials above). The access figures of
+that first run, with xmu 0.4, were 2.304, 2.240, 2.202, 2.309 and 2.240 ns in the order of the
+table.
 
 ### Failures met
 
