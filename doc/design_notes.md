@@ -159,7 +159,7 @@ runs at ss_cold and -40 C unless noted, are why:
 
 The stressed copy takes more Newton iterations a timepoint as the step grows (14 to 17 at 1 ns,
 6 at 200 ps), so a larger step saves nothing there. Every stop was at node a0, the address pin
-that also feeds the column select in the control block, and the 200 ohm feed and 4 fF pin load
+that also enters the control block, and the 200 ohm feed and 4 fF pin load
 of that node have a time constant below a picosecond. We did not isolate the cause.
 
 ### Ringing
