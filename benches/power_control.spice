@@ -10,4 +10,5 @@ tran 200p $&tstop
 meas tran supply_current avg i(vsup) from=20n to=$&tstop
 let power_uw = -supply_current * supply * 1e6
 print power_uw
+rusage all > rusage.txt
 .endc

@@ -8,4 +8,5 @@ tran 200p $&tstop
 set wr_singlescale
 set wr_vecnames
 wrdata write.txt v(xdut.xarray.wl0) v(xdut.xarray.xbit0.xio.xcol.q0) v(xdut.xarray.xbit0.xio.xcol.qb0)
+rusage all > rusage.txt
 .endc

@@ -90,7 +90,8 @@ run `signoff run` whole on every configuration in `signoff/`:
 `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, pytest, matplotlib)
 and runs `make test`. Design sweeps outside sign-off are make targets too: `make leakage` (device
 and block leakage at ff, 1.2 V, 125 C), `make retention` (the retention limit of VSS_CELL) and
-`make crossings` (each block's shortest bench at the crossings that the corners leave out).
+`make -j 3 crossings` (each block's shortest bench at the crossings that the corners leave out,
+three runs at a time).
 
 ## Layout of the repository
 
