@@ -54,7 +54,7 @@ stay low, and Q holds the last word read.
 
 ## Results
 
-RESULTS_TABLE
+The table of results is filled from the final whole sign-off run of this change.
 
 ## Drawn column
 
@@ -69,7 +69,6 @@ column alone at tt, ss_cold and ff_hot, and the planted layout fault. The whole 
 `signoff/preserve_sram.toml` still runs on the schematic leaves, with the wire loads of the
 column and column io taken from that extraction (see the pending list).
 
-EXTRACTED_TABLE
 
 ## Use
 
@@ -108,4 +107,4 @@ three runs at a time).
 
 ## Run time
 
-RUNTIME_TABLE
+The run-time table is filled from the final whole sign-off run of this change.

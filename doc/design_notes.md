@@ -75,18 +75,19 @@ address 0).
 | Block | Count | First cut, awake idle (nA) | Sleep, sizes now (nA) |
 |---|---|---|---|
 | Cells, with their sleep switches | 256 (8 pairs) | 2422 | 685 |
-| Sense amplifiers | 8 | 1034 | 684 |
+| Sense amplifiers | 8 | 1034 | 1034 |
 | Write drivers | 8 | 65 | 82 |
 | Row drivers | 16 | 82 | 66 |
 | Predecoders | 2 | 104 | 61 |
 | Control | 1 | 157 | 73 |
 | Precharge and mux | 16 | 0 | 0 |
-| Sum | | 3864 | 1651 |
+| Sum | | 3864 | 2001 |
 
 The first-cut sum agrees with the 3817 nA of the first sign-off run's standby bench. Asleep, a
 column pair settles at VSS_CELL = 217 mV and 85.7 nA (2.7 nA a cell against 9.5 nA awake). The
-sense amplifiers are now the other half: each holds its latch supply device (4.0/0.13 PMOS, 55 nA)
-off with the whole supply across it, and that device sets the amplifier's offset.
+sense amplifiers are now the larger half. Each holds its latch supply device (4.0/0.13 PMOS,
+55 nA) and two NAND pairs of its output latch and output gate (1.0/0.13 PMOS) off with the whole
+supply across them. They keep their first-cut sizes (Standby attempts, below).
 
 ### Retention limit of VSS_CELL
 
@@ -142,19 +143,51 @@ target was 300 nA. It is not met.
    inverters, write driver data inverter, the SLP device of the precharge NOR), and the sense
    latch supply at 4.0/0.18: 1463 nA (`signoff sim` of the standby bench on the schematic). The
    latch supply at 0.18 um raised the sense offset sigma at ff_hot from 10.65 to 11.38 mV (50
-   samples), so it went back to 0.13 um, at about 280 nA more.
+   samples), so it went back to 0.13 um (1655 nA). The longer output-latch PMOS then brought
+   back the stressed timestep stops (Failures met), so the sense amplifier went back to its
+   first-cut sizes, at about 350 nA more. The other changes of this attempt stay.
 3. The cell pull-up at 0.15/1.0, the first lever against the off pull-up's leakage: a column pair
    asleep fell from 85.7 to 68.5 nA, but the read noise margin at ff_hot fell to 25.7 mV at mean
    minus 3 sigma (100 samples, limit 50 mV), so the pull-up stays at 0.15/0.3. The PMOS clamps of
    the table above were the other part of this attempt.
 
-What remains is the sense amplifiers (684 nA) and the cells (685 nA). Meeting 400 nA needs the
+What remains is the sense amplifiers (1034 nA) and the cells (685 nA). Meeting 400 nA needs the
 sense amplifier's supply gated in sleep with its output held, and a clamp referenced to a bias.
 Both change the periphery's ports or add a bias block, which this change does not do. The row
 stays pending with the figure of the final sign-off run.
 
 ## Failures met
 
+- **The whole macro asleep had no reliable DC point.** The first sleep bench started from a DC
+  point with SLP high. With `.nodeset` on the cells, ngspice fell back to gmin stepping and lost
+  the nodesets, and every cell came up holding a one. With only the high node set, gmin stepping,
+  source stepping or both failed at some corners (tt, ff_hot at 1.32 V, and the stressed copy at
+  ss_cold with a singular matrix), and a run took up to 8 CPU minutes. The bench now enters
+  sleep at 0 from the set idle state, as the macro does in use, and stays asleep for 20 ms. The
+  static macro takes steps of 0.2 ms, VSS_CELL settles on the cells' own leakage (at ss_cold
+  unstressed to 272.5 mV, the value that the DC point gave), and the drift over the last 4 ms is
+  printed.
+- **The stressed whole macro asleep stops in ngspice.** At ff_hot the 100 krad sleep run stopped
+  3.1 us into sleep with a timestep too small at node a0, after singular-matrix warnings at a
+  storage node, and at ss_cold it ran past 10 CPU minutes. Run by hand on the schematic from a
+  DC point (tighter abstol, ss_cold), the same sleep took 7.4 CPU minutes and held every cell
+  with VSS_CELL at 481 mV. The `sleep_100krad` row is not in sign-off yet and stands pending.
+- **Longer PMOS in the sense amplifier's output latch brought back the timestep stops.** With
+  the output latch, output gate and mirror PMOS at 0.25 um, both 100 krad pattern samples at
+  ss_cold stopped with a timestep too small at node a0, 0.9 ns after SAE (cycles 3 and 7). With
+  the first-cut sizes the same draw ran past that point. The amplifier keeps its first-cut sizes.
+- **A cell pull-up of 0.15/1.0 um lost the read margin.** It cut a column pair's sleep current
+  from 85.7 to 68.5 nA, but the butterfly at ff_hot and 1.08 V gave 25.7 mV at mean minus 3 sigma
+  (100 samples) against 50 mV. The pull-up stays at 0.15/0.3.
+- **The estimated wire loads were too light for the drawn column.** The drawn tile is 6.46 um
+  wide, and the extraction gave 15.0 fF a bitline, 11.5 to 12.0 fF of data line, 16.6 fF of SAE,
+  7.2 fF of PCH_N and 33 fF of VSS_CELL inside each column or column io, against 10.4 fF, 2.4 fF
+  and nothing estimated. The schematic levels now carry the extracted wiring.
+- **The whole macro on the extracted column was too slow for CI.** With `sram_column` and
+  `sram_column_io` listed with their layouts, an access read at tt passed its 10-minute limit and
+  the standby run stopped with a timestep too small. The extracted read access at tt, 125 C was
+  2.86 ns against about 2.3 ns on the schematic of the time. The models configuration runs the
+  schematic leaves with the extracted wire loads instead.
 - **Standby read 384 uA.** Both inputs of each output SR latch start high, so the operating point
   put every latch and its output buffer at the metastable point. The benches now set each latch
   to a known state with `.ic`, as a real latch resolves from noise at power-up.
@@ -305,8 +338,8 @@ generators and stacks them into `sram_column`. Every device takes its `w` and `l
 schematic at build time, and each tile is placed from the generated cells' own geometry, so a
 change of size moves the devices and keeps the rules. `make layout` writes the GDS of each tile and
 of the column to `build/layout/`, and with `layout/sram_io.tcl` beside it also the write driver, the
-sense amplifier and `sram_column_io`. The column's LVS schematic is `netlist/sram_column.spice`
-without its estimated wire loads, which `make layout` writes beside the GDS.
+sense amplifier and `sram_column_io`. The LVS schematics of the column and the column io are their
+netlists without the wire loads, which `make layout` writes beside the GDS.
 
 The cell tile holds its NMOS in one row (access, pull-down, pull-down, access) and the two pull-ups
 above the pull-downs, each inverter's gates joined by a poly strip. Q and QB cross between the rows
