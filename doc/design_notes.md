@@ -158,6 +158,18 @@ stays pending with the figure of the final sign-off run.
 
 ## Failures met
 
+- **Trapezoidal integration stopped eleven of the twenty pattern runs of one whole sign-off
+  run** (on commit 0afed69, stopped early): one at ss_cold unstressed, four at 100 krad and all
+  five at 300 krad, each with a timestep too small about 1 ns after SAE, where the sense
+  amplifiers resolve. ngspice names the first node that fails its convergence test, and that was
+  always a0, the first node of the deck, so a0 is not the cause. Single changes moved the stops
+  without removing them: a 0.01 fF capacitance on every node (`cshunt`), 20 fF in place of 4 fF
+  on the input pins, tighter or looser tolerances, and the first-cut sense amplifier each cured
+  one case and failed another. Gear ran past the stop in every case tried (the unstressed run,
+  three 100 krad and three 300 krad runs, each to 20 ns past its stop), so every run now
+  integrates with gear. The other four failing runs were not tried before the final run.
+- **The input pins carried 4 fF.** With the drawn column io 107 um tall and the array 103 um wide,
+  a pin reaches its first gate over about 100 um, so each input pin now carries 20 fF.
 - **The whole macro asleep had no reliable DC point.** The first sleep bench started from a DC
   point with SLP high. With `.nodeset` on the cells, ngspice fell back to gmin stepping and lost
   the nodesets, and every cell came up holding a one. With only the high node set, gmin stepping,
@@ -447,8 +459,8 @@ We also built the layout from a scratch copy with the pull-ups at 0.15/1.0 um. T
 ## Run time and crossings
 
 Each transient bench now holds its own largest step and tolerances in its control block. The
-configuration still sets trapezoidal integration, reltol 1e-3, abstol 0.1 nA and KLU for every
-run, and a control block only overrides them with `option` ahead of its `tran`. Every control
+configuration then set trapezoidal integration (now gear), reltol 1e-3, abstol 0.1 nA and KLU for
+every run, and a control block only overrides them with `option` ahead of its `tran`. Every control
 block writes `rusage all` to `rusage.txt` in its run folder, which gives the Newton iterations,
 the timepoints and the analysis time of each run. All runs below are schematic, one thread,
 `signoff sim` in build/, with other simulations on the machine at the same time.
@@ -505,8 +517,10 @@ of that node have a time constant below a picosecond. We did not isolate the cau
 
 ### Ringing
 
-Q rings from step to step after every edge under trapezoidal integration and decays by about
-12 % a step. What it touches:
+These trials were run with trapezoidal integration, which the configuration used then. Every run
+now integrates with gear, which does not ring (Failures met), so the findings below hold for the
+trapezoid only. Q rings from step to step after every edge under trapezoidal integration and
+decays by about 12 % a step. What it touches:
 
 - **Access settling band.** After the low read at ss_cold and -40 C, Q swings from -77 mV to
   +70 mV, which leaves as little as 38 mV of the 108 mV band that `sram.edges` requires Q to
