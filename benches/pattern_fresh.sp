@@ -4,5 +4,5 @@ checkerboard and inverse at 50 MHz, unstressed
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include build/stim/checkerboard.spice
 .include benches/macro_fixture.spice
-.include benches/pattern_fresh_control.spice
+.include benches/pattern_control.spice
 .end

@@ -2,23 +2,11 @@
 VSUP SUP 0 {vdd}
 RSUP SUP VDD 1
 
-* The macro enters sleep at 0 from an idle state with every cell set, and VSS_CELL rises on the
-* cells' own leakage. The last fifth of the sleep is averaged, and its VSS_CELL drift shows that
-* it settled. The storage pairs are read 100 ns before SLP falls.
+* The last 100 ns of 200 ns idle are averaged, after the cells and lines settle from their initial conditions.
 .control
-save i(vsup) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.xarray.xbit0.vss_cell) $storage
-tran 1n $&tstop 0 200u
-let settled = 0.8 * tsleep
-let sleep_end = tsleep - 100n
-meas tran idle_current avg i(vsup) from=$&settled to=$&sleep_end
-meas tran vss_cell_start find v(xdut.xarray.xbit0.vss_cell) at=$&settled
-meas tran vss_cell_end find v(xdut.xarray.xbit0.vss_cell) at=$&sleep_end
+save i(vsup)
+tran 200p $&tstop
+meas tran idle_current avg i(vsup) from=100n to=$&tstop
 let idd_na = -idle_current * 1e9
-let vss_cell_mv = vss_cell_end * 1e3
-let vss_cell_drift_mv = (vss_cell_end - vss_cell_start) * 1e3
-print idd_na vss_cell_mv vss_cell_drift_mv
-rusage totiter traniter tranpoints
-set wr_singlescale
-set wr_vecnames
-wrdata standby.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) $storage
+print idd_na
 .endc

@@ -1,17 +1,0 @@
-* SUPPLY
-* 1 ohm feed, and a 60 mV step at every SAE rise, down and up by turns
-VSUP SUP 0 {vdd}
-VSTEP SUP STEP PULSE(0 0.06 6.6n 0.2n 0.2n 19.8n 40n)
-RSUP STEP VDD 1
-
-.control
-save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.xarray.xbit0.dl) v(xdut.xarray.xbit0.dlb)
-* The unstressed macro takes 1 ns steps and looser tolerances, with the same reads and 37 % fewer
-* Newton iterations at tt.
-option reltol=2e-3 trtol=20
-tran 200p $&tstop 0 1n
-set wr_singlescale
-set wr_vecnames
-wrdata q.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.xarray.xbit0.dl) v(xdut.xarray.xbit0.dlb)
-rusage all > rusage.txt
-.endc
