@@ -27,8 +27,8 @@ or in the limits.
        column carry no ``cell`` key.
      - The analog configuration ``signoff/sram_column.toml`` (DRC, LVS, extraction and a read
        split on the drawn column). The models configuration still runs the schematic leaves with
-       wire loads taken from that extraction, because the whole macro on the extracted column ran
-       two to three times slower, and that listing stays on the pending list.
+       estimated wire loads, because the whole macro on the extracted column ran two to three times
+       slower, and that listing stays on the pending list.
    * - D2
      - Slow NMOS was checked only at -40 C, although the slowest corner of the PDK at 1.08 V is ss
        at 125 C (its 64x64 macro reads in 5.22 ns there against 3.11 ns at typical). The slowest
@@ -201,8 +201,9 @@ write and the wake itself were found sound: a 20 mV footer drop acts as a 20 mV 
        adverse 3 sigma draws with the bitlines precharged and floating, and the clamp was chosen
        below it. The bitlines float in sleep. The clamp is a plain NMOS diode, which keeps VSS_CELL
        about 80 mV under the limit at ss_cold and so gives up standby at ff_hot.
-     - ``benches/retention.sh`` (``make retention``) and its table in ``doc/design_notes.md``, and
-       the project's ``sleep_100krad`` row at every corner.
+     - ``benches/retention.sh`` (``make retention``) and its table in ``doc/design_notes.md``. The
+       sleep mode is not in the macro in sign-off yet, so the project's ``sleep_100krad`` row is
+       pending.
    * - R2
      - At ff, 1.2 V and 125 C the budget's parts (cells 256 nA, periphery 100 nA) came to more than
        the 300 nA target. In sleep the off pull-up keeps its whole gate drive and leaks 0.8 to
@@ -219,18 +220,20 @@ write and the wake itself were found sound: a 20 mV footer drop acts as a 20 mV 
        0.7 ms to rise. A transient sized for ff_hot would leave VSS_CELL near 0 V at cold and test
        a cell that is in effect awake.
      - Medium
-     - The sleep benches start from a DC point with SLP high. Only the high node of each cell is
-       set, since setting the low node would pin VSS_CELL to 0 V and ``.nodeset`` is lost once
-       ngspice falls back to gmin stepping. The log is checked for a converged operating point and
-       the VSS_CELL drift over the sleep window is printed.
-     - The ``standby`` and ``sleep_100krad`` benches, which print ``vss_cell_drift_mv``.
+     - The whole macro asleep had no reliable DC point in ngspice, so the sleep bench enters sleep
+       from the set idle state and stays asleep for 20 ms, which the static macro crosses in steps
+       of 0.2 ms. VSS_CELL then settles at ss_cold to the value that the DC point gave, and the
+       drift over the last 4 ms is printed.
+     - The sleep bench of the sleep-mode revision, which prints ``vss_cell_drift_mv``. It is not in
+       sign-off until the sleep mode is fitted (pending).
    * - R4
      - The CI budget left out the sleep benches and counted 15 CPU minutes for stressed runs,
        which are slower.
      - Medium
-     - Each sleep run starts from a DC point and reads back four words. The stressed budget is 18
-       CPU minutes a run and the whole CI 500. The whole-macro rows come first in the limits.
-     - The run-time table of the README, from the final whole run.
+     - The stressed budget is 18 CPU minutes a run and the whole CI 500, and the whole-macro rows
+       come first in the limits. The budget is not met: the ten 100 krad pattern runs alone take
+       about 430 CPU minutes, and the sleep runs are not in sign-off yet.
+     - The run-time table of the README.
    * - R5
      - With ties only in the column's tap rows, the cell tile extracted alone has a floating n-well
        and no conductor on its VSS port, so its LVS cannot match and a butterfly on it runs with

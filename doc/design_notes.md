@@ -57,7 +57,14 @@ is lower than the half-cell estimate because the smaller lobe of each sample is 
 
 ## Sleep mode
 
-Standby is met, where it can be, in a retention mode entered with SLP. The pull-down sources of
+The sleep mode below was built into the whole macro and run on the schematic (commit b5a14c5 of
+main, with its own standby bench and the project's rows `sleep_retention` and `sleep_100krad`).
+It is not in the macro in sign-off: with it, whole-macro pattern runs stopped in ngspice under
+trapezoidal integration, and under gear a whole sign-off run would pass the two hours that CI
+allows (Failures met). The macro in sign-off is the first cut's, with the cells' VSS_CELL tied to
+VSS, and `cells/sram_sleep.spice`, `make retention` and `make leakage` keep the designed parts.
+
+In the design, standby is met, where it can be, in a retention mode entered with SLP. The pull-down sources of
 every cell sit on VSS_CELL, one rail per column pair, and `sram_sleep` holds the footer (4.0/0.13,
 on while SLP is low) and a diode-connected clamp (0.3/0.13) from VSS_CELL to VSS. In sleep the
 control holds PCH_N high, so precharge is off and the bitlines float, and the footer turns off, so
@@ -70,18 +77,20 @@ word read, because the output latches keep their supply.
 `benches/leakage_blocks.sp` (`make leakage`, schematic, ff, 1.2 V, 125 C) gives each block its own
 supply, with the lines the macro holds high fed from it too. The macro figures multiply the
 block by its count (row drivers by how many see both, one or neither predecode line high at
-address 0).
+address 0). The sleep column was measured on the sleep-mode revision, whose periphery had the
+longer idle-off PMOS of the second standby attempt below. The tree now holds the first-cut
+periphery, so `make leakage` gives the first column there.
 
-| Block | Count | First cut, awake idle (nA) | Sleep, sizes now (nA) |
+| Block | Count | First cut, awake idle (nA) | Sleep, sleep-mode revision (nA) |
 |---|---|---|---|
 | Cells, with their sleep switches | 256 (8 pairs) | 2422 | 685 |
 | Sense amplifiers | 8 | 1034 | 1034 |
 | Write drivers | 8 | 65 | 82 |
 | Row drivers | 16 | 82 | 66 |
 | Predecoders | 2 | 104 | 61 |
-| Control | 1 | 157 | 73 |
+| Control | 1 | 135 | 73 |
 | Precharge and mux | 16 | 0 | 0 |
-| Sum | | 3864 | 2001 |
+| Sum | | 3842 | 2001 |
 
 The first-cut sum agrees with the 3817 nA of the first sign-off run's standby bench. Asleep, a
 column pair settles at VSS_CELL = 217 mV and 85.7 nA (2.7 nA a cell against 9.5 nA awake). The
@@ -166,10 +175,16 @@ stays pending with the figure of the final sign-off run.
   without removing them: a 0.01 fF capacitance on every node (`cshunt`), 20 fF in place of 4 fF
   on the input pins, tighter or looser tolerances, and the first-cut sense amplifier each cured
   one case and failed another. Gear ran past the stop in every case tried (the unstressed run,
-  three 100 krad and three 300 krad runs, each to 20 ns past its stop), so every run now
-  integrates with gear. The other four failing runs were not tried before the final run.
+  three 100 krad and three 300 krad runs, each to 20 ns past its stop). A whole sign-off run
+  under gear (commit f61ca31) was stopped after 45 minutes, when none of its first eight pattern
+  runs had finished and the 300 krad run at ff_hot had stopped under gear too, at 1.385 us. At
+  that pace the run would pass the two hours that CI allows. The macro in sign-off therefore
+  went back to the first cut's circuit and wire loads under trapezoidal integration, which
+  completed every pattern run of the first sign-off run, and the sleep mode waits for a cheaper
+  and steadier whole-macro run.
 - **The input pins carried 4 fF.** With the drawn column io 107 um tall and the array 103 um wide,
-  a pin reaches its first gate over about 100 um, so each input pin now carries 20 fF.
+  a pin reaches its first gate over about 100 um, so the sleep-mode revision gave each input pin
+  20 fF. The macro in sign-off keeps the first cut's 4 fF until the drawn macro is listed.
 - **The whole macro asleep had no reliable DC point.** The first sleep bench started from a DC
   point with SLP high. With `.nodeset` on the cells, ngspice fell back to gmin stepping and lost
   the nodesets, and every cell came up holding a one. With only the high node set, gmin stepping,
@@ -194,12 +209,13 @@ stays pending with the figure of the final sign-off run.
 - **The estimated wire loads were too light for the drawn column.** The drawn tile is 6.46 um
   wide, and the extraction gave 15.0 fF a bitline, 11.5 to 12.0 fF of data line, 16.6 fF of SAE,
   7.2 fF of PCH_N and 33 fF of VSS_CELL inside each column or column io, against 10.4 fF, 2.4 fF
-  and nothing estimated. The schematic levels now carry the extracted wiring.
+  and nothing estimated. The sleep-mode revision carried the extracted wiring, and the macro in
+  sign-off keeps the first cut's estimates (pending).
 - **The whole macro on the extracted column was too slow for CI.** With `sram_column` and
   `sram_column_io` listed with their layouts, an access read at tt passed its 10-minute limit and
   the standby run stopped with a timestep too small. The extracted read access at tt, 125 C was
   2.86 ns against about 2.3 ns on the schematic of the time. The models configuration runs the
-  schematic leaves with the extracted wire loads instead.
+  schematic leaves instead.
 - **Standby read 384 uA.** Both inputs of each output SR latch start high, so the operating point
   put every latch and its output buffer at the metastable point. The benches now set each latch
   to a known state with `.ic`, as a real latch resolves from noise at power-up.
@@ -459,8 +475,7 @@ We also built the layout from a scratch copy with the pull-ups at 0.15/1.0 um. T
 ## Run time and crossings
 
 Each transient bench now holds its own largest step and tolerances in its control block. The
-configuration then set trapezoidal integration (now gear), reltol 1e-3, abstol 0.1 nA and KLU for
-every run, and a control block only overrides them with `option` ahead of its `tran`. Every control
+configuration sets trapezoidal integration, reltol 1e-3, abstol 0.1 nA and KLU for every run, and a control block only overrides them with `option` ahead of its `tran`. Every control
 block writes `rusage all` to `rusage.txt` in its run folder, which gives the Newton iterations,
 the timepoints and the analysis time of each run. All runs below are schematic, one thread,
 `signoff sim` in build/, with other simulations on the machine at the same time.
@@ -517,9 +532,8 @@ of that node have a time constant below a picosecond. We did not isolate the cau
 
 ### Ringing
 
-These trials were run with trapezoidal integration, which the configuration used then. Every run
-now integrates with gear, which does not ring (Failures met), so the findings below hold for the
-trapezoid only. Q rings from step to step after every edge under trapezoidal integration and
+These trials were run on the sleep-mode revision with trapezoidal integration, which the macro
+in sign-off uses too. Q rings from step to step after every edge under trapezoidal integration and
 decays by about 12 % a step. What it touches:
 
 - **Access settling band.** After the low read at ss_cold and -40 C, Q swings from -77 mV to
