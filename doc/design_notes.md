@@ -489,8 +489,10 @@ the timepoints and the analysis time of each run. All runs below are schematic, 
 | sense_offset | 25 ps (was 5 ps) | none | offsets within 0.1 mV, about three times faster |
 | power | 200 ps | none | not timed, left as it was |
 
-The unstressed pattern bench has its own control block (`pattern_fresh_control.spice`), since
-the stressed pattern runs must keep 200 ps steps. The standby bench was not touched.
+The unstressed pattern bench had its own control block for a while, since the stressed pattern
+runs must keep 200 ps steps. With the macro back at its first cut it shares `pattern_control.spice`
+again at the tight setting, because the looser one was compared at tt alone and the trapezoid's
+stops followed small changes of setting (Failures met). The standby bench was not touched.
 
 ### Comparison with the tight setting
 
@@ -581,7 +583,9 @@ build/crossings. The sleep benches go into `CROSSING_BENCHES` when they land. Th
 a read noise margin of at least 50 mV (mean minus 3 sigma), an offset sigma of at most 12 mV, a
 flip of at most 1.5 ns and an access time of at most 5 ns.
 
-All runs are schematic, stressed at 100 krad where the bench is, with the committed benches.
+All runs are schematic, stressed at 100 krad where the bench is, on the revision with the cell
+ground on VSS_CELL and the first-cut periphery (commit 1fd488a of main), which the macro in
+sign-off matches but for the footer.
 
 | Crossing | Cell read noise margin, 8 samples | Sense offset sigma, 8 samples | Write flip | Read access |
 |---|---|---|---|---|
