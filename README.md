@@ -65,7 +65,7 @@ copy that `sram/dose.py` writes.
 | sense_offset | 12 mV | 10.65 mV worst (ff_hot) | 50 samples a corner, kit mismatch, schematic |
 | standby | 400 nA | 3817 nA, unmet | ff_hot, 1.2 V, 125 C, awake idle, schematic |
 | power | 120 uW | 96.6 uW | tt, schematic |
-| pattern_300krad (stretch) | 0 bits | no figure from a whole run | every corner, 300 krad, schematic |
+| pattern_300krad (stretch) | 0 bits | 0 at every corner, checkerboard and both solid-column reads (smallest split 643 mV, ss_cold) | every corner, 300 krad, schematic, from the unfinished `.ci/run` of commit a23faf5 |
 | model_agreement, fail_probability, logic and flow rows | | not built | |
 
 The drawn column alone, from `signoff run signoff/sram_column.toml` on the final commit of this
@@ -144,8 +144,8 @@ figure is from `signoff sim` runs of this change at tt and ff_hot.
 | Bench | Cycles | CPU minutes a run | Runs in sign-off |
 |---|---|---|---|
 | pattern_fresh | 129 | 22 | 5 |
-| pattern_100krad | 129 | 25 (43 at most) | 10 |
-| pattern_300krad | 129, then 2 runs of 4 | 28 at tt, 43 at ff_hot in a later `signoff sim` run | 5 |
+| pattern_100krad | 129 | 25 (43 at most); 32 in the unfinished `.ci/run` of commit a23faf5 | 10 |
+| pattern_300krad | 129, then 2 runs of 4 | 31 to 40 for the checkerboard and 1.3 to 1.8 for each solid-column read (unfinished `.ci/run` of commit a23faf5) | 5 |
 | access_100krad | 2 runs of 5 | 4.5 | 10 |
 | write_100krad | 5 | 2 | 10 |
 | butterfly_100krad | DC | under 0.1 | 500 |
@@ -155,8 +155,11 @@ figure is from `signoff sim` runs of this change at tt and ff_hot.
 | sram_column (analog configuration) | DRC, LVS, extraction, 3 short reads | under 1 for the whole run | 1 |
 
 The whole sign-off run took 112 minutes of wall time on eight cores (759 CPU minutes) at commit
-210c6ca, and `.ci/run` passed in 95 minutes on the landed commit after it. `.ci/run` was not run
-whole on the final commit of this change. Its benches are those of the landed commit, with the
+210c6ca, and `.ci/run` passed in 95 minutes on the landed commit after it. `.ci/run` was started on a
+clean clone of commit a23faf5 (the final circuit and benches) and was still running when the session
+ended. After 56 minutes the five 300 krad runs and three of the ten 100 krad runs had finished,
+with no error and no simulator stop, and the two tt samples of the 100 krad row printed different
+splits (1137.62 and 1137.75 mV). Its benches are those of the landed commit, with the
 sense offset bench about 70 CPU minutes cheaper and the analog configuration added, so it is
 expected at about 90 minutes, which is still over the plan's budget of 75 minutes and 500 CPU
 minutes. The 100 krad pattern runs alone take about 430 CPU minutes.
