@@ -159,7 +159,6 @@ The whole sign-off run took 112 minutes of wall time on eight cores (759 CPU min
 clean clone of commit a23faf5 (the final circuit and benches) and was still running when the session
 ended. After 56 minutes the five 300 krad runs and three of the ten 100 krad runs had finished,
 with no error and no simulator stop, and the two tt samples of the 100 krad row printed different
-splits (1137.62 and 1137.75 mV). Its benches are those of the landed commit, with the
-sense offset bench about 70 CPU minutes cheaper and the analog configuration added, so it is
-expected at about 90 minutes, which is still over the plan's budget of 75 minutes and 500 CPU
+splits (1137.62 and 1137.75 mV). At about 32 CPU minutes for each stressed pattern run under
+full load, the whole run is expected at about 100 minutes, which is still over the plan's budget of 75 minutes and 500 CPU
 minutes. The 100 krad pattern runs alone take about 430 CPU minutes.
