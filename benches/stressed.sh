@@ -50,6 +50,3 @@ fi
 if grep -E "^(Error|ERROR)|[Tt]imestep too small|simulation\(s\) aborted|no such vector" run.log >&2; then
     exit 1
 fi
-
-# Figures that the deck prints itself
-grep -E "^[a-z_]+ = [-+0-9.e]+$" run.log || true
