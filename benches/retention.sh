@@ -17,11 +17,13 @@ declare -A draws=(
 
 echo "process bitlines value limit_mv"
 for process in ss sf; do
+    echo ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_$process" > "$out/header_$process.spice"
     for value in 0 1; do
         # shellcheck disable=SC2086
         python3 -m sram.dose --level 100krad --top sram_column ${draws[$value]} \
-            --out "$out/column_$value.spice" cells/sram_cell.spice cells/sram_precharge.spice \
-            cells/sram_colmux.spice netlist/sram_column.spice
+            --header "$out/header_$process.spice" --out "$out/column_${process}_$value.spice" \
+            cells/sram_cell.spice cells/sram_precharge.spice cells/sram_colmux.spice \
+            netlist/sram_column.spice
         for bitlines in precharged floating; do
             run=$out/${process}_${bitlines}_$value
             if [[ $bitlines == precharged ]]; then pch_n=0; else pch_n=1.08; fi
@@ -30,7 +32,7 @@ for process in ss sf; do
                 echo ".lib cornerMOSlv.lib mos_$process"
                 echo ".temp -40"
                 echo ".option klu"
-                echo ".include column_$value.spice"
+                echo ".include column_${process}_$value.spice"
                 echo "VDD VDD 0 1.08"
                 echo "VPCH PCH_N 0 $pch_n"
                 echo "VSELN SEL_N 0 1.08"

@@ -26,7 +26,7 @@ for level_file in "$root"/netlist/*.spice; do
     grep -qiE "^\.subckt $name( |$)" "$SIGNOFF_NETLIST" || levels+=("$level_file")
 done
 python3 -m sram.dose --level "$level" --top "$top" "${dose_options[@]}" \
-    --out "$run/stressed.spice" "$SIGNOFF_NETLIST" "${levels[@]}"
+    --header "$SIGNOFF_HEADER" --out "$run/stressed.spice" "$SIGNOFF_NETLIST" "${levels[@]}"
 
 # DECK
 {

@@ -39,9 +39,9 @@ PMOS = "sg13_lv_pmos"
 STANDARD_CELL_PREFIX = "sg13g2_"
 HIGH_VOLTAGE_PREFIX = "sg13_hv_"
 GROUND_NETS = ("0", "gnd")
-GATE_SUFFIX = "gate"
-SOURCE_PREFIX = "Vdose_"
 RESISTOR_PREFIX = "Rdose_"
+WRAPPER_PREFIX = "sram_dose_"
+SHIFT_PARAMETER = "dvt"
 
 
 def level_of(name):
@@ -499,8 +499,7 @@ def write_flat(flat, dose, level, seed, offsets):
     top = flat.top
     lines = [f"* {top.name} stressed at {level} with seed {seed}",
              f".subckt {top.name} {' '.join(top.ports)}".rstrip()]
-    names, gate_nodes = set(), set()
-    used_nets = {net.lower() for element in flat.elements for net in element.nodes}
+    names = set()
 
     def claim(name, where):
         if name.lower() in names:
@@ -513,19 +512,15 @@ def write_flat(flat, dose, level, seed, offsets):
             lines.append(" ".join([element.flat_name] + element.nodes + element.tail))
             continue
 
-        # gate source and leakage path
-        drain, gate, source, bulk = element.nodes
-        inner = f"{element.dotted}.{GATE_SUFFIX}"
-        if inner in used_nets or inner in gate_nodes:
-            raise DoseError(f"{element.where}: gate node {inner} is already a net")
-        gate_nodes.add(inner)
-        joined = "_".join(element.path)
-        lines.append(" ".join([element.flat_name, drain, inner, source, bulk] + element.tail))
-        claim(SOURCE_PREFIX + joined, element.where)
-        lines.append(f"{SOURCE_PREFIX}{joined} {inner} {gate} dc {offsets[element.dotted] * 1e3:.4f}m")
+        # threshold shift and leakage path
+        shift = threshold_shift(element.kind, offsets[element.dotted])
+        lines.append(" ".join([element.flat_name] + element.nodes + [WRAPPER_PREFIX + element.kind]
+                              + element.tail[1:] + [f"{SHIFT_PARAMETER}={shift * 1e3:.4f}m"]))
         if element.kind == "nmos":
-            # m copies in parallel leak m times as much but share one gate draw
+            # m copies in parallel leak m times as much but share one draw
+            joined = "_".join(element.path)
             claim(RESISTOR_PREFIX + joined, element.where)
+            drain, _, source, _ = element.nodes
             lines.append(f"{RESISTOR_PREFIX}{joined} {drain} {source} "
                          f"{ohms_text(dose.leakage_ohms / element.multiplier)}")
 
@@ -533,19 +528,128 @@ def write_flat(flat, dose, level, seed, offsets):
     return "\n".join(lines) + "\n"
 
 
+# An offset is the gate lift that has the dose's effect: a lower threshold for an NMOS and a
+# larger threshold magnitude for a PMOS. The kit's delvto raises the threshold magnitude of
+# either kind, so the NMOS takes it with the opposite sign.
+def threshold_shift(kind, offset):
+    return -offset if kind == "nmos" else offset
+
+
 def offsets_of(text):
+    """Offset of each stressed device of a copy, by its flat name without the leading letter."""
     offsets = {}
     for line in text.splitlines():
         tokens = line.split()
-        if not tokens or not tokens[0].lower().startswith(SOURCE_PREFIX.lower()):
+        if len(tokens) < 6 or not tokens[5].lower().startswith(WRAPPER_PREFIX):
             continue
-        if len(tokens) != 5 or not tokens[4].endswith("m"):
-            raise DoseError(f"gate source line not understood: {line}")
-        path = tokens[1][:-len(GATE_SUFFIX) - 1]
-        offsets[path] = float(tokens[4][:-1]) * 1e-3
+        kind = tokens[5].lower()[len(WRAPPER_PREFIX):]
+        shifts = [token for token in tokens[6:] if token.lower().startswith(SHIFT_PARAMETER + "=")]
+        if kind not in ("nmos", "pmos") or len(shifts) != 1 or not shifts[0].endswith("m"):
+            raise DoseError(f"device line not understood: {line}")
+        offsets[tokens[0][1:].lower()] = threshold_shift(kind, float(shifts[0].split("=", 1)[1][:-1]) * 1e-3)
     if not offsets:
-        raise DoseError("no gate source in the stressed copy")
+        raise DoseError("no stressed device in the copy")
     return offsets
+
+
+# KIT WRAPPERS
+# The kit's MOS subcircuits fix delvto, so each stressed device calls a copy of its kit
+# subcircuit that adds the dose shift to the kit's own delvto (0, or the mismatch draw). The copy
+# is made from whichever model files the run's header selects, so corners and mismatch follow.
+
+LIBRARY_LINE = re.compile(r"^\s*\.lib\s+(\S+)\s+(\S+)", re.I)
+INCLUDE_LINE = re.compile(r"^\s*\.include\s+(\S+)", re.I)
+DELVTO = re.compile(r"\bdelvto\s*=\s*('[^']*'|\{[^}]*\}|\S+)", re.I)
+
+
+def unquoted(text):
+    return text.strip().strip("'\"")
+
+
+def model_files(header):
+    """Every file that the header's .lib sections and .include lines reach, in order."""
+    files, seen = [], set()
+
+    def visit(path, section=None):
+        key = (str(path), section)
+        if key in seen:
+            return
+        seen.add(key)
+        try:
+            text = path.read_text(errors="replace")
+        except OSError as error:
+            raise DoseError(f"cannot read model file {path}: {error.strerror}") from None
+        lines = text.splitlines()
+        if section is not None:
+            lines = section_lines(lines, section, path)
+        else:
+            files.append((path, text))
+        for line in lines:
+            library = LIBRARY_LINE.match(line)
+            include = INCLUDE_LINE.match(line)
+            if library:
+                visit(resolve(path, library.group(1)), library.group(2).lower())
+            elif include:
+                visit(resolve(path, include.group(1)))
+
+    visit(Path(header))
+    return files
+
+
+def resolve(parent, name):
+    name = Path(unquoted(name))
+    return (name if name.is_absolute() else parent.parent / name).resolve()
+
+
+def section_lines(lines, section, path):
+    inside, body = False, []
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".lib" and words[1].lower() == section:
+            inside = True
+        elif len(words) >= 2 and words[0].lower() == ".endl" and words[1].lower() == section:
+            return body
+        elif inside:
+            body.append(line)
+    raise DoseError(f"{path} has no section {section}")
+
+
+def kit_wrappers(header):
+    """The dose wrappers of the kit's sg13_lv devices, as the header selects them."""
+    found = {}
+    for path, text in model_files(header):
+        for kind, model in (("nmos", NMOS), ("pmos", PMOS)):
+            match = re.search(rf"^\.subckt\s+{model}\s.*?^\.ends\b[^\n]*", text, re.I | re.M | re.S)
+            if match:
+                found[kind] = (path, match.group(0))
+    missing = [model for kind, model in (("nmos", NMOS), ("pmos", PMOS)) if kind not in found]
+    if missing:
+        raise DoseError(f"{header} reaches no subcircuit {' or '.join(missing)}")
+
+    wrappers = []
+    for kind in ("nmos", "pmos"):
+        path, body = found[kind]
+        lines = body.splitlines()
+        name = WRAPPER_PREFIX + kind
+        lines[0] = re.sub(rf"^\.subckt\s+{NMOS if kind == 'nmos' else PMOS}", f".subckt {name}",
+                          lines[0], flags=re.I)
+        lines[-1] = f".ends {name}"
+        if not lines[1].lstrip().startswith("+"):
+            raise DoseError(f"{path}: {name} has no parameter line after its .subckt")
+        lines[1] += f" {SHIFT_PARAMETER}=0"
+        shifted = 0
+        for number, line in enumerate(lines):
+            include = INCLUDE_LINE.match(line)
+            if include:
+                lines[number] = f".include {resolve(path, include.group(1))}"
+                continue
+            lines[number], count = DELVTO.subn(
+                lambda match: f"delvto='{unquoted(match.group(1))}+{SHIFT_PARAMETER}'", line)
+            shifted += count
+        if not shifted:
+            raise DoseError(f"{path}: the {kind} subcircuit sets no delvto to add the shift to")
+        wrappers.append("\n".join(lines))
+    return f"* dose wrappers made from the kit's model files by sram/dose.py\n" + "\n".join(wrappers) + "\n"
 
 
 # COMMAND LINE
@@ -557,6 +661,8 @@ def main(argv=None):
                     ".include lines are not followed, so every file must be named.")
     parser.add_argument("netlists", nargs="+", type=Path, help="SPICE files holding the subcircuits")
     parser.add_argument("--top", required=True, help="subcircuit to stress")
+    parser.add_argument("--header", required=True, type=Path,
+                        help="the run's model header, whose kit subcircuits the dose wrappers copy")
     parser.add_argument("--level", required=True, help=" or ".join(LEVELS))
     parser.add_argument("--seed", type=int, help=f"default ${SEED_VARIABLE}, else {FIXED_SEED}")
     parser.add_argument("--adverse", action="append", default=[], metavar="PATH",
@@ -571,10 +677,11 @@ def main(argv=None):
     try:
         result = build(arguments.netlists, arguments.top, arguments.level, arguments.seed,
                        arguments.adverse, arguments.weak, arguments.strong)
+        text = kit_wrappers(arguments.header) + result.text
         if arguments.out:
-            arguments.out.write_text(result.text)
+            arguments.out.write_text(text)
         else:
-            sys.stdout.write(result.text)
+            sys.stdout.write(text)
     except (DoseError, OSError) as error:
         print(f"dose: error: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,2 @@
+* run at tt with mismatch
+.lib corner.lib mos_tt_mismatch

@@ -1,0 +1,1 @@
+.param card_scale=1
