@@ -6,10 +6,9 @@ RSUP STEP VDD 1
 
 .control
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.xarray.xbit0.dl) v(xdut.xarray.xbit0.dlb)
-* Stressed runs keep 200 ps steps and the configuration's tolerances. A 1 ns step with reltol 2e-3 and
-* trtol 20 stopped a stressed write run with a timestep too small, and a 1 ns step alone took more
-* Newton iterations than 200 ps.
-tran 200p $&tstop
+* A 1 ns largest step with the configuration's tolerances. Looser tolerances (reltol 2e-3, trtol 20)
+* stopped runs at ss_cold with a timestep too small, stressed and unstressed.
+tran 200p $&tstop 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata q.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.xarray.xbit0.dl) v(xdut.xarray.xbit0.dlb)

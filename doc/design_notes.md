@@ -482,17 +482,19 @@ the timepoints and the analysis time of each run. All runs below are schematic, 
 
 | Bench | Largest step | Options in the control block | Why |
 |---|---|---|---|
-| pattern_fresh | 1 ns | reltol 2e-3, trtol 20 | 37 % fewer iterations at tt, same reads |
-| pattern_100krad, pattern_300krad | 200 ps | none | larger steps or looser tolerances cost more or stopped stressed runs |
+| pattern_fresh, pattern_100krad, pattern_300krad | 1 ns | none | 17 to 23 % fewer iterations with the stressed copy's threshold shift (below), same reads |
 | access_100krad | 200 ps | none | the same, and xmu 0.4 stopped a run (below) |
 | write_100krad | 200 ps | none | looser settings moved the flip by more than 1 % |
 | sense_offset | 25 ps (was 5 ps) | none | offsets within 0.1 mV, about three times faster |
 | power | 200 ps | none | not timed, left as it was |
 
-The unstressed pattern bench had its own control block for a while, since the stressed pattern
-runs must keep 200 ps steps. With the macro back at its first cut it shares `pattern_control.spice`
-again at the tight setting, because the looser one was compared at tt alone and the trapezoid's
-stops followed small changes of setting (Failures met). The standby bench was not touched.
+The unstressed pattern bench had its own control block for a while, with a 1 ns step, reltol
+2e-3 and trtol 20 (37 % fewer iterations at tt), while the stressed pattern runs kept 200 ps. That
+looser setting was later seen to stop an unstressed run at ss_cold, and since the stressed copy
+shifts thresholds instead of lifting gates, a 1 ns step with the configuration's tolerances also
+pays for the stressed runs. All three pattern benches now share `pattern_control.spice` at that
+setting (Stressed copy through the kit's threshold shift, below). The standby bench was not
+touched.
 
 ### Comparison with the tight setting
 
@@ -573,6 +575,64 @@ solid-column reads 0 errors. At these figures a whole CI run stays far above the
 CPU minutes: the ten 100 krad pattern runs alone come to about 430 by the projection above, since their stressed copies
 gain nothing from larger steps. The budget needs a shorter stressed sequence or a smaller
 stressed netlist, not integration settings.
+
+### Stressed copy through the kit's threshold shift
+
+The stressed copy first lifted each device's gate through a voltage source of its own, which gave
+the 2208 devices of the macro 2208 sources and 4416 more equations (12049 in all). `sram/dose.py`
+now calls, for every stressed device, a copy of the kit's own subcircuit that adds a parameter
+`dvt` to the kit's delvto. The copy is made at run time from the model files that the run's
+header selects, so the corner and the kit's mismatch draw stay as they are (a mismatch run adds
+`dvt` to the kit's agauss term). The kit's delvto raises the threshold magnitude of either kind,
+so an NMOS takes the offset with its sign turned. A pytest case runs the kit in ngspice and holds
+the plain device with its gate lifted 30 mV against the copy shifted by the same offset. The
+NMOS currents agree to 1e-9 and the PMOS currents to 0.2 %, since delvto moves the PMOS
+flat-band voltage rather than its gate.
+
+Runs of the macro at ss_cold, 1.08 V and -40 C at 100 krad, schematic, with two to seven runs
+sharing the machine. The write runs were run by hand from the corner's model sections (nominal
+models, as the write row runs), and the pattern runs by `signoff sim` in build/:
+
+| Bench | Copy and step | Figures | Newton iterations | Timepoints | CPU min |
+|---|---|---|---|---|---|
+| write_100krad (nominal models) | gate sources, 200 ps | flip 0.3088 ns | 5731 | 820 | 2.8 |
+| write_100krad (nominal models) | threshold shift, 200 ps | flip 0.3096 ns | 3673 | 820 | 1.7 |
+| write_100krad (nominal models) | threshold shift, 1 ns | flip 0.3157 ns (+2.0 %) | 3027 | 585 | 1.5 |
+| write_100krad (nominal models) | threshold shift, 1 ns, reltol 2e-3, trtol 20 | stopped at 7.1 ns, timestep too small at a0 | | | |
+| pattern_100krad, 2 samples | gate sources, 200 ps (the CI run of commit a23faf5, eight runs sharing) | 0 errors | 87986, 88964 | 21210, 21348 | 32.1, 31.7 |
+| pattern_100krad, 2 samples | threshold shift, 200 ps | 0 errors, split 824.32 to 863.57 mV | 85311, 84524 | 21198, 21312 | 28.5, 28.7 |
+| pattern_100krad, 2 samples | threshold shift, 1 ns | 0 errors, split 822.71 to 865.94 mV | 70483, 69918 | 15578, 15658 | 23.9, 23.7 |
+| pattern_100krad, 2 samples | threshold shift, 1 ns, reltol 2e-3, trtol 20 | both stopped at 4.85 ns, timestep too small at a0 | | | |
+| pattern_fresh (unstressed) | 1 ns, reltol 2e-3, trtol 20 | stopped at 167 ns, timestep too small at a0 | | | |
+
+In the short write run the sources cost a third of the iterations, most of them in the operating
+point. In the pattern run they cost only 3 % of the iterations, so the threshold shift saves about
+10 % there, and the larger step saves another 17 % of the iterations once the sources are gone.
+With the sources, the 1 ns step had cost iterations instead (above). The pattern benches, stressed
+and unstressed, now take a 1 ns largest step with the configuration's tolerances. The write
+bench keeps 200 ps, since 1 ns moved its flip by 2 %. The looser tolerances stopped runs at
+ss_cold, stressed and unstressed, as before, and stay out.
+
+The pattern benches with the 1 ns step at the other corners (`signoff sim`, schematic, seven
+runs sharing the machine). The splits moved by less than 1 % from the 200 ps runs where both
+were run (1139.1 mV at tt on the sleep-mode revision, 643 mV for the 300 krad checkerboard at
+ss_cold in the CI run of commit a23faf5):
+
+| Bench | Corner | Figures | Newton iterations | CPU min |
+|---|---|---|---|---|
+| pattern_fresh | tt | 0 errors, split 1138.5 mV | 65110 | 21.1 |
+| pattern_fresh | ss_cold | 0 errors, split 898.13 mV | 67195 | 20.9 |
+| pattern_fresh | ff_hot | 0 errors, split 1259 mV | 66918 | 21.3 |
+| pattern_fresh | sf_cold | 0 errors, split 997.69 mV | 65653 | 20.4 |
+| pattern_fresh | fs_hot | 0 errors, split 996.75 mV | 62902 | 19.5 |
+| pattern_300krad | ss_cold | 0 errors in all three parts, split 638.61 mV | 73063 and 2 x 2400 | 23.4 + 2.3 |
+| pattern_300krad | ff_hot | 0 errors in all three parts, split 1130.1 mV | 68738 and 2 x 2200 | 22.2 + 1.9 |
+
+A whole-macro run now takes about 21 CPU minutes unstressed and 24 stressed with seven runs
+sharing the machine, against the plan's 15 and 18. The twenty pattern runs come to about
+470 CPU minutes, so the whole CI stays above the plan's 500 CPU minutes (Run time in the
+README gives the final run). Further cuts need fewer device evaluations, since the step and
+tolerances have no margin left at ss_cold.
 
 ### Crossings
 
