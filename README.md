@@ -65,7 +65,7 @@ copy that `sram/dose.py` writes.
 | sense_offset | 12 mV | 10.65 mV worst (ff_hot) | 50 samples a corner, kit mismatch, schematic |
 | standby | 400 nA | 3817 nA, unmet | ff_hot, 1.2 V, 125 C, awake idle, schematic |
 | power | 120 uW | 96.6 uW | tt, schematic |
-| pattern_300krad (stretch) | 0 bits | 0 at every corner, checkerboard and both solid-column reads (smallest split 643 mV, ss_cold) | every corner, 300 krad, schematic, from the unfinished `.ci/run` of commit a23faf5 |
+| pattern_300krad (stretch) | 0 bits | 0 at every corner, checkerboard and both solid-column reads (smallest split 638.6 mV, ss_cold) | every corner, 300 krad, schematic, from the unfinished `.ci/run` of commit 0af2d26 (643 mV in that of a23faf5) |
 | model_agreement, fail_probability, logic and flow rows | | not built | |
 
 The drawn column alone, from `signoff run signoff/sram_column.toml` on the final commit of this
@@ -137,28 +137,32 @@ three runs at a time).
 
 ## Run time
 
-CPU minutes of one run, one thread a run. The first four columns are from the first whole sign-off
-run (commit 210c6ca), with eight runs sharing the eight cores of this machine; the sense offset
-figure is from `signoff sim` runs of this change at tt and ff_hot.
+CPU minutes of one run, one thread a run, from ngspice's `rusage` of each run. The stressed copy
+now shifts each device's threshold through the kit's delvto instead of lifting its gate through a
+source, and the pattern benches take a 1 ns largest step (design notes, Run time and crossings).
+The pattern figures come from `signoff sim` trials of commit 0af2d26 with seven runs sharing the
+machine, and from the first runs of the `.ci/run` of that commit with eight. The other rows are from earlier whole runs (commit 210c6ca and a23faf5),
+whose benches did not change.
 
 | Bench | Cycles | CPU minutes a run | Runs in sign-off |
 |---|---|---|---|
-| pattern_fresh | 129 | 22 | 5 |
-| pattern_100krad | 129 | 25 (43 at most); 32 in the unfinished `.ci/run` of commit a23faf5 | 10 |
-| pattern_300krad | 129, then 2 runs of 4 | 31 to 40 for the checkerboard and 1.3 to 1.8 for each solid-column read (unfinished `.ci/run` of commit a23faf5) | 5 |
+| pattern_fresh | 129 | 19.5 to 21.3 (seven runs sharing) | 5 |
+| pattern_100krad | 129 | 23.7 to 23.9 (seven sharing), 28.1 to 30.1 (eight sharing) | 10 |
+| pattern_300krad | 129, then 2 runs of 4 | 22.2 to 23.4 for the checkerboard and 0.9 to 1.2 for each solid-column read (seven sharing), 28.8 to 31.9 and 1.2 to 1.8 (eight sharing) | 5 |
 | access_100krad | 2 runs of 5 | 4.5 | 10 |
 | write_100krad | 5 | 2 | 10 |
 | butterfly_100krad | DC | under 0.1 | 500 |
-| sense_offset | 13 short transients | 0.05 (0.15 with the former 5 ps steps) | 250, and 250 more for the planted fault |
+| sense_offset | 13 short transients | 0.05 | 250, and 250 more for the planted fault |
 | standby | 10 idle | 1 | 1 |
 | power | 65 | 10 | 1 |
 | sram_column (analog configuration) | DRC, LVS, extraction, 3 short reads | under 1 for the whole run | 1 |
 
-The whole sign-off run took 112 minutes of wall time on eight cores (759 CPU minutes) at commit
-210c6ca, and `.ci/run` passed in 95 minutes on the landed commit after it. `.ci/run` was started on a
-clean clone of commit a23faf5 (the final circuit and benches) and was still running when the session
-ended. After 56 minutes the five 300 krad runs and three of the ten 100 krad runs had finished,
-with no error and no simulator stop, and the two tt samples of the 100 krad row printed different
-splits (1137.62 and 1137.75 mV). At about 32 CPU minutes for each stressed pattern run under
-full load, the whole run is expected at about 100 minutes, which is still over the plan's budget of 75 minutes and 500 CPU
-minutes. The 100 krad pattern runs alone take about 430 CPU minutes.
+The landed `.ci/run` of the last change (commit 5cf9655, gate sources and 200 ps steps) passed in
+7113 s. The `.ci/run` of commit 0af2d26 was started on a clean clone at 15:12 and was still
+running when this was written, 40 minutes later. Its first eight pattern runs had finished: the
+five 300 krad runs took 28.8 to 31.9 CPU minutes for the checkerboard and 1.2 to 1.8 for each
+solid-column read, and three 100 krad runs 28.1 to 30.1. With eight runs sharing the machine a
+whole-macro run is therefore about 10 % faster than before, against about 25 % in the trials
+with seven, and the whole CI is expected at about 700 CPU minutes and 95 minutes of wall time.
+That is inside the two hours that CI allows, and still over the plan's budget of 15 and 18 CPU
+minutes a whole-macro run, 500 CPU minutes and 75 minutes for the whole CI.
