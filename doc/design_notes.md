@@ -637,8 +637,7 @@ tolerances have no margin left at ss_cold.
 With eight runs sharing the machine the saving shrank. In the `.ci/run` of commit 0af2d26 the
 300 krad checkerboards took 28.8 to 31.9 CPU minutes and the first three 100 krad runs 28.1 to
 30.1, against about 32 in the CI run of commit a23faf5, so about 10 %. The runs were not
-profiled for what the extra load costs them, which the shared memory of the machine is the first
-suspect for.
+profiled, so what the eighth run costs the others is not known.
 
 ### Crossings
 
