@@ -231,8 +231,10 @@ write and the wake itself were found sound: a 20 mV footer drop acts as a 20 mV 
        which are slower.
      - Medium
      - The stressed budget is 18 CPU minutes a run and the whole CI 500, and the whole-macro rows
-       come first in the limits. The budget is not met: the ten 100 krad pattern runs alone take
-       about 430 CPU minutes, and the sleep runs are not in sign-off yet.
+       come first in the limits. The stressed copy now shifts thresholds through the kit's delvto
+       instead of lifting gates through sources, and the pattern benches take a 1 ns step. The
+       budget is still not met: a pattern run takes 28 to 32 CPU minutes with eight runs sharing
+       the machine, and the sleep runs are not in sign-off yet.
      - The run-time table of the README.
    * - R5
      - With ties only in the column's tap rows, the cell tile extracted alone has a floating n-well
