@@ -147,7 +147,7 @@ whose benches did not change.
 | Bench | Cycles | CPU minutes a run | Runs in sign-off |
 |---|---|---|---|
 | pattern_fresh | 129 | 19.5 to 21.3 (seven runs sharing) | 5 |
-| pattern_100krad | 129 | 23.7 to 23.9 (seven sharing), 28.1 to 30.1 (eight sharing) | 10 |
+| pattern_100krad | 129 | 23.7 to 23.9 (seven sharing), 25.4 to 30.1 (eight sharing) | 10 |
 | pattern_300krad | 129, then 2 runs of 4 | 22.2 to 23.4 for the checkerboard and 0.9 to 1.2 for each solid-column read (seven sharing), 28.8 to 31.9 and 1.2 to 1.8 (eight sharing) | 5 |
 | access_100krad | 2 runs of 5 | 4.5 | 10 |
 | write_100krad | 5 | 2 | 10 |
@@ -159,9 +159,9 @@ whose benches did not change.
 
 The landed `.ci/run` of the last change (commit 5cf9655, gate sources and 200 ps steps) passed in
 7113 s. The `.ci/run` of commit 0af2d26 was started on a clean clone at 15:12 and was still
-running when this was written, 40 minutes later. Its first eight pattern runs had finished: the
+running when this was written, 78 minutes later. Its 300 krad and 100 krad runs had finished: the
 five 300 krad runs took 28.8 to 31.9 CPU minutes for the checkerboard and 1.2 to 1.8 for each
-solid-column read, and three 100 krad runs 28.1 to 30.1. With eight runs sharing the machine a
+solid-column read, and the ten 100 krad runs (0 errors each) 25.4 to 30.1. With eight runs sharing the machine a
 whole-macro run is therefore about 10 % faster than before, against about 25 % in the trials
 with seven, and the whole CI is expected at about 700 CPU minutes and 95 minutes of wall time.
 That is inside the two hours that CI allows, and still over the plan's budget of 15 and 18 CPU
