@@ -36,6 +36,7 @@ ADVERSE_SIGMAS = 3.0
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
+KIT_MODELS = {"nmos": NMOS, "pmos": PMOS}
 STANDARD_CELL_PREFIX = "sg13g2_"
 HIGH_VOLTAGE_PREFIX = "sg13_hv_"
 GROUND_NETS = ("0", "gnd")
@@ -544,9 +545,10 @@ def offsets_of(text):
             continue
         kind = tokens[5].lower()[len(WRAPPER_PREFIX):]
         shifts = [token for token in tokens[6:] if token.lower().startswith(SHIFT_PARAMETER + "=")]
-        if kind not in ("nmos", "pmos") or len(shifts) != 1 or not shifts[0].endswith("m"):
+        if kind not in KIT_MODELS or len(shifts) != 1 or not shifts[0].endswith("m"):
             raise DoseError(f"device line not understood: {line}")
-        offsets[tokens[0][1:].lower()] = threshold_shift(kind, float(shifts[0].split("=", 1)[1][:-1]) * 1e-3)
+        shift = float(shifts[0].split("=", 1)[1][:-1]) * 1e-3
+        offsets[tokens[0][1:].lower()] = threshold_shift(kind, shift)
     if not offsets:
         raise DoseError("no stressed device in the copy")
     return offsets
@@ -618,21 +620,20 @@ def kit_wrappers(header):
     """The dose wrappers of the kit's sg13_lv devices, as the header selects them."""
     found = {}
     for path, text in model_files(header):
-        for kind, model in (("nmos", NMOS), ("pmos", PMOS)):
+        for kind, model in KIT_MODELS.items():
             match = re.search(rf"^\.subckt\s+{model}\s.*?^\.ends\b[^\n]*", text, re.I | re.M | re.S)
             if match:
                 found[kind] = (path, match.group(0))
-    missing = [model for kind, model in (("nmos", NMOS), ("pmos", PMOS)) if kind not in found]
+    missing = [model for kind, model in KIT_MODELS.items() if kind not in found]
     if missing:
         raise DoseError(f"{header} reaches no subcircuit {' or '.join(missing)}")
 
     wrappers = []
-    for kind in ("nmos", "pmos"):
+    for kind, model in KIT_MODELS.items():
         path, body = found[kind]
         lines = body.splitlines()
         name = WRAPPER_PREFIX + kind
-        lines[0] = re.sub(rf"^\.subckt\s+{NMOS if kind == 'nmos' else PMOS}", f".subckt {name}",
-                          lines[0], flags=re.I)
+        lines[0] = re.sub(rf"^\.subckt\s+{model}", f".subckt {name}", lines[0], flags=re.I)
         lines[-1] = f".ends {name}"
         if not lines[1].lstrip().startswith("+"):
             raise DoseError(f"{path}: {name} has no parameter line after its .subckt")
