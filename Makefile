@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SEQUENCES := checkerboard access_low access_high solid_low solid_high write power standby sleep smoke
+SEQUENCES := checkerboard access_low access_high solid_low solid_high write power standby smoke
 STIMULI := $(SEQUENCES:%=build/stim/%.spice)
 
 .PHONY: all stimulus layout pytest signoff test checkerboard leakage retention crossings $(CROSSING_RUNS) pending clean

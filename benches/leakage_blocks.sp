@@ -1,4 +1,4 @@
-leakage of each block of the macro in idle, and of a column pair asleep, ff, 1.2 V, 125 C
+leakage of each block of the macro in idle, awake and asleep, ff, 1.2 V, 125 C
 
 * Run from the project's root with the kit's .spiceinit in reach (make leakage). Each block has
 * its own supply, and every line that the macro would hold at VDD (bitlines, data lines) is fed
@@ -57,9 +57,11 @@ XROW0 0 0 0 WL0 VROW0 0 sram_row_driver
 VPREDECODE VPREDECODE 0 {supply}
 XPREDECODE 0 0 P0 P1 P2 P3 VPREDECODE 0 sram_predecoder
 
-* CONTROL IN IDLE
+* CONTROL IN IDLE, AWAKE AND ASLEEP
 VCONTROL0 VCONTROL0 0 {supply}
-XCONTROL0 0 0 0 0 0 SEL0 SELN0 PCH0 WLE0 SAE0 WE0 VCONTROL0 0 sram_control
+XCONTROL0 0 0 0 0 0 0 SEL0 SELN0 PCH0 WLE0 SAE0 WE0 SLEEP0 VCONTROL0 0 sram_control
+VCONTROL1 VCONTROL1 0 {supply}
+XCONTROL1 0 VCONTROL1 0 0 0 0 SEL1 SELN1 PCH1 WLE1 SAE1 WE1 SLEEP1 VCONTROL1 0 sram_control
 
 * The latch and the cells start from set states and hold them through a short transient.
 .ic v(xsense.sq)={supply} v(xsense.sqb)=0 v(Q0)=0 v(QB0)={supply} v(Q1)={supply} v(QB1)=0
@@ -80,6 +82,7 @@ let row_one = -i(vrow1)[last] * 1e9
 let row_none = -i(vrow0)[last] * 1e9
 let predecoder = -i(vpredecode)[last] * 1e9
 let control_awake = -i(vcontrol0)[last] * 1e9
+let control_asleep = -i(vcontrol1)[last] * 1e9
 let vss_cell_mv = v(vss_cell)[last] * 1e3
 echo "block_na cell_awake $&cell_awake"
 echo "block_na pair_asleep $&pair_asleep vss_cell_mv $&vss_cell_mv"
@@ -87,6 +90,6 @@ echo "block_na sense $&sense"
 echo "block_na write_awake $&write_awake write_asleep $&write_asleep"
 echo "block_na row_both $&row_both row_one $&row_one row_none $&row_none"
 echo "block_na predecoder $&predecoder"
-echo "block_na control_awake $&control_awake"
+echo "block_na control_awake $&control_awake control_asleep $&control_asleep"
 .endc
 .end

@@ -1,4 +1,4 @@
-idle current of the whole macro holding a checkerboard
+whole macro asleep from a DC point, then woken and read back
 
 .include benches/macro_schematic.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

@@ -2,11 +2,27 @@
 VSUP SUP 0 {vdd}
 RSUP SUP VDD 1
 
-* The last 100 ns of 200 ns idle are averaged, after the cells and lines settle from their initial conditions.
+* The macro enters sleep at 0 from an idle state with every cell set, and VSS_CELL rises on the
+* cells' own leakage. The last fifth of the sleep is averaged, and its VSS_CELL drift shows that
+* it settled. The storage pairs are read 100 ns before SLP falls.
 .control
-save i(vsup)
-tran 200p $&tstop
-meas tran idle_current avg i(vsup) from=100n to=$&tstop
+save i(vsup) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.xarray.xbit0.vss_cell) $storage
+* abstol 1 pA, since the whole macro draws about 1 nA asleep at ss_cold. With the configuration's
+* 0.1 nA the stressed run stopped at ss_cold, and gear's long steps flipped cells of an unstressed
+* run at fs, 1.2 V and 125 C that hold with 1 pA (design notes, Failures met).
+option abstol=1e-12
+tran 1n $&tstop 0 200u
+let settled = 0.8 * tsleep
+let sleep_end = tsleep - 100n
+meas tran idle_current avg i(vsup) from=$&settled to=$&sleep_end
+meas tran vss_cell_start find v(xdut.xarray.xbit0.vss_cell) at=$&settled
+meas tran vss_cell_end find v(xdut.xarray.xbit0.vss_cell) at=$&sleep_end
 let idd_na = -idle_current * 1e9
-print idd_na
+let vss_cell_mv = vss_cell_end * 1e3
+let vss_cell_drift_mv = (vss_cell_end - vss_cell_start) * 1e3
+print idd_na vss_cell_mv vss_cell_drift_mv
+rusage totiter traniter tranpoints
+set wr_singlescale
+set wr_vecnames
+wrdata standby.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) $storage
 .endc

@@ -42,11 +42,25 @@ python3 -m sram.dose --level "$level" --top "$top" "${dose_options[@]}" \
 
 # SIMULATION
 # ngspice can finish with status 0 after an error, so its log is read as well.
+# The configuration integrates with gear. Gear and the trapezoid each stop some stressed runs of
+# the sleep-mode macro with a timestep too small, in the runs tried never both the same run
+# (design notes, Failures met). A run that gear stops there is run again whole with the
+# trapezoid, and only that second run's log and records count. Any other error, or a second
+# stop, fails the run.
 cd "$run"
-if ! ngspice -b run.sp > run.log 2>&1; then
-    tail -n 20 run.log >&2
-    exit 1
+status=0
+ngspice -b run.sp > run.log 2>&1 || status=$?
+if grep -qE "[Tt]imestep too small" run.log; then
+    mv run.log run_gear.log
+    # A comment line, since sign-off reads every "name = number" that the command prints.
+    stop=$(grep -m1 -oE 'time = [0-9.e+-]+' run_gear.log | sed 's/time = //')
+    echo "* stressed.sh: gear stopped at ${stop:-an unknown time} s with a timestep too small; running again with the trapezoid" >&2
+    sed '/^\.include .*header/a .option method=trap' run.sp > run_trap.sp
+    grep -q '^\.option method=trap$' run_trap.sp || { echo "stressed.sh: no header line in run.sp" >&2; exit 1; }
+    status=0
+    ngspice -b run_trap.sp > run.log 2>&1 || status=$?
 fi
-if grep -E "^(Error|ERROR)|[Tt]imestep too small|simulation\(s\) aborted|no such vector" run.log >&2; then
+if [ "$status" -ne 0 ] || grep -E "^(Error|ERROR)|[Tt]imestep too small|simulation\(s\) aborted|no such vector" run.log >&2; then
+    tail -n 20 run.log >&2
     exit 1
 fi

@@ -1,40 +1,55 @@
-.subckt sram_control A0 PCH_N_IN WLE_IN SAE_IN WE_IN SEL SEL_N PCH_N WLE SAE WE VDD VSS
+.subckt sram_control A0 SLP PCH_N_IN WLE_IN SAE_IN WE_IN SEL SEL_N PCH_N WLE SAE WE SLEEP VDD VSS
 
 * COLUMN SELECT
-* first stages 0.3/0.6 um, last stages 1.0/2.0 um for 16 mux branches of 1.2 um gate each
+* first stages 0.3/0.6 um, last stages 1.0/2.0 um for 16 mux branches of 1.2 um gate each.
+* The select settles during precharge, so its PMOS are 0.25 um long against idle leakage.
 XMS1N A0N A0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMS1P A0N A0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMS2N A0B A0N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMS2P A0B A0N VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMS2P A0B A0N VDD VDD sg13_lv_pmos w=0.6u l=0.25u
 XMSEN SEL A0N VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-XMSEP SEL A0N VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XMSEP SEL A0N VDD VDD sg13_lv_pmos w=2.0u l=0.25u
 XMSNN SEL_N A0B VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-XMSNP SEL_N A0B VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XMSNP SEL_N A0B VDD VDD sg13_lv_pmos w=2.0u l=0.25u
 
 * PRECHARGE PHASE
-* last stage 2.0/4.0 um: 48 precharge gates and 8 driver stacks, about 0.4 pF with wire
+* NOR with SLP, so precharge is off in sleep and the bitlines float
+* PMOS stack of 2.0/0.13 and 3.0/0.25: starts precharge about as fast as one 1.0 um device. The
+* SLP device is off in sleep with the whole supply across it, so it is the long one.
 XMP1N PCH_B PCH_N_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMP1P PCH_B PCH_N_IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMP1S PCH_B SLP VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP1P PCH_B PCH_N_IN NP1 VDD sg13_lv_pmos w=2.0u l=0.13u
+XMP1Q NP1 SLP VDD VDD sg13_lv_pmos w=3.0u l=0.25u
+* last stage 2.0/4.0 um: 48 precharge gates and 8 driver stacks, about 0.4 pF with wire
 XMP2N PCH_N PCH_B VSS VSS sg13_lv_nmos w=2.0u l=0.13u
 XMP2P PCH_N PCH_B VDD VDD sg13_lv_pmos w=4.0u l=0.13u
 
 * WORDLINE ENABLE
-* last stage 1.0/2.0 um; its pull-up is off while idle, so it is drawn at 0.18 um to halve that leakage
+* last stage 1.0/2.0 um; its pull-up is off while idle, so it is drawn at 0.25 um against that leakage
 XMW1N WLE_B WLE_IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMW1P WLE_B WLE_IN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMW2N WLE WLE_B VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-XMW2P WLE WLE_B VDD VDD sg13_lv_pmos w=2.0u l=0.18u
+XMW2P WLE WLE_B VDD VDD sg13_lv_pmos w=2.0u l=0.25u
 
 * SENSE ENABLE
-* last stage 2.0/4.0 um: eight 2 um tails and 32 reset gates
+* last stage 4.0/8.0 um: eight 2 um tails, 32 reset gates and 16.6 fF of extracted SAE wire in
+* each column io, about 0.2 pF, twice the load that the first cut's 2.0/4.0 was sized for. The
+* PMOS stays 0.25 um long, since SAE is low in idle and in sleep.
 XME1N SAE_B SAE_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XME1P SAE_B SAE_IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
-XME2N SAE SAE_B VSS VSS sg13_lv_nmos w=2.0u l=0.13u
-XME2P SAE SAE_B VDD VDD sg13_lv_pmos w=4.0u l=0.18u
+XME2N SAE SAE_B VSS VSS sg13_lv_nmos w=4.0u l=0.13u
+XME2P SAE SAE_B VDD VDD sg13_lv_pmos w=8.0u l=0.25u
 
 * WRITE ENABLE
 XMR1N WE_B WE_IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMR1P WE_B WE_IN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMR2N WE WE_B VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-XMR2P WE WE_B VDD VDD sg13_lv_pmos w=2.0u l=0.18u
+XMR2P WE WE_B VDD VDD sg13_lv_pmos w=2.0u l=0.25u
+
+* SLEEP
+* 0.3/0.6 then 0.6/1.2 um: eight footer inverters and wire, only at the slow edges of SLP
+XMZ1N SLP_B SLP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMZ1P SLP_B SLP VDD VDD sg13_lv_pmos w=0.6u l=0.25u
+XMZ2N SLEEP SLP_B VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XMZ2P SLEEP SLP_B VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 .ends sram_control

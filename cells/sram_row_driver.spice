@@ -10,8 +10,9 @@ XMPB WLB PB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMPE WLB WLE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * WORDLINE INVERTER
-* pull-up 0.9/0.2: 32 access gates and 40 um of wordline in 0.3 ns, and the longer length cuts the idle leakage of the only off device by half
-XMWP WL WLB VDD VDD sg13_lv_pmos w=0.9u l=0.2u
+* pull-up 1.2/0.3: 32 access gates and 40 um of wordline in 0.4 ns, and the long channel cuts the
+* leakage of the only device that is off with the whole supply across it in idle
+XMWP WL WLB VDD VDD sg13_lv_pmos w=1.2u l=0.3u
 * pull-down 0.4/0.13: releases the wordline at the end of WLE
 XMWN WL WLB VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 .ends sram_row_driver

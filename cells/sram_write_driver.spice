@@ -2,7 +2,8 @@
 
 * DATA INVERTER
 XMDN DN D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMDP DN D VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+* 0.6/0.25 PMOS: D settles by 4.5 ns, and the long channel cuts the leakage while D is high
+XMDP DN D VDD VDD sg13_lv_pmos w=0.6u l=0.25u
 
 * DL PULL-DOWN (WRITES 0)
 * 1.0/0.13 stack of three: moves DL, the mux and 20 fF of bitline below the cell trip point in 0.4 ns at ss

@@ -26,9 +26,10 @@ or in the limits.
        for DRC, LVS and extraction with one row on each drawn block. Rows whose benches reach a
        column carry no ``cell`` key.
      - The analog configuration ``signoff/sram_column.toml`` (DRC, LVS, extraction and a read
-       split on the drawn column). The models configuration still runs the schematic leaves with
-       estimated wire loads, because the whole macro on the extracted column ran two to three times
-       slower, and that listing stays on the pending list.
+       split on the drawn column). The models configuration still runs the schematic leaves, with
+       the wire loads of the column and column io taken from that extraction, because the whole
+       macro on the extracted column ran two to three times slower, and that listing stays on the
+       pending list.
    * - D2
      - Slow NMOS was checked only at -40 C, although the slowest corner of the PDK at 1.08 V is ss
        at 125 C (its 64x64 macro reads in 5.22 ns there against 3.11 ns at typical). The slowest
@@ -201,9 +202,8 @@ write and the wake itself were found sound: a 20 mV footer drop acts as a 20 mV 
        adverse 3 sigma draws with the bitlines precharged and floating, and the clamp was chosen
        below it. The bitlines float in sleep. The clamp is a plain NMOS diode, which keeps VSS_CELL
        about 80 mV under the limit at ss_cold and so gives up standby at ff_hot.
-     - ``benches/retention.sh`` (``make retention``) and its table in ``doc/design_notes.md``. The
-       sleep mode is not in the macro in sign-off yet, so the project's ``sleep_100krad`` row is
-       pending.
+     - ``benches/retention.sh`` (``make retention``) and its table in ``doc/design_notes.md``, and
+       the project's ``sleep_100krad`` row at every corner.
    * - R2
      - At ff, 1.2 V and 125 C the budget's parts (cells 256 nA, periphery 100 nA) came to more than
        the 300 nA target. In sleep the off pull-up keeps its whole gate drive and leaks 0.8 to
@@ -224,17 +224,16 @@ write and the wake itself were found sound: a 20 mV footer drop acts as a 20 mV 
        from the set idle state and stays asleep for 20 ms, which the static macro crosses in steps
        of 0.2 ms. VSS_CELL then settles at ss_cold to the value that the DC point gave, and the
        drift over the last 4 ms is printed.
-     - The sleep bench of the sleep-mode revision, which prints ``vss_cell_drift_mv``. It is not in
-       sign-off until the sleep mode is fitted (pending).
+     - The ``standby`` and ``sleep_100krad`` benches, which print ``vss_cell_drift_mv``.
    * - R4
      - The CI budget left out the sleep benches and counted 15 CPU minutes for stressed runs,
        which are slower.
      - Medium
      - The stressed budget is 18 CPU minutes a run and the whole CI 500, and the whole-macro rows
        come first in the limits. The stressed copy now shifts thresholds through the kit's delvto
-       instead of lifting gates through sources, and the pattern benches take a 1 ns step. The
-       budget is still not met: a pattern run takes 28 to 32 CPU minutes with eight runs sharing
-       the machine, and the sleep runs are not in sign-off yet.
+       instead of lifting gates through sources, and the pattern benches take a 1 ns step under
+       gear. The budget is still not met: a pattern run takes about 20 CPU minutes with eight runs
+       sharing the machine.
      - The run-time table of the README.
    * - R5
      - With ties only in the column's tap rows, the cell tile extracted alone has a floating n-well

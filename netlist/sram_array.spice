@@ -1,4 +1,4 @@
-.subckt sram_array A1 A2 A3 A4 WLE PCH_N SEL SEL_N D0 D1 D2 D3 D4 D5 D6 D7 WE SAE Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS
+.subckt sram_array A1 A2 A3 A4 WLE PCH_N SEL SEL_N D0 D1 D2 D3 D4 D5 D6 D7 WE SAE SLEEP Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS
 
 * PREDECODE
 XPL A1 A2 P0 P1 P2 P3 VDD VSS sram_predecoder
@@ -23,33 +23,33 @@ XRD14 P2 P7 WLE WL14 VDD VSS sram_row_driver
 XRD15 P3 P7 WLE WL15 VDD VSS sram_row_driver
 
 * BIT SLICES
-XBIT0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N SEL SEL_N D0 WE SAE Q0 VDD VSS sram_bitslice
-XBIT1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N SEL SEL_N D1 WE SAE Q1 VDD VSS sram_bitslice
-XBIT2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N SEL SEL_N D2 WE SAE Q2 VDD VSS sram_bitslice
-XBIT3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N SEL SEL_N D3 WE SAE Q3 VDD VSS sram_bitslice
-XBIT4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N SEL SEL_N D4 WE SAE Q4 VDD VSS sram_bitslice
-XBIT5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N SEL SEL_N D5 WE SAE Q5 VDD VSS sram_bitslice
-XBIT6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N SEL SEL_N D6 WE SAE Q6 VDD VSS sram_bitslice
-XBIT7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N SEL SEL_N D7 WE SAE Q7 VDD VSS sram_bitslice
+XBIT0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N SEL SEL_N D0 WE SAE SLEEP Q0 VDD VSS sram_bitslice
+XBIT1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N SEL SEL_N D1 WE SAE SLEEP Q1 VDD VSS sram_bitslice
+XBIT2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N SEL SEL_N D2 WE SAE SLEEP Q2 VDD VSS sram_bitslice
+XBIT3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N SEL SEL_N D3 WE SAE SLEEP Q3 VDD VSS sram_bitslice
+XBIT4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N SEL SEL_N D4 WE SAE SLEEP Q4 VDD VSS sram_bitslice
+XBIT5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N SEL SEL_N D5 WE SAE SLEEP Q5 VDD VSS sram_bitslice
+XBIT6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N SEL SEL_N D6 WE SAE SLEEP Q6 VDD VSS sram_bitslice
+XBIT7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N SEL SEL_N D7 WE SAE SLEEP Q7 VDD VSS sram_bitslice
 
 * WIRE LOAD
-* 40 um of wordline across 16 tiles of 2.0 um and the row driver
-CWWL0 WL0 VSS 8f
-CWWL1 WL1 VSS 8f
-CWWL2 WL2 VSS 8f
-CWWL3 WL3 VSS 8f
-CWWL4 WL4 VSS 8f
-CWWL5 WL5 VSS 8f
-CWWL6 WL6 VSS 8f
-CWWL7 WL7 VSS 8f
-CWWL8 WL8 VSS 8f
-CWWL9 WL9 VSS 8f
-CWWL10 WL10 VSS 8f
-CWWL11 WL11 VSS 8f
-CWWL12 WL12 VSS 8f
-CWWL13 WL13 VSS 8f
-CWWL14 WL14 VSS 8f
-CWWL15 WL15 VSS 8f
+* 1.3 fF of wordline in each of the 16 drawn columns (extraction) and 10 um to the row driver
+CWWL0 WL0 VSS 23f
+CWWL1 WL1 VSS 23f
+CWWL2 WL2 VSS 23f
+CWWL3 WL3 VSS 23f
+CWWL4 WL4 VSS 23f
+CWWL5 WL5 VSS 23f
+CWWL6 WL6 VSS 23f
+CWWL7 WL7 VSS 23f
+CWWL8 WL8 VSS 23f
+CWWL9 WL9 VSS 23f
+CWWL10 WL10 VSS 23f
+CWWL11 WL11 VSS 23f
+CWWL12 WL12 VSS 23f
+CWWL13 WL13 VSS 23f
+CWWL14 WL14 VSS 23f
+CWWL15 WL15 VSS 23f
 * 42 um of predecode line along 16 rows
 CWP0 P0 VSS 8.4f
 CWP1 P1 VSS 8.4f
@@ -59,6 +59,8 @@ CWP4 P4 VSS 8.4f
 CWP5 P5 VSS 8.4f
 CWP6 P6 VSS 8.4f
 CWP7 P7 VSS 8.4f
+* 50 um of SLEEP across the eight footers
+CWSLEEP SLEEP VSS 10f
 * 42 um of WLE along the row drivers
 CWWLE WLE VSS 8.4f
 .ends sram_array

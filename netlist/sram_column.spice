@@ -23,7 +23,8 @@ XPC BL BLB PCH_N VDD sram_precharge
 XMUX BL BLB DL DLB SEL SEL_N VDD VSS sram_colmux
 
 * WIRE LOAD
-* 52 um of bitline each side: 16 tiles of 2.6 um and 10 um to the mux
-CWBL BL VSS 10.4f
-CWBLB BLB VSS 10.4f
+* From the capacitance-only extraction of the drawn column, wiring alone
+CWBL BL VSS 15.0f
+CWBLB BLB VSS 15.0f
+CWVC VSS_CELL VSS 33f
 .ends sram_column

@@ -26,12 +26,12 @@ SAMPLE_OFFSET = CYCLE - 0.05e-9
 # where the cells leak a few pA. A static macro takes steps of 0.2 ms, so a long sleep costs little.
 SLEEP_TIME = 20e-3
 
-HELD = ("sleep", "hold")
+HELD = ("sleep", "wake")
 
 
 @dataclasses.dataclass(frozen=True)
 class Operation:
-    kind: str  # "read", "write", "idle", "sleep" or "hold"
+    kind: str  # "read", "write", "idle", "sleep" or "wake"
     address: int = 0
     data: int = 0
     duration: float = CYCLE
@@ -54,9 +54,9 @@ def sleep():
     return Operation("sleep", duration=SLEEP_TIME)
 
 
-def hold():
-    """A cycle of host idle with the phases held, as after SLP falls."""
-    return Operation("hold")
+def wake():
+    """The cycle after SLP falls, with the phases still held idle."""
+    return Operation("wake")
 
 
 def row_of(address):
@@ -103,14 +103,9 @@ def alternating(seed_word=0x5A):
 
 
 def standby():
-    """Ten cycles of host idle."""
-    return [hold()] * 10
-
-
-def sleep_sequence():
     """Sleep entered from idle, one awake idle cycle after it, then a read of each column in
     each value of the checkerboard."""
-    return [sleep(), hold(), read(0), read(1), read(2), read(3)]
+    return [sleep(), wake(), read(0), read(1), read(2), read(3)]
 
 
 def smoke():
@@ -137,7 +132,6 @@ SEQUENCES = {
     "write": (write_sequence, checkerboard_state),
     "power": (alternating, checkerboard_state),
     "standby": (standby, checkerboard_state),
-    "sleep": (sleep_sequence, checkerboard_state),
     "smoke": (smoke, checkerboard_state),
 }
 
@@ -153,9 +147,6 @@ def _levels(operations):
             pins[f"D{bit}"].append((operation.data >> bit) & 1)
         pins["WE"].append(int(operation.kind == "write"))
         pins["SLP"].append(int(operation.kind == "sleep"))
-    # Only a sleep run drives SLP, so the other benches keep the pins of the macro in sign-off.
-    if not any(pins["SLP"]):
-        del pins["SLP"]
     return pins
 
 
@@ -177,7 +168,7 @@ def _pwl(values, times):
 
 
 def _phase(name, rise, fall, operations):
-    """A phase from the bench's timing generator, held low in sleep and hold cycles."""
+    """A phase from the bench's timing generator, held low in sleep and wake cycles."""
     held = [operation.kind in HELD for operation in operations]
     if not any(held):
         width = fall - rise - EDGE

@@ -149,7 +149,7 @@ def test_idle_states_set_every_cell_and_latch():
 
 
 def test_sleep_is_long_and_reads_follow_it():
-    operations = stimulus.sleep_sequence()
+    operations = stimulus.standby()
     times = stimulus.starts(operations)
     assert operations[0].kind == "sleep" and times[1] == pytest.approx(stimulus.SLEEP_TIME)
     text = stimulus.netlist(operations)

@@ -8,7 +8,7 @@ VDD = 1.2
 NS = 1e-9
 ASLEEP = stimulus.SLEEP_TIME
 SAMPLE = ASLEEP - 100 * NS
-END = stimulus.starts(stimulus.sleep_sequence())[-1]
+END = stimulus.starts(stimulus.standby())[-1]
 
 
 def write_record(path, flipped=(), wrong_bits=0, end=END):
@@ -18,7 +18,7 @@ def write_record(path, flipped=(), wrong_bits=0, end=END):
     time = np.concatenate([np.linspace(0, ASLEEP, 41)[:-1], np.linspace(ASLEEP, end, 401)])
     pairs = sleep.storage_pairs()
     reads = [line.split() for line in stimulus.expected_reads(
-        stimulus.sleep_sequence(), {address: stimulus.checker_word(address) for address in range(32)}).splitlines()]
+        stimulus.standby(), {address: stimulus.checker_word(address) for address in range(32)}).splitlines()]
     names, columns = ["time"], [time]
     for bit in range(8):
         level = np.zeros_like(time)
@@ -44,7 +44,7 @@ def write_record(path, flipped=(), wrong_bits=0, end=END):
 def reads_file(tmp_path):
     path = tmp_path / "standby.reads"
     path.write_text(stimulus.expected_reads(
-        stimulus.sleep_sequence(), {address: stimulus.checker_word(address) for address in range(32)}))
+        stimulus.standby(), {address: stimulus.checker_word(address) for address in range(32)}))
     return path
 
 

@@ -57,16 +57,16 @@ is lower than the half-cell estimate because the smaller lobe of each sample is 
 
 ## Sleep mode
 
-The sleep mode below was built into the whole macro and run on the schematic (commit b5a14c5 of
-main, with its own standby bench and the project's rows `sleep_retention` and `sleep_100krad`).
-It is not in the macro in sign-off: with it, whole-macro pattern runs stopped in ngspice under
-trapezoidal integration, and under gear a whole sign-off run would pass the two hours that CI
-allows (Failures met). The macro in sign-off is the first cut's, with the cells' VSS_CELL tied to
-VSS, and `cells/sram_sleep.spice`, `make retention` and `make leakage` keep the designed parts.
+The sleep mode below is in the macro in sign-off, with its standby bench and the project's rows
+`sleep_retention` and `sleep_100krad`. It was first built on commit b5a14c5 of main and taken out
+again in commit a23faf5, since whole-macro pattern runs stopped in ngspice under trapezoidal
+integration and gear then looked too slow for CI. Since the stressed copy shifts thresholds
+instead of lifting gates, gear runs a pattern run at the trapezoid's cost, so every bench now
+integrates with gear and the sleep mode is back (Failures met).
 
-In the design, standby is met, where it can be, in a retention mode entered with SLP. The pull-down sources of
+Standby is met, where it can be, in a retention mode entered with SLP. The pull-down sources of
 every cell sit on VSS_CELL, one rail per column pair, and `sram_sleep` holds the footer (4.0/0.13,
-on while SLP is low) and a diode-connected clamp (0.3/0.13) from VSS_CELL to VSS. In sleep the
+on while SLP is low) and a diode-connected clamp (1.0/0.13) from VSS_CELL to VSS. In sleep the
 control holds PCH_N high, so precharge is off and the bitlines float, and the footer turns off, so
 VSS_CELL rises until the clamp and the footer's own leakage carry what the cells leak. The row
 drivers are never gated, so the wordlines stay low through their pull-downs. Q holds the last
@@ -77,20 +77,21 @@ word read, because the output latches keep their supply.
 `benches/leakage_blocks.sp` (`make leakage`, schematic, ff, 1.2 V, 125 C) gives each block its own
 supply, with the lines the macro holds high fed from it too. The macro figures multiply the
 block by its count (row drivers by how many see both, one or neither predecode line high at
-address 0). The sleep column was measured on the sleep-mode revision, whose periphery had the
-longer idle-off PMOS of the second standby attempt below. The tree now holds the first-cut
-periphery, so `make leakage` gives the first column there.
+address 0). The first column was measured on the first cut. The sleep column is `make leakage`
+on the macro in sign-off, whose periphery has the longer idle-off PMOS of the second standby
+attempt below and the SAE driver's last stage at 4.0/8.0 um (73 nA of control before that
+change, 2001 nA in all).
 
-| Block | Count | First cut, awake idle (nA) | Sleep, sleep-mode revision (nA) |
+| Block | Count | First cut, awake idle (nA) | Sleep (nA) |
 |---|---|---|---|
 | Cells, with their sleep switches | 256 (8 pairs) | 2422 | 685 |
 | Sense amplifiers | 8 | 1034 | 1034 |
 | Write drivers | 8 | 65 | 82 |
 | Row drivers | 16 | 82 | 66 |
 | Predecoders | 2 | 104 | 61 |
-| Control | 1 | 135 | 73 |
+| Control | 1 | 135 | 82 |
 | Precharge and mux | 16 | 0 | 0 |
-| Sum | | 3842 | 2001 |
+| Sum | | 3842 | 2010 |
 
 The first-cut sum agrees with the 3817 nA of the first sign-off run's standby bench. Asleep, a
 column pair settles at VSS_CELL = 217 mV and 85.7 nA (2.7 nA a cell against 9.5 nA awake). The
@@ -117,7 +118,9 @@ Floating bitlines raise the limit by 20 to 150 mV, since the access device's dos
 no longer feeds the low node from a precharged line. The clamp must therefore hold VSS_CELL below
 545 mV at ss_cold after 100 krad. A column pair with the stressed copy (schematic, one seeded
 draw, DC) settled at 466 mV at ss_cold, 452 mV at sf_cold and 463 mV at fs_hot, 80 to 90 mV under
-the limit, and the whole macro at ss_cold after 100 krad settled at 481 mV and held every cell.
+the limit. A DC point of the whole macro at ss_cold after 100 krad settled at 481 mV with every
+cell on its side, but the transient sleep bench lost four cells there with the first clamp, and
+the clamp was widened (Choosing the clamp, below).
 
 ### Choosing the clamp
 
@@ -131,14 +134,34 @@ the pair level (schematic, DC, ff 1.2 V 125 C unstressed and ss 1.08 V -40 C at 
 | Clamp | VSS_CELL ff_hot (mV) | Pair leakage ff_hot (nA) | VSS_CELL ss_cold, 100 krad (mV) |
 |---|---|---|---|
 | none, 4.0 um footer alone | 557 | 27 | runs away with the dose current |
-| NMOS diode 0.3/0.13 (chosen) | 217 | 86 | 466 |
+| NMOS diode 0.3/0.13 (first choice) | 217 | 86 | 466 |
 | NMOS diode 0.15/0.13 | 193 | 71 | 490 |
 | PMOS diode 0.6/0.13 | 263 | 64 | 552 |
 | PMOS diode 0.15/0.13 | 297 | 55 | 596 |
 
-We keep the NMOS diode at 0.3/0.13, which leaves 80 mV to the floating-bitline limit at ss_cold.
-A longer NMOS leaks more on this kit (0.15/2.0 gave 121 mV at ff_hot), so length is no lever. The
-way out is a clamp referenced to a bias that follows temperature, which is not built.
+We first kept the NMOS diode at 0.3/0.13, which left 80 mV to the floating-bitline limit at
+ss_cold. A longer NMOS leaks more on this kit (0.15/2.0 gave 121 mV at ff_hot), so length is no
+lever. The way out is a clamp referenced to a bias that follows temperature, which is not built.
+
+With the sleep mode in the whole macro, the `sleep_100krad` bench (stressed copy of the whole
+macro, 20 ms asleep, then woken and read back; `signoff sim` in build/, schematic, gear with
+abstol 1 pA) lost four cells of one column pair (bit 4) at ss_cold with the 0.3/0.13 clamp, with
+VSS_CELL of bit 0 at 480.7 mV. Those cells sank slowly over about 1 us as VSS_CELL rose, and the
+trapezoid gave five, so the loss is the circuit's, not the integration's. The single-cell limit of
+the table above holds one row's worst draws with the pair's other draws seeded, and the whole
+macro's other pairs carry other draws, so it is not a bound on every pair. A wider clamp holds
+VSS_CELL lower (same bench, ss_cold at 100 krad, and the standby bench at ff, 1.2 V, 125 C):
+
+| Clamp | VSS_CELL ss_cold, 100 krad (mV) | Cells lost | Smallest split at the end of sleep (mV) | Standby at ff_hot (nA) | VSS_CELL ff_hot (mV) |
+|---|---|---|---|---|---|
+| NMOS diode 0.3/0.13 | 480.7 | 4 | | 2013.9 | 217.3 |
+| NMOS diode 0.6/0.13 | 449.4 | 0 | 493.9 | 2054.7 | 194.6 |
+| NMOS diode 1.0/0.13 (chosen) | 427.5 | 0 | 532.2 | 2097.5 | 173.8 |
+| NMOS diode 2.0/0.13 | 399.7 | 0 | | 2172.4 | 143.6 |
+
+The clamp is now 1.0/0.13, about 50 mV under the level where cells were lost, for 84 nA more at
+ff_hot than the first choice. Holding the data after dose comes before standby, which is missed
+by five times either way.
 
 ### Standby attempts
 
@@ -179,9 +202,51 @@ stays pending with the figure of the final sign-off run.
   under gear (commit f61ca31) was stopped after 45 minutes, when none of its first eight pattern
   runs had finished and the 300 krad run at ff_hot had stopped under gear too, at 1.385 us. At
   that pace the run would pass the two hours that CI allows. The macro in sign-off therefore
-  went back to the first cut's circuit and wire loads under trapezoidal integration, which
-  completed every pattern run of the first sign-off run, and the sleep mode waits for a cheaper
-  and steadier whole-macro run.
+  went back to the first cut's circuit and wire loads under trapezoidal integration (commit
+  a23faf5), which completed every pattern run of the first sign-off run. The sleep mode came back
+  with gear (next entry).
+- **The trapezoid still stopped the sleep-mode macro with the threshold-shift copy.** The
+  sleep-mode revision was put back on the threshold-shift copy and the 1 ns largest step, and
+  run by `signoff sim` in build/ (schematic, one bench and corner a call, up to eight runs
+  sharing the machine). Every pattern run at ss_cold stopped with a timestep too small: the
+  unstressed run at 47.7 ns, the two 100 krad samples at 7.6 and 327.6 ns, the 300 krad
+  checkerboard at 47.5 ns. At ff_hot the two 100 krad samples stopped at 87.2 ns and 2.007 us.
+  Every stop fell 0.5 to 1.1 ns after an SAE rise. A dump of every node up to a stop showed the
+  fastest nodes to be the sense amplifiers' latch supply (T2) rising and SAEB and DP falling, at
+  3 to 5 V/ns in all eight bits. On the unstressed ss_cold run cut short at 400 ns, single changes each ran
+  past the first stop: 4 fF pins, no extracted wiring in the column io, VSS_CELL tied to VSS,
+  the first cut's periphery lengths, a shunt capacitance of 0.1 fF or 1 fF on every node,
+  chgtol 1e-16 and trtol 1. The first cut's wordline load did not, and the first cut's bitline
+  load stopped at 7.7 ns, so as before a change moves a stop rather than curing it. The SAE
+  driver's last stage at 4.0/8.0 um, for the extracted SAE wire, moved the stops to 27.3, 47.4,
+  107.4 and 447.5 ns and ran the ff_hot samples through. Gear ran all four stopped ss_cold runs
+  to the end (0 errors each) in 19.0 to 20.2 CPU minutes with eight runs sharing the machine,
+  the trapezoid's cost at the other corners (19.1 to 20.0 CPU minutes at tt and ff_hot). The
+  trapezoid then also stopped the stressed sleep run at ss_cold, sf_cold and fs_hot (in sleep or
+  at the wake) and, after the SAE driver change, the access read at ss_cold and -40 C, which had
+  run through before it. The configuration now integrates every bench with gear. Gear in turn
+  stopped the 300 krad checkerboard at ff_hot at 1.605 us, 0.65 ns after a wordline rise, which
+  the trapezoid had run through (0 errors, split 1053 mV). As before, gear at ff_hot and the
+  trapezoid at ss_cold stop different runs, and of the runs tried none stopped under both.
+  `benches/stressed.sh` therefore runs a stressed run that gear stops again whole with the
+  trapezoid, keeps the first log as `run_gear.log` and fails on any second stop. The
+  unstressed benches have no second run, since sign-off runs their decks itself.
+- **The stressed sleep run needed a tighter abstol.** Under gear with the configuration's 0.1 nA
+  the stressed sleep run still stopped at ss_cold, 1.43 us into sleep, where the whole macro
+  draws about 1 nA, and the unstressed run at fs, 1.2 V and 125 C came back with 184 cells
+  flipped, each in a single step of over 1 us. The sleep bench sets abstol 1 pA in its control
+  block, with which both ran through and every cell held.
+- **Power rose above its limit with the extracted wire loads.** The power bench at tt gave
+  126.4 uW on the sleep-mode macro (trapezoid, clamp 0.3/0.13), against 96.6 uW on the first cut
+  and a limit of 120 uW. The same run with the first cut's estimated loads on the column and
+  column io gave 98.9 uW, and with the SAE driver at its former 2.0/4.0, 125.4 uW. So the
+  extracted wiring of the column and column io costs about 27 uW: the SAE wire (16.6 fF a column
+  io, about 10 uW), the data lines in the column io (11.5 to 12 fF a side, about 7 uW), the
+  heavier bitlines (about 5 uW) and PCH_N (about 4 uW), by C V squared f. The plan's budget was
+  20 fF of bitline and data line a side, and the drawn column has about 35. With gear and the
+  1.0/0.13 clamp the bench gave 127.25 uW. The row is pending. The levers are the column io's
+  routing of SAE and the data lines, which the layout sets, and a wordline that ends at SAE,
+  which the host's phases do not have.
 - **The input pins carried 4 fF.** With the drawn column io 107 um tall and the array 103 um wide,
   a pin reaches its first gate over about 100 um, so the sleep-mode revision gave each input pin
   20 fF. The macro in sign-off keeps the first cut's 4 fF until the drawn macro is listed.
@@ -197,8 +262,9 @@ stays pending with the figure of the final sign-off run.
 - **The stressed whole macro asleep stops in ngspice.** At ff_hot the 100 krad sleep run stopped
   3.1 us into sleep with a timestep too small at node a0, after singular-matrix warnings at a
   storage node, and at ss_cold it ran past 10 CPU minutes. Run by hand on the schematic from a
-  DC point (tighter abstol, ss_cold), the same sleep took 7.4 CPU minutes and held every cell
-  with VSS_CELL at 481 mV. The `sleep_100krad` row is not in sign-off yet and stands pending.
+  DC point (tighter abstol, ss_cold), the same sleep took 7.4 CPU minutes and gave every cell
+  on its side with VSS_CELL at 481 mV. The `sleep_100krad` row was then left out of sign-off.
+  It is back with the threshold-shift copy, gear and abstol 1 pA (below).
 - **Longer PMOS in the sense amplifier's output latch brought back the timestep stops.** With
   the output latch, output gate and mirror PMOS at 0.25 um, both 100 krad pattern samples at
   ss_cold stopped with a timestep too small at node a0, 0.9 ns after SAE (cycles 3 and 7). With
@@ -475,7 +541,10 @@ We also built the layout from a scratch copy with the pull-ups at 0.15/1.0 um. T
 ## Run time and crossings
 
 Each transient bench now holds its own largest step and tolerances in its control block. The
-configuration sets trapezoidal integration, reltol 1e-3, abstol 0.1 nA and KLU for every run, and a control block only overrides them with `option` ahead of its `tran`. Every control
+configuration sets gear integration, reltol 1e-3, abstol 0.1 nA and KLU for every run, and a
+control block only overrides them with `option` ahead of its `tran`. The trials of this part up to
+the sleep mode's return ran under trapezoidal integration, which the configuration set then; gear
+came with the sleep mode (Failures met). Every control
 block writes `rusage all` to `rusage.txt` in its run folder, which gives the Newton iterations,
 the timepoints and the analysis time of each run. All runs below are schematic, one thread,
 `signoff sim` in build/, with other simulations on the machine at the same time.
@@ -487,14 +556,14 @@ the timepoints and the analysis time of each run. All runs below are schematic, 
 | write_100krad | 200 ps | none | looser settings moved the flip by more than 1 % |
 | sense_offset | 25 ps (was 5 ps) | none | offsets within 0.1 mV, about three times faster |
 | power | 200 ps | none | not timed, left as it was |
+| standby, sleep_100krad | 200 us | abstol 1 pA | the macro draws about 1 nA asleep at ss_cold (Failures met) |
 
 The unstressed pattern bench had its own control block for a while, with a 1 ns step, reltol
 2e-3 and trtol 20 (37 % fewer iterations at tt), while the stressed pattern runs kept 200 ps. That
 looser setting was later seen to stop an unstressed run at ss_cold, and since the stressed copy
 shifts thresholds instead of lifting gates, a 1 ns step with the configuration's tolerances also
 pays for the stressed runs. All three pattern benches now share `pattern_control.spice` at that
-setting (Stressed copy through the kit's threshold shift, below). The standby bench was not
-touched.
+setting (Stressed copy through the kit's threshold shift, below).
 
 ### Comparison with the tight setting
 
@@ -536,8 +605,9 @@ of that node have a time constant below a picosecond. We did not isolate the cau
 
 ### Ringing
 
-These trials were run on the sleep-mode revision with trapezoidal integration, which the macro
-in sign-off uses too. Q rings from step to step after every edge under trapezoidal integration and
+These trials were run on the sleep-mode revision with trapezoidal integration. Every bench now
+integrates with gear, which did not show the ringing in the trial that found it, so what follows
+holds for the trapezoid. Q rings from step to step after every edge under trapezoidal integration and
 decays by about 12 % a step. What it touches:
 
 - **Access settling band.** After the low read at ss_cold and -40 C, Q swings from -77 mV to
