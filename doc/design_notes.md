@@ -163,6 +163,13 @@ The clamp is now 1.0/0.13, about 50 mV under the level where cells were lost, fo
 ff_hot than the first choice. Holding the data after dose comes before standby, which is missed
 by five times either way.
 
+### Awake drop of VSS_CELL
+
+The access bench prints the largest VSS_CELL of bit 0 during its read. In the `.ci/run` of
+commit 3a98276 (schematic, 100 krad) it rose from 12.1 mV at ss_cold to 20.97 mV at ff_hot and
+125 C, against the plan's 20 mV. The footer (4.0/0.13) is not widened for it, since the read
+access and the read noise margin are met with it and a wider footer leaks more in sleep.
+
 ### Standby attempts
 
 The locked standby row (whole macro, ff, 1.2 V, 125 C, unstressed) is 400 nA, and the design
@@ -230,7 +237,11 @@ stays pending with the figure of the final sign-off run.
   trapezoid at ss_cold stop different runs, and of the runs tried none stopped under both.
   `benches/stressed.sh` therefore runs a stressed run that gear stops again whole with the
   trapezoid, keeps the first log as `run_gear.log` and fails on any second stop. The
-  unstressed benches have no second run, since sign-off runs their decks itself.
+  unstressed benches have no second run, since sign-off runs their decks itself. In a
+  `signoff sim` run of the 300 krad bench at ff_hot the checkerboard was run again that way and
+  gave 0 errors and a split of 1053.0 mV, and both solid-column reads 0 errors. That run's note
+  of the rerun carried the stop's "time = ..." from the log, which sign-off reads as a figure, so
+  the row failed. The note is now a comment line that gives the time without an equals sign.
 - **The stressed sleep run needed a tighter abstol.** Under gear with the configuration's 0.1 nA
   the stressed sleep run still stopped at ss_cold, 1.43 us into sleep, where the whole macro
   draws about 1 nA, and the unstressed run at fs, 1.2 V and 125 C came back with 184 cells
