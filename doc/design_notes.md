@@ -730,8 +730,9 @@ a read noise margin of at least 50 mV (mean minus 3 sigma), an offset sigma of a
 flip of at most 1.5 ns and an access time of at most 5 ns.
 
 All runs are schematic, stressed at 100 krad where the bench is, on the revision with the cell
-ground on VSS_CELL and the first-cut periphery (commit 1fd488a of main), which the macro in
-sign-off matches but for the footer.
+ground on VSS_CELL and the first-cut periphery (commit 1fd488a of main), under the trapezoid.
+The macro in sign-off now has the sleep mode, the extracted wire loads, the longer idle-off PMOS,
+the stronger SAE driver and gear, and `make crossings` was not run again on it.
 
 | Crossing | Cell read noise margin, 8 samples | Sense offset sigma, 8 samples | Write flip | Read access |
 |---|---|---|---|---|
