@@ -1,4 +1,4 @@
-whole macro asleep from a DC point, then woken and read back
+whole macro asleep from a set idle state, then woken and read back
 
 .include benches/macro_schematic.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
