@@ -15,14 +15,9 @@ build/stim/%.spice: sram/stimulus.py
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-# The drawn blocks' LVS schematics are their netlists without the wire loads, which the
-# extraction gives.
-layout: build/layout/sram_column.spice build/layout/sram_column_io.spice
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sram_column.tcl </dev/null
-
-build/layout/%.spice: netlist/%.spice
+layout:
 	mkdir -p build/layout
-	sed '/^C/d' $< > $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sram_column.tcl </dev/null
 
 # MAIN JOB
 checkerboard: stimulus

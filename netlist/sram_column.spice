@@ -21,10 +21,4 @@ XC15 BL BLB WL15 Q15 QB15 VDD VSS_CELL VSS sram_cell
 * PRECHARGE AND MUX
 XPC BL BLB PCH_N VDD sram_precharge
 XMUX BL BLB DL DLB SEL SEL_N VDD VSS sram_colmux
-
-* WIRE LOAD
-* From the capacitance-only extraction of the drawn column, wiring alone
-CWBL BL VSS 15.0f
-CWBLB BLB VSS 15.0f
-CWVC VSS_CELL VSS 33f
 .ends sram_column

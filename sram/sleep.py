@@ -8,25 +8,12 @@ import numpy as np
 
 from sram.edges import WaveformError, read_wrdata, spice_number
 from sram.pattern import count_errors, load_reads
-from sram.stimulus import BITS, checkerboard_state, storage_node
-
-ROWS = 16
+from sram.stimulus import storage_pairs
 
 # ngspice falls back to stepping or a transient operating point when the plain one fails, and a
 # cell left between its states there would read as held.
 OPERATING_POINT_FAILURES = re.compile(
     r"gmin stepping failed|source stepping failed|Transient op|Timestep too small|^Error", re.I | re.M)
-
-
-def storage_pairs(instance="xdut", state=checkerboard_state):
-    """(Q node, QB node, expected Q) of every cell."""
-    pairs = []
-    for bit in range(BITS):
-        for select in (0, 1):
-            for row in range(ROWS):
-                pairs.append((f"v({storage_node(bit, select, f'q{row}', instance)})",
-                              f"v({storage_node(bit, select, f'qb{row}', instance)})", state(bit, select, row)))
-    return pairs
 
 
 def retention_errors(waves, sample, pairs):

@@ -204,15 +204,30 @@ def netlist(operations):
 
 
 # NODE NAMES
-# The even column of a bit sits inside its column io, the odd one beside it.
+# The even column of a bit sits inside its column io, the odd one beside it. Both are flat
+# extractions, whose inner nets are named by their path with underscores.
+ROWS = 16
+
+
 def storage_node(bit, select, name, instance="xdut"):
     if select == 0:
-        return f"{instance}.xarray.xbit{bit}.xio.xcol.{name}"
+        return f"{instance}.xarray.xbit{bit}.xio.xcol_{name}"
     return f"{instance}.xarray.xbit{bit}.xodd.{name}"
 
 
 def latch_node(bit, name, instance="xdut"):
-    return f"{instance}.xarray.xbit{bit}.xio.xsa.{name}"
+    return f"{instance}.xarray.xbit{bit}.xio.xsa_{name}"
+
+
+def storage_pairs(instance="xdut", state=checkerboard_state):
+    """(Q node, QB node, expected Q) of every cell."""
+    pairs = []
+    for bit in range(BITS):
+        for select in (0, 1):
+            for row in range(ROWS):
+                pairs.append((f"v({storage_node(bit, select, f'q{row}', instance)})",
+                              f"v({storage_node(bit, select, f'qb{row}', instance)})", state(bit, select, row)))
+    return pairs
 
 
 def idle_states(state=checkerboard_state, instance="xdut"):
@@ -223,7 +238,7 @@ def idle_states(state=checkerboard_state, instance="xdut"):
     for bit in range(BITS):
         lines.append(f".ic v({latch_node(bit, 'sq', instance)})={{vdd}} v({latch_node(bit, 'sqb', instance)})=0")
         for select in (0, 1):
-            for row in range(16):
+            for row in range(ROWS):
                 high, low = (f"q{row}", f"qb{row}") if state(bit, select, row) else (f"qb{row}", f"q{row}")
                 lines.append(f".ic v({storage_node(bit, select, high, instance)})={{vdd}} "
                              f"v({storage_node(bit, select, low, instance)})=0")
@@ -232,7 +247,6 @@ def idle_states(state=checkerboard_state, instance="xdut"):
 
 def storage_list():
     """A control block that names every storage node as $storage, for the sleep benches."""
-    from sram.sleep import storage_pairs
     names = [name for q, qb, _ in storage_pairs() for name in (q, qb)]
     return ".control\nset storage = ( " + " ".join(names) + " )\n.endc\n"
 

@@ -16,7 +16,7 @@ def write_record(path, flipped=(), wrong_bits=0, end=END):
     back the four checkerboard words after wake, with the lowest wrong_bits bits of each read
     inverted."""
     time = np.concatenate([np.linspace(0, ASLEEP, 41)[:-1], np.linspace(ASLEEP, end, 401)])
-    pairs = sleep.storage_pairs()
+    pairs = stimulus.storage_pairs()
     reads = [line.split() for line in stimulus.expected_reads(
         stimulus.standby(), {address: stimulus.checker_word(address) for address in range(32)}).splitlines()]
     names, columns = ["time"], [time]
@@ -78,15 +78,15 @@ def test_flipped_cells_and_wrong_bits_are_counted(tmp_path, capsys):
 
 def test_sample_before_the_flip_sees_no_loss(tmp_path):
     waves = sleep.read_wrdata(write_record(tmp_path / "w.txt", flipped=(3,)))
-    assert sleep.retention_errors(waves, ASLEEP / 4, sleep.storage_pairs()) == []
-    assert len(sleep.retention_errors(waves, SAMPLE, sleep.storage_pairs())) == 1
+    assert sleep.retention_errors(waves, ASLEEP / 4, stimulus.storage_pairs()) == []
+    assert len(sleep.retention_errors(waves, SAMPLE, stimulus.storage_pairs())) == 1
 
 
 def test_every_cell_is_listed_once_with_the_checkerboard():
-    pairs = sleep.storage_pairs()
+    pairs = stimulus.storage_pairs()
     assert len(pairs) == 256 and len({q for q, _, _ in pairs}) == 256
     assert sum(expected for _, _, expected in pairs) == 128
-    assert pairs[0] == ("v(xdut.xarray.xbit0.xio.xcol.q0)", "v(xdut.xarray.xbit0.xio.xcol.qb0)", 0)
+    assert pairs[0] == ("v(xdut.xarray.xbit0.xio.xcol_q0)", "v(xdut.xarray.xbit0.xio.xcol_qb0)", 0)
     assert pairs[16] == ("v(xdut.xarray.xbit0.xodd.q0)", "v(xdut.xarray.xbit0.xodd.qb0)", 1)
 
 
