@@ -32,11 +32,18 @@ XMW2N WLE WLE_B VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 XMW2P WLE WLE_B VDD VDD sg13_lv_pmos w=2.0u l=0.25u
 
 * SENSE ENABLE
+* SAE is held low in write cycles, so the sense amplifiers and the SAE line switch only in reads
+* and Q keeps the last word read through a write. WE_IN settles at the start of the cycle, long
+* before SAE_IN rises, so the gate cannot glitch.
+* NAND2 with 1.0/0.13 NMOS in series and 1.0/0.13 PMOS: the first stage's former 0.5/1.0 inverter
+* with the series pair doubled
+XME1A SAE_B SAE_IN NE1 VSS sg13_lv_nmos w=1.0u l=0.13u
+XME1B NE1 WE_B VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XME1P SAE_B SAE_IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XME1Q SAE_B WE_B VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 * last stage 4.0/8.0 um: eight 2 um tails, 32 reset gates and 16.6 fF of extracted SAE wire in
 * each column io, about 0.2 pF, twice the load that the first cut's 2.0/4.0 was sized for. The
 * PMOS stays 0.25 um long, since SAE is low in idle and in sleep.
-XME1N SAE_B SAE_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XME1P SAE_B SAE_IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 XME2N SAE SAE_B VSS VSS sg13_lv_nmos w=4.0u l=0.13u
 XME2P SAE SAE_B VDD VDD sg13_lv_pmos w=8.0u l=0.25u
 

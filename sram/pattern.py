@@ -69,7 +69,8 @@ def main(argv=None):
     parser.add_argument("--name", default="errors")
     parser.add_argument("--minimum-reads", type=int, default=1)
     parser.add_argument("--split", nargs=2, metavar=("DL", "DLB"),
-                        help="data-line columns of bit 0, whose smallest split at SAE is printed as split_mv")
+                        help="data-line columns of bit 0, whose smallest split at SAE is printed")
+    parser.add_argument("--split-name", default="split_mv")
     arguments = parser.parse_args(argv)
     try:
         reads = load_reads(arguments.reads)
@@ -85,7 +86,7 @@ def main(argv=None):
         print(f"* {line}")
     print(f"* {len(reads)} reads of {BITS} bits sampled")
     if split is not None:
-        print(f"split_mv = {split * 1e3:.9g}")
+        print(f"{arguments.split_name} = {split * 1e3:.9g}")
     print(f"{arguments.name} = {errors}")
     return 0
 

@@ -15,7 +15,7 @@ BITS = 8
 PCH_N_RISE = 4.0e-9
 WLE_RISE = 4.5e-9
 WLE_FALL = 12.0e-9
-SAE_RISE = 6.6e-9
+SAE_RISE = 7.0e-9
 SAE_FALL = 14.0e-9
 PCH_N_FALL = 14.0e-9
 
@@ -84,8 +84,9 @@ def solid_column_read(value):
 
 
 def access_sequence(value):
-    """Word 0 is written, then word 2 of the same columns at the opposite value, so Q and the
-    bitlines start from the wrong side of the read of word 0. The other rows start opposite too."""
+    """Word 0 is written, then word 2 of the same columns at the opposite value, so the bitlines
+    start from the wrong side of the read of word 0. The other rows start opposite too, and so
+    does Q, which holds its initial word through the writes (OUTPUT_START)."""
     return [idle(), write(0, value), write(2, value ^ 0xFF), read(0), idle()]
 
 
@@ -134,6 +135,10 @@ SEQUENCES = {
     "standby": (standby, checkerboard_state),
     "smoke": (smoke, checkerboard_state),
 }
+
+# Word that the output latches hold at the start. SAE is held low in write cycles, so Q keeps it
+# until the first read, and the access reads must start from the opposite word.
+OUTPUT_START = {"access_low": 0xFF, "access_high": 0x00}
 
 
 # WAVEFORMS
@@ -230,13 +235,14 @@ def storage_pairs(instance="xdut", state=checkerboard_state):
     return pairs
 
 
-def idle_states(state=checkerboard_state, instance="xdut"):
+def idle_states(state=checkerboard_state, instance="xdut", output=0xFF):
     """Initial conditions for an idle macro: each cell as state(bit, select, row) gives, and each
-    output latch holding a one, since both of its inputs sit high from the start and it would
-    otherwise rest at its metastable point."""
+    output latch holding its bit of output, since both of its inputs sit high from the start and
+    it would otherwise rest at its metastable point."""
     lines = []
     for bit in range(BITS):
-        lines.append(f".ic v({latch_node(bit, 'sq', instance)})={{vdd}} v({latch_node(bit, 'sqb', instance)})=0")
+        high, low = ("sq", "sqb") if (output >> bit) & 1 else ("sqb", "sq")
+        lines.append(f".ic v({latch_node(bit, high, instance)})={{vdd}} v({latch_node(bit, low, instance)})=0")
         for select in (0, 1):
             for row in range(ROWS):
                 high, low = (f"q{row}", f"qb{row}") if state(bit, select, row) else (f"qb{row}", f"q{row}")
@@ -279,7 +285,7 @@ def main(argv=None):
     # Every run starts from set states, because an operating point with 256 metastable cells
     # leaves the stressed copy stuck at a timestep too small as they resolve.
     asleep = any(operation.kind == "sleep" for operation in operations)
-    text = netlist(operations) + idle_states(state)
+    text = netlist(operations) + idle_states(state, output=OUTPUT_START.get(arguments.sequence, 0xFF))
     if asleep:
         text += storage_list()
     stem.with_suffix(".spice").write_text(header + text)

@@ -124,6 +124,8 @@ def test_access_read_starts_from_the_wrong_side(name, value):
     # every other row of the read columns starts opposite, in every bit
     assert {state(bit, 0, row) for bit in range(8) for row in range(1, 16)} == {1 - (value & 1)}
     assert stimulus.expected_reads(operations).split()[2] == str(value)
+    # Q holds its start through the writes, so it starts at the opposite word
+    assert stimulus.OUTPUT_START[name] == value ^ 0xFF
 
 
 def test_solid_reads_sit_against_the_opposite_column():
@@ -148,6 +150,13 @@ def test_idle_states_set_every_cell_and_latch():
     assert len({line.split()[1] for line in lines}) == len(lines)
 
 
+def test_output_latches_start_at_the_given_word():
+    lines = stimulus.idle_states(output=0x01).splitlines()
+    latches = [line for line in lines if "xsa_" in line]
+    assert latches[0] == ".ic v(xdut.xarray.xbit0.xio.xsa_sq)={vdd} v(xdut.xarray.xbit0.xio.xsa_sqb)=0"
+    assert latches[1] == ".ic v(xdut.xarray.xbit1.xio.xsa_sqb)={vdd} v(xdut.xarray.xbit1.xio.xsa_sq)=0"
+
+
 def test_sleep_is_long_and_reads_follow_it():
     operations = stimulus.standby()
     times = stimulus.starts(operations)
@@ -163,7 +172,7 @@ def test_sleep_is_long_and_reads_follow_it():
 
 # DATA-LINE SPLIT
 def split_record():
-    # DL falls to 0.9 V for a 0 in cycle 0 and DLB to 0.8 V for a 1 in cycle 1, both before SAE at 6.6 ns
+    # DL falls to 0.9 V for a 0 in cycle 0 and DLB to 0.8 V for a 1 in cycle 1, both before SAE
     time = np.linspace(0, 40, 4001) * NS
     line = np.where((time > 3 * NS) & (time < 20 * NS), 0.9, VDD)
     line_bar = np.where(time > 23 * NS, 0.8, VDD)
@@ -180,3 +189,10 @@ def test_smallest_split_is_the_weaker_read():
 
 def test_swapped_lines_give_a_negative_split():
     assert pattern.smallest_split(split_record(), SPLIT_READS, "dlb", "dl") == pytest.approx(-0.4)
+
+
+def test_supply_step_starts_with_sae():
+    text = (ROOT / "benches" / "pattern_control.spice").read_text()
+    step = next(line for line in text.splitlines() if line.startswith("VSTEP"))
+    delay = step[step.index("(") + 1:-1].split()[2]
+    assert float(delay.rstrip("n")) * NS == pytest.approx(stimulus.SAE_RISE)
