@@ -575,7 +575,9 @@ proc shifted {place dx dy} {
 # the VSS strap on Metal4 passes left of them. DL and DLB leave the mux on Metal2, jog to the
 # blocks' Metal3 tracks and run down both blocks. PCH_N comes from the precharge gates down a
 # Metal4 strap. VDD and VSS reach the blocks' Metal2 straps on Metal4, VSS straight down from the
-# column's track and VDD right of the blocks when they are wider than the column.
+# column's track and VDD right of the blocks when they are wider than the column. WE and SAE run
+# across on the blocks' Metal2 lines, carried out to both side edges, so that column ios placed
+# side by side join them into one line.
 proc draw_column_io {} {
     global tile colmux precharge column out_dir
     set driver [draw_write_driver]
@@ -596,6 +598,7 @@ proc draw_column_io {} {
     set x_vss [dict get $tile x_vss]
     set x_column_vdd [dict get $tile x_vdt]
     set x_vdd [expr {max($x_column_vdd, $x_io + max($driver_width, $amplifier_width) + 0.6)}]
+    set width [expr {max([dict get $tile width], $x_vdd + 0.3)}]
 
     start_cell sram_column_io
     getcell sram_column child 0 0 parent 0 0
@@ -667,16 +670,22 @@ proc draw_column_io {} {
     top_pin PCH_N m4 $x_pch [expr {$y_pch - 1.0}]
     top_pin SEL m1 [dict get $colmux x_gate] [expr {$y_mux + [dict get $colmux y_sel]}] 0.16 0.16
     top_pin SEL_N m1 [dict get $colmux x_gate] [expr {$y_mux + [dict get $colmux y_seln]}] 0.16 0.16
-    foreach {net block y_block} [list D $driver $y_driver WE $driver $y_driver SAE $amplifier $y_amplifier Q $amplifier $y_amplifier] {
+    foreach {net block y_block} [list D $driver $y_driver Q $amplifier $y_amplifier] {
         lassign [shifted [dict get $block $net] $x_io $y_block] layer x1 y1 x2 y2
         pin $net m3 $x1 $y1 $x2 $y2
+    }
+    foreach {net block y_block} [list WE $driver $y_driver SAE $amplifier $y_amplifier] {
+        lassign [shifted [dict get $block $net] $x_io $y_block] layer x1 y1 x2 y2
+        rect m2 0 $y1 $width $y2
+        pin $net m2 0 $y1 0.2 $y2
+        pin $net m2 [expr {$width - 0.2}] $y1 $width $y2
     }
     top_pin VDD m4 $x_vdd [expr {$y_stack - 1.0}]
     top_pin VSS_CELL m2 [dict get $tile x_vct] [expr {[dict get $tile height] / 2.0 + 0.1}]
     top_pin VSS m4 $x_vss [expr {$y_stack - 1.0}]
 
     write_cell sram_column_io
-    puts "sram_column_io [expr {max([dict get $tile width], $x_vdd + 0.3)}] x [expr {[dict get $column top] - $y_amplifier}] um"
+    puts "sram_column_io $width x [expr {[dict get $column top] - $y_amplifier}] um"
 }
 
 draw_cell

@@ -364,6 +364,25 @@ proc sram_io::tap_row {kind net} {
     return $row
 }
 
+# Metal2 line across the cell for a control that every column io shares. It has no devices, so
+# the rows on either side keep their spacing to each other. The line is 0.3 um wide but is
+# spaced as if it were 0.6 um, because the column io drops its supplies onto the neighbouring
+# strap through 0.38 um via pads. The wider gap also lowers the line's coupling.
+proc sram_io::line_row {net} {
+    set row [new_row line]
+    dict set row net $net
+    dict lappend row hlines [list $net 0.0 0.3 strap strap both]
+    return $row
+}
+
+# A centred device whose net reaches the left track only, for a net that a line joins across.
+proc sram_io::left_only {row net} {
+    dict set row hlines [lmap hline [dict get $row hlines] {
+        expr {[lindex $hline 0] eq $net ? [lreplace $hline 5 5 left] : $hline}
+    }]
+    return $row
+}
+
 # STACKING
 
 proc sram_io::diff_space {upper lower} {
@@ -377,23 +396,29 @@ proc sram_io::diff_space {upper lower} {
     return 0.75
 }
 
-# Shift each row below the one above it until every layer keeps its spacing.
+# Shift each row below the one above it until every layer keeps its spacing. A line row has
+# only metal2, so diffusion, poly and metal1 are spaced from the last row that has them.
 proc sram_io::stack {rows} {
     variable row_gap
     set placed {}
     set previous {}
+    set solid {}
+    set metal {}
     foreach row $rows {
         if {$previous eq {}} {
             dict set row dy 0.0
         } else {
-            set pdy [dict get $previous dy]
             set needs {}
-            set space [diff_space [dict get $previous kind] [dict get $row kind]]
-            lappend needs [expr {[lindex [dict get $previous diff] 0] + $pdy - $space - [lindex [dict get $row diff] 1]}]
-            lappend needs [expr {[lindex [dict get $previous poly] 0] + $pdy - 0.25 - [lindex [dict get $row poly] 1]}]
-            if {[dict get $previous m1] ne {} && [dict get $row m1] ne {}} {
-                lappend needs [expr {[lindex [dict get $previous m1] 0] + $pdy - 0.22 - [lindex [dict get $row m1] 1]}]
+            if {$solid ne {} && [dict get $row diff] ne {}} {
+                set sdy [dict get $solid dy]
+                set space [diff_space [dict get $solid kind] [dict get $row kind]]
+                lappend needs [expr {[lindex [dict get $solid diff] 0] + $sdy - $space - [lindex [dict get $row diff] 1]}]
+                lappend needs [expr {[lindex [dict get $solid poly] 0] + $sdy - 0.25 - [lindex [dict get $row poly] 1]}]
             }
+            if {$metal ne {} && [dict get $row m1] ne {}} {
+                lappend needs [expr {[lindex [dict get $metal m1] 0] + [dict get $metal dy] - 0.22 - [lindex [dict get $row m1] 1]}]
+            }
+            set pdy [dict get $previous dy]
             foreach upper [dict get $previous hlines] {
                 foreach lower [dict get $row hlines] {
                     set gap [expr {max($row_gap, [lindex $upper 2] + [lindex $lower 2] + 0.21)}]
@@ -404,6 +429,12 @@ proc sram_io::stack {rows} {
         }
         lappend placed $row
         set previous $row
+        if {[dict get $row diff] ne {}} {
+            set solid $row
+        }
+        if {[dict get $row m1] ne {}} {
+            set metal $row
+        }
     }
     return $placed
 }
@@ -586,14 +617,12 @@ proc sram_io::build {cell rows plan} {
     foreach row $rows {
         set dy [dict get $row dy]
         set margin [expr {[dict get $row kind] in {p nt} ? 0.31 : 0.0}]
-        lassign [dict get $row diff] y1 y2
-        set ytop [expr {max($ytop, $y2 + $dy + $margin)}]
-        set ybottom [expr {min($ybottom, $y1 + $dy - $margin)}]
-        foreach key {poly m1} {
+        foreach key {diff poly m1} {
             if {[dict get $row $key] ne {}} {
                 lassign [dict get $row $key] y1 y2
-                set ytop [expr {max($ytop, $y2 + $dy)}]
-                set ybottom [expr {min($ybottom, $y1 + $dy)}]
+                set grow [expr {$key eq "diff" ? $margin : 0.0}]
+                set ytop [expr {max($ytop, $y2 + $dy + $grow)}]
+                set ybottom [expr {min($ybottom, $y1 + $dy - $grow)}]
             }
         }
         foreach hline [dict get $row hlines] {
@@ -623,7 +652,7 @@ proc sram_io::build {cell rows plan} {
             set dy [dict get $row dy]
             lassign [dict get $row diff] y1 y2
             set region [grow $region [expr {$y1 + $dy - 0.31}] [expr {$y2 + $dy + 0.31}]]
-        } elseif {$region ne {}} {
+        } elseif {$kind ne "line" && $region ne {}} {
             rect nwell 0 [lindex $region 0] $width [lindex $region 1]
             set region {}
         }
@@ -661,6 +690,8 @@ proc sram_io::build {cell rows plan} {
             rect $contact 0.38 [expr {$dy - 0.08}] [expr {$width - 0.38}] [expr {$dy + 0.08}]
             rect metal1 0 [expr {$dy - 0.15}] $width [expr {$dy + 0.15}]
             rect via1 0.2 [expr {$dy - 0.1}] [expr {$width - 0.2}] [expr {$dy + 0.1}]
+            rect metal2 0 [expr {$dy - 0.15}] $width [expr {$dy + 0.15}]
+        } elseif {$kind eq "line"} {
             rect metal2 0 [expr {$dy - 0.15}] $width [expr {$dy + 0.15}]
         }
         foreach hline [dict get $row hlines] {
@@ -771,7 +802,7 @@ proc sram_io::build {cell rows plan} {
         }
     }
 
-    # pins: signals on their tracks, at the top end; rails on their first strap
+    # pins: signals on their tracks, at the top end; rails on their first strap, lines whole
     set places [dict create]
     foreach key [dict get $plan pins] {
         set net [regsub {/[rc]$} $key {}]
@@ -782,7 +813,7 @@ proc sram_io::build {cell rows plan} {
         dict set places $net [list metal3 {*}$place]
     }
     foreach row $rows {
-        if {[dict get $row kind] in {pt nt}} {
+        if {[dict get $row kind] in {pt nt line}} {
             set net [dict get $row net]
             if {![dict exists $places $net]} {
                 set dy [dict get $row dy]
@@ -814,24 +845,31 @@ proc sram_io::double_rows {devices names} {
 
 # Rows and track plans of the two blocks. DL and DLB take the same tracks in both, so the
 # column's data lines can drop straight through the write driver onto the sense amplifier.
+# DL and DLB take the outer columns, so in the write driver no track runs beside them below
+# the stacks, and in the sense amplifier only VSS does.
 
 proc sram_io::write_driver {} {
     set devices [read_devices sram_write_driver]
-    set rows [double_rows $devices {XMLW XMRW XMLP XMRP XMLD XMRD}]
+    set rows [list [line_row WE]]
+    lappend rows {*}[double_rows $devices {XMLW XMRW XMLP XMRP XMLD XMRD}]
     lappend rows {*}[centred_rows $devices XMDN]
     lappend rows [tap_row pt VSS]
     lappend rows {*}[centred_rows $devices {XMDP XMKL XMKR}]
     lappend rows [tap_row nt VDD]
     set plan [dict create \
-        columns {{VSS VDD} DL NL1 NL2 DN} \
+        columns {DL NL1 NL2 DN {VSS VDD}} \
         mirror {DL DLB DLB DL NL1 NR1 NR1 NL1 NL2 NR2 NR2 NL2 DN D D DN} \
         centre {WE PCH_N} \
         top_pins {DL DLB/r} \
-        pins {DL DLB/r D/r WE/c PCH_N/c} \
+        pins {DL DLB/r D/r PCH_N/c} \
         pairs {{DL DLB/r}}]
     return [list $rows $plan]
 }
 
+# The input pair sits at the top, next to the write driver, so the data lines end there. The
+# SAE line runs between the NMOS and the PMOS that SAE gates, which keeps its tracks short.
+# XMT2 joins those PMOS in a first well, and the latch PMOS take a second well below the hold
+# and latch NMOS, so ON, OP, SN and SP do not cross the SAE rows.
 proc sram_io::sense_amp {} {
     set devices [read_devices sram_sense_amp]
     set rows [list [tap_row pt VSS]]
@@ -839,22 +877,29 @@ proc sram_io::sense_amp {} {
     lappend rows [pair_row [dict get $devices XMIL] [dict get $devices XMIR] "right first"]
     # second strap under the pair, so that DLB, like DL, runs beside VSS and not beside SAE
     lappend rows [tap_row pt VSS]
-    lappend rows {*}[centred_rows $devices {XMT XMEN}]
-    lappend rows {*}[double_rows $devices {XMHL XMHR XMNL XMNR XMSNN XMSPN}]
+    # SAE gates on the centre line reach the left track only, since the line joins the halves
+    foreach row [centred_rows $devices {XMT XMEN}] {
+        lappend rows [left_only $row SAE]
+    }
+    lappend rows [line_row SAE]
     lappend rows [tap_row nt VDD]
     lappend rows {*}[double_rows $devices {XMRL XMRR}]
-    lappend rows {*}[centred_rows $devices {XMEP XMT2}]
+    lappend rows [left_only [centred [device_row [dict get $devices XMEP]]] SAE]
+    lappend rows {*}[centred_rows $devices XMT2]
+    lappend rows {*}[double_rows $devices {XMHL XMHR XMNL XMNR XMSNN XMSPN}]
+    lappend rows [tap_row nt VDD]
     lappend rows {*}[double_rows $devices {XMPL XMPR XMSNP XMSPP XMB1 XMQ1 XMB2 XMQ2 XMM1 XMO1 XMM2 XMO2}]
     lappend rows {*}[double_rows $devices {XMB3 XMQ3 XMB4 XMQ4 XMM3 XMO3 XMM4 XMO4}]
     lappend rows [tap_row pt VSS]
 
     # The right half of the tracks is the mirror image of the left with each net's partner,
-    # so DN and DP, ON and OP, SN and SP see the same neighbours and the same lengths.
+    # so DN and DP, ON and OP, SN and SP see the same neighbours and the same lengths. The VSS
+    # track stands between the SAE and SAEB tracks and between DL and TAIL.
     set plan [dict create \
-        columns {VSS {DL SAE T2 SQB NM} {TAIL SAEB SQ} {DN QM} {DP SN} {ON NB} OP VDD} \
+        columns {{DL SAE T2 SQB NM} VSS {TAIL SAEB SQ} {DN QM} {DP SN} {ON NB} OP VDD} \
         mirror {DL DLB DLB DL DN DP DP DN ON OP OP ON SN SP SP SN SQB SQ SQ SQB QM Q Q QM NB NQ NQ NB NM NO NO NM} \
         top_pins {DL DLB/r} \
-        pins {DL DLB/r SAE Q/r} \
+        pins {DL DLB/r Q/r} \
         pairs {{DL DLB/r}}]
     return [list $rows $plan]
 }
