@@ -41,11 +41,11 @@ XME1A SAE_B SAE_IN NE1 VSS sg13_lv_nmos w=1.0u l=0.13u
 XME1B NE1 WE_B VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 XME1P SAE_B SAE_IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 XME1Q SAE_B WE_B VDD VDD sg13_lv_pmos w=1.0u l=0.13u
-* last stage 4.0/8.0 um: eight 2 um tails, 32 reset gates and 16.6 fF of extracted SAE wire in
-* each column io, about 0.2 pF, twice the load that the first cut's 2.0/4.0 was sized for. The
-* PMOS stays 0.25 um long, since SAE is low in idle and in sleep.
-XME2N SAE SAE_B VSS VSS sg13_lv_nmos w=4.0u l=0.13u
-XME2P SAE SAE_B VDD VDD sg13_lv_pmos w=8.0u l=0.25u
+* last stage 2.5/5.0 um: 8.5 fF of extracted SAE line and five gates in each column io, about
+* 0.12 pF with the line across the odd columns. The PMOS stays 0.25 um long, since SAE is low in
+* idle and in sleep.
+XME2N SAE SAE_B VSS VSS sg13_lv_nmos w=2.5u l=0.13u
+XME2P SAE SAE_B VDD VDD sg13_lv_pmos w=5.0u l=0.25u
 
 * WRITE ENABLE
 XMR1N WE_B WE_IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u

@@ -26,10 +26,9 @@ or in the limits.
        for DRC, LVS and extraction with one row on each drawn block. Rows whose benches reach a
        column carry no ``cell`` key.
      - The analog configuration ``signoff/sram_column.toml`` (DRC, LVS, extraction and a read
-       split on the drawn column). The models configuration still runs the schematic leaves, with
-       the wire loads of the column and column io taken from that extraction, because the whole
-       macro on the extracted column ran two to three times slower, and that listing stays on the
-       pending list.
+       split on the drawn column), and the models configuration, which lists the drawn cell,
+       column and column io with their layouts, so every row that reaches a column runs it
+       extracted (design notes, Extraction in the macro).
    * - D2
      - Slow NMOS was checked only at -40 C, although the slowest corner of the PDK at 1.08 V is ss
        at 125 C (its 64x64 macro reads in 5.22 ns there against 3.11 ns at typical). The slowest
@@ -66,12 +65,15 @@ or in the limits.
        Q that crosses and falls back, and a record that stops after a glitch.
      - Medium
      - The other 15 cells of the column hold the opposite value, the target is written, another
-       cell of the column is written to the opposite value last, and then the target is read. The
+       cell of the column is written to the opposite value last, and then the target is read. SAE
+       is now held low in write cycles, so Q keeps its initial word through the writes, and the
+       access bench starts each output latch from the word opposite to the one it reads. The
        crossing is sought only from WL to the next SAE. ``sram/edges.py`` fails on a record that
        ends early, on a missing crossing, and on a Q that leaves 10 % of the correct rail after
        crossing.
      - The pytest cases of ``sram/edges.py`` for a constant Q, a record cut at SAE + 0.3 ns and a
-       glitch that returns, each of which must fail, and the write order of the access bench.
+       glitch that returns, each of which must fail, and the write order and output latch start
+       of the access bench.
    * - D6
      - A single cell current gives I t / C = 15 uA times 1.5 ns over 20 fF, or 1.1 V, which is above
        the supply. The transistor differential saturates once the access device leaves saturation,

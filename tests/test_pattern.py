@@ -196,3 +196,13 @@ def test_supply_step_starts_with_sae():
     step = next(line for line in text.splitlines() if line.startswith("VSTEP"))
     delay = step[step.index("(") + 1:-1].split()[2]
     assert float(delay.rstrip("n")) * NS == pytest.approx(stimulus.SAE_RISE)
+
+
+def test_sense_breakpoints_fall_in_cycles_that_sense():
+    operations = [stimulus.idle(), stimulus.write(0, 0x5A), stimulus.read(0)]
+    line = next(line for line in stimulus.netlist(operations).splitlines() if line.startswith("VPACE"))
+    times = [float(word[:-1]) * NS for word in line[line.index("(") + 1:-1].split()[::2]][1:]
+    assert len(times) == 2 * stimulus.SENSE_PACE_POINTS
+    starts = {round(time // stimulus.CYCLE) for time in times}
+    assert starts == {0, 2}
+    assert min(times) == pytest.approx(stimulus.SENSE_PACE_START)
