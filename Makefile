@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCES := checkerboard access_low access_high solid_low solid_high write power standby smoke
 STIMULI := $(SEQUENCES:%=build/stim/%.spice)
 
-.PHONY: all stimulus layout pytest signoff test checkerboard leakage retention crossings $(CROSSING_RUNS) pending clean
+.PHONY: all stimulus layout pytest signoff test checkerboard leakage retention energy crossings $(CROSSING_RUNS) pending clean
 
 all: stimulus
 
@@ -46,6 +46,16 @@ leakage:
 # Retention limit of VSS_CELL for one dosed cell at its worst draws
 retention:
 	bash benches/retention.sh build/retention
+
+# Switched energy by net at tt on the extracted column. The power bench runs first, so the table
+# and the figure that it is set against come from the same tree.
+ENERGY_RUN := build/energy/power
+
+energy: stimulus layout
+	mkdir -p build/energy
+	signoff sim signoff/preserve_sram.toml power --corner tt -j 1 --out $(ENERGY_RUN) \
+	    > build/energy/power.txt 2>&1 || { tail -20 build/energy/power.txt; exit 1; }
+	$(PYTHON) -m sram.energy --run $(ENERGY_RUN) --out build/energy
 
 # CROSSINGS OUTSIDE THE CORNERS
 # The shortest bench of each block, stressed where the bench is, once at each supply and
