@@ -616,6 +616,7 @@ class Row:
     source: str
     count: int = 0
     capacitance: float = 0.0  # F, summed over the members
+    parts: dict = field(default_factory=lambda: {"wire": 0.0, "gate": 0.0, "junction": 0.0})
     rise: dict = field(default_factory=lambda: {"read": 0.0, "write": 0.0})  # V a cycle, summed
     edges: dict = field(default_factory=lambda: {"read": 0.0, "write": 0.0})  # a cycle, summed
     power: float = 0.0  # W, summed
@@ -653,6 +654,8 @@ def build_rows(loads, activities, source, vdd, period=CYCLE):
             raise EnergyError(f"group {name} mixes {row.source} and {source(net)} nets")
         row.count += 1
         row.capacitance += load.total
+        for part in row.parts:
+            row.parts[part] += getattr(load, part)
         for kind in measured.rise:
             row.rise[kind] += measured.rise[kind]
             row.edges[kind] += measured.count[kind]
@@ -661,13 +664,14 @@ def build_rows(loads, activities, source, vdd, period=CYCLE):
 
 
 def format_table(rows):
-    lines = [f"{'net':<52} {'count':>5} {'C fF':>7} {'swing V':>7} {'read':>5} {'write':>5} "
-             f"{'mean':>5} {'uW':>7}"]
+    lines = [f"{'net':<52} {'count':>5} {'wire':>6} {'gate':>6} {'junct':>6} {'C fF':>7} "
+             f"{'swing V':>7} {'read':>5} {'write':>5} {'mean':>5} {'uW':>7}  charged from"]
     for row in rows:
-        lines.append(f"{row.name:<52} {row.count:>5} {row.mean_capacitance * 1e15:>7.2f} "
+        parts = " ".join(f"{row.parts[part] / row.count * 1e15:>6.2f}" for part in row.parts)
+        lines.append(f"{row.name:<52} {row.count:>5} {parts} {row.mean_capacitance * 1e15:>7.2f} "
                      f"{row.swing:>7.3f} {row.transitions('read'):>5.2f} "
                      f"{row.transitions('write'):>5.2f} {row.transitions():>5.2f} "
-                     f"{row.power * 1e6:>7.2f}")
+                     f"{row.power * 1e6:>7.2f}  {row.source}")
     return "\n".join(lines)
 
 
@@ -813,6 +817,8 @@ def make_table(arguments):
         f"cycles {FIRST_CYCLE} to {arguments.cycles - 1}: {reads} reads, "
         f"{len(kinds) - reads} writes, hysteresis {arguments.hysteresis * 1e3:g} mV, "
         f"{1 / CYCLE / 1e6:g} MHz",
+        "Capacitance (wire, gate, junction and their sum C), swing and rising edges a cycle are per "
+        "net, the mean of a group. The power (uW) is the group's total.",
         "",
         format_table(supply_rows[:arguments.rows]),
         "",
