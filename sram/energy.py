@@ -620,6 +620,7 @@ class Row:
     rise: dict = field(default_factory=lambda: {"read": 0.0, "write": 0.0})  # V a cycle, summed
     edges: dict = field(default_factory=lambda: {"read": 0.0, "write": 0.0})  # a cycle, summed
     power: float = 0.0  # W, summed
+    power_by_kind: dict = field(default_factory=lambda: {"read": 0.0, "write": 0.0})  # W, summed
 
     @property
     def mean_capacitance(self):
@@ -660,6 +661,8 @@ def build_rows(loads, activities, source, vdd, period=CYCLE):
             row.rise[kind] += measured.rise[kind]
             row.edges[kind] += measured.count[kind]
         row.power += net_power(load, measured, vdd, period)
+        for kind in measured.rise:
+            row.power_by_kind[kind] += load.total * measured.rise[kind] * vdd / period
     return sorted(rows.values(), key=lambda row: row.power, reverse=True)
 
 
@@ -785,6 +788,7 @@ def make_table(arguments):
     supply_rows = [row for row in rows if row.source == "supply"]
     (out / "table.txt").write_text(format_table(rows) + "\n")
     totals = {kind: sum(row.power for row in rows if row.source == kind) for kind in SOURCES}
+    by_kind = {kind: sum(row.power_by_kind[kind] for row in supply_rows) for kind in ("read", "write")}
 
     first, last = FIRST_CYCLE * CYCLE, arguments.cycles * CYCLE
     measured = None
@@ -825,6 +829,8 @@ def make_table(arguments):
         f"table sum, nets charged from VDD: {totals['supply'] * 1e6:.2f} uW over "
         f"{sum(row.count for row in supply_rows)} nets in {len(supply_rows)} rows "
         f"(full table in {out / 'table.txt'})",
+        f"the same sum with every cycle a read: {by_kind['read'] * 1e6:.2f} uW, "
+        f"with every cycle a write: {by_kind['write'] * 1e6:.2f} uW",
         f"power bench {arguments.figure}: {figure:.2f} uW, the table explains "
         f"{totals['supply'] / (figure * 1e-6):.1%}",
         f"wiring between two moving nets, counted in full on both sides: {shared * 1e6:.2f} uW "
