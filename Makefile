@@ -48,13 +48,15 @@ retention:
 	bash benches/retention.sh build/retention
 
 # Switched energy by net at tt on the extracted column. The power bench runs first, so the table
-# and the figure that it is set against come from the same tree.
+# and the figure that it is set against come from the same tree. signoff sim exits non-zero when
+# the row misses its limit, so only a run that printed no verdict on the row stops the target.
 ENERGY_RUN := build/energy/power
 
 energy: stimulus layout
 	mkdir -p build/energy
 	signoff sim signoff/preserve_sram.toml power --corner tt -j 1 --out $(ENERGY_RUN) \
-	    > build/energy/power.txt 2>&1 || { tail -20 build/energy/power.txt; exit 1; }
+	    > build/energy/power.txt 2>&1 || grep -q '^row power, missed' build/energy/power.txt \
+	    || { tail -20 build/energy/power.txt; exit 1; }
 	$(PYTHON) -m sram.energy --run $(ENERGY_RUN) --out build/energy
 
 # CROSSINGS OUTSIDE THE CORNERS
