@@ -64,7 +64,7 @@ energy: stimulus layout
 # temperature pairing that the corners leave out. Each bench and crossing is its own target, so
 # `make -j 3 crossings` keeps three runs going. Every pair runs even when one fails, and the
 # target fails if any did.
-CROSSING_BENCHES := butterfly_100krad sense_offset write_100krad access_100krad standby
+CROSSING_BENCHES := butterfly_100krad sense_offset write_100krad access_100krad standby sleep_100krad
 CROSSING_SAMPLES_butterfly_100krad := 8
 CROSSING_SAMPLES_sense_offset := 8
 CROSSINGS := ss_1v08_125c ff_1v08_125c ff_1v32_m40c sf_1v08_125c fs_1v08_m40c

@@ -1,7 +1,7 @@
 * SUPPLY
 * 1 ohm feed, and a 60 mV step at every SAE rise, down and up by turns
 VSUP SUP 0 {vdd}
-VSTEP SUP STEP PULSE(0 0.06 7.0n 0.2n 0.2n 19.8n 40n)
+VSTEP SUP STEP PULSE(0 0.06 7.5n 0.2n 0.2n 19.8n 40n)
 RSUP STEP VDD 1
 
 .control

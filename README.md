@@ -27,11 +27,11 @@ holds its data.
 | A0 | in | column select: bit b of a word sits in physical column 2b + A0 |
 | A1 to A4 | in | row address |
 | D0 to D7 | in | write data |
-| Q0 to Q7 | out | read data, held by an output latch until the next SAE |
+| Q0 to Q7 | out | read data, held by an output latch until the next read |
 | WE | in | write enable for the cycle |
 | PCH_N | in | precharge and equalize while low |
 | WLE | in | wordline enable |
-| SAE | in | sense enable, fires in every cycle |
+| SAE | in | sense enable, given in every cycle and held low inside the macro in write cycles |
 | SLP | in | sleep: the cells hold their data at reduced leakage while high |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
@@ -43,13 +43,14 @@ change from cycle to cycle.
 | A, D, WE change | 0 ns | |
 | PCH_N low | 14 ns of the last cycle | 4.0 ns |
 | WLE high | 4.5 ns | 12 ns |
-| SAE high | 6.6 ns | 14 ns |
-| Q valid | SAE + 0.8 ns | next SAE |
+| SAE high | 7.5 ns | 14 ns |
+| Q valid | SAE + 0.8 ns | next read's SAE |
 
+The macro holds SAE low inside in a write cycle, so Q keeps the last word read through writes.
 In idle the host holds PCH_N low with WLE, SAE and WE low. SLP changes only in idle, and the
 first access may start one cycle (20 ns) after SLP falls. In sleep the macro holds precharge off,
 so the bitlines float, the footer of each column pair turns off and VSS_CELL settles at the
-clamp's level (about 0.2 V at ff_hot and up to 0.48 V at ss_cold after 100 krad). The wordlines
+clamp's level (about 0.2 V at ff_hot and up to 0.43 V at ss_cold after 100 krad). The wordlines
 stay low, and Q holds the last word read.
 
 ## Results
@@ -105,12 +106,13 @@ sign-off (SAE driver, clamp, integration), so they are not set beside the schema
 The column (16 cells, precharge and mux branch) and the column io (with the write driver and the
 sense amplifier, input pair interdigitated between dummies) are drawn by `layout/sram_column.tcl`
 and `layout/sram_io.tcl` in Magic with the kit's device generators (`make layout`). The cell tile
-is 6.46 by 2.91 um and carries its own n-tap and p-tap. `signoff/sram_column.toml` holds DRC,
-LVS and capacitance-only extraction of every drawn block, a data-line split row on the drawn
-column alone at tt, ss_cold and ff_hot, and the planted layout fault. The whole macro in
-`signoff/preserve_sram.toml` still runs on the schematic leaves, with the wire loads of the
-column and column io taken from that extraction (see the pending list).
-
+is 6.46 by 2.91 um and carries its own n-tap and p-tap, and the column io is 8.35 by 108.70 um.
+SAE and WE cross the column io from edge to edge on Metal2 at the height of the devices they
+gate, so eight column ios abut into one line. `signoff/sram_column.toml` holds DRC, LVS and
+capacitance-only extraction of every drawn block, a data-line split row on the drawn column alone
+at tt, ss_cold and ff_hot, and the planted layout fault. The models configuration
+`signoff/preserve_sram.toml` lists the cell, the column and the column io with their layouts, so
+every column of the macro and the butterfly's cell run extracted.
 
 ## Use
 
@@ -130,7 +132,8 @@ run `signoff run` whole on every configuration in `signoff/`:
 
 `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, pytest, matplotlib)
 and runs `make test`. Design sweeps outside sign-off are make targets too: `make leakage` (device
-and block leakage at ff, 1.2 V, 125 C), `make retention` (the retention limit of VSS_CELL) and
+and block leakage at ff, 1.2 V, 125 C), `make retention` (the retention limit of VSS_CELL),
+`make energy` (the power bench at tt beside a table of switched energy by net) and
 `make -j 3 crossings` (each block's shortest bench at the crossings that the corners leave out,
 three runs at a time).
 
@@ -142,7 +145,7 @@ three runs at a time).
 | `netlist/` | the levels above them, instances and wire loads only |
 | `layout/` | the Magic scripts of the drawn column and the picture script |
 | `benches/` | the ngspice decks and the stressed-run, retention and crossing scripts |
-| `sram/` | dose copy, stimulus, waveform reader, error count, access and flip edges, butterfly, and the sleep bench's retention count |
+| `sram/` | dose copy, stimulus, waveform reader, error count, access and flip edges, butterfly, the sleep bench's retention count, and the energy table |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design notes, the design review and the column picture |

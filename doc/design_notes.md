@@ -138,7 +138,27 @@ the amplifiers and the SAE line switch only in reads and Q keeps the last word r
 write. WE_IN settles at the start of the cycle, long before SAE_IN rises, so the gate cannot
 glitch. The access bench starts each output latch from the word opposite to the one it reads.
 
-SPLIT_SECTION
+## Split at sense enable
+
+The data-line split at SAE must cover the dosed sense offset, the 60 mV supply step and the
+leakage of the unselected rows, for which 350 mV is budgeted. The pattern benches print the
+smallest split of bit 0 over their 64 reads (`split_mv`), and the access bench prints the split of
+each of its two reads beside the access time. The weakest cell of bit 0 sets the pattern figure,
+since each cell carries its own dose draw.
+
+| Change | SAE rise | Smallest split, 100 krad, ss_cold (mV) | Run |
+|---|---|---|---|
+| Schematic with the extracted wire loads | 6.6 ns | 300.8 | `.ci/run` of commit 3a98276, two samples |
+| Extracted column, first drawing, SAE held low in writes | 6.6 ns | 295.0 (access bench, 125 C) | `signoff sim` of commit 638441e with that change |
+| Extracted, lighter data lines | 7.0 ns | 269.7 to 313.2 | `signoff sim` of commit 84eb0f8 without the sense breakpoints, five samples of the seeds of sign-off, 101 and 202 (the sixth stopped) |
+| Extracted, lighter data lines, sense breakpoints | 7.5 ns | 426.4 to 581.3 | `signoff sim` of this change, two samples each of the seeds of sign-off, 101 and 202 |
+
+The lighter data lines of the new drawing took about 2 fF off each 35 fF side, which is worth
+about 6 % of split. The rest comes from the host's phases: SAE now rises at 7.5 ns, 3 ns after
+WLE, where the slowest wordline crosses half supply at 5.6 ns at ss_cold. Near SAE the weakest
+read gains about 250 mV a ns, so the half nanosecond buys about 120 mV. It costs the same half
+nanosecond of read access (3.48 ns worst, access bench at ss_cold and 125 C, `signoff sim` of this change, extracted), against 5 ns. A stronger cell was not taken, since
+the access device sets the cell ratio and with it the read margin.
 
 ## Layout
 
@@ -215,7 +235,49 @@ EXTRACTED_CHECK
 
 POWER_SECTION
 
-STOP_SECTION
+## Simulator stops at the latch supply
+
+Runs of the whole macro stopped with a timestep too small, most often the 100 krad pattern runs at
+ss_cold, under gear and under the trapezoid alike. ngspice names node a0 in every stop, which is
+only the first node it checks. The cause was found by replaying sign-off's own draw of commit
+638441e (extracted, trapezoid, stop at 27.36 ns) from its operating point with `set ngdebug`:
+
+- The step that fails is the one that spans the turn-on of the latch supply T2 in all eight
+  sense amplifiers, where T2 rises at 5 to 8 V/ns and SAEB falls at 2.4 to 4 V/ns. Its Newton
+  solve returns NaN at every node, and ngspice printed ten NaN warnings right after the last
+  accepted point.
+- The kit's compiled devices start each Newton solve from the last iterate, and a failed step is
+  only cut by eight. Once an iterate is NaN every shorter retry is NaN too, so the step falls to
+  1e-21 s. itl4 200, Sparse 1.3 in place of KLU and the kit's own devices in place of the
+  threshold-shift copy gave the same NaN.
+- The step is long there because nothing else moves. After the breakpoint of the supply step the
+  step doubled freely from 3.8 to 163 ps, and the next step of 160 to 200 ps spanned the T2 edge.
+  Every net of the extracted deck carries capacitance, so no floating node is involved.
+
+Narrowing or lengthening XMEN only moved the stops (0.26 um long ran all three stops tried
+through, with the same slews) or delayed Q by 0.12 to 0.22 ns, so the amplifier keeps its sizes.
+The mend is in the stimulus instead. In every cycle in which SAE fires, a source with no load
+but its resistor places eight breakpoints 100 ps apart from 0.3 ns after SAE rises, which covers
+the T2 edge from ff_hot to ss_cold. Each breakpoint restarts the step short, so no step across
+the edge is longer than about 40 ps. A pattern run at ss_cold takes about 8 % more timepoints and
+6 % more iterations for it (24185 to 24739 timepoints against 22279 to 22678, six samples each).
+
+| Run (extracted, ss_cold, 100 krad) | Without the breakpoints | With them |
+|---|---|---|
+| Sign-off's seed, sample 1 | 0 errors, split 301.3 mV, 22435 timepoints, 21.8 CPU min | 0 errors, split 499.0 mV, 24325 timepoints, 23.7 CPU min |
+| Sign-off's seed, sample 2 | 0 errors, split 306.6 mV, 22535 timepoints, 21.9 CPU min | 0 errors, split 564.8 mV, 24533 timepoints, 23.9 CPU min |
+| Seed 101, sample 1010001 | 0 errors, split 294.6 mV | 0 errors, split 539.9 mV |
+| Seed 101, sample 1010002 | 0 errors, split 269.7 mV | 0 errors, split 426.4 mV |
+| Seed 202, sample 2020001 | stopped under gear at 967.7 ns and under the trapezoid at 1.426 us | 0 errors, split 534.9 mV |
+| Seed 202, sample 2020002 | 0 errors, split 313.2 mV | 0 errors, split 581.3 mV |
+
+Both columns are `signoff sim` runs, two samples of each seed, with eight runs sharing the
+machine. The runs without the breakpoints are of commit 84eb0f8 before they were added, with SAE
+at 7.0 ns, and those with them are of the final circuit, with SAE at 7.5 ns, so their splits
+differ by the phase and not by the breakpoints. On commit 638441e the
+breakpoints also ran through the three stops of the replays above (sign-off's draw under the
+trapezoid at 27.36 ns and under gear at 227.47 ns, seed 101 sample 1010001 under gear at
+127.55 ns). No stressed run tried here stopped with them.
 
 ## Simulation settings and run time
 
