@@ -234,9 +234,10 @@ write and the wake itself were found sound: a 20 mV footer drop acts as a 20 mV 
      - The stressed budget is 18 CPU minutes a run and the whole CI 500, and the whole-macro rows
        come first in the limits. The stressed copy now shifts thresholds through the kit's delvto
        instead of lifting gates through sources, and the pattern benches take a 1 ns step under
-       gear. The budget is still not met: in the ``.ci/run`` of commit 3a98276 a pattern run took
-       19.0 to 24.9 CPU minutes with eight runs sharing the machine, and the whole CI 76.6 minutes
-       and 544.5 CPU minutes.
+       gear. The budget is still not met: in the ``.ci/run`` of commit e50a5d6, with the column
+       extracted and the sense breakpoints, a pattern run took 25.1 to 30.4 CPU minutes with
+       eight runs sharing the machine, and the whole CI 91.0 minutes and 648.3 CPU minutes
+       against the plan's 90 and 600.
      - The run-time table of the README.
    * - R5
      - With ties only in the column's tap rows, the cell tile extracted alone has a floating n-well

@@ -50,54 +50,60 @@ The macro holds SAE low inside in a write cycle, so Q keeps the last word read t
 In idle the host holds PCH_N low with WLE, SAE and WE low. SLP changes only in idle, and the
 first access may start one cycle (20 ns) after SLP falls. In sleep the macro holds precharge off,
 so the bitlines float, the footer of each column pair turns off and VSS_CELL settles at the
-clamp's level (about 0.2 V at ff_hot and up to 0.43 V at ss_cold after 100 krad). The wordlines
+clamp's level (about 0.2 V at ff_hot and up to 0.49 V at ss_cold after 100 krad). The wordlines
 stay low, and Q holds the last word read.
 
 ## Results
 
-Figures from the `.ci/run` of commit 3a98276 on a clean clone (its whole `signoff run` of both
-configurations). "Schematic" means the leaf cells' SPICE with the wire loads of `netlist/`, those
-of the column and column io taken from the drawn column's extraction. The 100 krad and 300 krad
-figures come from the stressed copy that `sram/dose.py` writes.
+Figures from the `.ci/run` of commit e50a5d6 on a clean clone with an empty HOME (its whole
+`signoff run` of both configurations). "Extracted" means that every column and column io of the
+macro and the butterfly's cell run from the capacitance-only extraction of their layouts, with
+the other leaves on their SPICE and the wire loads of `netlist/`. The sense amplifier's offset row
+runs its own schematic leaf. The 100 krad and 300 krad figures come from the stressed copy that
+`sram/dose.py` writes.
 
-| Row | Limit | Figure | Where |
+| Row | Limit | Figure, extracted | Where |
 |---|---|---|---|
-| function_typical | 0 bits | 0 (split 1013.9 mV) | tt, unstressed, schematic |
-| function_corners | 0 bits | 0 at every corner (smallest split 327.5 mV, ss_cold) | unstressed, schematic |
-| pattern_100krad | 0 bits | 0 in all 10 runs (smallest split 300.8 mV, ss_cold) | every corner, 100 krad, 2 samples, 60 mV supply step, schematic |
-| read_access | 5 ns | 2.45 ns worst (ss_cold, 125 C) | every corner at -40 and 125 C, 100 krad, schematic |
-| read_noise_margin | 50 mV | 78.1 mV worst (ff_hot) | 1.08 V, 100 krad, 100 samples a corner, schematic cell |
-| write_flip | 1.5 ns | 0.443 ns worst (ss_cold, 125 C) | every corner at -40 and 125 C, 100 krad, adverse 3 sigma target cell, schematic |
-| sense_offset | 12 mV | 10.71 mV worst (ff_hot) | 50 samples a corner, kit mismatch, schematic |
-| standby | 400 nA | 2097.5 nA, unmet (pending) | ff_hot, 1.2 V, 125 C, asleep, schematic |
-| power | 120 uW | 127.25 uW, unmet (pending) | tt, schematic |
-| pattern_300krad (stretch) | 0 bits | 0 at every corner, checkerboard and both solid-column reads (smallest split 131.8 mV, ss_cold) | every corner, 300 krad, schematic |
-| sleep_retention (project) | 0 bits | 0 at every corner | 20 ms asleep, woken and read back, unstressed, schematic |
-| sleep_100krad (project) | 0 bits | 0 at every corner (VSS_CELL 427.5 mV at ss_cold) | the same at 100 krad, schematic |
+| function_typical | 0 bits | 0 (split 1138.0 mV) | tt, unstressed |
+| function_corners | 0 bits | 0 at every corner (smallest split 677.8 mV, ss_cold) | unstressed |
+| pattern_100krad | 0 bits | 0 in all 10 runs (smallest split 499.0 mV, ss_cold) | every corner, 100 krad, 2 samples, 60 mV supply step |
+| read_access | 5 ns | 3.48 ns worst (ss_cold, 125 C) | every corner at -40 and 125 C, 100 krad |
+| read_noise_margin | 50 mV | 81.9 mV worst (ff_hot) | 1.08 V, 100 krad, 100 samples a corner, extracted cell |
+| write_flip | 1.5 ns | 0.625 ns worst (ss_cold, -40 C) | every corner at -40 and 125 C, 100 krad, adverse 3 sigma target cell |
+| sense_offset | 12 mV | 10.71 mV worst (ff_hot) | 50 samples a corner, kit mismatch, schematic leaf |
+| standby | 400 nA | 2116.1 nA, unmet (pending) | ff_hot, 1.2 V, 125 C, asleep |
+| power | 120 uW | 108.44 uW | tt |
+| pattern_300krad (stretch) | 0 bits | 0 at every corner, checkerboard and both solid-column reads (smallest split 321.8 mV, ss_cold) | every corner, 300 krad |
+| sleep_retention (project) | 0 bits | 0 at every corner | 20 ms asleep, woken and read back, unstressed |
+| sleep_100krad (project) | 0 bits | 0 at every corner (VSS_CELL 489.9 mV at ss_cold) | the same at 100 krad |
 | model_agreement, fail_probability, logic and flow rows | | not built (pending) | |
 
-In sleep VSS_CELL settles at 173.8 mV at ff_hot, 1.2 V, 125 C, and at 427.5 mV at ss_cold after
-100 krad (bit 0's pair). During a read it rises by at most 20.97 mV (ff_hot, 125 C, access bench),
-against the plan's 20 mV. The 300 krad checkerboard at ff_hot stopped under gear and was run
-again with the trapezoid (design notes, Failures met). The planted fault of the sense amplifier
-is caught. SIGNOFF OPEN for `signoff/preserve_sram.toml`, with every open row on the pending list.
+SIGNOFF OPEN for `signoff/preserve_sram.toml`, with every open row on the pending list, and the
+planted fault of the sense amplifier caught. No stressed run stopped, so none was run again with
+the trapezoid. In sleep VSS_CELL settles at 173.8 mV at ff_hot, 1.2 V and 125 C, and at 489.9 mV
+at ss_cold after 100 krad (bit 0's pair). That is above the 481 mV at which the schematic macro
+lost four cells with the earlier 0.3 um clamp, and every cell held. During a read VSS_CELL rises by
+at most 22.7 mV (ff_hot, 125 C, access bench), against the plan's 20 mV.
 
-The drawn column alone, from the same run of `signoff/sram_column.toml` (extracted, capacitance
-only, unstressed): SIGNOFF PASS, DRC, LVS and extraction for all seven drawn blocks, the data-line
-split row at tt, ss_cold and ff_hot (938.9 mV at ss_cold up to 1303.2 mV at ff_hot, against at
-least 350 mV), and the planted layout fault caught.
+The drawn column alone, from the same run of `signoff/sram_column.toml` (extracted, unstressed):
+SIGNOFF PASS, DRC, LVS and extraction for all seven drawn blocks, the data-line split row at tt,
+ss_cold and ff_hot (938.9 mV at ss_cold, against at least 350 mV), and the planted layout fault
+caught.
 
-Schematic and extracted side by side, where both were run:
+Schematic and extracted side by side. The schematic figures come from the `.ci/run` of commit
+3a98276, whose leaves ran from their SPICE with the wire loads taken from the first drawing's
+extraction, SAE at 6.6 ns and firing in every cycle. The extracted figures are those above, with
+SAE at 7.5 ns and held low in writes (design notes, Split at sense enable and Power).
 
-| Figure | Schematic | Extracted |
+| Figure | Schematic, commit 3a98276 | Extracted, commit e50a5d6 |
 |---|---|---|
-| Read noise margin, ff_hot, 1.08 V, 100 krad, 100 samples | 78.1 mV (run above) | 81.9 mV (`signoff sim` with the drawn cell tile listed, an earlier revision) |
-| Bitline wiring | 15.0 fF, taken from the extraction | 15.0 fF |
-| Data-line wiring in the column io | 11.5 to 12.0 fF, taken from the extraction | 11.5 to 12.0 fF |
+| Read access, worst | 2.45 ns (ss_cold, 125 C) | 3.48 ns (ss_cold, 125 C) |
+| Write flip, worst | 0.443 ns (ss_cold, 125 C) | 0.625 ns (ss_cold, -40 C) |
+| Read noise margin, worst | 78.1 mV (ff_hot) | 81.9 mV (ff_hot) |
+| Smallest split at SAE, 100 krad pattern runs | 300.8 mV (ss_cold) | 499.0 mV (ss_cold) |
+| Power at tt | 127.25 uW | 108.44 uW |
 
-Read access and write flip were run on the extracted column only on an earlier sleep-mode
-revision at tt (2.86 ns and 0.31 ns at 125 C, `signoff sim`), which differs from the macro in
-sign-off (SAE driver, clamp, integration), so they are not set beside the schematic figures.
+Read access is later by the 0.9 ns that SAE moved, and the split is wider for the same reason.
 
 ## Drawn column
 
@@ -152,24 +158,27 @@ three runs at a time).
 
 ## Run time
 
-From the `.ci/run` of commit 3a98276 on a clean clone with an empty HOME, eight cores: 4595 s of
-wall time (76.6 minutes) and 544.5 CPU minutes (user and system time of the whole run, pytest,
-layout and both configurations). That is inside the two hours that CI allows and just over the
-plan's budget of 75 minutes and 500 CPU minutes. CPU minutes of one run below are ngspice's
-analysis time from each run's `rusage`, with eight runs sharing the machine.
+From the `.ci/run` of commit e50a5d6 on a clean clone with an empty HOME, eight cores: 5460 s of
+wall time (91.0 minutes) and 648.3 CPU minutes (user and system time of the whole run, pytest,
+layout and both configurations). That is inside the two hours that CI allows, but over the plan's
+budget of 90 minutes and 600 CPU minutes. No stressed run stopped, so `benches/stressed.sh` ran
+none again with the trapezoid. CPU minutes of one run below are ngspice's analysis time from each
+run's `rusage`, with eight runs sharing the machine.
 
 | Bench | Cycles | CPU minutes a run | Runs in sign-off |
 |---|---|---|---|
-| pattern_fresh | 129 | 19.5 to 21.4 | 5 |
-| pattern_100krad | 129 | 21.4 to 23.3 | 10 |
-| pattern_300krad | 129, then 2 runs of 4 | 19.0 to 24.9 for all three parts; at ff_hot the checkerboard's stopped gear run (to 1.6 us) is not counted | 5 |
-| access_100krad | 2 runs of 5 | 2.1 to 2.6 for both reads | 10 |
-| write_100krad | 5 | 1.0 to 1.3 | 10 |
+| pattern_fresh | 129 | 25.9 to 27.9 | 5 |
+| pattern_100krad | 129 | 25.1 to 27.2 | 10 |
+| pattern_300krad | 129, then 2 runs of 4 | 28.1 to 30.4 for all three parts | 5 |
+| access_100krad | 2 runs of 5 | 2.7 to 3.4 for both reads | 10 |
+| write_100krad | 5 | 1.5 to 1.8 | 10 |
 | butterfly_100krad | DC | not timed by `rusage`, about 1 s a sample | 500 |
-| sense_offset | 13 short transients | 0.03 to 0.07 | 250, and 250 more for the planted fault |
+| sense_offset | 13 short transients | 0.0 to 0.1 | 250, and 250 more for the planted fault |
 | standby, sleep_100krad | 20 ms asleep, then 5 cycles | not timed by `rusage` | 6 and 5 |
-| power | 65 | 12.1 | 1 |
+| power | 65 | 14.3 | 1 |
 | sram_column (analog configuration) | DRC, LVS, extraction, 3 short reads | under 1 for the whole run | 1 |
 
-The ngspice analysis time of the runs that `rusage` times comes to 493 CPU minutes, 436 of them
-in the twenty whole-macro pattern runs, against the plan's 15 and 18 CPU minutes a run.
+The ngspice analysis time of the runs that `rusage` times comes to 629 CPU minutes, 543 of them in
+the twenty whole-macro pattern runs, against the plan's 24 and 28 CPU minutes a run. The extracted
+column added about a fifth to a pattern run, as expected, and the sense breakpoints about 8 % of
+its timepoints (design notes, Simulator stops at the latch supply).

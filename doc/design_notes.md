@@ -1,8 +1,7 @@
 # Design notes
 
-These notes keep the decisions behind the macro and the tables that carry them. Every figure
-names the run that made it and says whether it comes from the schematic or the extracted layout.
-The trials that led here are in the history of this file.
+We keep here the decisions behind the macro and the tables that carry them. Every figure names
+its run and says schematic or extracted. The trials that led here are in the file's history.
 
 ## Cell sizing
 
@@ -25,13 +24,11 @@ The pull-up stays at 0.15/0.3: at 0.15/1.0 it cut a column pair's sleep current 
 Standby is held to 400 nA at ff, 1.2 V and 125 C, so the off-state current of single sg13_lv
 devices was swept before sizing (`make leakage`, gate at source, 1.2 V across, schematic).
 
-| L (um) | NMOS W 0.15 | NMOS W 0.6 | NMOS W 1.0 | PMOS W 0.15 | PMOS W 0.6 | PMOS W 1.0 |
-|---|---|---|---|---|---|---|
-| 0.13 | 2.11 | 3.77 | 6.67 | 2.62 | 9.12 | 13.88 |
-| 0.18 | 4.70 | 9.23 | 15.77 | 1.77 | 3.40 | 4.98 |
-| 0.35 | 14.72 | 24.67 | 39.40 | 0.72 | 1.42 | 2.07 |
-| 0.5 | 18.23 | 28.42 | 44.36 | 0.47 | 1.05 | 1.55 |
-| 1.0 | 17.81 | 25.37 | 38.52 | 0.23 | 0.62 | 0.93 |
+| L (um) | NMOS W 0.15 | NMOS W 0.6 | PMOS W 0.15 | PMOS W 0.6 |
+|---|---|---|---|---|
+| 0.13 | 2.11 | 3.77 | 2.62 | 9.12 |
+| 0.5 | 18.23 | 28.42 | 0.47 | 1.05 |
+| 1.0 | 17.81 | 25.37 | 0.23 | 0.62 |
 
 Off-current in nA. The sg13_lv NMOS leaks more as it gets longer, up to 0.5 um, because its
 short-channel threshold is the higher one. A longer access device therefore does not cut bitline
@@ -55,24 +52,20 @@ supply. The first column is the first cut awake, the second the sleep mode in th
 | Control | 1 | 135 | 82 |
 | Sum | | 3842 | 2010 |
 
-The standby bench of the `.ci/run` of commit 3a98276 gave 2097.5 nA (schematic). Asleep, a column
-pair settles at VSS_CELL = 174 mV. The sense amplifiers are the larger half: each holds its latch
-supply device (4.0/0.13 PMOS) and the PMOS of its output latch off with the whole supply across
-them.
+The standby bench gave 2097.5 nA on the schematic (`.ci/run` of commit 3a98276) and 2116.1 nA
+extracted (`.ci/run` of commit e50a5d6). The sense amplifiers hold their latch supply device and
+output latch PMOS off with the whole supply across them.
 
 ### Standby attempts
 
 The locked standby row is 400 nA and the design target was 300 nA. It is not met.
-
-1. Sleep mode with the first-cut periphery: 2125 nA (standby bench, schematic), every cell held.
-2. Longer idle-off PMOS in the periphery and the sense latch supply at 4.0/0.18: 1463 nA. The
-   latch supply raised the sense offset sigma at ff_hot from 10.65 to 11.38 mV and the longer
-   output-latch PMOS brought back simulator stops, so the sense amplifier kept its first-cut
-   sizes (1655 nA, then 2097.5 nA with the 1.0 um clamp).
+1. Sleep mode with the first-cut periphery: 2125 nA (standby bench, schematic).
+2. Longer idle-off PMOS in the periphery and the sense latch supply at 4.0/0.18: 1463 nA, but the
+   offset sigma at ff_hot rose from 10.65 to 11.38 mV, so the amplifier kept its sizes (2097.5 nA
+   with the 1.0 um clamp).
 3. The cell pull-up at 0.15/1.0 and PMOS clamps: the read margin fell to 25.7 mV (above).
 
-What remains needs the periphery's supply gated in sleep and a clamp referenced to a bias, which is
-the deep sleep of the next stage.
+What remains needs the periphery's supply gated in sleep and a referenced clamp (deep sleep).
 
 ## Sleep mode
 
@@ -84,9 +77,8 @@ through the row drivers, and Q holds the last word read.
 
 ### Retention limit of VSS_CELL
 
-`make retention` sweeps VSS_CELL on one 100 krad column at 1.08 V and -40 C, with row 0 at its
-three worst 3 sigma dose draws (schematic, DC). The limit is the highest VSS_CELL at which row 0
-still holds.
+`make retention` gives the highest VSS_CELL at which row 0 of one 100 krad column holds at
+1.08 V and -40 C, with its three worst 3 sigma dose draws (schematic, DC).
 
 | Process | Bitlines | Holding 0 (mV) | Holding 1 (mV) |
 |---|---|---|---|
@@ -95,9 +87,8 @@ still holds.
 | sf | precharged | 569 | 577 |
 | sf | floating | 728 | 719 |
 
-Floating bitlines raise the limit, since the access device's dose resistor then no longer feeds
-the low node. The whole stressed macro asleep lost four cells at ss_cold with VSS_CELL at 481 mV,
-below the single cell's 545 mV, because 256 cells carry draws beyond one cell's 3 sigma.
+Floating bitlines raise the limit, since the access device's dose resistor no longer feeds the
+low node. The whole stressed macro lost four cells at 481 mV, as 256 cells carry wider draws.
 
 ### Choosing the clamp
 
@@ -113,30 +104,23 @@ abstol 1 pA):
 | NMOS diode 1.0/0.13 (chosen) | 427.5 | 0 | 2097.5 | 173.8 |
 | NMOS diode 2.0/0.13 | 399.7 | 0 | 2172.4 | 143.6 |
 
-The clamp is 1.0/0.13, about 50 mV under the level where cells were lost. Holding the data after
-dose comes before standby, which is missed by five times either way.
-
-### Awake drop of VSS_CELL
-
-The access bench prints the highest VSS_CELL of bit 0 during its read. In the `.ci/run` of commit
-3a98276 (schematic, 100 krad) it rose 12.1 mV at ss_cold up to 20.97 mV at ff_hot and 125 C. The
-footer is not widened for it, since read access and read margin are met and a wider footer leaks
-more in sleep.
+The clamp is 1.0/0.13, about 50 mV under the level where cells were lost on the schematic. On
+the extracted macro it settles at 489.9 mV at ss_cold after 100 krad (`.ci/run` of commit
+e50a5d6), above that level, and every cell held, so the deep sleep's clamp must win the margin
+back. Awake, VSS_CELL rises at most 22.7 mV during a read (access bench, same run, ff_hot, 125 C),
+against the plan's 20 mV, and the footer is not widened, since it would leak more in sleep.
 
 ## Sense amplifier
 
-The first amplifier was a StrongARM with its SR latch on the StrongARM nodes. The latch loaded
-them by the stored bit, so the offset followed the previous read by about 42 mV, and with the
-data lines near VDD the pair left saturation before the latch fired. The amplifier is now two
-stages: a starved NMOS pair with PMOS reset, a separately enabled PMOS latch, and inverters in
-front of the SR latch. Kit mismatch gives 8.1 to 10.7 mV of offset sigma (50 samples a corner,
-schematic, ff_hot the worst). After dose, 35.7 mV per NMOS threshold is expected to give 51 to
-59 mV of offset sigma, estimated from the measured sensitivities.
+A StrongARM with its SR latch on its own nodes let the offset follow the previous read by about
+42 mV, and its pair left saturation with the data lines near VDD. The amplifier is two stages: a
+starved NMOS pair with PMOS reset, a separately enabled PMOS latch, and inverters in front of the
+SR latch. Kit mismatch gives 8.1 to 10.7 mV of offset sigma (50 samples a corner, schematic,
+`.ci/run` of commit e50a5d6). Dose is expected to give 51 to 59 mV, estimated, not simulated.
 
-SAE is held low in write cycles inside the control (a NAND of SAE_IN and the inverted WE_IN), so
-the amplifiers and the SAE line switch only in reads and Q keeps the last word read through a
-write. WE_IN settles at the start of the cycle, long before SAE_IN rises, so the gate cannot
-glitch. The access bench starts each output latch from the word opposite to the one it reads.
+SAE is held low in write cycles by a NAND of SAE_IN and the inverted WE_IN in the control, so Q
+keeps the last word read through a write. WE_IN settles long before SAE_IN rises, so the gate
+cannot glitch. The access bench starts each output latch from the word opposite to its read.
 
 ## Split at sense enable
 
@@ -150,117 +134,130 @@ since each cell carries its own dose draw.
 |---|---|---|---|
 | Schematic with the extracted wire loads | 6.6 ns | 300.8 | `.ci/run` of commit 3a98276, two samples |
 | Extracted column, first drawing, SAE held low in writes | 6.6 ns | 295.0 (access bench, 125 C) | `signoff sim` of commit 638441e with that change |
-| Extracted, lighter data lines | 7.0 ns | 269.7 to 313.2 | `signoff sim` of commit 84eb0f8 without the sense breakpoints, five samples of the seeds of sign-off, 101 and 202 (the sixth stopped) |
-| Extracted, lighter data lines, sense breakpoints | 7.5 ns | 426.4 to 581.3 | `signoff sim` of this change, two samples each of the seeds of sign-off, 101 and 202 |
+| Extracted, lighter data lines | 7.0 ns | 269.7 to 313.2 | `signoff sim` of commit 84eb0f8 before the sense breakpoints, five samples (the sixth stopped) |
+| Extracted, sense breakpoints | 7.5 ns | 426.4 to 581.3 | `signoff sim` of the circuit of commit e50a5d6, six samples |
+| The same | 7.5 ns | 499.0 | `.ci/run` of commit e50a5d6, ten runs over the corners |
 
-The lighter data lines of the new drawing took about 2 fF off each 35 fF side, which is worth
-about 6 % of split. The rest comes from the host's phases: SAE now rises at 7.5 ns, 3 ns after
-WLE, where the slowest wordline crosses half supply at 5.6 ns at ss_cold. Near SAE the weakest
-read gains about 250 mV a ns, so the half nanosecond buys about 120 mV. It costs the same half
-nanosecond of read access (3.48 ns worst, access bench at ss_cold and 125 C, `signoff sim` of this change, extracted), against 5 ns. A stronger cell was not taken, since
-the access device sets the cell ratio and with it the read margin.
+The lighter data lines took about 2 fF off each 35 fF side, about 6 % of split. The rest comes
+from the host's phases: SAE rises at 7.5 ns, where the slowest wordline crosses half supply at
+5.6 ns (ss_cold) and the weakest read gains about 250 mV a ns. It costs the same 0.9 ns of read
+access (3.48 ns worst, `.ci/run` of commit e50a5d6, extracted), against 5 ns. A stronger cell was
+not taken, since the access device sets the cell ratio and with it the read margin.
 
 ## Layout
 
-### Write driver and sense amplifier
-
-`layout/sram_io.tcl` draws `sram_write_driver` and `sram_sense_amp` with the kit's device
-generators. Each device takes its size from the leaf's schematic at build time, a device wider
-than 2 um is split into fingers, and rows are placed from the generated cells' own geometry. Both
-cells are drawn as two mirrored halves, so each net and its partner (DN and DP, ON and OP, SN and
-SP) see the same neighbours. The input pair is four fingers a device in two rows of six (dummy,
-A A, B B, dummy over dummy, B B, A A, dummy), which puts it on a common centroid with one end of
-each device beside a dummy. WE and SAE run across each cell on a Metal2 line at the height of the
-devices they gate, and DL and DLB take the outer track columns.
-
-| Cell | Width (um) | Height (um) | Devices |
-|---|---|---|---|
-| sram_write_driver | 6.65 | 13.45 | 10 |
-| sram_sense_amp | 6.65 | 40.61 | 34 and 4 dummies |
-
-### Drawn column
-
 `layout/sram_column.tcl` draws the cell, precharge and mux tiles and stacks them into
-`sram_column`, then hangs the write driver and sense amplifier below the mux for `sram_column_io`.
-The cell tile holds its NMOS in one row and the pull-ups above, with VSS_CELL along the lower edge
-and VDD with its n-tap along the upper edge, so tiles mirror about both rails. Each tile carries
-its own p-tap and n-tap, so the tile alone passes LVS and the butterfly sees tied bodies. WE and
-SAE cross `sram_column_io` from edge to edge with a label at each end, so eight column ios abut
-into one line. No DRC was run on abutting columns or column ios.
+`sram_column`, and `layout/sram_io.tcl` draws the write driver and sense amplifier that hang below
+the mux in `sram_column_io`. Every device takes its size from the leaf's schematic at build time.
+Cell tiles mirror about their VSS_CELL and VDD rails and carry their own taps, so the tile alone
+passes LVS and the butterfly sees tied bodies. The io blocks are two mirrored halves, so DN and
+DP, ON and OP, SN and SP see the same neighbours, and the input pair is four fingers a device on
+a common centroid between dummies. WE and SAE cross the io from edge to edge on Metal2 at the
+height of the devices they gate, so eight column ios abut into one line, and DL and DLB take the
+outer tracks. No DRC was run on abutting columns or column ios.
 
-| Tile | Width (um) | Height (um) | Devices |
+| Block | Width (um) | Height (um) | Devices |
 |---|---|---|---|
 | sram_cell | 6.46 | 2.91 | 6 |
-| sram_precharge | 6.46 | 2.03 | 3 |
-| sram_colmux | 6.46 | 3.25 | 4 |
 | sram_column | 6.46 | 51.84 | 103 |
+| sram_write_driver | 6.65 | 13.45 | 10 |
+| sram_sense_amp | 6.65 | 40.61 | 34 and 4 dummies |
 | sram_column_io | 8.35 | 108.70 | 147, and the sense amplifier's 4 dummies |
 
-### Extracted capacitance
+Wiring to every other net inside `sram_column_io` (capacitance-only extraction of
+`signoff run signoff/sram_column.toml`), for the first drawing (SAE from the top edge) and now:
 
-Wiring capacitance to every other net inside `sram_column_io`, capacitance-only extraction of
-`signoff run signoff/sram_column.toml`. The first column is the drawing of commit 638441e, with SAE
-brought in from the top edge and the data lines running the height of both blocks.
+| Net | BL, BLB | DL | DLB | SAE | WE | PCH_N | Q |
+|---|---|---|---|---|---|---|---|
+| Commit 638441e (fF) | 15.2, 15.1 | 11.51 | 11.97 | 16.61 | 1.15 | 7.17 | 5.02 |
+| Now (fF) | 15.2, 15.1 | 9.51 | 10.05 | 8.54 | 1.57 | 7.14 | 5.04 |
 
-| Net | Commit 638441e (fF) | Now (fF) |
-|---|---|---|
-| BL, BLB | 15.2, 15.1 | unchanged |
-| DL | 11.51 | 9.51 |
-| DLB | 11.97 | 10.05 |
-| SAE | 16.61 | 8.54 |
-| WE | 1.15 | 1.57 |
-| PCH_N | 7.17 | 7.14 |
-| Q | 5.02 | 5.04 |
-
-Inside the amplifier the pairs agree within 2 % (DN 12.62 and DP 12.39 fF, ON 10.35 and OP
-10.33 fF, SN 7.62 and SP 7.60 fF). DL and DLB couple 0.60 and 0.61 fF to TAIL and under 0.01 fF
+The amplifier's pairs agree within 2 %, and DL and DLB couple 0.6 fF to TAIL and under 0.01 fF
 to SAE.
 
-### Read split of the drawn column
-
-`benches/column_read.sp` reads row 0 against 15 rows of the opposite value on the drawn column
-alone, unstressed, with 20 fF on each data line. The split is taken 1.5 ns after the wordline
-crosses half supply. The row `column_read_split` holds it to at least 350 mV: 1187 mV at tt,
-939 mV at ss_cold and 1303 mV at ff_hot (extracted).
+The analog configuration's own row reads row 0 against 15 rows of the opposite value on the
+drawn column alone (`benches/column_read.sp`, unstressed, 20 fF on each data line) and holds the
+split 1.5 ns after the wordline to 350 mV or more: 938.9 mV at ss_cold (extracted).
 
 ### Extraction in the macro
 
-The models configuration lists `sram_cell`, `sram_column` and `sram_column_io` with their layouts,
-so every column of the array and the butterfly's cell run extracted. Inside a drawn block the nets
-are flat (`xio.xcol_q0`, `xio.xsa_sq`) and the devices are renumbered, so the stimulus's initial
-conditions and the probes name the flat nets, and the write bench chooses its adverse devices by
-their nets (`xarray.xbit0.xio@gate=xarray.wl0@net=xarray.xbit0.xio.xcol_q0`).
+The models configuration lists `sram_cell`, `sram_column` and `sram_column_io` with their layouts.
+Inside a drawn block the nets are flat (`xio.xcol_q0`, `xio.xsa_sq`) and the devices renumbered,
+so the initial conditions and probes name the flat nets, and the write bench picks its adverse
+devices by their nets (`xarray.xbit0.xio@gate=xarray.wl0@net=xarray.xbit0.xio.xcol_q0`). The
+`cells.spice` of the first run of every bench in the `.ci/run` of commit e50a5d6 was read: every
+column and column io and the butterfly's cell are the extractions, and the sense amplifier's
+offset bench runs its schematic leaf, as its row asks. The drawing's fingers and dummies bring
+the macro from 2208 to 2366 devices and 8138 equations.
 
-EXTRACTED_CHECK
+## Power
 
-POWER_SECTION
+The power row (alternating read and write over all 32 words at 50 MHz, tt) is 120 uW, and the
+design target was 105 uW. With the column and column io listed extracted, the first drawing
+drew 161.04 uW, against 127.25 uW on the schematic with the extracted wire loads. The drawn
+sense amplifier carries more than its wiring: its input pair is eight fingers with four dummies,
+whose junctions and gate edges sit on TAIL.
+
+`make energy` runs the power bench at tt and, beside it, a nine-cycle run of the same macro with
+every node saved (an idle cycle, four reads and four writes). Each net's capacitance is its
+wiring plus gate and junction capacitance from unit values measured on the kit's devices at tt
+(gate 9.49 and 9.11 fF/um2 for NMOS and PMOS), its rises are counted with 20 mV of hysteresis,
+and C x swing x VDD x rises x 50 MHz gives its share.
+
+| Net | Count | Wiring, gate, junction (fF) | Swing (V) | Rises a cycle, read and write | uW |
+|---|---|---|---|---|---|
+| `xbit*.blb` | 16 | 15.07, 0.00, 4.88 | 0.51 | 1.31, 1.34 | 13.05 |
+| `xbit*.bl` | 16 | 15.06, 0.00, 4.88 | 0.44 | 1.56, 1.42 | 12.54 |
+| `pch_i` | 1 | 82.67, 61.67, 4.75 | 1.20 | 1.00, 1.00 | 10.73 |
+| `xbit*.xio.xsa_tail` | 8 | 15.14, 0.00, 25.51 | 0.55 | 1.00, 1.00 | 10.63 |
+| `xbit*.dlb` | 8 | 12.08, 10.23, 3.11 | 0.37 | 2.19, 1.84 | 9.07 |
+| `xbit*.dl` | 8 | 11.55, 10.23, 3.11 | 0.27 | 2.56, 2.03 | 7.31 |
+| `xbit*.xio.xsa_dn` | 8 | 12.62, 8.21, 4.77 | 0.47 | 1.44, 0.44 | 5.44 |
+| `wl*` | 16 | 45.61, 10.29, 1.27 | 0.09 | 1.09, 1.09 | 5.23 |
+| `xbit*.xio.xsa_dp` | 8 | 12.39, 8.21, 4.77 | 0.37 | 1.56, 0.56 | 4.84 |
+| `xbit*.xio.xsa_saeb` | 8 | 9.08, 5.83, 0.85 | 1.20 | 1.00, 0.00 | 4.54 |
+
+The largest rows at tt on the final circuit (`make energy` on commit e50a5d6, extracted). Swing
+and rises are means over the nets of a group, so a wordline that rises fully once in 16 cycles
+shows a small swing. The table sums to 122.8 uW over 861 nets, or 110.3 uW with the coupling
+between two moving nets split half and half, against 108.44 uW from the power bench of the same
+run. The bitlines and PCH_N now lead, and the sense amplifier's nodes, which led the
+first drawing's table with about 88 uW, switch only in reads.
+
+Attempts, each a `signoff sim` of the power bench at tt on the extracted macro:
+
+1. SAE held low in write cycles, so the amplifiers and SAE switch only in reads: 161.04 to
+   116.55 uW (first drawing, SAE at 6.6 ns).
+2. SAE and WE across the column io, data lines on the outer tracks: 108.69 uW (SAE at 7.0 ns).
+3. SAE driver's last stage from 4.0/8.0 to 2.5/5.0 um for the lighter line, SAE at 7.5 ns:
+   108.44 uW, both in `make energy` and in the `.ci/run` of commit e50a5d6.
+
+The row is met. What is left to take is the bitlines, whose read side swings 1.2 to 1.3 V in
+every cycle because the wordline stays on for 7.5 ns, and PCH_N. A wordline that ends at SAE
+would cut the first, but it changes the host's phases, and it was not needed.
 
 ## Simulator stops at the latch supply
 
 Runs of the whole macro stopped with a timestep too small, most often the 100 krad pattern runs at
 ss_cold, under gear and under the trapezoid alike. ngspice names node a0 in every stop, which is
-only the first node it checks. The cause was found by replaying sign-off's own draw of commit
-638441e (extracted, trapezoid, stop at 27.36 ns) from its operating point with `set ngdebug`:
-
-- The step that fails is the one that spans the turn-on of the latch supply T2 in all eight
-  sense amplifiers, where T2 rises at 5 to 8 V/ns and SAEB falls at 2.4 to 4 V/ns. Its Newton
-  solve returns NaN at every node, and ngspice printed ten NaN warnings right after the last
-  accepted point.
-- The kit's compiled devices start each Newton solve from the last iterate, and a failed step is
-  only cut by eight. Once an iterate is NaN every shorter retry is NaN too, so the step falls to
-  1e-21 s. itl4 200, Sparse 1.3 in place of KLU and the kit's own devices in place of the
-  threshold-shift copy gave the same NaN.
-- The step is long there because nothing else moves. After the breakpoint of the supply step the
-  step doubled freely from 3.8 to 163 ps, and the next step of 160 to 200 ps spanned the T2 edge.
-  Every net of the extracted deck carries capacitance, so no floating node is involved.
+only the first node it checks. A replay of sign-off's own draw of commit 638441e (extracted,
+trapezoid, stop at 27.36 ns) from its operating point with `set ngdebug` showed the cause. The
+failing step spans the turn-on of the latch supply T2 in all eight sense amplifiers (T2 rising at
+5 to 8 V/ns, SAEB falling at 2.4 to 4 V/ns), and its Newton solve returns NaN at every node. The
+kit's compiled devices start each solve from the last iterate and a failed step is only cut by
+eight, so every shorter retry is NaN too and the step falls to 1e-21 s. The step had doubled
+freely from 3.8 to 163 ps after the supply step's breakpoint, so the next step of 160 to 200 ps
+spanned the edge. itl4 200, Sparse 1.3 in place of KLU and the kit's own devices in place of the
+threshold-shift copy gave the same NaN, and every net of the extracted deck carries capacitance.
 
 Narrowing or lengthening XMEN only moved the stops (0.26 um long ran all three stops tried
 through, with the same slews) or delayed Q by 0.12 to 0.22 ns, so the amplifier keeps its sizes.
 The mend is in the stimulus instead. In every cycle in which SAE fires, a source with no load
-but its resistor places eight breakpoints 100 ps apart from 0.3 ns after SAE rises, which covers
-the T2 edge from ff_hot to ss_cold. Each breakpoint restarts the step short, so no step across
-the edge is longer than about 40 ps. A pattern run at ss_cold takes about 8 % more timepoints and
-6 % more iterations for it (24185 to 24739 timepoints against 22279 to 22678, six samples each).
+but its resistor places eight breakpoints 100 ps apart from 0.3 ns after SAE rises. T2 turned on
+0.76 to 0.95 ns after SAE at ss_cold in the dumped runs, and sooner at the faster corners. Each
+breakpoint restarts the step at a tenth of the spacing, so a step across the edge stays near
+40 ps. A pattern run at ss_cold takes about 8 % more timepoints for it (24185 to 24739 in six
+samples against 22279 to 22678 in the five that ran through).
 
 | Run (extracted, ss_cold, 100 krad) | Without the breakpoints | With them |
 |---|---|---|
@@ -271,19 +268,16 @@ the edge is longer than about 40 ps. A pattern run at ss_cold takes about 8 % mo
 | Seed 202, sample 2020001 | stopped under gear at 967.7 ns and under the trapezoid at 1.426 us | 0 errors, split 534.9 mV |
 | Seed 202, sample 2020002 | 0 errors, split 313.2 mV | 0 errors, split 581.3 mV |
 
-Both columns are `signoff sim` runs, two samples of each seed, with eight runs sharing the
-machine. The runs without the breakpoints are of commit 84eb0f8 before they were added, with SAE
-at 7.0 ns, and those with them are of the final circuit, with SAE at 7.5 ns, so their splits
-differ by the phase and not by the breakpoints. On commit 638441e the
-breakpoints also ran through the three stops of the replays above (sign-off's draw under the
-trapezoid at 27.36 ns and under gear at 227.47 ns, seed 101 sample 1010001 under gear at
-127.55 ns). No stressed run tried here stopped with them.
+All are `signoff sim` runs with eight runs sharing the machine, without the breakpoints on
+commit 84eb0f8 before they were added (SAE at 7.0 ns) and with them on the circuit of commit
+e50a5d6 (SAE at 7.5 ns), so the splits differ by the phase. On commit 638441e the breakpoints
+also ran the three replayed stops through (27.36, 227.47 and 127.55 ns). No stressed run tried
+here stopped with them, nor any of the `.ci/run` of commit e50a5d6.
 
 ## Simulation settings and run time
 
 The configuration integrates with gear, reltol 1e-3, abstol 0.1 nA and KLU for every run, and each
-transient bench sets its own largest step in its control block. Every control block writes
-`rusage all` to `rusage.txt` in its run folder.
+transient bench sets its own largest step and writes `rusage all` to its run folder.
 
 | Bench | Largest step | Own options | Why |
 |---|---|---|---|
@@ -294,81 +288,62 @@ transient bench sets its own largest step in its control block. Every control bl
 | power | 200 ps | none | |
 | standby, sleep_100krad | 200 us | abstol 1 pA | the macro draws about 1 nA asleep at ss_cold |
 
-Each setting was checked once against the tight one (200 ps, 5 ps for the sense amplifier, the
-configuration's options alone). Looser tolerances (reltol 2e-3, trtol 20) stopped stressed and
-unstressed runs at ss_cold with a timestep too small, so they stay out.
+Each setting was checked once against the tight one (200 ps, 5 ps for the sense amplifier).
+Looser tolerances (reltol 2e-3, trtol 20) stopped runs at ss_cold, so they stay out.
 
-The stressed copy calls, for every device, a copy of the kit's own subcircuit with a parameter
-`dvt` added to the kit's delvto, made at run time from the model files that the run's header
-selects. Corners and the kit's mismatch draw stay as they are. A pytest case holds a shifted
-device against the plain device with its gate lifted by the same offset (NMOS within 1e-9, PMOS
-within 0.2 %). It replaced a voltage source on every gate, which cost 4416 equations and about
-10 % of a pattern run's iterations.
+The stressed copy calls, for every device, a copy of the kit's own subcircuit with `dvt` added
+to the kit's delvto, so corners and the kit's mismatch draw stay as they are. A pytest case holds
+it against a gate lifted by the same offset. It replaced a source on every gate, which cost 4416
+equations and about 10 % of a pattern run's iterations.
 
-Under the trapezoid Q rings from step to step after every edge (about 80 mV, decaying 12 % a
-step). Gear does not ring, and every bench now integrates with gear.
+## Crossings
 
-CROSSINGS_SECTION
+`make -j 4 crossings` ran each block's shortest bench once at the supply and temperature
+pairings that the corners leave out, on the circuit of commit e50a5d6 (extracted, stressed at
+100 krad where the bench is, 8 mismatch samples for the cell and the sense amplifier).
+
+| Crossing | Read margin | Offset sigma | Write flip | Read access | Standby, errors | Sleep at 100 krad |
+|---|---|---|---|---|---|---|
+| ss, 1.08 V, 125 C | 142.5 mV | 10.43 mV | 0.617 ns | 3.485 ns | 73.6 nA, 0 | 0 errors |
+| ff, 1.08 V, 125 C | 70.5 mV | 10.79 mV | 0.337 ns | 3.293 ns | 1956.6 nA, 0 | 0 errors |
+| ff, 1.32 V, -40 C | 177.9 mV | 10.19 mV | 0.215 ns | 3.172 ns | 45.0 nA, 0 | 0 errors |
+| sf, 1.08 V, 125 C | 131.4 mV | 10.39 mV | 0.503 ns | 3.395 ns | 551.3 nA, 0 | 0 errors |
+| fs, 1.08 V, -40 C | 140.6 mV | 10.08 mV | 0.410 ns | 3.340 ns | 6.6 nA, 0 | 0 errors |
+
+Every row but standby is met at every crossing, and every cell held through sleep and wake. The
+stressed write at ff, 1.32 V and -40 C, which stopped on an earlier revision, now has a figure.
+Standby misses 400 nA at ff and sf at 125 C, as it does at its own corner (pending, and the deep
+sleep's part). The read margin at ff, 1.08 V and 125 C is the closest row to its limit. Access and
+write at ss, 1.08 V, 125 C and ff, 1.32 V, -40 C repeat runs of the CI, whose rows already run
+both temperatures.
 
 ## Failures met
 
-- **Simulator stops under the trapezoid.** Trapezoidal integration stopped pattern runs with a
-  timestep too small about 1 ns after SAE, where the sense amplifiers resolve. Single changes
-  moved the stops without curing them. Gear ran past every such stop at the same cost once the
-  stressed copy shifted thresholds, so every bench integrates with gear. Gear in turn stopped the
-  300 krad checkerboard at ff_hot, which the trapezoid ran through, so `benches/stressed.sh` runs
-  a stressed run that gear stops once more whole with the trapezoid and fails on any second stop.
-- **Metastable start.** An operating point left 256 cells and the output latches metastable, the
-  standby bench read 384 uA and the stressed copy stopped as the cells resolved. Every
-  whole-macro sequence now starts from set cell and latch states (`.ic`).
-- **The whole macro asleep had no reliable DC point.** Gmin and source stepping lost the
-  nodesets or failed at some corners. The sleep benches enter sleep from a set idle state and stay
-  asleep 20 ms in long steps. With abstol 0.1 nA the stressed sleep run stopped at ss_cold and gear's
-  long steps flipped 184 cells of an unstressed run at fs, 1.2 V and 125 C, so the sleep benches
-  set abstol 1 pA.
-- **Dose sources held back by abstol.** The former gate-series dose sources carried tiny
-  currents that the default abstol of 1 pA held back (60 % more iterations), so the
-  configuration sets 0.1 nA.
-- **The first pattern run projected to 75 CPU minutes.** A 20 ps print step also capped the
-  internal step. Every bench now gives its largest step.
-- **A butterfly sweep failed on its second half.** The sweep limit was a control-language vector
-  named vdd, which the first sweep's node voltage replaced. It is now named supply.
-- **PWL times collided after 1 us.** Four significant digits made 2.0001 us equal to 2 us. The
-  stimulus prints times in ns to 1 ps.
-- **Two samples of the 100 krad pattern row printed the same.** Sign-off refuses a sampled row
-  whose runs print the same figures, so the pattern benches also print the smallest split.
-- **The crossings first ran every bench on every sample** and kept a row's own temperature sweep
-  where only vdd was given. Each bench now runs in its own call with its own count, and every
-  crossing gives both vdd and temp.
-- **A rerun note read as a figure.** The note of a gear stop carried "time = ...", which sign-off
-  reads as a figure, so the row failed. The note is a comment line without an equals sign.
-- **Every PMOS of the sense amplifier extracted as a thick-oxide device.** The geometry reader
-  took Magic's internal unit as 5 nm, but Magic saves a cell at the coarsest scale that holds it.
-  The reader takes the scale from each file.
-- **Minimum metal areas (M1.d, M2.d) failed on 36 shapes.** Via pads on short stripes were too
-  small. Stripe metal reaches 0.36 um below each via top and stubs are at least 0.76 um long.
-- **An unbalanced first sense amplifier.** One column of devices gave ON 11.8 and OP 14.5 fF. The
-  mirrored halves balanced every pair and brought the height from 61.6 to 39.4 um.
-- **Data lines coupled to SAE and TAIL.** A one-row input pair put DLB's stub beside XMT's gate
-  (0.56 fF to SAE) and only one device beside the dummies. A second VSS strap and the two-row
-  pattern cured both.
-- **A DRC error that no edit moved.** The script saved each tile as `.mag` beside the GDS and the
-  next run read it back under the new paint. The script writes GDS only and erases a cell first.
-- **The cell's area figure read 9.8e5 um2** from a `FIXED_BBOX` property, which was dropped.
-- **Half-taps under the minimum areas.** A one-contact p-tap broke the Activ and pSD minimum
-  areas. The p-tap is 0.46 um square.
-- **Crowded contacts and vias.** The wordline via stack came within 0.18 um of the access
-  device's contacts, the PCH_N via stack had no room under the bitline jogs, and a Metal3 pad of
-  the DLB jog broke M3.b. Each stack was moved and the pad kept to the track width.
-- **A wide tile.** Spacing PMOS by their own n-well boxes made the tile 8.45 um wide. PMOS are
-  spaced by diffusion and the tile is 6.46 um wide.
-- **LVS refused the column's schematic** while it carried estimated wire loads as capacitors.
-  The drawn blocks' netlists now hold no wire loads.
-- **The planted layout fault went uncaught in a merged copy.** make took the folder `layout/` for
-  the target. The fault's build is `make -B layout`.
-- **The SAE line failed M2.b** at 0.18 um from the io's VDD via pad. Line rows are spaced as
-  0.6 um lines.
-- **Power rose above its limit with the extracted wiring** (127.25 uW at tt, schematic with the
-  extracted wire loads, against 98.9 uW with the first cut's estimates). Power attempts, above.
-- **The split at SAE fell under its budget** (300.8 mV at ss_cold after 100 krad in the `.ci/run`
-  of commit 3a98276). Split at sense enable, above.
+- **Simulator stops.** The trapezoid stopped pattern runs about 1 ns after SAE, so every bench
+  integrates with gear, and `benches/stressed.sh` runs a stressed run that gear stops once more
+  with the trapezoid. The cause was found later (Simulator stops at the latch supply).
+- **Metastable start.** An operating point left the cells and output latches metastable (the
+  standby bench read 384 uA), so every whole-macro sequence starts from set states (`.ic`).
+- **No reliable DC point asleep.** The sleep benches enter sleep from a set idle state and stay
+  asleep 20 ms in long steps, with abstol 1 pA, since 0.1 nA let gear flip 184 cells at fs.
+- **Run time.** A 20 ps print step capped the internal step, and gate-series dose sources cost
+  60 % more iterations. Every bench gives its largest step, and the stressed copy shifts
+  thresholds.
+- **Bench slips.** A sweep limit named vdd was replaced by the node voltage of the same name,
+  PWL times with four digits collided after 1 us, two samples of a sampled row printed the same
+  figures, a crossing that gave only vdd kept the row's temperature sweep, and a rerun note that
+  carried "time = ..." was read as a figure. Each was mended where it arose.
+- **Layout rules.** Magic's cell scale misread as 5 nm placed PMOS off and grew thick oxide,
+  via pads on short stripes broke the minimum metal areas, one-contact half-taps broke the Activ
+  and pSD areas, via stacks crowded contacts, and the SAE line came 0.18 um from a VDD via pad
+  (M2.b). Each was mended in the drawing scripts, which now read the scale from each file, size
+  pads and taps to the rules and space line rows as 0.6 um lines.
+- **Layout balance.** A one-column sense amplifier gave ON 11.8 and OP 14.5 fF and a one-row
+  pair coupled DLB 0.56 fF to SAE, which the mirrored halves and the two-row pair cured.
+- **Build slips.** Tiles saved as `.mag` beside the GDS were read back under new paint, a
+  `FIXED_BBOX` property made the cell's area figure 9.8e5 um2, the column's schematic carried
+  wire loads that LVS refused, and make took the folder `layout/` for the target, so the planted
+  fault was not built. The scripts write GDS only, the drawn blocks' netlists hold no wire loads,
+  and the fault's build is `make -B layout`.
+- **Power rose above its limit with the extracted wiring** and **the split at SAE fell under
+  its budget.** Both are above, in Power and Split at sense enable.
