@@ -44,9 +44,12 @@ change from cycle to cycle.
 | PCH_N low | 14 ns of the last cycle | 4.0 ns |
 | WLE high | 4.5 ns | 12 ns |
 | SAE high | 7.5 ns | 14 ns |
-| Q valid | SAE + 0.8 ns | next read's SAE |
+| Q valid | SAE + 1.6 ns at the slowest corner | next read's SAE |
 
 The macro holds SAE low inside in a write cycle, so Q keeps the last word read through writes.
+At ss_cold after 100 krad the wordline crosses half supply 1.1 ns after WLE rises and Q 3.48 ns
+after that, 1.6 ns after SAE (access bench, extracted).
+
 In idle the host holds PCH_N low with WLE, SAE and WE low. SLP changes only in idle, and the
 first access may start one cycle (20 ns) after SLP falls. In sleep the macro holds precharge off,
 so the bitlines float, the footer of each column pair turns off and VSS_CELL settles at the
