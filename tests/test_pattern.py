@@ -206,3 +206,18 @@ def test_sense_breakpoints_fall_in_cycles_that_sense():
     starts = {round(time // stimulus.CYCLE) for time in times}
     assert starts == {0, 2}
     assert min(times) == pytest.approx(stimulus.SENSE_PACE_START)
+
+
+def test_access_window_closes_at_the_next_sae():
+    import re
+    import tomllib
+
+    operations = stimulus.access_sequence(0x00)
+    read_cycle = next(cycle for cycle, operation in enumerate(operations) if operation.kind == "read")
+    close = ((read_cycle + 1) * stimulus.CYCLE + stimulus.SAE_RISE) / NS
+    configuration = tomllib.loads((ROOT / "signoff" / "preserve_sram.toml").read_text())
+    command = next(bench["command"] for bench in configuration["bench"] if bench["name"] == "access_100krad")
+    ends = re.findall(r"access\.txt:[0-9.]+n:([0-9.]+)n:", command)
+    assert len(ends) == 2 and all(float(end) == pytest.approx(close) for end in ends)
+    control = (ROOT / "benches" / "access_control.spice").read_text()
+    assert float(re.search(r"vss_cell_peak .* to=([0-9.]+)n", control).group(1)) == pytest.approx(close)
