@@ -47,8 +47,9 @@ change from cycle to cycle.
 | Q valid | SAE + 1.6 ns at the slowest corner | next read's SAE |
 
 The macro holds SAE low inside in a write cycle, so Q keeps the last word read through writes.
-At ss_cold after 100 krad the wordline crosses half supply 1.1 ns after WLE rises and Q 3.48 ns
-after that, 1.6 ns after SAE (access bench, extracted).
+At ss_cold after 100 krad the wordline crosses half supply 1.1 ns after WLE rises (access bench,
+`signoff sim` of commit 638441e) and Q 3.48 ns after that (the `.ci/run` below), 1.6 ns after
+SAE, both extracted.
 
 In idle the host holds PCH_N low with WLE, SAE and WE low. SLP changes only in idle, and the
 first access may start one cycle (20 ns) after SLP falls. In sleep the macro holds precharge off,
