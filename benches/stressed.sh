@@ -42,23 +42,41 @@ python3 -m sram.dose --level "$level" --top "$top" "${dose_options[@]}" \
 
 # SIMULATION
 # ngspice can finish with status 0 after an error, so its log is read as well.
-# The configuration integrates with gear. Gear and the trapezoid each stop some stressed runs of
-# the sleep-mode macro with a timestep too small, in the runs tried never both the same run
-# (design notes, Failures met). A run that gear stops there is run again whole with the
-# trapezoid, and only that second run's log and records count. Any other error, or a second
-# stop, fails the run.
+# A run stopped with a timestep too small is run again whole, and only the last run's log and
+# records count. A bench that loosens its own tolerance (the pattern benches) first runs again at
+# the configuration's, with `tight` defined. A stop under gear is then run again with the
+# trapezoid, since gear and the trapezoid each stop some stressed runs of the sleep-mode macro,
+# in the runs tried never both the same run (design notes, Failures met). Any other error, or a
+# stop of the last run, fails the run.
+loose=no
+for part in "$@"; do
+    grep -qF '$?tight' "$root/$part" && loose=yes
+done
 cd "$run"
+stopped() { grep -qE "[Tt]imestep too small" run.log; }
+# A comment line, since sign-off reads every "name = number" that the command prints.
+report() {
+    local stop
+    stop=$(grep -m1 -oE 'time = [0-9.e+-]+' "$1" | sed 's/time = //')
+    echo "* stressed.sh: stopped at ${stop:-an unknown time} s with a timestep too small; running again $2" >&2
+}
+defines=()
 status=0
 ngspice -b run.sp > run.log 2>&1 || status=$?
-if grep -qE "[Tt]imestep too small" run.log; then
+if stopped && [ "$loose" = yes ]; then
+    mv run.log run_loose.log
+    report run_loose.log "at the configuration's tolerance"
+    defines=(-D tight)
+    status=0
+    ngspice "${defines[@]}" -b run.sp > run.log 2>&1 || status=$?
+fi
+if stopped; then
     mv run.log run_gear.log
-    # A comment line, since sign-off reads every "name = number" that the command prints.
-    stop=$(grep -m1 -oE 'time = [0-9.e+-]+' run_gear.log | sed 's/time = //')
-    echo "* stressed.sh: gear stopped at ${stop:-an unknown time} s with a timestep too small; running again with the trapezoid" >&2
+    report run_gear.log "with the trapezoid"
     sed '/^\.include .*header/a .option method=trap' run.sp > run_trap.sp
     grep -q '^\.option method=trap$' run_trap.sp || { echo "stressed.sh: no header line in run.sp" >&2; exit 1; }
     status=0
-    ngspice -b run_trap.sp > run.log 2>&1 || status=$?
+    ngspice "${defines[@]}" -b run_trap.sp > run.log 2>&1 || status=$?
 fi
 if [ "$status" -ne 0 ] || grep -E "^(Error|ERROR)|[Tt]imestep too small|simulation\(s\) aborted|no such vector" run.log >&2; then
     tail -n 20 run.log >&2

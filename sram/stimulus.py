@@ -20,12 +20,16 @@ SAE_FALL = 14.0e-9
 PCH_N_FALL = 14.0e-9
 
 # Breakpoints while the sense amplifiers fire in a read, from before the latch supply turns on
-# at the fastest corner to after it has at the slowest. The kit's devices can return NaN from a
-# Newton solve that spans that edge in one long step, and every shorter retry then starts from
-# the NaN, so the run stops with a timestep too small. A breakpoint restarts the step short.
+# at the fastest corner to after it has at the slowest, and while the written cells flip. The
+# kit's devices can return NaN from a Newton solve that spans such an edge in one long step, and
+# every shorter retry then starts from the NaN, so the run stops with a timestep too small. A
+# breakpoint restarts the step short.
 SENSE_PACE_START = SAE_RISE + 0.3e-9
-SENSE_PACE_STEP = 0.1e-9
-SENSE_PACE_POINTS = 8
+SENSE_PACE_STEP = 0.15e-9
+SENSE_PACE_POINTS = 4
+FLIP_PACE_START = WLE_RISE + 0.5e-9
+FLIP_PACE_STEP = 0.25e-9
+FLIP_PACE_POINTS = 6
 
 # Q is sampled at the host's next clock edge, which is the start of the following cycle.
 SAMPLE_OFFSET = CYCLE - 0.05e-9
@@ -197,14 +201,18 @@ def _phase(name, rise, fall, operations):
     return f"V{name}_DRV {name}_DRV 0 {source}\nR{name}_DRV {name}_DRV {name} {SOURCE_OHMS}\n"
 
 
-def _sense_pace(operations):
+def _paces(operations):
     """A source with no load but its resistor, whose corners are the sense breakpoints of every
-    cycle in which SAE fires inside the macro."""
+    cycle in which SAE fires inside the macro and the flip breakpoints of every write."""
     points, times = [(0.0, 0)], starts(operations)
     for operation, start in zip(operations, times):
         if operation.kind in ("read", "idle"):
-            points += [(start + SENSE_PACE_START + point * SENSE_PACE_STEP, point % 2)
-                       for point in range(SENSE_PACE_POINTS)]
+            first, step, count = SENSE_PACE_START, SENSE_PACE_STEP, SENSE_PACE_POINTS
+        elif operation.kind == "write":
+            first, step, count = FLIP_PACE_START, FLIP_PACE_STEP, FLIP_PACE_POINTS
+        else:
+            continue
+        points += [(start + first + point * step, point % 2) for point in range(count)]
     wave = " ".join(f"{time * 1e9:.3f}n {level}m" for time, level in points)
     return f"VPACE PACE 0 PWL({wave})\nRPACE PACE 0 1k\n"
 
@@ -221,7 +229,7 @@ def netlist(operations):
     text += _phase("PCH_N", PCH_N_RISE, PCH_N_FALL, operations)
     text += _phase("WLE", WLE_RISE, WLE_FALL, operations)
     text += _phase("SAE", SAE_RISE, SAE_FALL, operations)
-    text += _sense_pace(operations)
+    text += _paces(operations)
     text += f".csparam tstop={times[-1]:.9g}\n"
     asleep = [end for operation, end in zip(operations, times[1:]) if operation.kind == "sleep"]
     if asleep:

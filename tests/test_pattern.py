@@ -198,14 +198,25 @@ def test_supply_step_starts_with_sae():
     assert float(delay.rstrip("n")) * NS == pytest.approx(stimulus.SAE_RISE)
 
 
-def test_sense_breakpoints_fall_in_cycles_that_sense():
-    operations = [stimulus.idle(), stimulus.write(0, 0x5A), stimulus.read(0)]
+def pace_times(operations):
     line = next(line for line in stimulus.netlist(operations).splitlines() if line.startswith("VPACE"))
-    times = [float(word[:-1]) * NS for word in line[line.index("(") + 1:-1].split()[::2]][1:]
+    return [float(word[:-1]) * NS for word in line[line.index("(") + 1:-1].split()[::2]][1:]
+
+
+def test_sense_breakpoints_fall_in_cycles_that_sense():
+    times = pace_times([stimulus.idle(), stimulus.sleep(), stimulus.wake(), stimulus.read(0)])
     assert len(times) == 2 * stimulus.SENSE_PACE_POINTS
-    starts = {round(time // stimulus.CYCLE) for time in times}
-    assert starts == {0, 2}
-    assert min(times) == pytest.approx(stimulus.SENSE_PACE_START)
+    assert times[0] == pytest.approx(stimulus.SENSE_PACE_START)
+    read_start = 2 * stimulus.CYCLE + stimulus.SLEEP_TIME
+    assert times[stimulus.SENSE_PACE_POINTS] == pytest.approx(read_start + stimulus.SENSE_PACE_START)
+
+
+def test_flip_breakpoints_span_the_written_cells_flip():
+    times = pace_times([stimulus.write(0, 0x5A)])
+    assert len(times) == stimulus.FLIP_PACE_POINTS
+    assert times[0] == pytest.approx(stimulus.FLIP_PACE_START)
+    # past the flip at ss_cold after 100 krad, 1.7 ns after WLE rises
+    assert times[-1] > stimulus.WLE_RISE + 1.7e-9
 
 
 def test_access_window_closes_at_the_next_sae():

@@ -274,6 +274,13 @@ e50a5d6 (SAE at 7.5 ns), so the splits differ by the phase. On commit 638441e th
 also ran the three replayed stops through (27.36, 227.47 and 127.55 ns). No stressed run tried
 here stopped with them, nor any of the `.ci/run` of commit e50a5d6.
 
+The same stop came back at the cell flips when the pattern benches took reltol 2e-3 (next
+section). Both stressed runs at ss_cold stopped under gear 5.8 to 6.2 ns into the first writes of
+the inverse (1.306 to 1.346 us), where the wordline is up and the eight written cells turn over.
+The stimulus now also places six breakpoints 250 ps apart from 5.0 ns in every write cycle, from
+before the flip at the fast corners to after it at ss_cold (wordline 1.1 ns after WLE, flip
+0.63 ns later), and the sense breakpoints went to four, 150 ps apart.
+
 ## Simulation settings and run time
 
 The configuration integrates with gear, reltol 1e-3, abstol 0.1 nA and KLU for every run, and each
@@ -281,7 +288,7 @@ transient bench sets its own largest step and writes `rusage all` to its run fol
 
 | Bench | Largest step | Own options | Why |
 |---|---|---|---|
-| pattern_fresh, pattern_100krad, pattern_300krad | 1 ns | none | 17 to 23 % fewer iterations than 200 ps, same reads and splits within 1 % |
+| pattern_fresh, pattern_100krad, pattern_300krad | 1 ns | reltol 2e-3 | 17 to 23 % fewer iterations than 200 ps, same reads and splits within 1 %; reltol 2e-3 about 15 % fewer again (below) |
 | access_100krad | 200 ps | none | xmu 0.4 stopped a run |
 | write_100krad | 200 ps | none | 1 ns moved the flip by 2 % |
 | sense_offset | 25 ps | none | offsets within 0.1 mV of 5 ps, three times faster |
@@ -289,7 +296,40 @@ transient bench sets its own largest step and writes `rusage all` to its run fol
 | standby, sleep_100krad | 200 us | abstol 1 pA | the macro draws about 1 nA asleep at ss_cold |
 
 Each setting was checked once against the tight one (200 ps, 5 ps for the sense amplifier).
-Looser tolerances (reltol 2e-3, trtol 20) stopped runs at ss_cold, so they stay out.
+
+The CI's budget of 600 CPU minutes called for cheaper pattern runs, since their 20 runs took 543
+of the 629 CPU minutes of ngspice analysis. We tried looser settings on the 100 krad pattern run
+at ss_cold, sign-off's draw, two samples, with eight runs sharing the machine:
+
+| Setting | Breakpoints | Result |
+|---|---|---|
+| reltol 1e-3 (the `.ci/run` of commit e50a5d6) | 8 sense | 0 errors, split 499.0 and 564.8 mV, 87218 and 88089 iterations, 24325 and 24533 timepoints |
+| reltol 2e-3 | 8 sense | both stopped under gear at the inverse writes, and again under the trapezoid |
+| reltol 2e-3 | 4 sense | both stopped under gear at the inverse writes, the trapezoid at 0.675 and 0.816 us |
+| reltol 2e-3, trtol 10 | 8 sense | both stopped under gear at the inverse writes |
+| reltol 1.5e-3 | 4 sense | one stopped at 1.486 us, the other ran with 76716 iterations |
+| trtol 10 | 4 sense | both stopped, at 1.486 and 1.806 us |
+| vntol 10 uV | 4 sense | 0 errors, 83364 and 84080 iterations |
+| reltol 2e-3 | 4 sense, 5 flip 200 ps apart from 5.4 ns | 0 errors, split 485.5 and 542.2 mV, 74193 and 73491 iterations, 20854 and 20772 timepoints |
+
+The unstressed run at ss_cold took 70745 iterations at reltol 2e-3 against 84165 at 1e-3, with
+0 errors and a split of 653.5 mV against 677.8 mV. So the pattern benches run at reltol 2e-3 with
+the flip breakpoints, for about 15 % fewer iterations and a split 3 to 5 % smaller than at 1e-3.
+The final stimulus (flip breakpoints from 5.0 ns, 250 ps apart) then ran through at the other
+corners tried, each a `signoff sim` of one bench at one corner with eight runs sharing the machine,
+all with 0 errors:
+
+| Bench and corner | Iterations | Split at reltol 2e-3 | Split at 1e-3, `.ci/run` of e50a5d6 |
+|---|---|---|---|
+| pattern_100krad, ff_hot, 2 samples | 70535, 70407 | 1264.8 to 1265.3 mV | |
+| pattern_100krad, sf_cold, 2 samples | 73873, 73448 | 837.9 to 847.3 mV | |
+| pattern_300krad, ss_cold (checkerboard) | 75133 | 305.6 mV | 321.8 mV |
+| pattern_300krad, ff_hot (checkerboard) | 70371 | 1128.3 mV | |
+| pattern_fresh, tt | 72266 | 1138.1 mV | 1138.0 mV |
+| pattern_fresh, ff_hot | 69024 | 1269.7 mV | |
+
+A stressed run that still stops is run again at the configuration's 1e-3 by
+`benches/stressed.sh` before it falls back to the trapezoid.
 
 The stressed copy calls, for every device, a copy of the kit's own subcircuit with `dvt` added
 to the kit's delvto, so corners and the kit's mismatch draw stay as they are. A pytest case holds
