@@ -232,6 +232,9 @@ Attempts, each a `signoff sim` of the power bench at tt on the extracted macro:
 3. SAE driver's last stage from 4.0/8.0 to 2.5/5.0 um for the lighter line, SAE at 7.5 ns:
    108.44 uW, both in `make energy` and in the `.ci/run` of commit e50a5d6.
 
+The same circuit reads 109.07 uW in the `.ci/run` of commit d98fd64, whose stimulus places the
+flip breakpoints in the bench's 32 writes (Simulation settings and run time).
+
 The row is met. What is left to take is the bitlines, whose read side swings 1.2 to 1.3 V in
 every cycle because the wordline stays on for 7.5 ns, and PCH_N. A wordline that ends at SAE
 would cut the first, but it changes the host's phases, and it was not needed.
@@ -329,7 +332,10 @@ all with 0 errors:
 | pattern_fresh, ff_hot | 69024 | 1269.7 mV | |
 
 A stressed run that still stops is run again at the configuration's 1e-3 by
-`benches/stressed.sh` before it falls back to the trapezoid.
+`benches/stressed.sh` before it falls back to the trapezoid. In the `.ci/run` of commit d98fd64 no
+run stopped, the twenty checkerboard runs took 18.5 to 21.0 CPU minutes each against 25.1 to 27.9
+at 1e-3, and the whole CI came to 503.0 CPU minutes and 73.0 minutes of wall time against 648.3
+and 91.0.
 
 The stressed copy calls, for every device, a copy of the kit's own subcircuit with `dvt` added
 to the kit's delvto, so corners and the kit's mismatch draw stay as they are. A pytest case holds
