@@ -169,7 +169,8 @@ From the `.ci/run` of commit d98fd64 on a clean clone with an empty HOME, eight 
 wall time (73.0 minutes) and 503.0 CPU minutes (user and system time of the whole run, pytest,
 layout and both configurations), inside the plan's budget of 90 minutes and 600 CPU minutes. No
 stressed run stopped, so `benches/stressed.sh` ran none again, neither at the configuration's
-tolerance nor with the trapezoid. CPU minutes of one run below are ngspice's analysis time from
+tolerance nor with the trapezoid. One draw of another seed does stop at the looser tolerance and
+reads at the configuration's (design notes, Simulation settings and run time). CPU minutes of one run below are ngspice's analysis time from
 each run's `rusage`, with eight runs sharing the machine.
 
 | Bench | Cycles | CPU minutes a run | Runs in sign-off |
