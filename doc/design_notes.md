@@ -341,9 +341,11 @@ The draws of other seeds tried before (ss_cold, 100 krad, `signoff sim` of commi
 runs sharing the machine) read with 0 errors. Seed 101 gave splits of 511.3 and 408.4 mV (539.9
 and 426.4 mV at 1e-3), and seed 202 sample 2020001 gave 512.9 mV (534.9 mV). Sample 2020002
 stopped at reltol 2e-3 at 795.3 ns, 15.3 ns into a read cycle, while the bitlines are restored
-after PCH_N falls, where the trapezoid stopped in the runs tried at 2e-3 above. `benches/stressed.sh`
-ran it again at 1e-3, which read with 0 errors and a split of 581.3 mV, as at 1e-3 before. So a third place can still stop a run at the looser tolerance.
-The rerun keeps the row's figure, at the cost of about a run and a half for that draw.
+after PCH_N falls, where the trapezoid stopped in the runs tried at 2e-3 above.
+`benches/stressed.sh` ran it again at 1e-3, which read with 0 errors and a split of 581.3 mV, as at
+1e-3 before. So a third place can still stop a run at the looser tolerance. The rerun keeps the
+row's figure, at the cost of about a run and a half for that draw. The unstressed pattern bench is
+a plain deck with no such rerun, and none of its runs has stopped.
 
 The stressed copy calls, for every device, a copy of the kit's own subcircuit with `dvt` added
 to the kit's delvto, so corners and the kit's mismatch draw stay as they are. A pytest case holds
