@@ -1,16 +1,24 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SEQUENCES := checkerboard access_low access_high solid_low solid_high write power standby smoke
+SEQUENCES := checkerboard access_low access_high solid_low solid_high write power standby smoke march march_full
 STIMULI := $(SEQUENCES:%=build/stim/%.spice)
 
-.PHONY: all stimulus layout pytest signoff test checkerboard leakage retention energy crossings $(CROSSING_RUNS) pending clean
+.PHONY: all stimulus logic layout pytest signoff test checkerboard march-full leakage retention energy crossings $(CROSSING_RUNS) pending clean
 
-all: stimulus
+all: stimulus logic
 
 stimulus: $(STIMULI)
 
 build/stim/%.spice: sram/stimulus.py
 	$(PYTHON) -m sram.stimulus $* --out build/stim/$*
+
+# CONTROLLER
+# d_cosim loads the controller compiled for Icarus
+logic: build/logic/march_controller.vvp
+
+build/logic/march_controller.vvp: logic/march_controller.sv
+	mkdir -p build/logic
+	iverilog -g2012 -o $@ $<
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -20,8 +28,20 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sram_column.tcl </dev/null
 
 # MAIN JOB
-checkerboard: stimulus
-	signoff sim signoff/preserve_sram.toml pattern_fresh access_100krad --corner tt --samples 0
+# A short write and read of both columns answers in a few minutes. The checkerboard then runs in
+# the background with a line each minute, since ngspice prints nothing until a run ends.
+MAIN_RUN := build/checkerboard
+
+checkerboard: stimulus layout
+	signoff sim signoff/preserve_sram.toml pattern_fresh -D fresh=smoke -D fresh_reads=4 \
+	    --corner tt --samples 0 -j 1 --out $(MAIN_RUN)/smoke
+	@echo "checkerboard and inverse at tt: 129 cycles, about 15 CPU minutes"
+	@signoff sim signoff/preserve_sram.toml pattern_fresh access_100krad --corner tt --samples 0 \
+	    --out $(MAIN_RUN)/checkerboard > $(MAIN_RUN)/checkerboard.txt 2>&1 & run=$$!; \
+	seconds=0; while kill -0 $$run 2> /dev/null; do \
+	    sleep 10; seconds=$$((seconds + 10)); \
+	    [ $$((seconds % 60)) -eq 0 ] && echo "  still running after $$((seconds / 60)) min"; \
+	done; cat $(MAIN_RUN)/checkerboard.txt; wait $$run
 
 # TESTS
 pytest:
@@ -31,10 +51,14 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 
-signoff: stimulus layout pending
+signoff: stimulus logic layout pending
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 test: pytest signoff
+
+# The whole March C- on the macro at tt, 321 cycles through d_cosim (about 40 CPU minutes)
+march-full: stimulus logic layout
+	signoff sim signoff/preserve_sram.toml march_cosim -D march=march_full --corner tt -j 1 --out build/march_full
 
 # DESIGN SWEEPS OUTSIDE SIGN-OFF
 leakage:

@@ -121,6 +121,26 @@ def standby():
     return [sleep(), wake(), read(0), read(1), read(2), read(3)]
 
 
+def march_opening():
+    """The first two elements of March C-, up(w0) and up(r0, w1), after the controller's reset
+    cycle. The controller drives A, D and WE, so these operations only pace the phases and list
+    the expected reads."""
+    operations = [idle()] + [write(address, 0x00) for address in range(WORDS)]
+    for address in range(WORDS):
+        operations += [read(address), write(address, 0xFF)]
+    return operations
+
+
+def march_c_minus():
+    """The whole March C- as the controller runs it after its reset cycle."""
+    upward, downward = list(range(WORDS)), list(range(WORDS))[::-1]
+    operations = [idle()] + [write(address, 0x00) for address in upward]
+    for order, expected in ((upward, 0x00), (upward, 0xFF), (downward, 0x00), (downward, 0xFF)):
+        for address in order:
+            operations += [read(address), write(address, expected ^ 0xFF)]
+    return operations + [read(address) for address in upward]
+
+
 def smoke():
     """A short check of writes and reads in both columns of a pair."""
     return [idle(), write(0, 0x5A), write(1, 0xC3), write(2, 0x0F), read(0), read(1), read(2), read(0)]
@@ -146,7 +166,13 @@ SEQUENCES = {
     "power": (alternating, checkerboard_state),
     "standby": (standby, checkerboard_state),
     "smoke": (smoke, checkerboard_state),
+    "march": (march_opening, checkerboard_state),
+    "march_full": (march_c_minus, checkerboard_state),
 }
+
+# Sequences whose address, data and write enable come from the March C- controller in the bench.
+CONTROLLER_DRIVEN = {"march", "march_full"}
+CONTROLLER_PINS = {f"A{bit}" for bit in range(5)} | {f"D{bit}" for bit in range(BITS)} | {"WE"}
 
 # Word that the output latches hold at the start. SAE is held low in write cycles, so Q keeps it
 # until the first read, and the access reads must start from the opposite word.
@@ -217,10 +243,12 @@ def _paces(operations):
     return f"VPACE PACE 0 PWL({wave})\nRPACE PACE 0 1k\n"
 
 
-def netlist(operations):
+def netlist(operations, driven=()):
     cycles, times = len(operations), starts(operations)
     lines = [f"* {cycles} cycles of {CYCLE * 1e9:.0f} ns"]
     for pin, values in _levels(operations).items():
+        if pin in driven:
+            continue
         lines.append(f"V{pin}_DRV {pin}_DRV 0 PWL({_pwl(values, times)})")
         lines.append(f"R{pin}_DRV {pin}_DRV {pin} {SOURCE_OHMS}")
 
@@ -314,7 +342,8 @@ def main(argv=None):
     # Every run starts from set states, because an operating point with 256 metastable cells
     # leaves the stressed copy stuck at a timestep too small as they resolve.
     asleep = any(operation.kind == "sleep" for operation in operations)
-    text = netlist(operations) + idle_states(state, output=OUTPUT_START.get(arguments.sequence, 0xFF))
+    driven = CONTROLLER_PINS if arguments.sequence in CONTROLLER_DRIVEN else ()
+    text = netlist(operations, driven) + idle_states(state, output=OUTPUT_START.get(arguments.sequence, 0xFF))
     if asleep:
         text += storage_list()
     stem.with_suffix(".spice").write_text(header + text)

@@ -232,3 +232,29 @@ def test_access_window_closes_at_the_next_sae():
     assert len(ends) == 2 and all(float(end) == pytest.approx(close) for end in ends)
     control = (ROOT / "benches" / "access_control.spice").read_text()
     assert float(re.search(r"vss_cell_peak .* to=([0-9.]+)n", control).group(1)) == pytest.approx(close)
+
+
+# MARCH ON THE MACRO
+def test_march_opening_reads_every_word_after_writing_zeros():
+    operations = stimulus.march_opening()
+    assert len(operations) == 97
+    assert [op.kind for op in operations[1:33]] == ["write"] * 32
+    reads = [line.split() for line in stimulus.expected_reads(operations).splitlines()]
+    assert [int(cycle) for cycle, _, _ in reads] == list(range(33, 97, 2))
+    assert {word for _, _, word in reads} == {"0"}
+
+
+def test_full_march_reads_the_written_value_in_each_element():
+    operations = stimulus.march_c_minus()
+    assert len(operations) == 321
+    reads = [op for op in operations if op.kind == "read"]
+    assert len(reads) == 160
+    assert [op.address for op in reads[64:96]] == list(range(31, -1, -1))
+    words = [int(line.split()[2]) for line in stimulus.expected_reads(operations).splitlines()]
+    assert words == [0] * 32 + [255] * 32 + [0] * 32 + [255] * 32 + [0] * 32
+
+
+def test_controller_pins_have_no_bench_source():
+    text = stimulus.netlist(stimulus.march_opening(), stimulus.CONTROLLER_PINS)
+    assert "VA0_DRV" not in text and "VD7_DRV" not in text and "VWE_DRV" not in text
+    assert "VSLP_DRV" in text and "VSAE_DRV" in text
