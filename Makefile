@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCES := checkerboard access_low access_high solid_low solid_high write power standby smoke march march_full
 STIMULI := $(SEQUENCES:%=build/stim/%.spice)
 
-.PHONY: all stimulus logic layout pytest signoff test checkerboard march-full leakage retention energy crossings $(CROSSING_RUNS) pending clean
+.PHONY: all stimulus logic layout pytest signoff test checkerboard march-full datasheet leakage retention energy crossings $(CROSSING_RUNS) pending clean
 
 all: stimulus logic
 
@@ -65,7 +65,8 @@ leakage:
 	mkdir -p build/leakage
 	cp $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/leakage/
 	PDK=ihp-sg13g2 SPICE_USERINIT_DIR=build/leakage ngspice -b benches/leakage_sweep.sp | grep -E '^(length_um|[0-9.]+ |cell_)'
-	PDK=ihp-sg13g2 SPICE_USERINIT_DIR=build/leakage ngspice -b benches/leakage_blocks.sp | grep '^block_na'
+	PDK=ihp-sg13g2 SPICE_USERINIT_DIR=build/leakage ngspice -b benches/leakage_blocks.sp | grep '^block_na' \
+	    | tee build/leakage/blocks.txt
 
 # Retention limit of VSS_CELL for one dosed cell at its worst draws
 retention:
@@ -115,6 +116,20 @@ crossings: $(CROSSING_RUNS)
 	    echo "== $$crossing $$bench"; cat build/crossings/$$crossing/$$bench.txt; \
 	    test "$$(cat build/crossings/$$crossing/$$bench.status)" = 0 || { status=1; echo "FAILED"; }; \
 	done; done; exit $$status
+
+# DATASHEET CURVES
+# From a whole sign-off run (DATASHEET_RUN, by default the last `make signoff`), the read access
+# at three more temperatures, the block leakage and the model's curve against dose.
+DATASHEET_RUN ?= build/signoff/preserve_sram
+PLOTS := $(PYTHON) doc/datasheet_plots.py
+
+build/datasheet/access/spec/values.csv: stimulus layout
+	signoff sim signoff/preserve_sram.toml access_100krad --at temp=0,25,85 -j 3 --out build/datasheet/access
+
+datasheet: build/datasheet/access/spec/values.csv leakage
+	$(PLOTS) access $(DATASHEET_RUN) build/datasheet/access --out doc/access_temperature.png
+	$(PLOTS) margin $(DATASHEET_RUN) --out doc/read_margin_spread.png
+	$(PLOTS) standby build/leakage/blocks.txt --out doc/standby_breakdown.png
 
 clean:
 	rm -rf build

@@ -40,17 +40,19 @@ cell more than a minimum-length one.
 ### Leakage by block
 
 `benches/leakage_blocks.sp` (`make leakage`, schematic, ff, 1.2 V, 125 C) gives each block its own
-supply. The first column is the first cut awake, the second the sleep mode in the macro.
+supply. The first column is the first cut awake, the second the sleep mode in the macro with the
+1.0/0.13 clamp (`make leakage` of commit c4299c8, whose leaves are those of e50a5d6). An earlier
+run with the 0.3/0.13 clamp gave 685 nA for the cells and 2010 nA in all.
 
 | Block | Count | First cut, awake idle (nA) | Sleep (nA) |
 |---|---|---|---|
-| Cells, with their sleep switches | 256 (8 pairs) | 2422 | 685 |
+| Cells, with their sleep switches | 256 (8 pairs) | 2422 | 769 |
 | Sense amplifiers | 8 | 1034 | 1034 |
 | Write drivers | 8 | 65 | 82 |
 | Row drivers | 16 | 82 | 66 |
 | Predecoders | 2 | 104 | 61 |
-| Control | 1 | 135 | 82 |
-| Sum | | 3842 | 2010 |
+| Control | 1 | 135 | 79 |
+| Sum | | 3842 | 2092 |
 
 The standby bench gave 2097.5 nA on the schematic (`.ci/run` of commit 3a98276) and 2116.1 nA
 extracted (`.ci/run` of commit e50a5d6). The sense amplifiers hold their latch supply device and
