@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCES := checkerboard access_low access_high solid_low solid_high write power standby smoke
 STIMULI := $(SEQUENCES:%=build/stim/%.spice)
 
-.PHONY: all stimulus layout pytest signoff test checkerboard leakage retention energy crossings $(CROSSING_RUNS) pending clean
+.PHONY: all stimulus layout flow flow-picture pytest signoff test checkerboard leakage retention energy crossings $(CROSSING_RUNS) pending clean
 
 all: stimulus
 
@@ -18,6 +18,17 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sram_column.tcl </dev/null
+
+# CONTROLLER FLOW
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/march_controller/base
+
+flow:
+	bash flow/run.sh
+
+flow-picture:
+	klayout -zz -r flow/layout_picture.py -rd gds=$(FLOW_RESULTS)/6_final.gds \
+	    -rd layers=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
+	    -rd out=doc/march_controller_layout.png
 
 # MAIN JOB
 checkerboard: stimulus

@@ -150,6 +150,10 @@ and block leakage at ff, 1.2 V, 125 C), `make retention` (the retention limit of
 `make -j 3 crossings` (each block's shortest bench at the crossings that the corners leave out,
 three runs at a time).
 
+The March C- controller goes through the kit's OpenROAD flow with `make flow`, which prints its
+slack at the slow and fast corners and its violations, and `make flow-picture` then redraws
+`doc/march_controller_layout.png` from the routed GDS.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -159,9 +163,10 @@ three runs at a time).
 | `layout/` | the Magic scripts of the drawn column and the picture script |
 | `benches/` | the ngspice decks and the stressed-run, retention and crossing scripts |
 | `sram/` | dose copy, stimulus, waveform reader, error count, access and flip edges, butterfly, the sleep bench's retention count, and the energy table |
+| `flow/` | the controller's OpenROAD configuration, SDC, track and routing hooks, run and timing scripts, and the layout picture script |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design notes, the design review and the column picture |
+| `doc/` | design notes, the design review, the column picture and the controller's layout |
 
 ## Run time
 

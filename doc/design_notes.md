@@ -373,6 +373,63 @@ sleep's part). The read margin at ff, 1.08 V and 125 C is the closest row to its
 write at ss, 1.08 V, 125 C and ff, 1.32 V, -40 C repeat runs of the CI, whose rows already run
 both temperatures.
 
+## Controller flow
+
+The March C- controller goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts,
+platform ihp-sg13g2) with `make flow`, which runs `flow/run.sh`. The script empties
+`build/flow/`, runs the flow from the SystemVerilog (read by slang) to the final GDS, times the
+routed design at each corner in a session of its own, counts the violations and prints the
+figures for the sign-off bench `flow`. It stops with an error when a step fails or a figure is
+missing. The controller maps to 27 flip-flops and 260 cells with the port buffers (3150 um2 after
+synthesis).
+
+| Setting | Value | Why |
+|---|---|---|
+| Die and core | 140 um square, core 20 to 120 um | the power ring needs a core of 100 um or more, 20 um inside the die |
+| CORNERS | slow fast, with the platform's slow and fast Liberty | the flow repairs every corner, not the typical one alone |
+| HOLD_SLACK_MARGIN | 0.1 ns | margin over the difference between the flow's timing and ours |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty limits every net to a fanout of 8, the clock tree included |
+| MAKE_TRACKS | 0.48 um in x, 0.42 um in y on Metal1 to Metal5 | the platform's tracks miss the cells' grid |
+| FASTROUTE_TCL | layer adjustment 0.3 | with the tracks above, routing takes about a third of the time |
+| FILL_CELLS | sg13g2_fill_1 and sg13g2_fill_2 | decap cells break rule M1.b in the kit's DRC |
+| OR_SEED | 7 | the detailed router's only seed, fixed so that runs repeat |
+
+The SDC (`flow/constraint.sdc`) sets the 5 % derate, so the flow repairs against the same
+timing that we sign off. Budgets count from the clk port, because the macro's phases come from
+the host's timing generator on the same reference and not from the controller's clock tree. The
+stock repair after clock tree synthesis is therefore kept, and the SDC is not read again after the
+tree is built.
+
+| Ports | Max (ns) | Min (ns) | Reason |
+|---|---|---|---|
+| addr, data, we (output) | 17 | 0 | settled 3 ns into the cycle, 1 ns before precharge ends and 1.5 ns before WLE |
+| q (input) | 10 | 6 | valid about 9 ns into the cycle at the slow corner, held until the next SAE at 6.6 ns |
+| start, rst_n (input) | 4 | 0.5 | a host register on clk, with a fifth of the period to the host |
+| status (output) | 4 | 0 | read by host registers on clk |
+
+Every input is driven by sg13g2_buf_4 and every output carries 20 fF.
+
+The final timing reads `6_final.odb`, the flow's RCX extraction (`6_final.spef`) and the committed
+SDC, with the kit's own Liberty (release 0.1.4, where the platform carries 0.1.3), one corner a
+session, clocks propagated and the derate at 0.95 early and 1.05 late on cells and wires. The
+extraction is nominal, and the same SPEF serves both corners. Violations are the entries of the
+detailed router's report (`5_route_drc.rpt`), which must agree with the router's own last count
+in its log, plus every signal net of two or more pins that has no wire in the final database.
+
+Figures of `make flow` and of `signoff sim signoff/preserve_sram.toml flow --corner tt --samples 0`,
+which agreed, on 2 cores with 1.2 to 1.7 wall minutes and 1.4 to 2.1 CPU minutes of flow:
+
+| Corner | Setup slack (ns) | Hold slack (ns) | Worst setup path | Worst hold path |
+|---|---|---|---|---|
+| slow (1.08 V, 125 C) | 1.455 | 0.430 | element[1] to we | start to fail_count[6] |
+| fast (1.32 V, -40 C) | 2.354 | 0.183 | element[1] to we | fail_element[0] to itself |
+
+The router left no violation and no net is unrouted. The flow found no setup or hold miss to
+repair at either corner. The router skips the LEF58 enclosure rules of every via layer
+(DRT-0349), so the final GDS was also checked once with the kit's KLayout DRC on one thread
+(`run_drc.py --no_density`, main table in 15 s and with the extra rules in 90 s): no violation.
+That check is not part of the script.
+
 ## Failures met
 
 - **Simulator stops.** The trapezoid stopped pattern runs about 1 ns after SAE, so every bench
