@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCES := checkerboard access_low access_high solid_low solid_high write power standby smoke
 STIMULI := $(SEQUENCES:%=build/stim/%.spice)
 
-.PHONY: all stimulus layout pytest signoff test checkerboard leakage retention energy crossings $(CROSSING_RUNS) pending clean
+.PHONY: all stimulus layout pytest march_rtl signoff test checkerboard leakage retention energy crossings $(CROSSING_RUNS) pending clean
 
 all: stimulus
 
@@ -26,6 +26,9 @@ checkerboard: stimulus
 # TESTS
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+march_rtl:
+	$(PYTHON) logic/march_bench.py
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -373,6 +373,57 @@ sleep's part). The read margin at ff, 1.08 V and 125 C is the closest row to its
 write at ss, 1.08 V, 125 C and ff, 1.32 V, -40 C repeat runs of the CI, whose rows already run
 both temperatures.
 
+## March C- controller bench
+
+The controller (`logic/march_controller.sv`) runs in Icarus under cocotb with `model/array.py`
+standing in as the array. The model holds 16 rows of 16 cells with the macro's mapping: row
+A[4:1], and bit b of a word in column 2b + A[0]. A cell that was never written reads as X, and a
+read passes each stored bit and its cell through a sense function, which is ideal unless a
+read-path model is put behind it.
+
+The testbench (`logic/march_testbench.py`) clocks the controller at 20 ns. At 9 ns into each cycle
+it reads A, D and WE, performs the operation on the model and drives Q, so Q is settled 11 ns
+before the edge that samples it. Q holds the last word read through writes, because the macro
+holds SAE low in write cycles, and Q is X at the start of every run. Between faults the controller
+is reset and started again inside the same simulation, and the model is built anew.
+
+| Test | Checks |
+|---|---|
+| reset_clears_every_output | all 33 output bits known and zero after a reset at power-up; a reset after 100 operations, with a stuck cell already counted, clears every output at once; the next run passes |
+| fault_free_sequence | the 320 operations equal the Python March C- reference exactly; done and pass high, fail_count 0; the same run with Q following D in writes; a sense function that inverts every bit gives all 160 reads failing, the first at word 0 in up(r0,w1) |
+| one_cell_flipped_after_first_element | word 21, bit 6 (row 10, column 13) is flipped after up(w0); exactly one failing read, at word 21 in up(r0,w1) |
+| every_single_fault_flagged | each fault below alone; pass low and fail_count nonzero, else it escaped; fail_addr, fail_element and fail_count equal to the reference run on the same faulty model, whose first failing word holds the victim |
+
+The coupling faults act between physical neighbours, side by side in a row and above and below in
+a column, 480 pairs in all, each taken in both directions. Every one of those neighbours lies in
+another word. A transition needs a known old value, and a coupling acts once the aggressor's word
+is written.
+
+| Fault | Injected | Escaped |
+|---|---|---|
+| Stuck-at 0 and 1, every cell | 512 | 0 |
+| Inversion coupling, rising and falling aggressor | 1920 | 0 |
+| Idempotent coupling, rising and falling aggressor, victim forced to 0 and 1 | 3840 | 0 |
+| State coupling, aggressor at 0 and 1, victim held at 0 and 1 | 3840 | 0 |
+
+`python3 logic/march_bench.py` builds and runs the testbench under `build/march_rtl` and prints
+the figures of the march_rtl bench. On the controller of commit c060db0 it printed failures = 0,
+escaped_faults = 0 and unknown_outputs = 0 in 168 s of CPU time, and `signoff sim` of that bench
+at tt met the rows march_rtl, reset_unknown and self_test. The planted fault `march_down_short`
+ends the down elements at address 1. With it the run made 316 operations and printed
+failures = 249 (the sequence, the run with Q following D, the all-failing reads and 246 fault
+runs flagged at the wrong place or count) and escaped_faults = 92.
+
+Notes on the bench:
+
+- fail_count saturates at 255, but a run makes only 160 reads, so saturation is never reached
+  and is not tested.
+- The reset is asynchronous in both edges. The host must release rst_n away from the clock edge
+  or through its own synchronizer.
+- The clock first ran as a Python coroutine, which took 248 s of CPU time for the fault list. The
+  clock now runs in the simulator, and the model looks up each word's cells in a table, which
+  brought the run to 168 s.
+
 ## Failures met
 
 - **Simulator stops.** The trapezoid stopped pattern runs about 1 ns after SAE, so every bench
