@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCES := checkerboard access_low access_high solid_low solid_high write power standby smoke march march_full
 STIMULI := $(SEQUENCES:%=build/stim/%.spice)
 
-.PHONY: all stimulus logic layout flow flow-picture pytest signoff test checkerboard march-full datasheet leakage retention energy crossings $(CROSSING_RUNS) pending clean
+.PHONY: all stimulus logic layout flow flow-picture pytest march_rtl signoff test checkerboard march-full datasheet leakage retention energy crossings $(CROSSING_RUNS) pending clean
 
 all: stimulus logic
 
@@ -57,6 +57,9 @@ checkerboard: stimulus layout
 # TESTS
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+march_rtl:
+	$(PYTHON) logic/march_bench.py
 
 pending:
 	@echo "Open items (signoff/pending):"
