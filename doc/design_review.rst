@@ -56,9 +56,10 @@ or in the limits.
      - Medium
      - d_cosim runs up(w0) and then up(r0, w1), counts errors in the reads, and fails when fewer
        than 32 reads were made.
-     - ``march_cosim`` (up(w0) then up(r0, w1), failing under 32 reads) and a test that flips one
-       cell between the two elements and expects one error. Both come with the March controller and
-       are pending until then.
+     - ``march_cosim`` (up(w0) then up(r0, w1) through d_cosim on the macro at tt, with its 32 reads
+       judged at the host's sampling edge and a run of fewer reads failing), and the case
+       ``one_cell_flipped_after_first_element`` of the ``march_rtl`` testbench, which flips one cell
+       between the two elements and expects exactly one failing read at its word.
    * - D5
      - SAE fires in write cycles as well, so after a write and a read of the same value Q does not
        move, and the search for the last crossing lands in an earlier cycle. The same rule passed a
