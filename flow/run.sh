@@ -58,14 +58,28 @@ router=$(grep 'DRT-0199' "$logs/5_2_route.log" | tail -1 | grep -oE '[0-9]+\.$' 
 [[ $router =~ ^[0-9]+$ ]] || fail "no violation count in 5_2_route.log"
 [[ $drc -eq $router ]] || fail "5_route_drc.rpt lists $drc violations, the router counted $router"
 
+# The router leaves some of the kit's rules out (via enclosure, DRT-0349), so the final GDS also
+# goes through the kit's own KLayout deck on one thread. Density is judged on the chip that
+# places the controller, since this block carries no metal fill.
+if ! "$PYTHON_EXE" "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py" \
+    --path="$results/6_final.gds" --topcell=march_controller --run_dir="$work/drc" \
+    --mp=1 --no_density > kit_drc.log 2>&1; then
+  tail -20 kit_drc.log >&2
+  fail "the kit's DRC stopped, see build/flow/kit_drc.log"
+fi
+shopt -s nullglob
+databases=("$work"/drc/*.lyrdb)
+[[ ${#databases[@]} -gt 0 ]] || fail "the kit's DRC wrote no report"
+kit=$(cat "${databases[@]}" | grep -c '<item>' || true)
+
 # FIGURES
 worst() { printf '%s\n' "$@" | sort -g | head -1; }
 for corner in slow fast; do
   echo "* $corner: setup ${setup[$corner]} ns, hold ${hold[$corner]} ns"
 done
-echo "* detailed-route violations $drc, unrouted nets $unrouted"
+echo "* detailed-route violations $drc, unrouted nets $unrouted, kit DRC violations $kit (density left out)"
 awk -v wall="$wall" -v cpu="$(awk '{print $2 + $3}' flow.time)" -v cores="$NUM_CORES" \
   'BEGIN { printf "* flow: %.1f wall minutes, %.1f CPU minutes on %d cores\n", wall / 60, cpu / 60, cores }'
 echo "setup_slack_ns = $(worst "${setup[@]}")"
 echo "hold_slack_ns = $(worst "${hold[@]}")"
-echo "violations = $((drc + unrouted))"
+echo "violations = $((drc + unrouted + kit))"

@@ -416,7 +416,11 @@ SDC, with the kit's own Liberty (release 0.1.4, where the platform carries 0.1.3
 session, clocks propagated and the derate at 0.95 early and 1.05 late on cells and wires. The
 extraction is nominal, and the same SPEF serves both corners. Violations are the entries of the
 detailed router's report (`5_route_drc.rpt`), which must agree with the router's own last count
-in its log, plus every signal net of two or more pins that has no wire in the final database.
+in its log, plus every signal net of two or more pins that has no wire in the final database,
+plus every item that the kit's KLayout DRC (`run_drc.py --no_density`, one thread, about 70 s)
+reports on the final GDS. The router skips the LEF58 enclosure rules of every via layer
+(DRT-0349), which the kit's deck covers. Density is left to the chip that places the block, since
+the block carries no metal fill.
 
 Figures of `make flow` and of `signoff sim signoff/preserve_sram.toml flow --corner tt --samples 0`,
 which agreed, on 2 cores with 1.2 to 1.7 wall minutes and 1.4 to 2.1 CPU minutes of flow:
@@ -426,11 +430,9 @@ which agreed, on 2 cores with 1.2 to 1.7 wall minutes and 1.4 to 2.1 CPU minutes
 | slow (1.08 V, 125 C) | 1.455 | 0.430 | element[1] to we | start to fail_count[6] |
 | fast (1.32 V, -40 C) | 2.354 | 0.183 | element[1] to we | fail_element[0] to itself |
 
-The router left no violation and no net is unrouted. The flow found no setup or hold miss to
-repair at either corner. The router skips the LEF58 enclosure rules of every via layer
-(DRT-0349), so the final GDS was also checked once with the kit's KLayout DRC on one thread
-(`run_drc.py --no_density`, main table in 15 s and with the extra rules in 90 s): no violation.
-That check is not part of the script.
+The router left no violation, no net is unrouted and the kit's DRC found nothing
+(`signoff sim` of the flow bench with the kit's DRC, 2.9 wall minutes in all). The flow found no
+setup or hold miss to repair at either corner.
 
 ## March C- controller bench
 
