@@ -130,29 +130,39 @@ every column of the macro and the butterfly's cell run extracted.
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45,
-Magic, Netgen, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line reads
-SIGNOFF PASS is signed off. While rows stand pending, the verdict is SIGNOFF OPEN.
+Magic, Netgen, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13 (for the
+controller's testbench and its d_cosim run), and Yosys, OpenROAD and OpenROAD-flow-scripts under
+`$FLOW_HOME` for the controller's flow. Only a run whose last line reads SIGNOFF PASS is signed
+off. While rows stand pending, the verdict is SIGNOFF OPEN.
 
-The main job runs the checkerboard and its inverse at typical and prints the bit errors, then the
-read access at typical at both ends of the temperature range:
+The main job writes and reads the macro at typical:
 
     make checkerboard
 
-The tests run pytest on the measurement scripts, build the layout, print the pending list and
-run `signoff run` whole on every configuration in `signoff/`:
+It first writes four words and reads them back from both columns of every bit (eight cycles,
+an answer in about two minutes), then runs the checkerboard and its inverse (129 cycles) and
+the read access at both ends of the temperature range, with a line each minute while ngspice
+runs. MAIN_JOB_TIME
+
+The tests run pytest on the measurement scripts, build the layout and the controller, print the
+pending list and run `signoff run` whole on every configuration in `signoff/`:
 
     make test
 
-`.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, pytest, matplotlib)
-and runs `make test`. Design sweeps outside sign-off are make targets too: `make leakage` (device
-and block leakage at ff, 1.2 V, 125 C), `make retention` (the retention limit of VSS_CELL),
-`make energy` (the power bench at tt beside a table of switched energy by net) and
-`make -j 3 crossings` (each block's shortest bench at the crossings that the corners leave out,
-three runs at a time).
+`.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, pytest, matplotlib,
+cocotb) and runs `make test`. Other make targets:
 
-The March C- controller goes through the kit's OpenROAD flow with `make flow`, which prints its
-slack at the slow and fast corners and its violations, and `make flow-picture` then redraws
-`doc/march_controller_layout.png` from the routed GDS.
+| Target | What it does |
+|---|---|
+| `make march_rtl` | the controller's cocotb testbench on Icarus with the array model |
+| `make march-full` | the whole March C- from the controller on the macro at tt through d_cosim (321 cycles) |
+| `make flow` | the controller through the OpenROAD flow, its slack at the slow and fast corners and its violations |
+| `make flow-picture` | redraws `doc/march_controller_layout.png` from the routed GDS |
+| `make datasheet` | the datasheet's curves, from a whole sign-off run (`DATASHEET_RUN`) and three sweeps |
+| `make leakage` | device and block leakage at ff, 1.2 V, 125 C |
+| `make retention` | the retention limit of VSS_CELL |
+| `make energy` | the power bench at tt beside a table of switched energy by net |
+| `make -j 3 crossings` | each block's shortest bench at the crossings that the corners leave out |
 
 ## Layout of the repository
 
@@ -163,10 +173,12 @@ slack at the slow and fast corners and its violations, and `make flow-picture` t
 | `layout/` | the Magic scripts of the drawn column and the picture script |
 | `benches/` | the ngspice decks and the stressed-run, retention and crossing scripts |
 | `sram/` | dose copy, stimulus, waveform reader, error count, access and flip edges, butterfly, the sleep bench's retention count, and the energy table |
+| `logic/` | the March C- controller, its cocotb testbench and the script that prints its figures |
+| `model/` | the read-path model and the array model that stands in for the macro in the testbench |
 | `flow/` | the controller's OpenROAD configuration, SDC, track and routing hooks, run and timing scripts, and the layout picture script |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design notes, the design review, the column picture and the controller's layout |
+| `doc/` | the datasheet and its curves with their generator, design notes, the design review, the column picture and the controller's layout |
 
 ## Run time
 

@@ -1,0 +1,166 @@
+# preserve-sram datasheet
+
+preserve-sram is a 256-bit static RAM macro for IHP SG13G2, organised as 32 words of 8 bits. It
+holds the sequencing and trim registers of a power-management chip and is sized to read
+correctly after 100 krad of total ionizing dose. It uses only sg13_lv devices, runs from one
+supply of 1.08 to 1.32 V over -40 to 125 C, and has no trim. The array is 16 rows by 16 columns
+of 6T cells with a 2:1 column mux, so bit b of a word sits in physical column 2b + A0 and every
+physical neighbour of a cell belongs to another word. The host gives the phases of every cycle,
+so the macro has no clock and no timing arcs of its own. A sleep input lifts the cells' ground to
+cut leakage while the data is held.
+
+A March C- self-test controller in SystemVerilog comes with the macro. It drives A, D and WE one
+operation a cycle and reports pass, done and the first failing address.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| A0 | in | column select: bit b of the word sits in column 2b + A0 |
+| A1 to A4 | in | row address |
+| D0 to D7 | in | write data |
+| Q0 to Q7 | out | read data, held by an output latch until the next read |
+| WE | in | write enable for the cycle |
+| PCH_N | in | precharge and equalize while low |
+| WLE | in | wordline enable |
+| SAE | in | sense enable, given in every cycle and held low inside the macro in write cycles |
+| SLP | in | sleep: the cells hold their data at reduced leakage while high |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+## Operation
+
+A cycle is 20 ns (50 MHz). A, D and WE change at the start of the cycle, and the host's phase
+generator gives the same phases in every cycle.
+
+| Phase | Start | End |
+|---|---|---|
+| A, D, WE change | 0 ns | |
+| PCH_N low | 14 ns of the previous cycle | 4.0 ns |
+| WLE high | 4.5 ns | 12 ns |
+| SAE high | 7.5 ns | 14 ns |
+| Q valid | SAE + 1.6 ns at the slowest corner after 100 krad | the next read's SAE |
+
+- In a read the selected wordline rises about 1.1 ns after WLE (ss_cold, 100 krad), the cell
+  discharges one bitline, and the sense amplifier resolves the data lines when SAE rises.
+- In a write the write driver pulls one data line low through the column mux while the wordline
+  is high. The macro holds SAE low inside in a write, so Q keeps the last word read.
+- The host samples Q at the start of the next cycle.
+- In idle the host holds PCH_N low with WLE, SAE and WE low.
+
+### Sleep and wake
+
+- SLP changes only in idle. While SLP is high the macro holds precharge off, so the bitlines
+  float, and the footer of each column pair turns off. VSS_CELL then rises until a
+  diode-connected clamp carries what the cells leak (173.8 mV at ff, 1.2 V and 125 C, up to
+  489.9 mV at ss_cold after 100 krad, both extracted).
+- The wordlines stay low in sleep and Q holds the last word read.
+- The first access may start one cycle (20 ns) after SLP falls.
+- Sleep keeps the data at every corner, unstressed and after 100 krad, for 20 ms asleep (rows
+  sleep_retention and sleep_100krad, extracted).
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -40 | 25 | 125 | C |
+| Total ionizing dose (read within 5 ns, no bit errors) | | | 100 | krad |
+| Cycle time | 20 | | | ns |
+| Input edges (as characterised, 200 ohm source) | | 0.1 | | ns |
+| Q load (as characterised) | | one sg13g2_buf_1 | | |
+| Supply step at SAE (as characterised, through 1 ohm) | | 60 | | mV |
+
+The corners are tt (1.2 V, 25 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 125 C), sf_cold
+(1.08 V, -40 C) and fs_hot (1.08 V, 125 C). Dose is modelled as a fixed-seed stressed copy of the
+netlist: every NMOS threshold falls 29.7 mV (sigma 35.7 mV) and every PMOS threshold magnitude
+rises 8.0 mV (sigma 2.82 mV), and every NMOS carries a drain-source leakage of 10 nA at 1.2 V. The
+second level (300 krad) doubles and more.
+
+## Results
+
+RESULTS_TABLE
+
+"Extracted" means that every column, column io and the butterfly's cell ran from the
+capacitance-only extraction of their layouts, with the other leaves on their SPICE and estimated
+wire loads.
+
+## Curves
+
+![Read access against temperature](access_temperature.png)
+
+Read access from the wordline at half supply to Q at half supply, after 100 krad, on the
+extracted column. The host's SAE at 7.5 ns sets most of it, so it changes little with
+temperature. Points at -40 and 125 C come from the `.ci/run` of commit d98fd64 and those at 0, 25
+and 85 C from `signoff sim` of the same circuit (ACCESS_SWEEP_RUN).
+
+![Read noise margin spread](read_margin_spread.png)
+
+Read noise margin of each of 100 samples a corner at 1.08 V after 100 krad, extracted cell,
+whiskers at the extreme samples (`.ci/run` of commit d98fd64). The row holds mean minus 3 sigma
+to 50 mV.
+
+DOSE_CURVE
+
+![Standby by block](standby_breakdown.png)
+
+Current asleep by block at ff, 1.2 V and 125 C (`make leakage`, schematic leaves, each block on
+its own supply). The sense amplifiers stay powered in sleep, so they set most of the standby
+current, which is the one row missed (Open items).
+
+![The drawn column](sram_column.png)
+
+The drawn column lying down: 16 cells, the precharge and the mux branch (6.46 by 51.84 um).
+
+## Self-test controller
+
+`logic/march_controller.sv` runs March C- on solid words:
+{up(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); up(r0)}, 320 operations, one a
+cycle at 50 MHz. It compares Q with the expected word at the clock edge that ends each read.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 50 MHz, rising edge at the start of each macro cycle |
+| rst_n | in | asynchronous reset, active low |
+| start | in | begins a test when the controller is idle |
+| q[7:0] | in | the macro's Q |
+| addr[4:0], data[7:0], we | out | the macro's A, D and WE |
+| busy, done, pass | out | status; pass is done with no failing read |
+| fail_addr[4:0], fail_element[2:0] | out | address and element of the first failing read |
+| fail_count[7:0] | out | failing reads, saturating at 255 |
+
+The controller runs in three places:
+
+- In Icarus under cocotb with `model/array.py` standing in as the array (bench march_rtl). The
+  320 operations match a Python reference of March C-, no output is unknown after reset, one cell
+  flipped between the first two elements gives exactly one failing read at its word, and every
+  one of 512 stuck-at and 9600 neighbour coupling faults (inversion, idempotent and state, both
+  directions of all 480 neighbour pairs) is flagged at the right address and element.
+- On the transistor macro at tt through d_cosim (bench march_cosim): up(w0) and up(r0,w1), 96
+  cycles after the reset cycle, with the 32 reads judged at the host's sampling edge. The cells
+  start from a checkerboard, so a read of a cell that was not written fails.
+- Through the kit's OpenROAD flow (bench flow), routed in a 140 um square with the kit's DRC
+  clean and timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5 % derate.
+
+CONTROLLER_TABLE
+
+![The controller after the flow](march_controller_layout.png)
+
+## Sizing from the first cut
+
+Sizes are W/L in um. Each change below is recorded with its runs in the design notes.
+
+| Device | First cut | Now | Why |
+|---|---|---|---|
+| Cell pull-down | 0.42/0.13 | 0.6/0.13 | A cell ratio of 5.5 keeps 175 mV of read margin at ff, 125 C and 1.08 V with the mean dose shift (DC, schematic), so mean minus 3 sigma stays near 70 mV |
+| Cell access | 0.15/0.13 | 0.15/0.18 | The longer device absorbs the 30 mV dose drop of its threshold, worth 16 mV of margin at ff, 125 C, for 6 uA less read current at ss_cold |
+| Cell pull-up | 0.15/0.3 | 0.15/0.3 | 0.15/1.0 was tried against sleep leakage, but the read margin at ff_hot fell to 25.7 mV |
+| Sense amplifier | StrongARM with an SR latch | Two stages: starved NMOS pair 6.0/0.13 on a 0.5/0.13 tail, PMOS latch 2.5/0.3 on its own 4.0/0.13 supply | The StrongARM's offset followed the previous read by about 42 mV and its pair left saturation with the data lines near VDD. A 4.0/0.18 latch supply cut leakage but raised the offset sigma at ff_hot from 10.65 to 11.38 mV |
+| Sleep footer | none (cells on VSS) | 4.0/0.13 a column pair | Two cells read at once through one pair with VSS_CELL about 20 mV up |
+| Sleep clamp | 0.3/0.13 diode | 1.0/0.13 diode | At 0.3 um VSS_CELL sat at 481 mV at ss_cold after 100 krad and four cells were lost. 1.0 um holds it at 489.9 mV extracted, and every cell held |
+| Idle-off periphery PMOS | L 0.13 to 0.18 | L 0.25 | PMOS leakage falls with length (the NMOS does not on this kit), where timing allows |
+| SAE driver, last stage | 2.0/4.0 | 2.5/5.0 | Sized up for the first drawing's SAE line, then down when SAE crossed the column io on Metal2 |
+| Write driver data inverter PMOS | 0.6/0.13 | 0.6/0.25 | Leakage while D is high; D settles by 4.5 ns |
+
+## Open items
+
+OPEN_ITEMS
