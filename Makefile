@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCES := checkerboard access_low access_high solid_low solid_high write power standby smoke
 STIMULI := $(SEQUENCES:%=build/stim/%.spice)
 
-.PHONY: all stimulus layout pytest signoff test checkerboard leakage retention energy crossings $(CROSSING_RUNS) pending clean
+.PHONY: all stimulus layout pytest signoff test checkerboard leakage retention energy model-curves crossings $(CROSSING_RUNS) pending clean
 
 all: stimulus
 
@@ -58,6 +58,23 @@ energy: stimulus layout
 	    > build/energy/power.txt 2>&1 || grep -q '^row power, missed' build/energy/power.txt \
 	    || { tail -20 build/energy/power.txt; exit 1; }
 	$(PYTHON) -m sram.energy --run $(ENERGY_RUN) --out build/energy
+
+# READ-FAILURE CURVES
+# The model bench at each corner, then the read-path model's failure probability per bit against
+# dose and supply bounce for the datasheet. A corner whose row misses still leaves its parameters,
+# so the runs' status is kept in their logs, and a corner that left none stops the curves.
+MODEL_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+MODEL_PARAMETERS := $(foreach corner,$(MODEL_CORNERS),build/model-runs/$(corner)/spec/model/$(corner)/params.json)
+
+model-curves: stimulus layout
+	@mkdir -p build/model-runs build/model
+	@for corner in $(MODEL_CORNERS); do \
+	    rm -rf build/model-runs/$$corner; \
+	    signoff sim signoff/preserve_sram.toml model --corner $$corner --samples 0 -j 1 \
+	        --out build/model-runs/$$corner > build/model-runs/$$corner.txt 2>&1; \
+	    echo "$$corner: $$(head -1 build/model-runs/$$corner.txt)"; \
+	done
+	$(PYTHON) -m model.fail_prob $(MODEL_PARAMETERS) --out build/model/curves.csv --png build/model/curves.png
 
 # CROSSINGS OUTSIDE THE CORNERS
 # The shortest bench of each block, stressed where the bench is, once at each supply and

@@ -144,6 +144,98 @@ from the host's phases: SAE rises at 7.5 ns, where the slowest wordline crosses 
 access (3.48 ns worst, `.ci/run` of commit e50a5d6, extracted), against 5 ns. A stronger cell was
 not taken, since the access device sets the cell ratio and with it the read margin.
 
+## Read-path model
+
+The Python model (`model/`) predicts the data-line split at SAE and the read-failure probability
+per bit from block runs made in its own bench (`model`) at each corner. The tables and the
+transistor read use one copy of the extracted bit slice (the even column io, the odd column and the
+footer) stressed at 100 krad by `sram/dose.py` with the corner's seed, so they share one draw.
+Row 0 holds 0 and the other 15 rows hold 1, so every unselected cell leaks from DLB.
+
+The read line (DL, with BL behind the mux) and the reference line (DLB) both leave VDD when WL0
+crosses half supply, and the split is taken at SAE:
+
+- C_DL(V) dV_DL/dt = -(I_cell(V_DL) + I_leak,DL(V_DL))
+- C_DLB(V) dV_DLB/dt = -I_leak,DLB(V_DLB)
+- split = V_DLB - V_DL at SAE, integrated by `scipy.integrate.solve_ivp`
+
+I_cell is the read line's current with WL0 high less the same line's leakage with every wordline
+low. A single current cannot stand in for the table, since I t / C at the precharged line gives
+1.8 V at ss_cold, above the supply, while the line stops near ground.
+
+A bit is read both ways, so it fails when the sense offset (mean mu, sigma_off) passes the split in
+either direction. The split's own spread over cells (sigma_split) is the change of split for one
+dose sigma (35.7 mV) of access threshold, taken from a second read-line table with WL0 that much
+below the supply. With Q(x) the upper tail of the unit normal,
+
+- P = max over delta of Q((split - mu - delta) / sigma) + Q((split + mu + delta) / sigma)
+- sigma^2 = sigma_off^2 + sigma_split^2, and delta is 0 or the offset shift of either supply step
+
+### Block runs
+
+| Quantity | Run |
+|---|---|
+| I_cell, I_leak,DL, I_leak,DLB | DL or DLB ramped from VDD to 0 through 200 ohm in 200 ns (cell) or 2 us (leakage) |
+| C_DL, C_DLB | the same line ramped in 20 ns with every wordline low, less its leakage |
+| Sense offset | 40 dose draws of the schematic amplifier (seeds 4101 to 4140), bisected together to 1.6 mV at VDD - 0.1 V common mode |
+| Offset shift of the supply step | the first 10 draws again, with the supply stepping 60 mV down or up through 1 ohm in 0.2 ns as SAE rises |
+| Transistor read | precharge released at 4.0 ns, WL0 crossing half supply at 5.6 ns, split at 7.5 ns, as in the macro at ss_cold |
+
+The tables are taken from ramps in a transient, and each subtracts the ramp's own C dV/dt. A DC
+sweep of the slice left every cell near 0.5 V whatever the nodesets, because the operating point
+fell back on gmin stepping. The offset runs start from set idle states with `uic`, since the
+operating point of 60 amplifiers took about 10 s a trial.
+
+### Results
+
+Figures from `signoff sim signoff/preserve_sram.toml model --corner C --samples 0` of this tree,
+one corner at a time. The splits are from the model and from the extracted bit slice on
+transistors, and the offsets from the schematic amplifier, all at 100 krad. The CPU time is the
+user time of the whole `signoff sim` run.
+
+| Corner | Model split | Transistor split | Error | Cell current | Line capacitance | Offset sigma (mean) | Step shift, down and up | Failure probability (model) | CPU time |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1188 mV | 1194 mV | 0.52 % | 61.9 uA | 40.7 fF | 42.6 mV (-7.1) | 0.2 and 0 mV | 1.7e-169 | 78.8 s |
+| ss_cold | 1047 mV | 1058 mV | 1.12 % | 37.9 uA | 40.2 fF | 40.2 mV (-6.6) | 0 and -0.3 mV | 1.2e-140 | 85.7 s |
+| ff_hot | 1297 mV | 1311 mV | 1.09 % | 79.6 uA | 40.8 fF | 74.5 mV (-9.5) | -1.6 and -1.3 mV | 5.0e-67 | 84.6 s |
+| sf_cold | 1061 mV | 1071 mV | 0.92 % | 44.4 uA | 40.8 fF | 40.3 mV (-6.6) | 0 and -0.3 mV | 8.0e-150 | 87.8 s |
+| fs_hot | 1049 mV | 1058 mV | 0.88 % | 47.3 uA | 40.0 fF | 51.7 mV (-7.8) | -1.1 and -1.3 mV | 7.1e-90 | 77.7 s |
+
+The unselected cells leak 0.15 to 0.35 uA from DLB. The offset sigma under dose is 40 to 75 mV
+against the 55 mV expected, and the hot corners are the widest. The supply step moves the offset by
+under 2 mV, because the data lines are held by their sources in these runs.
+
+Note that DL has fallen to within about 40 mV of ground by SAE at every corner, so the agreement
+checks the integration to the end of the discharge. It shows the model's one weakness when the mux
+separates BL from DL (the planted fault below), and a shorter window would test the slope of the
+discharge as well.
+
+### Failure probability against dose
+
+`make model-curves` runs the bench at the five corners and writes `build/model/curves.csv` and
+`curves.png` with `python3 -m model.fail_prob`, from the model alone. Away from 100 krad the
+threshold fall and offset sigma are linear in dose between 0, 100 and 300 krad (the dose levels in
+`sram/dose.py`), the cell current moves along the weak-cell table's slope, and each unselected
+cell adds the dose resistor's current. The supply bounce scales the measured shift. The data-line
+keeper is not in the reference table, so at 300 krad the model lets DLB fall further than the
+keeper would, and its split (559 mV at tt) is pessimistic. The kit mismatch of the amplifier (the sense_offset row)
+is not included, and at 0 krad the model therefore gives no failures.
+
+### Planted fault
+
+`tests/faults/mux_branch_length_slip.patch` draws both devices of the BL branch of the column mux at
+l = 1.3 um instead of 0.13 um. BL then runs well ahead of DL in the read, which a single line node
+cannot follow, and the 20 ns charge ramp no longer sees all of BL behind the mux. The fault moves
+the model's figures (cell current 27 to 46 uA, line capacitance 30 to 34 fF) and misses the
+agreement row at fs_hot only, with little margin.
+
+| Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Error with the fault | 8.31 % | 7.61 % | 13.44 % | 7.81 % | 15.97 % |
+
+These come from `signoff sim` at each corner in a copy of this tree with the slip applied and the
+column drawn again.
+
 ## Layout
 
 `layout/sram_column.tcl` draws the cell, precharge and mux tiles and stacks them into
