@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.fail_prob import estimate, load_parameters, save_parameters
+from model.fail_prob import estimate, load_parameters, predicted_time_to, save_parameters
 from model.read_path import ModelError, Table, single_current_split
 from sram import dose
 from sram.waveform import WaveformError, read_wrdata
@@ -23,6 +23,10 @@ PRECHARGE_END_S = 4.0e-9
 WORDLINE_S = 5.6e-9
 SENSE_S = 7.5e-9
 EDGE_S = 0.1e-9
+
+# The split saturates near the supply well before SAE at every corner, so the discharge itself is
+# also compared, as the time from the wordline to the split that the sense amplifier is budgeted.
+TIMED_SPLIT_V = 0.35
 
 # SENSE AMPLIFIER DRAWS
 SENSE_DRAW_SEEDS = tuple(range(4101, 4141))
@@ -206,6 +210,8 @@ def transient_deck(header, stressed, cells, vdd):
         f"meas tran wordline_s when v(wl0)={vdd / 2} rise=1",
         f"meas tran read_line find v(xdut.dl) at={SENSE_S:g}",
         f"meas tran reference_line find v(xdut.dlb) at={SENSE_S:g}",
+        "let split = v(xdut.dlb) - v(xdut.dl)",
+        f"meas tran timed_split_s when split={TIMED_SPLIT_V} rise=1",
         "wrdata read_transient.txt v(wl0) v(xdut.dl) v(xdut.dlb)",
         ".endc"]
     return deck("data-line split at sense enable of the stressed bit slice at 100 krad, transistors",
@@ -361,7 +367,8 @@ def run():
     found = tables(folder, vdd)
 
     (folder / "read.sp").write_text(transient_deck(header, read_path, cells, vdd))
-    read = printed(run_ngspice(folder, "read.sp"), ["wordline_s", "read_line", "reference_line"], "read run")
+    read = printed(run_ngspice(folder, "read.sp"), ["wordline_s", "read_line", "reference_line", "timed_split_s"],
+                   "read run")
 
     text, instances = sense_deck(header, draws, cells, vdd)
     (folder / "sense.sp").write_text(text)
@@ -386,6 +393,12 @@ def run():
         raise BenchError(f"the transistor read gave no split ({transistor_split * 1e3:.1f} mV)")
     error_pct = abs(model_split - transistor_split) / transistor_split * 100
 
+    model_time = predicted_time_to(parameters, TIMED_SPLIT_V)
+    transistor_time = read["timed_split_s"] - read["wordline_s"]
+    if transistor_time <= 0:
+        raise BenchError(f"the transistor read reached {TIMED_SPLIT_V * 1e3:.0f} mV before the wordline")
+    timing_error_pct = abs(model_time - transistor_time) / transistor_time * 100
+
     line_c = float(parameters.read_capacitance(vdd))
     cell = float(parameters.cell_current(vdd))
     note(f"{corner}: figures from the read-path model against the extracted bit slice read on transistors, "
@@ -395,8 +408,11 @@ def run():
 
     report("bitline_error_pct", error_pct)
     report("fail_prob", result.fail_prob, 3)
+    report("timing_error_pct", timing_error_pct)
     report("model_split_mv", model_split * 1e3)
     report("transistor_split_mv", transistor_split * 1e3)
+    report("model_time_ns", model_time * 1e9)
+    report("transistor_time_ns", transistor_time * 1e9)
     report("split_sigma_mv", result.split_sigma_v * 1e3)
     report("offset_sigma_mv", parameters.offset_sigma_v * 1e3)
     report("offset_mean_mv", parameters.offset_mean_v * 1e3)

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.stats import norm
 
-from model.read_path import ModelError, Table, split_at_sense
+from model.read_path import ModelError, Table, split_at_sense, time_to_split
 from sram.dose import LEVELS
 
 # DOSE AXIS
@@ -107,10 +107,10 @@ def load_parameters(path):
 
 # SPLIT AT SENSE ENABLE
 
-def predicted_split(parameters, dose_krad=MEASURED_KRAD, cell=None):
-    """Data-line split (V) at sense enable, from the tables taken at 100 krad. Another dose moves
-    the cell current by its threshold fall (through the slope that the weak-cell table gives) and
-    the leakage by the unselected cells' dose resistors."""
+def line_currents(parameters, dose_krad=MEASURED_KRAD, cell=None):
+    """Currents drawn from the read and reference lines, from the tables taken at 100 krad.
+    Another dose moves the cell current by its threshold fall (through the slope that the
+    weak-cell table gives) and the leakage by the unselected cells' dose resistors."""
     cell = parameters.cell_current if cell is None else cell
     shift = dose_figure(NMOS_SHIFT, dose_krad) - dose_figure(NMOS_SHIFT, MEASURED_KRAD)
     conductance = dose_figure(LEAKAGE_SIEMENS, dose_krad) - dose_figure(LEAKAGE_SIEMENS, MEASURED_KRAD)
@@ -123,9 +123,21 @@ def predicted_split(parameters, dose_krad=MEASURED_KRAD, cell=None):
     read = read.plus(lambda voltage: -UNSELECTED_CELLS * (vdd - voltage) * conductance, "read line current")
     reference = parameters.reference_leakage.plus(
         lambda voltage: UNSELECTED_CELLS * voltage * conductance, "reference line current")
+    return read, reference
 
+
+def predicted_split(parameters, dose_krad=MEASURED_KRAD, cell=None):
+    """Data-line split (V) at sense enable."""
+    read, reference = line_currents(parameters, dose_krad, cell)
     return split_at_sense(read, reference, parameters.read_capacitance,
-                          parameters.reference_capacitance, vdd, parameters.window_s).volts
+                          parameters.reference_capacitance, parameters.vdd, parameters.window_s).volts
+
+
+def predicted_time_to(parameters, target):
+    """Time (s) from the wordline's half-supply crossing to a data-line split of `target` V."""
+    read, reference = line_currents(parameters)
+    return time_to_split(read, reference, parameters.read_capacitance, parameters.reference_capacitance,
+                         parameters.vdd, parameters.window_s, target)
 
 
 # FAILURE PROBABILITY

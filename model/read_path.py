@@ -85,6 +85,21 @@ def split_at_sense(read_current, reference_current, read_capacitance, reference_
     return Split(float(read[-1]), float(reference[-1]))
 
 
+def time_to_split(read_current, reference_current, read_capacitance, reference_capacitance,
+                  start, window, target):
+    """Time from the wordline's half-supply crossing until the split first reaches `target`."""
+    times, read = line_voltage(read_current, read_capacitance, start, window, points=2001)
+    _, reference = line_voltage(reference_current, reference_capacitance, start, window, points=2001)
+    split = reference - read
+    above = np.nonzero(split >= target)[0]
+    if above.size == 0:
+        raise ModelError(f"the split stays under {target * 1e3:.0f} mV for the whole window")
+    index = above[0]
+    if index == 0:
+        return 0.0
+    return float(np.interp(target, split[index - 1:index + 1], times[index - 1:index + 1]))
+
+
 def single_current_split(current, capacitance, window):
     """The one-current estimate I t / C, kept to show how far it lies from the table."""
     return current * window / capacitance

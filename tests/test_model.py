@@ -129,6 +129,28 @@ def test_leakage_on_the_reference_line_narrows_the_split():
     assert split.read_line < split.reference_line
 
 
+def test_time_to_split_of_constant_currents():
+    voltage = np.linspace(0.0, 1.2, 5)
+    load = Table.of("load", voltage, np.full(5, 4e-14))
+    cell = Table.of("cell", voltage, np.full(5, 2e-5))
+    leakage = Table.of("leakage", voltage, np.full(5, 1e-6))
+
+    # the split grows at (20 - 1) uA over 40 fF, so 0.35 V takes 0.737 ns
+    time = read_path.time_to_split(cell, leakage, load, load, 1.2, 1.9e-9, 0.35)
+    assert time == pytest.approx(0.35 * 4e-14 / 1.9e-5, rel=1e-3)
+
+
+def test_time_to_split_fails_when_the_split_stays_short():
+    voltage = np.linspace(0.0, 1.2, 5)
+    load = Table.of("load", voltage, np.full(5, 4e-14))
+    cell = Table.of("cell", voltage, np.full(5, 1e-6))
+    none = Table.of("none", voltage, np.zeros(5))
+
+    # 1 uA for 1.9 ns over 40 fF gives 47.5 mV
+    with pytest.raises(ModelError):
+        read_path.time_to_split(cell, none, load, load, 1.2, 1.9e-9, 0.35)
+
+
 def test_integration_rejects_an_empty_window():
     voltage = np.linspace(0.0, 1.2, 3)
     table = Table.of("flat", voltage, np.ones(3))

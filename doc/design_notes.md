@@ -212,6 +212,30 @@ checks the integration to the end of the discharge. It shows the model's one wea
 separates BL from DL (the planted fault below), and a shorter window would test the slope of the
 discharge as well.
 
+### Discharge timing
+
+Since the split at SAE saturates, the bench also prints the time from WL0's half-supply crossing to
+a 350 mV split, from the model and from the transistor read (`model_time_ns`,
+`transistor_time_ns` and `timing_error_pct`). No row holds it. At ss_cold the model reaches
+350 mV in 0.415 ns and the transistors in 0.626 ns, 34 % apart (`signoff sim` of the model bench
+at ss_cold, commit MODEL_TIMING_COMMIT). The model starts the whole cell current at the
+half-supply crossing and treats BL and DL as one node, while on transistors the wordline is still
+rising and DL follows BL through the mux. The model's slope is therefore not yet checked within
+15 %, and the failure probability, which rests on the split at SAE, is the figure that the
+agreement row covers.
+
+One change was tried and not taken: WL0 driven through a stressed `sram_row_driver` with its wire
+load and 14 load cells, and the model integrating a cell-current table over both line and
+wordline voltage along the driver's own waveform. The split at SAE still saturated (DL 1 to 12 mV
+at SAE, errors 0.8 to 1.6 %), and the mux slip below then missed the row at no corner (4.6 to
+12.1 %).
+
+The macro's pattern runs show a smaller split than this bench: 653.5 mV at ss_cold unstressed,
+where DL has fallen only to about 0.34 V at SAE in every read, against 1058 mV here and 1036 mV in
+the macro's own access bench at ss_cold, -40 C and 100 krad (`.ci/run` of commit d98fd64). The
+cause is not found. The pattern runs read back to back with the supply stepping 60 mV at every
+SAE, and these are the first candidates.
+
 ### Failure probability against dose
 
 `make model-curves` runs the bench at the five corners and writes `build/model/curves.csv` and
@@ -576,6 +600,29 @@ Notes on the bench:
 - The clock first ran as a Python coroutine, which took 248 s of CPU time for the fault list. The
   clock now runs in the simulator, and the model looks up each word's cells in a table, which
   brought the run to 168 s.
+
+## March C- on the macro
+
+`benches/march.sp` puts the controller next to the macro at tt through d_cosim. Icarus runs
+`build/logic/march_controller.vvp` (`make logic`), bridges at half supply carry the clock, the
+reset, start and the Q loads' outputs in, and A, D and WE come out through 200 ohm with 0.1 ns
+edges. The host's phases come from the same stimulus as the pattern runs (`march` in
+`sram/stimulus.py`), which also lists the expected reads, and the cells start from a
+checkerboard, so a read of a cell that the first element did not write fails. The controller is
+reset in cycle 0 and runs up(w0) and up(r0,w1) in cycles 1 to 96. `sram/pattern.py` judges the 32
+reads at the host's sampling edge, and a run of fewer than 32 reads fails. The bench also prints
+the failing reads that the controller itself counted.
+
+| Run | Cycles | Errors | Controller's count | Split at SAE | CPU minutes |
+|---|---|---|---|---|---|
+| `signoff sim` of `march_cosim` at tt, commit c4299c8 | 97 | 0 in 32 reads | 0 | 1143.8 mV | 12.8 |
+| `make march-full` (the whole March C-), commit c4299c8 | 321 | MARCH_FULL | | | |
+
+- **XSPICE cut the time-step control.** ngspice sets trtol to 1 for the whole circuit once an
+  XSPICE device is present, and a five-cycle trial took 78 s of analysis against 51 s. The
+  bench sets `xtrtol` to 7, the value that the pattern runs use.
+- A run cut to five cycles failed in `sram/pattern.py` on its record ending before the last
+  sample, and one with two reads listed failed on fewer than 32 reads, as they must.
 
 ## Failures met
 
