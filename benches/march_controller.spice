@@ -1,13 +1,16 @@
 * MARCH C- CONTROLLER
 * The controller runs in Icarus through d_cosim. Its pins meet the analog side in bridges at half
 * supply, and it drives A, D and WE through 200 ohm with 0.1 ns edges like every bench source.
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/march_controller.vvp"]
-.model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2})
+* Bridges and the cosimulation otherwise add 1 ns at each crossing.
+.model controller d_cosim delay=10p simulation="ivlng" sim_args=["$ROOT/build/logic/march_controller.vvp"]
+.model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
 .model to_pin dac_bridge(out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n)
 
-* Clock edges at every cycle start from 20 ns, reset released in the idle cycle 0
+* Clock edges at every cycle start from 20 ns, reset pulsed in the idle cycle 0. Icarus resets
+* the controller on the falling edge of rst_n, and a level held low from time 0 has none, so the
+* pulse starts high.
 VCLK CLK 0 PULSE(0 {vdd} 19.95n 0.1n 0.1n 9.9n 20n)
-VRST RST_N 0 PWL(0 0 10n 0 10.1n {vdd})
+VRST RST_N 0 PWL(0 {vdd} 2n {vdd} 2.1n 0 10n 0 10.1n {vdd})
 VSTART START 0 PWL(0 {vdd} 30n {vdd} 30.1n 0)
 
 AIN [CLK RST_N START L7 L6 L5 L4 L3 L2 L1 L0] [dclk drst_n dstart dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0] to_logic

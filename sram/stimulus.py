@@ -151,6 +151,12 @@ def checkerboard_state(bit, select, row):
     return (checker_word(2 * row + select) >> bit) & 1
 
 
+def solid_state(value):
+    """Every cell holds the value. The March runs start from ones, so a read of 0 passes only
+    where the controller wrote."""
+    return lambda bit, select, row: value
+
+
 def even_columns_at(value):
     """The columns of A0 low hold the value in every row, the others a checkerboard."""
     return lambda bit, select, row: (value >> bit) & 1 if select == 0 else checkerboard_state(bit, select, row)
@@ -166,8 +172,8 @@ SEQUENCES = {
     "power": (alternating, checkerboard_state),
     "standby": (standby, checkerboard_state),
     "smoke": (smoke, checkerboard_state),
-    "march": (march_opening, checkerboard_state),
-    "march_full": (march_c_minus, checkerboard_state),
+    "march": (march_opening, solid_state(1)),
+    "march_full": (march_c_minus, solid_state(1)),
 }
 
 # Sequences whose address, data and write enable come from the March C- controller in the bench.

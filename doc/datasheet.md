@@ -78,7 +78,30 @@ second level (300 krad) doubles and more.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `.ci/run` on a clean clone (CI_RUN), the whole `signoff run` of
+`signoff/preserve_sram.toml`. Limits are those of the specification. Rows marked (project) are
+the macro's own.
+
+| Row | Limit | Figure | Worst corner | Source |
+|---|---|---|---|---|
+| Checkerboard and inverse, unstressed, tt | 0 bits | 0 (split at SAE 1138.1 mV) | | extracted |
+| Checkerboard and inverse, unstressed, every corner | 0 bits | 0 (smallest split 653.5 mV) | ss_cold | extracted |
+| Checkerboard and inverse, 100 krad, 2 mismatch samples a corner, 60 mV step at SAE | 0 bits | 0 (smallest split 485.5 mV) | ss_cold | extracted |
+| Read access, wordline to Q, 100 krad, -40 and 125 C | 5 ns | 3.486 ns | ss_cold, 125 C | extracted |
+| Write flip, wordline to cell flip, 100 krad, -40 and 125 C, adverse 3 sigma cell | 1.5 ns | 0.620 ns | ss_cold, 125 C | extracted |
+| Read noise margin, mean minus 3 sigma, 1.08 V, 100 krad, 100 samples | 50 mV | 81.9 mV | ff_hot | extracted cell |
+| Sense amplifier offset sigma, kit mismatch, 50 samples | 12 mV | 10.71 mV | ff_hot | schematic |
+| Standby, asleep, 1.2 V, 125 C | 400 nA | 2116.1 nA, not met | ff_hot | extracted |
+| Power, alternating read and write at 50 MHz | 120 uW | 109.07 uW | tt | extracted |
+| Model against transistors, differential at SAE, 100 krad | 15 % | MODEL_ERROR | MODEL_CORNER | model and extracted |
+| Read-failure probability a bit, 100 krad (stretch) | 1e-6 | FAIL_PROB | | model |
+| Checkerboard and row against solid column, 300 krad (stretch) | 0 bits | 0 (smallest split 305.6 mV) | ss_cold | extracted |
+| March C- up(w0), up(r0,w1) through d_cosim, 32 reads | 0 bits | COSIM_ERRORS | tt | extracted |
+| Controller testbench failures, unknown outputs after reset, escaped faults | 0 each | 0, 0, 0 | | RTL |
+| Controller setup and hold slack, slow and fast corners, 5 % derate | 0 ns or more | 1.455 ns setup (slow), 0.183 ns hold (fast) | | routed layout |
+| Controller routing and DRC violations | 0 | 0 | | routed layout |
+| Cells lost in sleep and bits wrong on wake, 20 ms asleep (project) | 0 bits | 0 at every corner | | extracted |
+| The same at 100 krad (project) | 0 bits | 0 at every corner (VSS_CELL 489.9 mV at ss_cold) | | extracted |
 
 "Extracted" means that every column, column io and the butterfly's cell ran from the
 capacitance-only extraction of their layouts, with the other leaves on their SPICE and estimated
@@ -141,7 +164,14 @@ The controller runs in three places:
 - Through the kit's OpenROAD flow (bench flow), routed in a 140 um square with the kit's DRC
   clean and timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5 % derate.
 
-CONTROLLER_TABLE
+| Flow corner | Setup slack | Hold slack |
+|---|---|---|
+| slow, 1.08 V, 125 C | 1.455 ns | 0.430 ns |
+| fast, 1.32 V, -40 C | 2.354 ns | 0.183 ns |
+
+The controller is 27 flip-flops and 260 cells with its port buffers. Its SDC expects A, D and WE
+at the macro 3 ns into the cycle and Q 10 ns into it. rst_n is asynchronous on both edges, so the
+host releases it away from the clock edge or through its own synchronizer.
 
 ![The controller after the flow](march_controller_layout.png)
 
@@ -163,4 +193,13 @@ Sizes are W/L in um. Each change below is recorded with its runs in the design n
 
 ## Open items
 
-OPEN_ITEMS
+- **Standby** is not met: 2116.1 nA against 400 nA at ff, 1.2 V and 125 C (extracted, CI_RUN).
+  The sense amplifiers stay powered in sleep (1034 nA of the schematic's 2092 nA) and the cells
+  with their clamp draw 769 nA. Three sizing attempts are recorded in the design notes, and what
+  is left needs the periphery's supply gated in sleep and a clamp referenced to a bias (deep
+  sleep).
+- In sleep VSS_CELL settles at 489.9 mV at ss_cold after 100 krad, above the 481 mV at which the
+  schematic macro once lost four cells with a smaller clamp, so the retention margin is thin until
+  the deep sleep's clamp holds it lower.
+- Awake, VSS_CELL rises by up to 22.7 mV during a read (ff_hot, 125 C, extracted, `.ci/run` of
+  commit e50a5d6), where the plan budgets 20 mV.

@@ -218,7 +218,7 @@ Since the split at SAE saturates, the bench also prints the time from WL0's half
 a 350 mV split, from the model and from the transistor read (`model_time_ns`,
 `transistor_time_ns` and `timing_error_pct`). No row holds it. At ss_cold the model reaches
 350 mV in 0.415 ns and the transistors in 0.626 ns, 34 % apart (`signoff sim` of the model bench
-at ss_cold, commit MODEL_TIMING_COMMIT). The model starts the whole cell current at the
+at ss_cold, commit 50d8464). The model starts the whole cell current at the
 half-supply crossing and treats BL and DL as one node, while on transistors the wordline is still
 rising and DL follows BL through the mux. The model's slope is therefore not yet checked within
 15 %, and the failure probability, which rests on the split at SAE, is the figure that the
