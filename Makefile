@@ -157,10 +157,11 @@ PLOTS := $(PYTHON) doc/datasheet_plots.py
 build/datasheet/access/spec/values.csv: stimulus layout
 	signoff sim signoff/preserve_sram.toml access_100krad --at temp=0,25,85 -j 3 --out build/datasheet/access
 
-datasheet: build/datasheet/access/spec/values.csv leakage
+datasheet: build/datasheet/access/spec/values.csv leakage model-curves
 	$(PLOTS) access $(DATASHEET_RUN) build/datasheet/access --out doc/access_temperature.png
 	$(PLOTS) margin $(DATASHEET_RUN) --out doc/read_margin_spread.png
 	$(PLOTS) standby build/leakage/blocks.txt --out doc/standby_breakdown.png
+	$(PLOTS) dose build/model/curves.csv --out doc/dose.png
 
 clean:
 	rm -rf build

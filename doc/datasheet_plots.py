@@ -102,19 +102,28 @@ def leakage_blocks(path):
     return list(blocks.items())
 
 
-def dose_curve(path):
-    """Columns of the model's curve against dose."""
+def dose_curve(path, bounce_mv=60.0):
+    """{corner: (dose, split mV, failure probability)} at one supply bounce, from the curve that
+    `make model-curves` writes."""
     try:
-        rows = list(csv.DictReader(Path(path).open()))
+        lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
     except OSError as error:
         raise PlotError(f"can't read {path}: {error}") from error
-    needed = ("dose_krad", "split_mv", "fail_prob")
+    rows = list(csv.DictReader(lines))
+    needed = ("corner", "dose_krad", "bounce_mv", "split_mv", "fail_prob")
     if not rows or any(name not in rows[0] for name in needed):
         raise PlotError(f"{path}: expected the columns {', '.join(needed)}")
+    curves = {}
     try:
-        return {name: [float(row[name]) for row in rows] for name in needed}
+        for row in rows:
+            if float(row["bounce_mv"]) == bounce_mv:
+                curves.setdefault(row["corner"], []).append(
+                    (float(row["dose_krad"]), float(row["split_mv"]), float(row["fail_prob"])))
     except ValueError as error:
         raise PlotError(f"{path}: {error}") from error
+    if not curves:
+        raise PlotError(f"{path}: no rows at {bounce_mv:g} mV of bounce")
+    return curves
 
 
 # PLOTS
@@ -160,15 +169,21 @@ def plot_standby(path, out):
 
 
 def plot_dose(path, out):
-    curve = dose_curve(path)
-    figure, split_axes = plt.subplots(figsize=FIGURE)
-    split_axes.plot(curve["dose_krad"], curve["split_mv"], marker="o", color="tab:blue")
+    curves = dose_curve(path)
+    figure, (split_axes, probability_axes) = plt.subplots(1, 2, figsize=(8.0, 3.2))
+    for corner in CORNERS:
+        if corner in curves:
+            dose, split, probability = zip(*sorted(curves[corner]))
+            split_axes.plot(dose, split, marker=".", label=corner)
+            probability_axes.semilogy(dose, [max(value, 1e-30) for value in probability], marker=".", label=corner)
+    split_axes.axhline(350, color="black", linestyle="--", linewidth=1)
     split_axes.set_xlabel("Dose (krad)")
-    split_axes.set_ylabel("Differential at SAE (mV)", color="tab:blue")
-    probability_axes = split_axes.twinx()
-    probability_axes.semilogy(curve["dose_krad"], curve["fail_prob"], marker="s", color="tab:red")
-    probability_axes.set_ylabel("Read failure probability a bit", color="tab:red")
-    split_axes.set_title("Model, weakest corner")
+    split_axes.set_ylabel("Differential at SAE (mV)")
+    split_axes.legend(fontsize=7)
+    probability_axes.axhline(1e-6, color="black", linestyle="--", linewidth=1)
+    probability_axes.set_xlabel("Dose (krad)")
+    probability_axes.set_ylabel("Read failures a bit")
+    figure.suptitle("Read-path model, 60 mV supply bounce", fontsize=10)
     return figure
 
 

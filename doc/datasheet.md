@@ -113,8 +113,9 @@ wire loads.
 
 Read access from the wordline at half supply to Q at half supply, after 100 krad, on the
 extracted column. The host's SAE at 7.5 ns sets most of it, so it changes little with
-temperature. Points at -40 and 125 C come from the `.ci/run` of commit d98fd64 and those at 0, 25
-and 85 C from `signoff sim` of the same circuit (ACCESS_SWEEP_RUN).
+temperature. Points at -40 and 125 C come from the `.ci/run` of commit d98fd64, and those at 0,
+25 and 85 C from `signoff sim` of `access_100krad` with `--at temp=0,25,85` on commit c4299c8,
+whose circuit is the same.
 
 ![Read noise margin spread](read_margin_spread.png)
 
