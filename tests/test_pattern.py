@@ -258,3 +258,10 @@ def test_controller_pins_have_no_bench_source():
     text = stimulus.netlist(stimulus.march_opening(), stimulus.CONTROLLER_PINS)
     assert "VA0_DRV" not in text and "VD7_DRV" not in text and "VWE_DRV" not in text
     assert "VSLP_DRV" in text and "VSAE_DRV" in text
+
+
+def test_march_runs_start_from_ones_so_an_idle_controller_fails():
+    sequence, state = stimulus.SEQUENCES["march"]
+    assert all(state(bit, select, row) == 1 for bit in range(8) for select in (0, 1) for row in range(16))
+    reads = stimulus.expected_reads(sequence())
+    assert {line.split()[2] for line in reads.splitlines()} == {"0"}
