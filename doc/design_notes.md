@@ -607,17 +607,23 @@ Notes on the bench:
 `build/logic/march_controller.vvp` (`make logic`), bridges at half supply carry the clock, the
 reset, start and the Q loads' outputs in, and A, D and WE come out through 200 ohm with 0.1 ns
 edges. The host's phases come from the same stimulus as the pattern runs (`march` in
-`sram/stimulus.py`), which also lists the expected reads, and the cells start from a
-checkerboard, so a read of a cell that the first element did not write fails. The controller is
-reset in cycle 0 and runs up(w0) and up(r0,w1) in cycles 1 to 96. `sram/pattern.py` judges the 32
-reads at the host's sampling edge, and a run of fewer than 32 reads fails. The bench also prints
-the failing reads that the controller itself counted.
+`sram/stimulus.py`), which also lists the expected reads. Every cell starts at 1, so a read of 0
+passes only where the controller wrote. The controller is reset in cycle 0 and runs up(w0) and
+up(r0,w1) in cycles 1 to 96. `sram/pattern.py` judges the 32 reads at the host's sampling edge, and
+a run of fewer than 32 reads fails. The bench also prints the failing reads that the controller
+itself counted.
 
 | Run | Cycles | Errors | Controller's count | Split at SAE | CPU minutes |
 |---|---|---|---|---|---|
-| `signoff sim` of `march_cosim` at tt, commit c4299c8 | 97 | 0 in 32 reads | 0 | 1143.8 mV | 12.8 |
-| `make march-full` (the whole March C-), commit c4299c8 | 321 | MARCH_FULL | | | |
+| `signoff sim` of `march_cosim` at tt, commit e43d9d0 | 97 | 0 in 32 reads | 0 | 1139.7 mV | 17.5 |
+| `make march-full` (the whole March C-), commit e43d9d0 | 321 | MARCH_FULL | | | |
 
+- **The first bench passed with the controller idle.** Icarus acts on the falling edge of rst_n,
+  and a reset held low from time 0 gives none, so the controller's registers stayed unknown and
+  its outputs low. Every cycle then read word 0, whose checkerboard start was 0x00, and all 32
+  reads of 0 passed. The whole March C- (`make march-full`) showed it: 64 reads of 1 failed while
+  the controller counted none. The reset now falls at 2 ns, the cells start at 1, and the
+  bridges' default 1 ns delays are cut to 10 ps.
 - **XSPICE cut the time-step control.** ngspice sets trtol to 1 for the whole circuit once an
   XSPICE device is present, and a five-cycle trial took 78 s of analysis against 51 s. The
   bench sets `xtrtol` to 7, the value that the pattern runs use.
