@@ -123,7 +123,15 @@ Read noise margin of each of 100 samples a corner at 1.08 V after 100 krad, extr
 whiskers at the extreme samples (`.ci/run` of commit d98fd64). The row holds mean minus 3 sigma
 to 50 mV.
 
-DOSE_CURVE
+![Differential and failure probability against dose](dose.png)
+
+The read-path model's data-line differential at SAE and read-failure probability a bit against
+dose, with a 60 mV supply bounce, from the tables of the model bench at 100 krad (`make
+model-curves` on commit 50d8464, model). Probabilities under 1e-30 are drawn at 1e-30. Up to
+100 krad the read line reaches ground before SAE, so the differential stays near the supply.
+Between the dose levels the threshold shift and its sigma are interpolated, and the 300 krad
+figures are pessimistic, since the model leaves out the data-line keeper. At 100 krad the worst
+corner is ff_hot at 5.0e-67, where the dosed offset sigma is widest (74.5 mV).
 
 ![Standby by block](standby_breakdown.png)
 
