@@ -222,7 +222,9 @@ at ss_cold, commit 50d8464). The model starts the whole cell current at the
 half-supply crossing and treats BL and DL as one node, while on transistors the wordline is still
 rising and DL follows BL through the mux. The model's slope is therefore not yet checked within
 15 %, and the failure probability, which rests on the split at SAE, is the figure that the
-agreement row covers.
+agreement row covers. Over the corners (`make model-curves` on the same commit) the model leads by
+25.3 % at tt, 33.8 % at ss_cold, 22.1 % at ff_hot, 25.8 % at sf_cold and 23.3 % at fs_hot. A
+second line node for BL behind the mux's resistance, and the wordline's rise, are the next step.
 
 One change was tried and not taken: WL0 driven through a stressed `sram_row_driver` with its wire
 load and 14 load cells, and the model integrating a cell-current table over both line and
