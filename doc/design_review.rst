@@ -46,9 +46,10 @@ or in the limits.
      - Medium
      - The plan takes 55 mV as a floor set by dose and budgets 350 mV of bitline differential at
        SAE. The model draws its own dose samples of the sense amplifier at each corner.
-     - The model bench, which prints the stressed offset sigma beside the failure probability, and
-       a planted fault that moves that sigma. Both come with the Python model and are pending until
-       then.
+     - The model bench, which draws 40 dosed sense amplifiers at each corner and prints their offset
+       sigma (40.2 to 74.5 mV) beside the failure probability. The planted mux slip moves the
+       model's cell current and line capacitance and misses ``model_agreement``. No planted fault
+       is aimed at the offset sigma itself.
    * - D4
      - March C- opens with a write-only element, which gives zero errors whatever the array does.
        A later element run alone reads cells that were not yet written and settle metastable at
@@ -82,8 +83,10 @@ or in the limits.
      - Medium
      - The model integrates a table of cell current against bitline voltage, taken from a DC sweep
        of the cell at the same corner, less the leakage of the unselected cells.
-     - The model bench, within 15 % at tt and ss_cold. It comes with the Python model and is pending
-       until then.
+     - The model bench (``model_agreement``), 0.5 to 1.1 % at every corner, with the table taken from
+       ramps in a transient rather than a DC sweep (design notes, Read-path model). At SAE the read
+       line has reached ground, so the bench also prints the time to a 350 mV split, where the
+       model still leads the transistors by 22 to 34 %.
    * - D7
      - With a gate source on each device, one whole-macro run of 128 cycles can take about 26 CPU
        minutes. The rows need about 21 such runs, which puts CI at 70 to 115 minutes on 8 cores,
