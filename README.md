@@ -9,6 +9,10 @@ is absorbed by sizing: the cell ratio is 5.5 and the access device is drawn at 0
 than 0.13 um. A sleep mode lifts the cells' ground (VSS_CELL) to cut the leakage while the macro
 holds its data.
 
+A March C- self-test controller in SystemVerilog (`logic/`) comes with the macro, and a Python
+model of the read path (`model/`) predicts the data-line split at sense enable and the read-failure
+probability against dose. The datasheet is `doc/datasheet.md`.
+
 ```
  A[4:1] --> predecoders --> 16 row drivers (NAND3 + inverter, gated by WLE) --> WL[15:0]
                                               |
@@ -80,10 +84,15 @@ runs its own schematic leaf. The 100 krad and 300 krad figures come from the str
 | pattern_300krad (stretch) | 0 bits | 0 at every corner, checkerboard and both solid-column reads (smallest split 305.6 mV, ss_cold) | every corner, 300 krad |
 | sleep_retention (project) | 0 bits | 0 at every corner | 20 ms asleep, woken and read back, unstressed |
 | sleep_100krad (project) | 0 bits | 0 at every corner (VSS_CELL 489.9 mV at ss_cold) | the same at 100 krad |
-| model_agreement, fail_probability, logic and flow rows | | not built (pending) | |
+| model_agreement | 15 % | MODEL_AGREEMENT | every corner, 100 krad, model against the extracted bit slice |
+| fail_probability (stretch) | 1e-6 | FAIL_PROBABILITY | 100 krad, 60 mV bounce, model |
+| march_cosim | 0 bits | COSIM | up(w0) and up(r0,w1) from the controller through d_cosim, 32 reads, tt |
+| march_rtl, reset_unknown, self_test | 0 each | RTL_FIGURES | cocotb on Icarus with the array model, RTL |
+| flow_setup_slack, flow_hold_slack | 0 ns or more | FLOW_SLACK | routed controller, slow and fast corners, 5 % derate |
+| flow_violations | 0 | FLOW_VIOLATIONS | router and the kit's DRC |
 
 SIGNOFF OPEN for `signoff/preserve_sram.toml`, with every open row on the pending list, and the
-planted fault of the sense amplifier caught. No stressed run stopped, so none was run again. The
+planted faults FAULTS_CAUGHT. No stressed run stopped, so none was run again. The
 pattern benches integrate at reltol 2e-3 and print splits 3 to 5 % smaller than at the
 configuration's 1e-3 (design notes, Simulation settings and run time). In sleep VSS_CELL settles
 at 173.8 mV at ff_hot, 1.2 V and 125 C (the `.ci/run` of commit e50a5d6), and at 489.9 mV at
@@ -142,7 +151,9 @@ The main job writes and reads the macro at typical:
 It first writes four words and reads them back from both columns of every bit (eight cycles,
 an answer in about two minutes), then runs the checkerboard and its inverse (129 cycles) and
 the read access at both ends of the temperature range, with a line each minute while ngspice
-runs. MAIN_JOB_TIME
+runs. From a fresh clone (commit 7ebdc33, eight cores shared with other runs) the first answer came 2.0 minutes after the
+start, and the whole target took 23.0 minutes of wall time and 28.7 CPU minutes (user and system
+time of `make checkerboard`, the layout build included).
 
 The tests run pytest on the measurement scripts, build the layout and the controller, print the
 pending list and run `signoff run` whole on every configuration in `signoff/`:
