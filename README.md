@@ -63,8 +63,9 @@ stay low, and Q holds the last word read.
 
 ## Results
 
-Figures from the `.ci/run` of commit d98fd64 on a clean clone with an empty HOME (its whole
-`signoff run` of both configurations). "Extracted" means that every column and column io of the
+Figures from the `.ci/run` of commit 0c3abd0 on a clean clone with an empty HOME (its whole
+`signoff run` of both configurations). Every transistor figure equals that of the run of commit
+d98fd64 before it, whose circuit is the same. "Extracted" means that every column and column io of the
 macro and the butterfly's cell run from the capacitance-only extraction of their layouts, with
 the other leaves on their SPICE and the wire loads of `netlist/`. The sense amplifier's offset row
 runs its own schematic leaf. The 100 krad and 300 krad figures come from the stressed copy that
@@ -84,15 +85,15 @@ runs its own schematic leaf. The 100 krad and 300 krad figures come from the str
 | pattern_300krad (stretch) | 0 bits | 0 at every corner, checkerboard and both solid-column reads (smallest split 305.6 mV, ss_cold) | every corner, 300 krad |
 | sleep_retention (project) | 0 bits | 0 at every corner | 20 ms asleep, woken and read back, unstressed |
 | sleep_100krad (project) | 0 bits | 0 at every corner (VSS_CELL 489.9 mV at ss_cold) | the same at 100 krad |
-| model_agreement | 15 % | MODEL_AGREEMENT | every corner, 100 krad, model against the extracted bit slice |
-| fail_probability (stretch) | 1e-6 | FAIL_PROBABILITY | 100 krad, 60 mV bounce, model |
-| march_cosim | 0 bits | COSIM | up(w0) and up(r0,w1) from the controller through d_cosim, 32 reads, tt |
-| march_rtl, reset_unknown, self_test | 0 each | RTL_FIGURES | cocotb on Icarus with the array model, RTL |
-| flow_setup_slack, flow_hold_slack | 0 ns or more | FLOW_SLACK | routed controller, slow and fast corners, 5 % derate |
-| flow_violations | 0 | FLOW_VIOLATIONS | router and the kit's DRC |
+| model_agreement | 15 % | 1.12 % worst (ss_cold), 0.52 to 1.12 % (model) | every corner, 100 krad, model against the extracted bit slice |
+| fail_probability (stretch) | 1e-6 | 5.0e-67 worst (ff_hot), offset sigma under dose 40.2 to 74.5 mV (model) | 100 krad, 60 mV bounce, model |
+| march_cosim | 0 bits | 0 in 32 reads (split 1139.7 mV, controller counted 0) | up(w0) and up(r0,w1) from the controller through d_cosim, 32 reads, tt |
+| march_rtl, reset_unknown, self_test | 0 each | 0 failures, 0 unknown outputs, 0 of 10112 injected faults escaped | cocotb on Icarus with the array model, RTL |
+| flow_setup_slack, flow_hold_slack | 0 ns or more | setup 1.455 ns (slow), hold 0.183 ns (fast) | routed controller, slow and fast corners, 5 % derate |
+| flow_violations | 0 | 0 | router and the kit's DRC |
 
 SIGNOFF OPEN for `signoff/preserve_sram.toml`, with every open row on the pending list, and the
-planted faults FAULTS_CAUGHT. No stressed run stopped, so none was run again. The
+planted faults of the sense amplifier, the column mux and the controller caught. No stressed run stopped, so none was run again. The
 pattern benches integrate at reltol 2e-3 and print splits 3 to 5 % smaller than at the
 configuration's 1e-3 (design notes, Simulation settings and run time). In sleep VSS_CELL settles
 at 173.8 mV at ff_hot, 1.2 V and 125 C (the `.ci/run` of commit e50a5d6), and at 489.9 mV at
@@ -193,29 +194,43 @@ cocotb) and runs `make test`. Other make targets:
 
 ## Run time
 
-From the `.ci/run` of commit d98fd64 on a clean clone with an empty HOME, eight cores: 4379 s of
-wall time (73.0 minutes) and 503.0 CPU minutes (user and system time of the whole run, pytest,
-layout and both configurations), inside the plan's budget of 90 minutes and 600 CPU minutes. No
-stressed run stopped, so `benches/stressed.sh` ran none again, neither at the configuration's
-tolerance nor with the trapezoid. One draw of another seed does stop at the looser tolerance and
-reads at the configuration's (design notes, Simulation settings and run time). CPU minutes of one run below are ngspice's analysis time from
-each run's `rusage`, with eight runs sharing the machine.
+The `.ci/run` of commit 0c3abd0 on a clean clone with an empty HOME, eight cores, finished with
+status 0 in 5983 s of wall time (99.7 minutes) and 626.5 CPU minutes (user 37382.5 s and system
+209.4 s of the whole run, pytest, layout and both configurations). That is over the plan's
+budget of 90 minutes and 600 CPU minutes, and under the 120 minutes at which CI stops. No stressed
+run stopped, so `benches/stressed.sh` ran none again.
+
+The same whole-macro runs took 20 to 27 % more CPU time than in the run of commit d98fd64, whose
+circuit, stimulus and settings were the same and whose figures this run repeated exactly (for
+example pattern_fresh at tt 24.1 against 18.5 to 19.0 CPU minutes). One more ngspice run of ours
+shared the machine for 71 of its 100 minutes (the whole March C- on the macro). The benches added since then (march_cosim,
+model, march_rtl, flow and two planted faults) account for about 45 CPU minutes of the total. The
+March element through d_cosim starts late, because its locked row comes after the model's, and
+it set the end of the spec stage.
+
+CPU minutes of one run below are ngspice's analysis time from each run's `rusage`, with up to
+eight runs sharing the machine, unless the row says otherwise.
 
 | Bench | Cycles | CPU minutes a run | Runs in sign-off |
 |---|---|---|---|
-| pattern_fresh | 129 | 18.5 to 19.0 | 5 |
-| pattern_100krad | 129 | 18.9 to 20.8 | 10 |
-| pattern_300krad | 129, then 2 runs of 4 | 21.3 to 22.9 for all three parts | 5 |
-| access_100krad | 2 runs of 5 | 2.2 to 3.0 for both reads | 10 |
-| write_100krad | 5 | 1.1 to 1.8 | 10 |
-| butterfly_100krad | DC | not timed by `rusage`, about 1 s a sample | 500 |
+| pattern_fresh | 129 | 21.5 to 24.1 | 5 |
+| pattern_100krad | 129 | 22.8 to 26.5 | 10 |
+| pattern_300krad | 129, then 2 runs of 4 | 27.2 to 29.2 for all three parts | 5 |
+| march_cosim | 97 through d_cosim | 19.4 | 1 |
+| access_100krad | 2 runs of 5 | 2.6 to 3.2 for both reads | 10 |
+| write_100krad | 5 | 1.3 to 1.7 | 10 |
+| power | 65 | 16.3 | 1 |
 | sense_offset | 13 short transients | 0.0 to 0.1 | 250, and 250 more for the planted fault |
+| butterfly_100krad | DC | not timed by `rusage`, about 1 s a sample | 500 |
 | standby, sleep_100krad | 20 ms asleep, then 5 cycles | not timed by `rusage` | 6 and 5 |
-| power | 65 | 14.3 | 1 |
+| model | block ramps, 60 sense amplifier runs, one read | about 1.4 (user time of one `signoff sim` run) | 5, and 5 more for the planted fault |
+| march_rtl | 10112 faulted runs of the controller in Icarus | 2.9 (the bench's own count) | 1, and 1 more for the planted fault |
+| flow | OpenROAD flow, timing and the kit's DRC | 2.0 of flow, on 2 cores, and about 1.2 of DRC | 1 |
 | sram_column (analog configuration) | DRC, LVS, extraction, 3 short reads | under 1 for the whole run | 1 |
 
-The ngspice analysis time of the runs that `rusage` times comes to 464.7 CPU minutes, 391.8 of
-them in the twenty whole-macro checkerboard runs, against the plan's 24 and 28 CPU minutes a run.
-The pattern benches integrate at reltol 2e-3 with breakpoints across each write's cell flip, which
-took about 15 % fewer iterations than the configuration's 1e-3 (design notes, Simulation settings
-and run time). The run before, of commit e50a5d6 at 1e-3, took 91.0 minutes and 648.3 CPU minutes.
+The ngspice analysis time of the runs that `rusage` times comes to 595.9 CPU minutes, 504.5 of
+them in the twenty whole-macro checkerboard runs. The pattern benches integrate at reltol 2e-3
+with breakpoints across each write's cell flip (design notes, Simulation settings and run time).
+The run of commit d98fd64 took 73.0 minutes and 503.0 CPU minutes, and the one of commit e50a5d6,
+at reltol 1e-3, took 91.0 minutes and 648.3 CPU minutes.
+

@@ -78,7 +78,7 @@ second level (300 krad) doubles and more.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone (CI_RUN), the whole `signoff run` of
+Every figure below comes from one `.ci/run` on a clean clone (commit 0c3abd0), the whole `signoff run` of
 `signoff/preserve_sram.toml`. Limits are those of the specification. Rows marked (project) are
 the macro's own.
 
@@ -93,10 +93,10 @@ the macro's own.
 | Sense amplifier offset sigma, kit mismatch, 50 samples | 12 mV | 10.71 mV | ff_hot | schematic |
 | Standby, asleep, 1.2 V, 125 C | 400 nA | 2116.1 nA, not met | ff_hot | extracted |
 | Power, alternating read and write at 50 MHz | 120 uW | 109.07 uW | tt | extracted |
-| Model against transistors, differential at SAE, 100 krad | 15 % | MODEL_ERROR | MODEL_CORNER | model and extracted |
-| Read-failure probability a bit, 100 krad (stretch) | 1e-6 | FAIL_PROB | | model |
+| Model against transistors, differential at SAE, 100 krad | 15 % | 1.12 % (0.52 to 1.12 %) | ss_cold | model and extracted |
+| Read-failure probability a bit, 100 krad (stretch) | 1e-6 | 5.0e-67 | ff_hot | model |
 | Checkerboard and row against solid column, 300 krad (stretch) | 0 bits | 0 (smallest split 305.6 mV) | ss_cold | extracted |
-| March C- up(w0), up(r0,w1) through d_cosim, 32 reads | 0 bits | COSIM_ERRORS | tt | extracted |
+| March C- up(w0), up(r0,w1) through d_cosim, 32 reads | 0 bits | 0 in 32 reads | tt | extracted |
 | Controller testbench failures, unknown outputs after reset, escaped faults | 0 each | 0, 0, 0 | | RTL |
 | Controller setup and hold slack, slow and fast corners, 5 % derate | 0 ns or more | 1.455 ns setup (slow), 0.183 ns hold (fast) | | routed layout |
 | Controller routing and DRC violations | 0 | 0 | | routed layout |
@@ -202,7 +202,7 @@ Sizes are W/L in um. Each change below is recorded with its runs in the design n
 
 ## Open items
 
-- **Standby** is not met: 2116.1 nA against 400 nA at ff, 1.2 V and 125 C (extracted, CI_RUN).
+- **Standby** is not met: 2116.1 nA against 400 nA at ff, 1.2 V and 125 C (extracted, `.ci/run` of commit 0c3abd0).
   The sense amplifiers stay powered in sleep (1034 nA of the schematic's 2092 nA) and the cells
   with their clamp draw 769 nA. Three sizing attempts are recorded in the design notes, and what
   is left needs the periphery's supply gated in sleep and a clamp referenced to a bias (deep
