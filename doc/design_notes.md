@@ -618,7 +618,8 @@ itself counted.
 | Run | Cycles | Errors | Controller's count | Split at SAE | CPU minutes |
 |---|---|---|---|---|---|
 | `signoff sim` of `march_cosim` at tt, commit e43d9d0 | 97 | 0 in 32 reads | 0 | 1139.7 mV | 17.5 |
-| `make march-full` (the whole March C-), commit e43d9d0 | 321 | MARCH_FULL | | | |
+| `make march-full` (the whole March C-), commit e43d9d0 | 321 | no figure: stopped at the bench's 60-minute limit after 56 CPU minutes | | | |
+| The deck of that run under ngspice alone | 321 | MARCH_FULL | | | |
 
 - **The first bench passed with the controller idle.** Icarus acts on the falling edge of rst_n,
   and a reset held low from time 0 gives none, so the controller's registers stayed unknown and
@@ -626,6 +627,12 @@ itself counted.
   reads of 0 passed. The whole March C- (`make march-full`) showed it: 64 reads of 1 failed while
   the controller counted none. The reset now falls at 2 ns, the cells start at 1, and the
   bridges' default 1 ns delays are cut to 10 ps.
+- **The whole March C- does not fit the bench's time-out.** It needs about 60 CPU minutes, and
+  `make march-full` stopped at the bench's 60 minutes, so the deck that `signoff sim` had
+  assembled was run under ngspice alone. A first such run left out the compiled controller, which
+  `signoff sim` copies into the run folder under its own name, and ngspice ran on with the
+  controller's outputs low and no error. Its Q never moved from the start, so the run showed it,
+  and the rerun has the copy. The bench's `minutes` must rise for the make target to serve.
 - **XSPICE cut the time-step control.** ngspice sets trtol to 1 for the whole circuit once an
   XSPICE device is present, and a five-cycle trial took 78 s of analysis against 51 s. The
   bench sets `xtrtol` to 7, the value that the pattern runs use.
