@@ -121,16 +121,6 @@ def standby():
     return [sleep(), wake(), read(0), read(1), read(2), read(3)]
 
 
-def march_opening():
-    """The first two elements of March C-, up(w0) and up(r0, w1), after the controller's reset
-    cycle. The controller drives A, D and WE, so these operations only pace the phases and list
-    the expected reads."""
-    operations = [idle()] + [write(address, 0x00) for address in range(WORDS)]
-    for address in range(WORDS):
-        operations += [read(address), write(address, 0xFF)]
-    return operations
-
-
 def march_c_minus():
     """The whole March C- as the controller runs it after its reset cycle."""
     upward, downward = list(range(WORDS)), list(range(WORDS))[::-1]
@@ -139,6 +129,12 @@ def march_c_minus():
         for address in order:
             operations += [read(address), write(address, expected ^ 0xFF)]
     return operations + [read(address) for address in upward]
+
+
+def march_opening():
+    """The first two elements, up(w0) and up(r0, w1), after the reset cycle. The controller drives
+    A, D and WE, so these operations only pace the phases and list the expected reads."""
+    return march_c_minus()[:1 + 3 * WORDS]
 
 
 def smoke():
