@@ -107,6 +107,10 @@ the macro's own.
 capacitance-only extraction of their layouts, with the other leaves on their SPICE and estimated
 wire loads.
 
+Note that at SAE the read line has reached ground at every corner, so the model's agreement holds
+where the discharge ends. The time to a 350 mV split, which the model bench prints beside it,
+comes out 22 to 34 % shorter from the model than from the transistors.
+
 ## Curves
 
 ![Read access against temperature](access_temperature.png)
@@ -210,5 +214,8 @@ Sizes are W/L in um. Each change below is recorded with its runs in the design n
 - In sleep VSS_CELL settles at 489.9 mV at ss_cold after 100 krad, above the 481 mV at which the
   schematic macro once lost four cells with a smaller clamp, so the retention margin is thin until
   the deep sleep's clamp holds it lower.
+- The read-path model does not yet follow the discharge itself within 15 % (above), and the
+  macro's pattern runs show a smaller split at SAE (653.5 mV at ss_cold unstressed) than its own
+  access bench and the model's bit slice (about 1050 mV), which is not traced yet.
 - Awake, VSS_CELL rises by up to 22.7 mV during a read (ff_hot, 125 C, extracted, `.ci/run` of
   commit e50a5d6), where the plan budgets 20 mV.
