@@ -619,7 +619,7 @@ itself counted.
 |---|---|---|---|---|---|
 | `signoff sim` of `march_cosim` at tt, commit e43d9d0 | 97 | 0 in 32 reads | 0 | 1139.7 mV | 17.5 |
 | `make march-full` (the whole March C-), commit e43d9d0 | 321 | no figure: stopped at the bench's 60-minute limit after 56 CPU minutes | | | |
-| The deck of that run under ngspice alone, with the controller copied in | 321 | not recorded: still running when this was written | | | |
+| The deck of that run under ngspice alone, with the controller copied in | 321 | 0 in 160 reads | 0 | 1138.2 mV | 40.6 of analysis (80 of user time, on the kit's own ngspice start-up file) |
 
 - **The first bench passed with the controller idle.** Icarus acts on the falling edge of rst_n,
   and a reset held low from time 0 gives none, so the controller's registers stayed unknown and
