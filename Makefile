@@ -149,19 +149,22 @@ crossings: $(CROSSING_RUNS)
 	done; done; exit $$status
 
 # DATASHEET CURVES
-# From a whole sign-off run (DATASHEET_RUN, by default the last `make signoff`), the read access
-# at three more temperatures, the block leakage and the model's curve against dose.
+# From a whole sign-off run (DATASHEET_RUN, by default the last `make signoff`), whose model
+# bench left its parameters at every corner, the read access at three more temperatures and the
+# block leakage.
 DATASHEET_RUN ?= build/signoff/preserve_sram
 PLOTS := $(PYTHON) doc/datasheet_plots.py
 
 build/datasheet/access/spec/values.csv: stimulus layout
 	signoff sim signoff/preserve_sram.toml access_100krad --at temp=0,25,85 -j 3 --out build/datasheet/access
 
-datasheet: build/datasheet/access/spec/values.csv leakage model-curves
+datasheet: build/datasheet/access/spec/values.csv leakage
 	$(PLOTS) access $(DATASHEET_RUN) build/datasheet/access --out doc/access_temperature.png
 	$(PLOTS) margin $(DATASHEET_RUN) --out doc/read_margin_spread.png
 	$(PLOTS) standby build/leakage/blocks.txt --out doc/standby_breakdown.png
-	$(PLOTS) dose build/model/curves.csv --out doc/dose.png
+	$(PYTHON) -m model.fail_prob $(foreach corner,$(MODEL_CORNERS),$(DATASHEET_RUN)/spec/model/$(corner)/params.json) \
+	    --out build/datasheet/curves.csv
+	$(PLOTS) dose build/datasheet/curves.csv --out doc/dose.png
 
 clean:
 	rm -rf build
