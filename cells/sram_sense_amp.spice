@@ -1,4 +1,4 @@
-.subckt sram_sense_amp DL DLB SAE Q VDD VSS
+.subckt sram_sense_amp DL DLB SAE SLEEP Q VDD VSS
 
 * Two stages rather than a StrongARM: with the data lines near VDD, a StrongARM pair drops out of
 * saturation before its latch fires, and the latch NMOS then set the offset at up to twice their own.
@@ -67,4 +67,9 @@ XMM1 QM SN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 XMM2 QM SQ VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 XMM3 QM SQ NM VSS sg13_lv_nmos w=1.0u l=0.13u
 XMM4 NM SN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+
+* SLEEP HOLD
+* The amplifier sits on the gated rail, so Q is held low in sleep. 0.3/0.13: at entry it fights the
+* output gate until the rail has drained, and that current helps to drain it.
+XMQH Q SLEEP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends sram_sense_amp
