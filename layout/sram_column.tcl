@@ -575,9 +575,11 @@ proc shifted {place dx dy} {
 # the VSS strap on Metal4 passes left of them. DL and DLB leave the mux on Metal2, jog to the
 # blocks' Metal3 tracks and run down both blocks. PCH_N comes from the precharge gates down a
 # Metal4 strap. VDD and VSS reach the blocks' Metal2 straps on Metal4, VSS straight down from the
-# column's track and VDD right of the blocks when they are wider than the column. WE and SAE run
+# column's track and VDD, which only the write driver's keepers take, right of the blocks when
+# they are wider than the column. WE and SAE run
 # across on the blocks' Metal2 lines, carried out to both side edges, so that column ios placed
-# side by side join them into one line.
+# side by side join them into one line; so do SLEEP and the gated rail VDD_PERI, which feeds the
+# sense amplifier and the write driver's data inverter.
 proc draw_column_io {} {
     global tile colmux precharge column out_dir
     set driver [draw_write_driver]
@@ -598,7 +600,10 @@ proc draw_column_io {} {
     set x_vss [dict get $tile x_vss]
     set x_column_vdd [dict get $tile x_vdt]
     set x_vdd [expr {max($x_column_vdd, $x_io + max($driver_width, $amplifier_width) + 0.6)}]
-    set width [expr {max([dict get $tile width], $x_vdd + 0.3)}]
+    # Column ios abut side by side, so the 0.4 um Metal4 strap at x_vdd keeps 0.21 um to the next
+    # one's VSS strap at x_vss (M4.b).
+    set width [expr {max([dict get $tile width], $x_vdd + 0.3, $x_vdd - $x_vss + 0.61)}]
+    set width [expr {ceil($width * 100.0 - 1e-6) / 100.0}]
 
     start_cell sram_column_io
     getcell sram_column child 0 0 parent 0 0
@@ -635,6 +640,11 @@ proc draw_column_io {} {
     wire m4 0.3 $x_pch $y_driver_pch $x_driver_pch $y_driver_pch
 
     # supplies
+    # VSS drops from the column's track onto the first VSS strap of each block. VDD drops from
+    # the column's track onto the write driver's upper strap, which feeds the keepers. Every
+    # VDD_PERI strap (the write driver's lower one and both of the sense amplifier's, whose VDD
+    # port is on the gated rail) runs out to both side edges, and a Metal4 strap under the VDD
+    # one joins them.
     set y_stack [expr {$y_mux - 0.3}]
     rect m2 [expr {$x_vss - 0.1}] $y_stack [expr {$x_vss + 0.1}] $y_mux
     rect m2 [expr {$x_column_vdd - 0.1}] $y_stack [expr {$x_column_vdd + 0.1}] $y_mux
@@ -643,16 +653,41 @@ proc draw_column_io {} {
     wire m4 0.4 $x_column_vdd $y_stack $x_vdd $y_stack
     set y_bottom $y_stack
     foreach block [list $driver $amplifier] y_block [list $y_driver $y_amplifier] {
-        foreach net {VSS VDD} x_strap [list $x_vss $x_vdd] {
-            lassign [shifted [dict get $block $net] $x_io $y_block] - x1 y1 x2 y2
-            set y [expr {($y1 + $y2) / 2.0}]
-            rect m2 [expr {min($x1, $x_strap - 0.19)}] $y1 [expr {max($x2, $x_strap + 0.19)}] $y2
-            via23 $x_strap $y
-            set y_bottom [expr {min($y_bottom, $y)}]
-        }
+        lassign [shifted [dict get $block VSS] $x_io $y_block] - x1 y1 x2 y2
+        set y [expr {($y1 + $y2) / 2.0}]
+        rect m2 [expr {min($x1, $x_vss - 0.19)}] $y1 [expr {max($x2, $x_vss + 0.19)}] $y2
+        via23 $x_vss $y
+        set y_bottom [expr {min($y_bottom, $y)}]
     }
     wire m4 0.4 $x_vss $y_stack $x_vss $y_bottom
-    wire m4 0.4 $x_vdd $y_stack $x_vdd $y_bottom
+
+    lassign [shifted [dict get $driver VDD] $x_io $y_driver] - x1 y1 x2 y2
+    set y_vdd [expr {($y1 + $y2) / 2.0}]
+    rect m2 [expr {min($x1, $x_vdd - 0.19)}] $y1 [expr {max($x2, $x_vdd + 0.19)}] $y2
+    via23 $x_vdd $y_vdd
+    wire m4 0.4 $x_vdd $y_stack $x_vdd $y_vdd
+
+    set peri {}
+    foreach block [list $driver $amplifier] y_block [list $y_driver $y_amplifier] net {VDD_PERI VDD} {
+        foreach strap [dict get $block _straps] {
+            lassign $strap strap_net y1 y2
+            if {$strap_net ne $net} {
+                continue
+            }
+            lappend peri [list [expr {$y1 + $y_block}] [expr {$y2 + $y_block}]]
+        }
+    }
+    set y_peri {}
+    foreach strap $peri {
+        lassign $strap y1 y2
+        set y [expr {($y1 + $y2) / 2.0}]
+        rect m2 0 $y1 $width $y2
+        via23 $x_vdd $y
+        lappend y_peri $y
+    }
+    set y_peri [lsort -real $y_peri]
+    if {[lindex $y_peri end] + 0.6 > $y_vdd} {error "the VDD_PERI strap meets the VDD strap"}
+    wire m4 0.4 $x_vdd [lindex $y_peri 0] $x_vdd [lindex $y_peri end]
 
     # ports
     top_pin DL m3 $x_pin(DL) [expr {$y_pin(DL) - 0.4}]
@@ -674,11 +709,16 @@ proc draw_column_io {} {
         lassign [shifted [dict get $block $net] $x_io $y_block] layer x1 y1 x2 y2
         pin $net m3 $x1 $y1 $x2 $y2
     }
-    foreach {net block y_block} [list WE $driver $y_driver SAE $amplifier $y_amplifier] {
+    foreach {net block y_block} [list WE $driver $y_driver SAE $amplifier $y_amplifier SLEEP $amplifier $y_amplifier] {
         lassign [shifted [dict get $block $net] $x_io $y_block] layer x1 y1 x2 y2
         rect m2 0 $y1 $width $y2
         pin $net m2 0 $y1 0.2 $y2
         pin $net m2 [expr {$width - 0.2}] $y1 $width $y2
+    }
+    foreach strap $peri {
+        lassign $strap y1 y2
+        pin VDD_PERI m2 0 $y1 0.2 $y2
+        pin VDD_PERI m2 [expr {$width - 0.2}] $y1 $width $y2
     }
     top_pin VDD m4 $x_vdd [expr {$y_stack - 1.0}]
     top_pin VSS_CELL m2 [dict get $tile x_vct] [expr {[dict get $tile height] / 2.0 + 0.1}]

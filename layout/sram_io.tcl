@@ -6,6 +6,7 @@ namespace eval sram_io {
     variable row_gap 0.52       ;# metal2 stub centres across rows, so shared tracks keep their end gap
     variable wmax 2.0           ;# widest finger before a device is split
     variable edge 0.35          ;# cell edge to the first diffusion
+    variable supply_strap 0.8   ;# metal2 width of the sense amplifier's supply straps
 }
 
 # SCHEMATIC SIZES
@@ -353,14 +354,17 @@ proc sram_io::pair_row {left right order} {
     return [centred $row]
 }
 
-# Substrate or well tie under a metal1 and metal2 strap across the cell.
-proc sram_io::tap_row {kind net} {
+# Substrate or well tie under a metal1 and metal2 strap across the cell. The metal2 strap is
+# 0.3 um wide unless a wider one is asked for, for a supply that carries the block's current.
+proc sram_io::tap_row {kind net {strap 0.3}} {
     set row [new_row $kind]
+    set half [expr {$strap / 2.0}]
     dict set row net $net
+    dict set row strap $half
     dict set row diff {-0.17 0.17}
     dict set row poly {-0.17 0.17}
     dict set row m1 {-0.15 0.15}
-    dict lappend row hlines [list $net 0.0 0.15 strap strap both]
+    dict lappend row hlines [list $net 0.0 $half strap strap both]
     return $row
 }
 
@@ -371,6 +375,7 @@ proc sram_io::tap_row {kind net} {
 proc sram_io::line_row {net} {
     set row [new_row line]
     dict set row net $net
+    dict set row strap 0.15
     dict lappend row hlines [list $net 0.0 0.3 strap strap both]
     return $row
 }
@@ -421,7 +426,9 @@ proc sram_io::stack {rows} {
             set pdy [dict get $previous dy]
             foreach upper [dict get $previous hlines] {
                 foreach lower [dict get $row hlines] {
-                    set gap [expr {max($row_gap, [lindex $upper 2] + [lindex $lower 2] + 0.21)}]
+                    # metal2 wider than 0.39 um keeps 0.24 um to its neighbours (Mn.e)
+                    set space [expr {max([lindex $upper 2], [lindex $lower 2]) > 0.195 ? 0.24 : 0.21}]
+                    set gap [expr {max($row_gap, [lindex $upper 2] + [lindex $lower 2] + $space)}]
                     lappend needs [expr {[lindex $upper 1] + $pdy - $gap - [lindex $lower 1]}]
                 }
             }
@@ -501,6 +508,17 @@ proc sram_io::place_row {row width} {
         dict set row dx [snap [expr {$width / 2.0 - ($x1 + $x2) / 2.0}]]
         return $row
     }
+    if {$place eq "right"} {
+        dict set row place left
+        set inner [place_row $row $width]
+        set merged [new_row [dict get $row kind]]
+        mirror_into merged $inner $width
+        foreach key {diff poly m1} {
+            dict set merged $key [dict get $inner $key]
+        }
+        dict set merged place fixed
+        return $merged
+    }
 
     set left [place_row [dict get $row left] $width]
     set right [place_row [dict get $row right] $width]
@@ -518,19 +536,7 @@ proc sram_io::place_row {row width} {
         lassign $hline net y half x1 x2
         dict lappend merged hlines [list $net $y $half [expr {$x1 + $dx}] [expr {$x2 + $dx}] left]
     }
-    set dx [dict get $right dx]
-    foreach instance [dict get $right instances] {
-        lassign $instance name ix iy
-        dict lappend merged instances [list $name [expr {$width - $ix - $dx}] $iy 1]
-    }
-    foreach item [dict get $right paint] {
-        lassign $item layer x1 y1 x2 y2
-        dict lappend merged paint [list $layer [expr {$width - $x2 - $dx}] $y1 [expr {$width - $x1 - $dx}] $y2]
-    }
-    foreach hline [dict get $right hlines] {
-        lassign $hline net y half x1 x2
-        dict lappend merged hlines [list $net $y $half [expr {$width - $x2 - $dx}] [expr {$width - $x1 - $dx}] right]
-    }
+    mirror_into merged $right $width
     foreach key {diff poly} {
         lassign [dict get $right $key] y1 y2
         dict set merged $key [grow [dict get $left $key] $y1 $y2]
@@ -542,6 +548,32 @@ proc sram_io::place_row {row width} {
     dict set merged m1 $m1
     dict set merged place fixed
     return $merged
+}
+
+# Add a row placed as a left row to a merged row, flipped about the cell's centre line, with
+# its stubs on the tracks of the right half.
+proc sram_io::mirror_into {mergedName row width} {
+    upvar $mergedName merged
+    set dx [dict get $row dx]
+    foreach instance [dict get $row instances] {
+        lassign $instance name ix iy
+        dict lappend merged instances [list $name [expr {$width - $ix - $dx}] $iy 1]
+    }
+    foreach item [dict get $row paint] {
+        lassign $item layer x1 y1 x2 y2
+        dict lappend merged paint [list $layer [expr {$width - $x2 - $dx}] $y1 [expr {$width - $x1 - $dx}] $y2]
+    }
+    foreach hline [dict get $row hlines] {
+        lassign $hline net y half x1 x2
+        dict lappend merged hlines [list $net $y $half [expr {$width - $x2 - $dx}] [expr {$width - $x1 - $dx}] right]
+    }
+}
+
+# A device at the right edge, mirrored like the right half of a double row, for a net whose
+# track is in the right half only.
+proc sram_io::right_row {row} {
+    dict set row place right
+    return $row
 }
 
 # Width that a block needs for its rows and its track columns.
@@ -686,11 +718,12 @@ proc sram_io::build {cell rows plan} {
                 set diff nsd
                 set contact nsc
             }
+            set half [dict get $row strap]
             rect $diff 0.31 [expr {$dy - 0.17}] [expr {$width - 0.31}] [expr {$dy + 0.17}]
             rect $contact 0.38 [expr {$dy - 0.08}] [expr {$width - 0.38}] [expr {$dy + 0.08}]
             rect metal1 0 [expr {$dy - 0.15}] $width [expr {$dy + 0.15}]
             rect via1 0.2 [expr {$dy - 0.1}] [expr {$width - 0.2}] [expr {$dy + 0.1}]
-            rect metal2 0 [expr {$dy - 0.15}] $width [expr {$dy + 0.15}]
+            rect metal2 0 [expr {$dy - $half}] $width [expr {$dy + $half}]
         } elseif {$kind eq "line"} {
             rect metal2 0 [expr {$dy - 0.15}] $width [expr {$dy + 0.15}]
         }
@@ -812,17 +845,22 @@ proc sram_io::build {cell rows plan} {
         pin $net metal3 {*}$place
         dict set places $net [list metal3 {*}$place]
     }
+    # every strap and line is listed under _straps as net, y1 and y2, for the level above
+    set straps {}
     foreach row $rows {
         if {[dict get $row kind] in {pt nt line}} {
             set net [dict get $row net]
+            set dy [dict get $row dy]
+            set half [dict get $row strap]
+            set place [lmap value [list 0 [expr {$dy - $half}] $width [expr {$dy + $half}]] {format %.3f $value}]
+            lappend straps [list $net {*}[lrange $place 1 1] [lindex $place 3]]
             if {![dict exists $places $net]} {
-                set dy [dict get $row dy]
-                set place [lmap value [list 0 [expr {$dy - 0.15}] $width [expr {$dy + 0.15}]] {format %.3f $value}]
                 pin $net metal2 {*}$place
                 dict set places $net [list metal2 {*}$place]
             }
         }
     }
+    dict set places _straps $straps
 
     dict set places _size [list [format %.3f $width] [format %.3f $ytop]]
     save $cell
@@ -848,16 +886,22 @@ proc sram_io::double_rows {devices names} {
 # DL and DLB take the outer columns, so in the write driver no track runs beside them below
 # the stacks, and in the sense amplifier only VSS does.
 
+# The keepers stay on VDD and the data inverter's PMOS moves to VDD_PERI, so the two take wells
+# at the two ends of the block, with the NMOS rows between them for the 1.8 um that wells on
+# different nets keep apart (NW.b1). The keepers' well is at the top, next to the column's VDD,
+# and the VDD_PERI well at the bottom, next to the sense amplifier on the same rail.
 proc sram_io::write_driver {} {
     set devices [read_devices sram_write_driver]
-    set rows [list [line_row WE]]
+    set rows [list [tap_row nt VDD]]
+    lappend rows {*}[centred_rows $devices {XMKL XMKR}]
+    lappend rows [line_row WE]
     lappend rows {*}[double_rows $devices {XMLW XMRW XMLP XMRP XMLD XMRD}]
     lappend rows {*}[centred_rows $devices XMDN]
     lappend rows [tap_row pt VSS]
-    lappend rows {*}[centred_rows $devices {XMDP XMKL XMKR}]
-    lappend rows [tap_row nt VDD]
+    lappend rows {*}[centred_rows $devices XMDP]
+    lappend rows [tap_row nt VDD_PERI]
     set plan [dict create \
-        columns {DL NL1 NL2 DN {VSS VDD}} \
+        columns {DL NL1 NL2 DN {VDD VSS VDD_PERI}} \
         mirror {DL DLB DLB DL NL1 NR1 NR1 NL1 NL2 NR2 NR2 NL2 DN D D DN} \
         centre {WE PCH_N} \
         top_pins {DL DLB/r} \
@@ -869,8 +913,11 @@ proc sram_io::write_driver {} {
 # The input pair sits at the top, next to the write driver, so the data lines end there. The
 # SAE line runs between the NMOS and the PMOS that SAE gates, which keeps its tracks short.
 # XMT2 joins those PMOS in a first well, and the latch PMOS take a second well below the hold
-# and latch NMOS, so ON, OP, SN and SP do not cross the SAE rows.
+# and latch NMOS, so ON, OP, SN and SP do not cross the SAE rows. The column io puts the VDD port
+# on the gated rail VDD_PERI and carries both well straps out to its side edges as that rail, so
+# they are drawn wide (supply_strap) for the current of the eight amplifiers that share it.
 proc sram_io::sense_amp {} {
+    variable supply_strap
     set devices [read_devices sram_sense_amp]
     set rows [list [tap_row pt VSS]]
     lappend rows [pair_row [dict get $devices XMIL] [dict get $devices XMIR] "left first"]
@@ -882,21 +929,25 @@ proc sram_io::sense_amp {} {
         lappend rows [left_only $row SAE]
     }
     lappend rows [line_row SAE]
-    lappend rows [tap_row nt VDD]
+    lappend rows [tap_row nt VDD $supply_strap]
     lappend rows {*}[double_rows $devices {XMRL XMRR}]
     lappend rows [left_only [centred [device_row [dict get $devices XMEP]]] SAE]
     lappend rows {*}[centred_rows $devices XMT2]
     lappend rows {*}[double_rows $devices {XMHL XMHR XMNL XMNR XMSNN XMSPN}]
-    lappend rows [tap_row nt VDD]
+    lappend rows [tap_row nt VDD $supply_strap]
     lappend rows {*}[double_rows $devices {XMPL XMPR XMSNP XMSPP XMB1 XMQ1 XMB2 XMQ2 XMM1 XMO1 XMM2 XMO2}]
     lappend rows {*}[double_rows $devices {XMB3 XMQ3 XMB4 XMQ4 XMM3 XMO3 XMM4 XMO4}]
+    # the sleep hold stands under the output gate, beside the Q track in the right half, and the
+    # SLEEP line under it joins the column ios
+    lappend rows [right_row [device_row [dict get $devices XMQH]]]
+    lappend rows [line_row SLEEP]
     lappend rows [tap_row pt VSS]
 
     # The right half of the tracks is the mirror image of the left with each net's partner,
     # so DN and DP, ON and OP, SN and SP see the same neighbours and the same lengths. The VSS
     # track stands between the SAE and SAEB tracks and between DL and TAIL.
     set plan [dict create \
-        columns {{DL SAE T2 SQB NM} VSS {TAIL SAEB SQ} {DN QM} {DP SN} {ON NB} OP VDD} \
+        columns {{DL SAE T2 SQB NM} VSS {TAIL SAEB SQ} {DN QM} {DP SN} {ON NB} {OP SLEEP} VDD} \
         mirror {DL DLB DLB DL DN DP DP DN ON OP OP ON SN SP SP SN SQB SQ SQ SQB QM Q Q QM NB NQ NQ NB NM NO NO NM} \
         top_pins {DL DLB/r} \
         pins {DL DLB/r Q/r} \
