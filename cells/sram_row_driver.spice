@@ -1,4 +1,4 @@
-.subckt sram_row_driver PA PB WLE WL VDD VSS
+.subckt sram_row_driver PA PB WLE SLEEP WL VDD VSS
 
 * NAND3
 * 0.9/0.13 per stacked NMOS: a stack of three pulls WLB down as fast as one 0.3 um device
@@ -15,4 +15,9 @@ XMPE WLB WLE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMWP WL WLB VDD VDD sg13_lv_pmos w=1.2u l=0.3u
 * pull-down 0.4/0.13: releases the wordline at the end of WLE
 XMWN WL WLB VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+
+* SLEEP HOLD
+* The driver sits on the gated rail, so the wordline is held at VSS in sleep. 0.15/0.13 is enough,
+* since nothing drives the wordline up once the rail has collapsed.
+XMWH WL SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 .ends sram_row_driver

@@ -68,8 +68,11 @@ XMM2 QM SQ VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 XMM3 QM SQ NM VSS sg13_lv_nmos w=1.0u l=0.13u
 XMM4 NM SN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 
-* SLEEP HOLD
+* SLEEP HOLDS
 * The amplifier sits on the gated rail, so Q is held low in sleep. 0.3/0.13: at entry it fights the
 * output gate until the rail has drained, and that current helps to drain it.
 XMQH Q SLEEP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* SQ held low too, so the output latch powers up at wake holding 0 and Q stays low until the
+* first read. 0.15/0.13: the latch NAND is small and its rail is gone.
+XMSH SQ SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 .ends sram_sense_amp

@@ -1,7 +1,8 @@
 .subckt preserve_sram A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 WE PCH_N WLE SAE SLP VDD VSS
 
-XCTL A0 SLP PCH_N WLE SAE WE SEL SEL_N PCH_I WLE_I SAE_I WE_I SLEEP VDD VSS sram_control
-XARRAY A1 A2 A3 A4 WLE_I PCH_I SEL SEL_N D0 D1 D2 D3 D4 D5 D6 D7 WE_I SAE_I SLEEP Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS sram_array
+XCTL A0 SLP PCH_N WLE SAE WE SEL SEL_N PCH_I WLE_I SAE_I WE_I SLEEP VDD VDD_PERI VSS sram_control
+XHDR SLEEP VDD VDD_PERI VSS sram_header
+XARRAY A1 A2 A3 A4 WLE_I PCH_I SEL SEL_N D0 D1 D2 D3 D4 D5 D6 D7 WE_I SAE_I SLEEP Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VDD_PERI VSS sram_array
 
 * WIRE LOAD
 * 50 um across the 16 columns and 40 um down to the row drivers for each phase line
@@ -29,4 +30,6 @@ CWINPCH_N PCH_N VSS 20f
 CWINWLE WLE VSS 20f
 CWINSAE SAE VSS 20f
 CWINSLP SLP VSS 20f
+* 130 um of gated rail across the column ios and 60 um up the row drivers
+CWPERI VDD_PERI VSS 40f
 .ends preserve_sram

@@ -16,16 +16,20 @@ OPERATING_POINT_FAILURES = re.compile(
     r"gmin stepping failed|source stepping failed|Transient op|Timestep too small|^Error", re.I | re.M)
 
 
-def retention_errors(waves, sample, pairs):
-    """Cells whose storage pair has the wrong sign at the sample time."""
+def retention_errors(waves, samples, pairs):
+    """Cells whose storage pair has the wrong sign at any of the sample times, each cell once."""
     time = waves.scale
-    if sample > time[-1]:
-        raise WaveformError(f"the record ends at {time[-1]:.4g} s, before the retention sample at {sample:.4g} s")
+    samples = [samples] if np.isscalar(samples) else list(samples)
+    for sample in samples:
+        if sample > time[-1]:
+            raise WaveformError(f"the record ends at {time[-1]:.4g} s, before the retention sample at {sample:.4g} s")
     lost = []
     for q, qb, expected in pairs:
-        split = float(np.interp(sample, time, waves.column(q)) - np.interp(sample, time, waves.column(qb)))
-        if (split > 0) != bool(expected) or split == 0:
-            lost.append(f"{q}: Q - QB = {split * 1e3:.1f} mV, expected {expected}")
+        for sample in samples:
+            split = float(np.interp(sample, time, waves.column(q)) - np.interp(sample, time, waves.column(qb)))
+            if (split > 0) != bool(expected) or split == 0:
+                lost.append(f"{q}: Q - QB = {split * 1e3:.1f} mV at {sample:.6g} s, expected {expected}")
+                break
     return lost
 
 
@@ -44,7 +48,8 @@ def main(argv=None):
     parser.add_argument("waves", help="wrdata file with time, v(q0) to v(q7) and every storage node")
     parser.add_argument("reads", help="expected reads from sram.stimulus")
     parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--sample", type=spice_number, required=True, help="time at which the storage pairs are read, s")
+    parser.add_argument("--sample", type=spice_number, action="append", required=True,
+                        help="time at which the storage pairs are read, s; give it again for more")
     parser.add_argument("--log", required=True, help="ngspice log of the run")
     arguments = parser.parse_args(argv)
     try:

@@ -116,9 +116,9 @@ def alternating(seed_word=0x5A):
 
 
 def standby():
-    """Sleep entered from idle, one awake idle cycle after it, then a read of each column in
-    each value of the checkerboard."""
-    return [sleep(), wake(), read(0), read(1), read(2), read(3)]
+    """Sleep entered from an idle cycle, one awake idle cycle after it, then a read of each column
+    in each value of the checkerboard."""
+    return [idle(), sleep(), wake(), read(0), read(1), read(2), read(3)]
 
 
 def march_c_minus():
@@ -261,9 +261,10 @@ def netlist(operations, driven=()):
     text += _phase("SAE", SAE_RISE, SAE_FALL, operations)
     text += _paces(operations)
     text += f".csparam tstop={times[-1]:.9g}\n"
-    asleep = [end for operation, end in zip(operations, times[1:]) if operation.kind == "sleep"]
+    asleep = [(start, end) for operation, start, end in zip(operations, times, times[1:]) if operation.kind == "sleep"]
     if asleep:
-        text += f".csparam tsleep={asleep[-1]:.9g}\n"
+        text += f".csparam tasleep={asleep[-1][0]:.9g}\n"
+        text += f".csparam tsleep={asleep[-1][1]:.9g}\n"
     return text
 
 

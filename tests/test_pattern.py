@@ -160,13 +160,15 @@ def test_output_latches_start_at_the_given_word():
 def test_sleep_is_long_and_reads_follow_it():
     operations = stimulus.standby()
     times = stimulus.starts(operations)
-    assert operations[0].kind == "sleep" and times[1] == pytest.approx(stimulus.SLEEP_TIME)
+    assert operations[0].kind == "idle" and operations[1].kind == "sleep"
+    assert times[2] == pytest.approx(stimulus.CYCLE + stimulus.SLEEP_TIME)
     text = stimulus.netlist(operations)
-    assert f".csparam tsleep={stimulus.SLEEP_TIME:.9g}" in text
+    assert f".csparam tasleep={stimulus.CYCLE:.9g}" in text
+    assert f".csparam tsleep={stimulus.CYCLE + stimulus.SLEEP_TIME:.9g}" in text
     reads = [line.split() for line in stimulus.expected_reads(
         operations, {address: stimulus.checker_word(address) for address in range(32)}).splitlines()]
     # the first read follows one awake idle cycle, sampled at the next clock edge
-    assert float(reads[0][1]) == pytest.approx(stimulus.SLEEP_TIME + stimulus.CYCLE + stimulus.SAMPLE_OFFSET)
+    assert float(reads[0][1]) == pytest.approx(stimulus.SLEEP_TIME + 2 * stimulus.CYCLE + stimulus.SAMPLE_OFFSET)
     assert [int(word) for _, _, word in reads] == [0x00, 0xFF, 0xFF, 0x00]
 
 

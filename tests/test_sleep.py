@@ -11,7 +11,7 @@ SAMPLE = ASLEEP - 100 * NS
 END = stimulus.starts(stimulus.standby())[-1]
 
 
-def write_record(path, flipped=(), wrong_bits=0, end=END):
+def write_record(path, flipped=(), wrong_bits=0, end=END, flip_time=ASLEEP / 2):
     """Every cell holds the checkerboard, but the listed cells flip half way through sleep. Q reads
     back the four checkerboard words after wake, with the lowest wrong_bits bits of each read
     inverted."""
@@ -33,7 +33,7 @@ def write_record(path, flipped=(), wrong_bits=0, end=END):
     for index, (q, qb, expected) in enumerate(pairs):
         held = np.full_like(time, 1.0 if expected else -1.0)
         if index in flipped:
-            held = np.where(time > ASLEEP / 2, -held, held)
+            held = np.where(time > flip_time, -held, held)
         names += [q, qb]
         columns += [0.2 + (VDD - 0.2) * (held > 0), 0.2 + (VDD - 0.2) * (held < 0)]
     rows = np.column_stack(columns)
@@ -54,8 +54,9 @@ def clean_log(tmp_path, text="Note: Dynamic gmin stepping completed\nidd_na = 1.
     return path
 
 
-def run(tmp_path, capsys, waves, log=None):
-    status = sleep.main([str(waves), str(reads_file(tmp_path)), "--vdd", str(VDD), "--sample", "19.9999m",
+def run(tmp_path, capsys, waves, log=None, after_wake=None):
+    extra = ["--sample", after_wake] if after_wake else []
+    status = sleep.main([str(waves), str(reads_file(tmp_path)), "--vdd", str(VDD), "--sample", "19.9999m", *extra,
                          "--log", str(log or clean_log(tmp_path))])
     return status, capsys.readouterr().out
 
@@ -74,6 +75,19 @@ def test_flipped_cells_and_wrong_bits_are_counted(tmp_path, capsys):
     status, out = run(tmp_path, capsys, write_record(tmp_path / "w.txt", flipped=(0, 255), wrong_bits=2))
     assert status == 0
     assert figures(out) == {"retention_errors": 2, "wake_errors": 8, "errors": 10}
+
+
+def test_cell_lost_at_wake_is_counted_once_by_the_later_sample(tmp_path, capsys):
+    waves = write_record(tmp_path / "w.txt", flipped=(7,), flip_time=ASLEEP + 25 * NS)
+    status, out = run(tmp_path, capsys, waves)
+    assert status == 0 and figures(out)["retention_errors"] == 0
+    status, out = run(tmp_path, capsys, waves, after_wake=f"{END - NS:.9g}")
+    assert status == 0 and figures(out)["retention_errors"] == 1
+
+
+def test_sample_after_the_record_fails(tmp_path, capsys):
+    status, _ = run(tmp_path, capsys, write_record(tmp_path / "w.txt"), after_wake=f"{END + NS:.9g}")
+    assert status == 1
 
 
 def test_sample_before_the_flip_sees_no_loss(tmp_path):
