@@ -479,11 +479,39 @@ proc sram_io::centred {row} {
     return $row
 }
 
-# Two mirror partners in one row: the left device as drawn, the right one flipped about
-# the cell's centre line.
+# Move a row up within its own coordinates.
+proc sram_io::lift {row rise} {
+    dict set row instances [lmap instance [dict get $row instances] {
+        lreplace $instance 2 2 [expr {[lindex $instance 2] + $rise}]
+    }]
+    dict set row paint [lmap item [dict get $row paint] {
+        lassign $item layer x1 y1 x2 y2
+        list $layer $x1 [expr {$y1 + $rise}] $x2 [expr {$y2 + $rise}]
+    }]
+    dict set row hlines [lmap hline [dict get $row hlines] {
+        lreplace $hline 1 1 [expr {[lindex $hline 1] + $rise}]
+    }]
+    foreach key {diff poly m1} {
+        if {[dict get $row $key] ne {}} {
+            dict set row $key [lmap y [dict get $row $key] {expr {$y + $rise}}]
+        }
+    }
+    return $row
+}
+
+# Two devices in one row, mostly mirror partners: the left device as drawn, the right one
+# flipped about the cell's centre line.
 proc sram_io::double_row {left right} {
     if {[dict get $left kind] ne [dict get $right kind]} {
         error "a double row needs two devices of one kind"
+    }
+    # Devices of unequal width are aligned at the top of their diffusion, so that their gate,
+    # drain and source stubs share heights and the row is no taller than the wider device.
+    set rise [expr {[lindex [dict get $right diff] 1] - [lindex [dict get $left diff] 1]}]
+    if {$rise > 0} {
+        set left [lift $left $rise]
+    } elseif {$rise < 0} {
+        set right [lift $right [expr {-$rise}]]
     }
     return [dict create place double left $left right $right kind [dict get $left kind]]
 }
@@ -937,9 +965,11 @@ proc sram_io::sense_amp {} {
     lappend rows [tap_row nt VDD $supply_strap]
     lappend rows {*}[double_rows $devices {XMPL XMPR XMSNP XMSPP XMB1 XMQ1 XMB2 XMQ2 XMM1 XMO1 XMM2 XMO2}]
     lappend rows {*}[double_rows $devices {XMB3 XMQ3 XMB4 XMQ4 XMM3 XMO3 XMM4 XMO4}]
-    # the sleep hold stands under the output gate, beside the Q track in the right half, and the
-    # SLEEP line under it joins the column ios
-    lappend rows [right_row [device_row [dict get $devices XMQH]]]
+    # The sleep holds share a row under the output gate, XMQH on the right beside the Q track and
+    # XMSH on the left, where SQ is the last net of its column. On the right, NO takes the SQ
+    # column below SQ, so a hold there would run the SQ track into NO. The SLEEP line under the
+    # row joins the column ios.
+    lappend rows {*}[double_rows $devices {XMSH XMQH}]
     lappend rows [line_row SLEEP]
     lappend rows [tap_row pt VSS]
 
