@@ -536,17 +536,6 @@ proc sram_io::place_row {row width} {
         dict set row dx [snap [expr {$width / 2.0 - ($x1 + $x2) / 2.0}]]
         return $row
     }
-    if {$place eq "right"} {
-        dict set row place left
-        set inner [place_row $row $width]
-        set merged [new_row [dict get $row kind]]
-        mirror_into merged $inner $width
-        foreach key {diff poly m1} {
-            dict set merged $key [dict get $inner $key]
-        }
-        dict set merged place fixed
-        return $merged
-    }
 
     set left [place_row [dict get $row left] $width]
     set right [place_row [dict get $row right] $width]
@@ -595,13 +584,6 @@ proc sram_io::mirror_into {mergedName row width} {
         lassign $hline net y half x1 x2
         dict lappend merged hlines [list $net $y $half [expr {$width - $x2 - $dx}] [expr {$width - $x1 - $dx}] right]
     }
-}
-
-# A device at the right edge, mirrored like the right half of a double row, for a net whose
-# track is in the right half only.
-proc sram_io::right_row {row} {
-    dict set row place right
-    return $row
 }
 
 # Width that a block needs for its rows and its track columns.
