@@ -14,6 +14,8 @@ leakage of each block of the macro in idle, awake and asleep, ff, 1.2 V, 125 C
 .include cells/sram_row_driver.spice
 .include cells/sram_control.spice
 .include cells/sram_sleep.spice
+.include cells/sram_header.spice
+.include cells/sram_vss_clamp.spice
 .include netlist/sram_column.spice
 .param supply=1.2
 VHI HI 0 {supply}
@@ -31,37 +33,44 @@ XEVEN VPAIR VPAIR 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 HI 0 HI VPAIR VSS_CELL 0 sram_
 XODD VPAIR VPAIR 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 HI 0 HI VPAIR VSS_CELL 0 sram_column
 XSLEEP HI VSS_CELL VPAIR 0 sram_sleep
 
-* SENSE AMPLIFIER, SAE LOW, LATCH HOLDING ONE
+* CLAMP AND ITS BIAS
+* The clamp sees the pair's VSS_CELL through a follower, so only its own supply current counts here.
+VCLAMP VCLAMP 0 {supply}
+ECLAMP VSS_CELL_CLAMP 0 VSS_CELL 0 1
+XCLAMP VSS_CELL_CLAMP VCLAMP VCLAMP 0 sram_vss_clamp
+
+* HEADERS ASLEEP, GATED RAIL COLLAPSED
+VHEADER VHEADER 0 {supply}
+VPERI_ASLEEP PERI_ASLEEP 0 5m
+XHEADER VHEADER VHEADER PERI_ASLEEP 0 sram_header
+
+* SENSE AMPLIFIER, SAE LOW, LATCH HOLDING ONE, AWAKE
 VSENSE VSENSE 0 {supply}
-XSENSE VSENSE VSENSE 0 QS VSENSE 0 sram_sense_amp
+XSENSE VSENSE VSENSE 0 0 QS VSENSE 0 sram_sense_amp
 
-* WRITE DRIVER, WE LOW, DATA 0 AND 1, AWAKE (PCH_N LOW) AND ASLEEP (HIGH)
+* WRITE DRIVER, WE LOW, DATA 0 AND 1, AWAKE (PCH_N LOW)
 VWRITE00 VWRITE00 0 {supply}
-XWRITE00 VWRITE00 VWRITE00 0 0 0 VWRITE00 0 sram_write_driver
+XWRITE00 VWRITE00 VWRITE00 0 0 0 VWRITE00 VWRITE00 0 sram_write_driver
 VWRITE10 VWRITE10 0 {supply}
-XWRITE10 VWRITE10 VWRITE10 HI 0 0 VWRITE10 0 sram_write_driver
-VWRITE01 VWRITE01 0 {supply}
-XWRITE01 VWRITE01 VWRITE01 0 0 HI VWRITE01 0 sram_write_driver
-VWRITE11 VWRITE11 0 {supply}
-XWRITE11 VWRITE11 VWRITE11 HI 0 HI VWRITE11 0 sram_write_driver
+XWRITE10 VWRITE10 VWRITE10 HI 0 0 VWRITE10 VWRITE10 0 sram_write_driver
 
-* ROW DRIVERS, WLE LOW, BOTH, ONE OR NEITHER PREDECODE LINE HIGH
+* ROW DRIVERS, WLE LOW, BOTH, ONE OR NEITHER PREDECODE LINE HIGH, AWAKE
 VROW2 VROW2 0 {supply}
-XROW2 VROW2 VROW2 0 WL2 VROW2 0 sram_row_driver
+XROW2 VROW2 VROW2 0 0 WL2 VROW2 0 sram_row_driver
 VROW1 VROW1 0 {supply}
-XROW1 VROW1 0 0 WL1 VROW1 0 sram_row_driver
+XROW1 VROW1 0 0 0 WL1 VROW1 0 sram_row_driver
 VROW0 VROW0 0 {supply}
-XROW0 0 0 0 WL0 VROW0 0 sram_row_driver
+XROW0 0 0 0 0 WL0 VROW0 0 sram_row_driver
 
 * PREDECODER AT ADDRESS 0
 VPREDECODE VPREDECODE 0 {supply}
 XPREDECODE 0 0 P0 P1 P2 P3 VPREDECODE 0 sram_predecoder
 
-* CONTROL IN IDLE, AWAKE AND ASLEEP
+* CONTROL IN IDLE, AWAKE, AND ASLEEP WITH ITS GATED PART ON THE COLLAPSED RAIL
 VCONTROL0 VCONTROL0 0 {supply}
-XCONTROL0 0 0 0 0 0 0 SEL0 SELN0 PCH0 WLE0 SAE0 WE0 SLEEP0 VCONTROL0 0 sram_control
+XCONTROL0 0 0 0 0 0 0 SEL0 SELN0 PCH0 WLE0 SAE0 WE0 SLEEP0 VCONTROL0 VCONTROL0 0 sram_control
 VCONTROL1 VCONTROL1 0 {supply}
-XCONTROL1 0 VCONTROL1 0 0 0 0 SEL1 SELN1 PCH1 WLE1 SAE1 WE1 SLEEP1 VCONTROL1 0 sram_control
+XCONTROL1 0 VCONTROL1 0 0 0 0 SEL1 SELN1 PCH1 WLE1 SAE1 WE1 SLEEP1 VCONTROL1 PERI_ASLEEP 0 sram_control
 
 * The latch and the cells start from set states and hold them through a short transient.
 .ic v(xsense.sq)={supply} v(xsense.sqb)=0 v(Q0)=0 v(QB0)={supply} v(Q1)={supply} v(QB1)=0
@@ -76,7 +85,8 @@ let cell_awake = -(i(vcell0)[last] + i(vcell1)[last]) / 2 * 1e9
 let pair_asleep = -i(vpair)[last] * 1e9
 let sense = -i(vsense)[last] * 1e9
 let write_awake = -(i(vwrite00)[last] + i(vwrite10)[last]) / 2 * 1e9
-let write_asleep = -(i(vwrite01)[last] + i(vwrite11)[last]) / 2 * 1e9
+let clamp = -i(vclamp)[last] * 1e9
+let headers = -i(vheader)[last] * 1e9
 let row_both = -i(vrow2)[last] * 1e9
 let row_one = -i(vrow1)[last] * 1e9
 let row_none = -i(vrow0)[last] * 1e9
@@ -87,7 +97,8 @@ let vss_cell_mv = v(vss_cell)[last] * 1e3
 echo "block_na cell_awake $&cell_awake"
 echo "block_na pair_asleep $&pair_asleep vss_cell_mv $&vss_cell_mv"
 echo "block_na sense $&sense"
-echo "block_na write_awake $&write_awake write_asleep $&write_asleep"
+echo "block_na write_awake $&write_awake"
+echo "block_na clamp_bias $&clamp headers_asleep $&headers"
 echo "block_na row_both $&row_both row_one $&row_one row_none $&row_none"
 echo "block_na predecoder $&predecoder"
 echo "block_na control_awake $&control_awake control_asleep $&control_asleep"

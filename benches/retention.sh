@@ -15,63 +15,65 @@ declare -A draws=(
     [1]="--weak xc0.xmdqb --strong xc0.xmaqb --weak xc0.xmuq"
 )
 
-echo "process bitlines value limit_mv"
-for process in ss sf; do
-    echo ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_$process" > "$out/header_$process.spice"
-    for value in 0 1; do
-        # shellcheck disable=SC2086
-        python3 -m sram.dose --level 100krad --top sram_column ${draws[$value]} \
-            --header "$out/header_$process.spice" --out "$out/column_${process}_$value.spice" \
-            cells/sram_cell.spice cells/sram_precharge.spice cells/sram_colmux.spice \
-            netlist/sram_column.spice
-        for bitlines in precharged floating; do
-            run=$out/${process}_${bitlines}_$value
-            if [[ $bitlines == precharged ]]; then pch_n=0; else pch_n=1.08; fi
-            {
-                echo "retention of row 0 holding $value, $process, 1.08 V, -40 C, 100 krad, bitlines $bitlines"
-                echo ".lib cornerMOSlv.lib mos_$process"
-                echo ".temp -40"
-                echo ".option klu"
-                echo ".include column_${process}_$value.spice"
-                echo "VDD VDD 0 1.08"
-                echo "VPCH PCH_N 0 $pch_n"
-                echo "VSELN SEL_N 0 1.08"
-                echo "VDL DL 0 1.08"
-                echo "VDLB DLB 0 1.08"
-                echo "VCELL VSS_CELL 0 0"
-                echo "XCOL DL DLB $(printf '0 %.0s' {1..16})PCH_N 0 SEL_N VDD VSS_CELL 0 sram_column"
-                for row in $(seq 0 15); do
-                    high=$(( (row + value + 1) % 2 ))
-                    [[ $row == 0 ]] && high=$value
-                    if [[ $high == 1 ]]; then q=1.08 qb=0; else q=0 qb=1.08; fi
-                    echo ".nodeset v(xcol.q$row)=$q v(xcol.qb$row)=$qb"
-                done
-                echo ".control"
-                echo "dc vcell 0 0.9 2m"
-                if [[ $value == 0 ]]; then
-                    echo "let held = v(xcol.qb0) - v(xcol.q0)"
-                else
-                    echo "let held = v(xcol.q0) - v(xcol.qb0)"
+echo "process supply bitlines value limit_mv cell_voltage_mv"
+for supply in 1.08 1.32; do
+    for process in ss sf; do
+        echo ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_$process" > "$out/header_$process.spice"
+        for value in 0 1; do
+            # shellcheck disable=SC2086
+            python3 -m sram.dose --level 100krad --top sram_column ${draws[$value]} \
+                --header "$out/header_$process.spice" --out "$out/column_${process}_$value.spice" \
+                cells/sram_cell.spice cells/sram_precharge.spice cells/sram_colmux.spice \
+                netlist/sram_column.spice
+            for bitlines in precharged floating; do
+                run=$out/${process}_${supply}_${bitlines}_$value
+                if [[ $bitlines == precharged ]]; then pch_n=0; else pch_n=$supply; fi
+                {
+                    echo "retention of row 0 holding $value, $process, $supply V, -40 C, 100 krad, bitlines $bitlines"
+                    echo ".lib cornerMOSlv.lib mos_$process"
+                    echo ".temp -40"
+                    echo ".option klu"
+                    echo ".include column_${process}_$value.spice"
+                    echo "VDD VDD 0 $supply"
+                    echo "VPCH PCH_N 0 $pch_n"
+                    echo "VSELN SEL_N 0 $supply"
+                    echo "VDL DL 0 $supply"
+                    echo "VDLB DLB 0 $supply"
+                    echo "VCELL VSS_CELL 0 0"
+                    echo "XCOL DL DLB $(printf '0 %.0s' {1..16})PCH_N 0 SEL_N VDD VSS_CELL 0 sram_column"
+                    for row in $(seq 0 15); do
+                        high=$(( (row + value + 1) % 2 ))
+                        [[ $row == 0 ]] && high=$value
+                        if [[ $high == 1 ]]; then q=$supply qb=0; else q=0 qb=$supply; fi
+                        echo ".nodeset v(xcol.q$row)=$q v(xcol.qb$row)=$qb"
+                    done
+                    echo ".control"
+                    echo "dc vcell 0 $supply 2m"
+                    if [[ $value == 0 ]]; then
+                        echo "let held = v(xcol.qb0) - v(xcol.q0)"
+                    else
+                        echo "let held = v(xcol.q0) - v(xcol.qb0)"
+                    fi
+                    echo "meas dc lost when held=0 fall=1"
+                    echo "if held[0] <= 0"
+                    echo "  echo \"Error: row 0 does not hold $value at VSS_CELL = 0\""
+                    echo "end"
+                    echo "echo \"lost_v = \$&lost\""
+                    echo ".endc"
+                    echo ".end"
+                } > "$run.sp"
+                (cd "$out" && PDK=ihp-sg13g2 SPICE_USERINIT_DIR="$root/$out" ngspice -b "$(basename "$run").sp" > "$(basename "$run").log" 2>&1) || true
+                if grep -q "^Error" "$run.log"; then
+                    echo "$process $supply $bitlines $value failed: $(grep -m1 '^Error' "$run.log")"
+                    continue
                 fi
-                echo "meas dc lost when held=0 fall=1"
-                echo "if held[0] <= 0"
-                echo "  echo \"Error: row 0 does not hold $value at VSS_CELL = 0\""
-                echo "end"
-                echo "echo \"lost_v = \$&lost\""
-                echo ".endc"
-                echo ".end"
-            } > "$run.sp"
-            (cd "$out" && PDK=ihp-sg13g2 SPICE_USERINIT_DIR="$root/$out" ngspice -b "$(basename "$run").sp" > "$(basename "$run").log" 2>&1) || true
-            if grep -q "^Error" "$run.log"; then
-                echo "$process $bitlines $value failed: $(grep -m1 '^Error' "$run.log")"
-                continue
-            fi
-            lost=$(sed -n 's/^lost_v = //p' "$run.log")
-            if grep -q "lost.*failed\|meas.*fail" "$run.log" || [[ -z $lost ]]; then
-                echo "$process $bitlines $value held to 900 mV"
-            else
-                python3 -c "print('$process $bitlines $value %.0f' % (float('$lost') * 1e3))"
-            fi
+                lost=$(sed -n 's/^lost_v = //p' "$run.log")
+                if grep -q "lost.*failed\|meas.*fail" "$run.log" || [[ -z $lost ]]; then
+                    echo "$process $supply $bitlines $value held to $supply V"
+                else
+                    python3 -c "print('$process $supply $bitlines $value %.0f %.0f' % (float('$lost') * 1e3, ($supply - float('$lost')) * 1e3))"
+                fi
+            done
         done
     done
 done

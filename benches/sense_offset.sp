@@ -26,7 +26,7 @@ CDLB DLB 0 25f
 VSAE SAES 0 PULSE(0 {vdd} 1n 0.1n 0.1n 2.4n 4n)
 RSAE SAES SAE 200
 
-XDUT DL DLB SAE Q VDD 0 sram_sense_amp
+XDUT DL DLB SAE 0 Q VDD 0 sram_sense_amp
 
 * Q LOAD
 XLOAD LQ Q VLOAD 0 sg13g2_buf_1

@@ -140,7 +140,7 @@ def bit_slice(vdd, precharge, wordline):
     lines += [f"RWL{row} WL{row} 0 200" for row in range(1, 16)]
     lines += ["RD D 0 200", "RWE WE 0 200", "RSAE SAE 0 200", "RSLP SLEEP 0 200", "",
               "XDUT " + " ".join(f"WL{row}" for row in range(16))
-              + " PCH_N SEL SEL_N D WE SAE SLEEP Q VDD 0 sram_bitslice",
+              + " PCH_N SEL SEL_N D WE SAE SLEEP Q VDD VDD VSS_CELL 0 sram_bitslice",
               "XLOAD LQ Q VLOAD 0 sg13g2_buf_1"]
     return lines
 
@@ -242,7 +242,7 @@ def sense_deck(header, draws, cells, vdd):
                  f"VDL{number} DLS{number} 0 {common}", f"RDL{number} DLS{number} DL{number} 200",
                  f"VDLB{number} DLBS{number} 0 {common}", f"RDLB{number} DLBS{number} DLB{number} 200",
                  f"CDL{number} DL{number} 0 25f", f"CDLB{number} DLB{number} 0 25f",
-                 f"X{number} DL{number} DLB{number} SAE{number} Q{number} VDD{number} 0 sense_draw_{index}",
+                 f"X{number} DL{number} DLB{number} SAE{number} 0 Q{number} VDD{number} 0 sense_draw_{index}",
                  f"XLOAD{number} LQ{number} Q{number} VLOAD 0 sg13g2_buf_1"]
         high = " ".join(f"v(x{number}.{node})={{vdd}}" for node in ("dn", "dp", "sn", "sp", "sqb", "saeb"))
         low = " ".join(f"v(x{number}.{node})=0" for node in ("on", "op", "sq", "tail"))

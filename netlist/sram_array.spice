@@ -34,7 +34,7 @@ XBIT7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_
 
 * CELL GROUND
 * The eight pairs share one VSS_CELL, so one clamp and its bias serve the array.
-XCLAMP VSS_CELL VDD VSS sram_vss_clamp
+XCLAMP VSS_CELL SLEEP VDD VSS sram_vss_clamp
 
 * WIRE LOAD
 * 1.3 fF of wordline in each of the 16 drawn columns (extraction) and 10 um to the row driver

@@ -61,9 +61,9 @@ def idle():
     return Operation("idle")
 
 
-def sleep():
+def sleep(duration=SLEEP_TIME):
     """SLP high with the phases held idle, long enough for VSS_CELL to settle at every corner."""
-    return Operation("sleep", duration=SLEEP_TIME)
+    return Operation("sleep", duration=duration)
 
 
 def wake():
@@ -117,8 +117,9 @@ def alternating(seed_word=0x5A):
 
 def standby():
     """Sleep entered from an idle cycle, one awake idle cycle after it, then a read of each column
-    in each value of the checkerboard."""
-    return [idle(), sleep(), wake(), read(0), read(1), read(2), read(3)]
+    in each value of the checkerboard. The control blocks pass times through $&, which keeps six
+    significant digits, so SLP falls at exactly SLEEP_TIME and the run ends 100 ns later."""
+    return [idle(), sleep(SLEEP_TIME - CYCLE), wake(), read(0), read(1), read(2), read(3)]
 
 
 def march_c_minus():

@@ -161,14 +161,16 @@ def test_sleep_is_long_and_reads_follow_it():
     operations = stimulus.standby()
     times = stimulus.starts(operations)
     assert operations[0].kind == "idle" and operations[1].kind == "sleep"
-    assert times[2] == pytest.approx(stimulus.CYCLE + stimulus.SLEEP_TIME)
+    assert times[2] == pytest.approx(stimulus.SLEEP_TIME) and times[-1] == pytest.approx(stimulus.SLEEP_TIME + 100e-9)
     text = stimulus.netlist(operations)
     assert f".csparam tasleep={stimulus.CYCLE:.9g}" in text
-    assert f".csparam tsleep={stimulus.CYCLE + stimulus.SLEEP_TIME:.9g}" in text
+    assert f".csparam tsleep={stimulus.SLEEP_TIME:.9g}" in text
+    # six significant digits, as $& prints them
+    assert float(f"{times[-1]:.6g}") == pytest.approx(times[-1], abs=1e-15)
     reads = [line.split() for line in stimulus.expected_reads(
         operations, {address: stimulus.checker_word(address) for address in range(32)}).splitlines()]
     # the first read follows one awake idle cycle, sampled at the next clock edge
-    assert float(reads[0][1]) == pytest.approx(stimulus.SLEEP_TIME + 2 * stimulus.CYCLE + stimulus.SAMPLE_OFFSET)
+    assert float(reads[0][1]) == pytest.approx(stimulus.SLEEP_TIME + stimulus.CYCLE + stimulus.SAMPLE_OFFSET)
     assert [int(word) for _, _, word in reads] == [0x00, 0xFF, 0xFF, 0x00]
 
 
