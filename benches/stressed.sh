@@ -1,12 +1,14 @@
 #!/usr/bin/env bash
-# usage: stressed.sh [--name FOLDER] [--adverse PATH]... LEVEL TOP PART...
+# usage: stressed.sh [--name FOLDER] [--with LEVEL_FILE]... [--adverse PATH]... LEVEL TOP PART...
 set -euo pipefail
 
 dose_options=()
+bench_levels=()
 name=.
 while [[ ${1:-} == --* ]]; do
     case $1 in
         --name) name=$2 ;;
+        --with) bench_levels+=("$PWD/$2") ;;
         *) dose_options+=("$1" "$2") ;;
     esac
     shift 2
@@ -26,7 +28,7 @@ for level_file in "$root"/netlist/*.spice; do
     grep -qiE "^\.subckt $name( |$)" "$SIGNOFF_NETLIST" || levels+=("$level_file")
 done
 python3 -m sram.dose --level "$level" --top "$top" "${dose_options[@]}" \
-    --header "$SIGNOFF_HEADER" --out "$run/stressed.spice" "$SIGNOFF_NETLIST" "${levels[@]}"
+    --header "$SIGNOFF_HEADER" --out "$run/stressed.spice" "$SIGNOFF_NETLIST" "${levels[@]}" "${bench_levels[@]}"
 
 # DECK
 {

@@ -7,9 +7,4 @@ XMIP AWAKE SLEEP VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 * FOOTER
 * 4.0/0.13: two cells read at once through one pair, 20 mV at about 80 uA
 XMF VSS_CELL AWAKE VSS VSS sg13_lv_nmos w=4.0u l=0.13u
-
-* CLAMP
-* diode-connected 1.0/0.13, sets VSS_CELL in sleep: 428 mV at ss_cold after 100 krad, where at
-* 0.3 um (481 mV) four cells of one pair lost their data, and 174 mV at ff_hot
-XMC VSS_CELL VSS_CELL VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 .ends sram_sleep
