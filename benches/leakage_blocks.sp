@@ -33,11 +33,12 @@ XEVEN VPAIR VPAIR 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 HI 0 HI VPAIR VSS_CELL 0 sram_
 XODD VPAIR VPAIR 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 HI 0 HI VPAIR VSS_CELL 0 sram_column
 XSLEEP HI VSS_CELL VPAIR 0 sram_sleep
 
-* CLAMP AND ITS BIAS
-* The clamp sees the pair's VSS_CELL through a follower, so only its own supply current counts here.
+* CLAMP AND ITS BIAS, ASLEEP
+* The clamp holds the pair's VSS_CELL from a supply of its own, so the pair's figure is its leakage
+* at the clamp's set point and the clamp's figure is its bias alone (its sink current comes from
+* the pair). With a pair in place of the 8 the set point is a little lower than in the macro.
 VCLAMP VCLAMP 0 {supply}
-ECLAMP VSS_CELL_CLAMP 0 VSS_CELL 0 1
-XCLAMP VSS_CELL_CLAMP VCLAMP VCLAMP 0 sram_vss_clamp
+XCLAMP VSS_CELL HI VCLAMP 0 sram_vss_clamp
 
 * HEADERS ASLEEP, GATED RAIL COLLAPSED
 VHEADER VHEADER 0 {supply}

@@ -15,9 +15,12 @@ declare -A draws=(
     [1]="--weak xc0.xmdqb --strong xc0.xmaqb --weak xc0.xmuq"
 )
 
-echo "process supply bitlines value limit_mv cell_voltage_mv"
+echo "process temp supply bitlines value limit_mv cell_voltage_mv"
+# The slow corners bind cold; the fast-PMOS and fast corners give the window's floor where the
+# clamp sets the highest VSS_CELL, at 125 C.
 for supply in 1.08 1.32; do
-    for process in ss sf; do
+    for corner in ss:-40 sf:-40 fs:125 ff:125; do
+        process=${corner%%:*} temp=${corner#*:}
         echo ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_$process" > "$out/header_$process.spice"
         for value in 0 1; do
             # shellcheck disable=SC2086
@@ -26,12 +29,12 @@ for supply in 1.08 1.32; do
                 cells/sram_cell.spice cells/sram_precharge.spice cells/sram_colmux.spice \
                 netlist/sram_column.spice
             for bitlines in precharged floating; do
-                run=$out/${process}_${supply}_${bitlines}_$value
+                run=$out/${process}_${temp}_${supply}_${bitlines}_$value
                 if [[ $bitlines == precharged ]]; then pch_n=0; else pch_n=$supply; fi
                 {
-                    echo "retention of row 0 holding $value, $process, $supply V, -40 C, 100 krad, bitlines $bitlines"
+                    echo "retention of row 0 holding $value, $process, $supply V, $temp C, 100 krad, bitlines $bitlines"
                     echo ".lib cornerMOSlv.lib mos_$process"
-                    echo ".temp -40"
+                    echo ".temp $temp"
                     echo ".option klu"
                     echo ".include column_${process}_$value.spice"
                     echo "VDD VDD 0 $supply"
@@ -64,14 +67,14 @@ for supply in 1.08 1.32; do
                 } > "$run.sp"
                 (cd "$out" && PDK=ihp-sg13g2 SPICE_USERINIT_DIR="$root/$out" ngspice -b "$(basename "$run").sp" > "$(basename "$run").log" 2>&1) || true
                 if grep -q "^Error" "$run.log"; then
-                    echo "$process $supply $bitlines $value failed: $(grep -m1 '^Error' "$run.log")"
+                    echo "$process $temp $supply $bitlines $value failed: $(grep -m1 '^Error' "$run.log")"
                     continue
                 fi
                 lost=$(sed -n 's/^lost_v = //p' "$run.log")
                 if grep -q "lost.*failed\|meas.*fail" "$run.log" || [[ -z $lost ]]; then
-                    echo "$process $supply $bitlines $value held to $supply V"
+                    echo "$process $temp $supply $bitlines $value held to $supply V"
                 else
-                    python3 -c "print('$process $supply $bitlines $value %.0f %.0f' % (float('$lost') * 1e3, ($supply - float('$lost')) * 1e3))"
+                    python3 -c "print('$process $temp $supply $bitlines $value %.0f %.0f' % (float('$lost') * 1e3, ($supply - float('$lost')) * 1e3))"
                 fi
             done
         done

@@ -1,12 +1,18 @@
 #!/usr/bin/env bash
-# usage: stressed.sh [--name FOLDER] [--adverse PATH]... LEVEL TOP PART...
+# usage: stressed.sh [--name FOLDER] [--with LEVEL_FILE]... [--open-gate DEVICE=NODE]... [--adverse PATH]... LEVEL TOP PART...
+# --open-gate moves the gate of one device of the flat stressed copy onto a node of its own, so a
+# bench can open a loop there (the clamp's loop bench).
 set -euo pipefail
 
 dose_options=()
+bench_levels=()
+open_gates=()
 name=.
 while [[ ${1:-} == --* ]]; do
     case $1 in
         --name) name=$2 ;;
+        --with) bench_levels+=("$PWD/$2") ;;
+        --open-gate) open_gates+=("$2") ;;
         *) dose_options+=("$1" "$2") ;;
     esac
     shift 2
@@ -26,7 +32,15 @@ for level_file in "$root"/netlist/*.spice; do
     grep -qiE "^\.subckt $name( |$)" "$SIGNOFF_NETLIST" || levels+=("$level_file")
 done
 python3 -m sram.dose --level "$level" --top "$top" "${dose_options[@]}" \
-    --header "$SIGNOFF_HEADER" --out "$run/stressed.spice" "$SIGNOFF_NETLIST" "${levels[@]}"
+    --header "$SIGNOFF_HEADER" --out "$run/stressed.spice" "$SIGNOFF_NETLIST" "${levels[@]}" "${bench_levels[@]}"
+for open_gate in "${open_gates[@]}"; do
+    device=${open_gate%%=*} node=${open_gate#*=}
+    # the flat copy writes each device as: name drain gate source bulk model parameters
+    count=$(grep -ciE "^X${device} " "$run/stressed.spice" || true)
+    [ "$count" = 1 ] || { echo "stressed.sh: $count devices named X$device in the stressed copy" >&2; exit 1; }
+    awk -v device="x${device}" -v node="$node" 'tolower($1) == tolower(device) { $3 = node } { print }' \
+        "$run/stressed.spice" > "$run/stressed.tmp" && mv "$run/stressed.tmp" "$run/stressed.spice"
+done
 
 # DECK
 {
@@ -35,7 +49,7 @@ python3 -m sram.dose --level "$level" --top "$top" "${dose_options[@]}" \
     echo ".include $run/stressed.spice"
     echo ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     for part in "$@"; do
-        echo ".include $root/$part"
+        if [[ $part == /* ]]; then echo ".include $part"; else echo ".include $root/$part"; fi
     done
     echo ".end"
 } > "$run/run.sp"
@@ -50,7 +64,8 @@ python3 -m sram.dose --level "$level" --top "$top" "${dose_options[@]}" \
 # stop of the last run, fails the run.
 loose=no
 for part in "$@"; do
-    grep -qF '$?tight' "$root/$part" && loose=yes
+    [[ $part == /* ]] || part=$root/$part
+    grep -qF '$?tight' "$part" && loose=yes
 done
 cd "$run"
 stopped() { grep -qE "[Tt]imestep too small" run.log; }

@@ -20,12 +20,15 @@ class DoseLevel:
     nmos_sigma: float
     pmos_shift: float  # threshold magnitude rise, V
     pmos_sigma: float
-    leakage_ohms: float  # NMOS drain to source
+    leakage_ohms: float | None  # NMOS drain to source, None for no leakage path
 
 
 # 350 nm figures at 100 and 300 krad from "Study of the six-transistor static RAM cell under
 # total ionizing dose in 130 nm and 350 nm CMOS" (master's dissertation), section 4.2.
+# 0krad is the unstressed copy, flat like the others, for a bench that must edit the flat copy (the
+# clamp's loop bench opens a gate in it) and also run unstressed.
 LEVELS = {
+    "0krad": DoseLevel(0.0, 0.0, 0.0, 0.0, None),
     "100krad": DoseLevel(29.7e-3, 35.7e-3, 8.0e-3, 2.82e-3, 120e6),
     "300krad": DoseLevel(60.3e-3, 45.5e-3, 18.7e-3, 29.8e-3, 1.2e6),
 }
@@ -517,7 +520,7 @@ def write_flat(flat, dose, level, seed, offsets):
         shift = threshold_shift(element.kind, offsets[element.dotted])
         lines.append(" ".join([element.flat_name] + element.nodes + [WRAPPER_PREFIX + element.kind]
                               + element.tail[1:] + [f"{SHIFT_PARAMETER}={shift * 1e3:.4f}m"]))
-        if element.kind == "nmos":
+        if element.kind == "nmos" and dose.leakage_ohms is not None:
             # m copies in parallel leak m times as much but share one draw
             joined = "_".join(element.path)
             claim(RESISTOR_PREFIX + joined, element.where)

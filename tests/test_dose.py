@@ -60,6 +60,13 @@ def test_leakage_resistor_value(level, ohms):
     assert "Rdose_xbit0_xm5 BL q0" in text
 
 
+def test_unstressed_level_has_no_shift_and_no_leakage_path():
+    text = dose.stress([PAIR], "sram_pair", "0krad", seed=1)
+    assert lines_starting(text, "Rdose_") == []
+    shifts = [line.split()[-1] for line in text.splitlines() if " sram_dose_" in line]
+    assert len(shifts) == 14 and {float(shift[4:-1]) for shift in shifts} == {0.0}
+
+
 def test_multiplier_divides_the_leakage_resistor():
     text = dose.stress(many_devices(1, "sg13_lv_nmos m=4"), "many", "100krad", seed=1)
     assert lines_starting(text, "Rdose_")[0].split()[3] == "30meg"
