@@ -4,27 +4,31 @@
 * on VDD, since one of SEL and SEL_N stays high in sleep and a driver on the gated rail would feed
 * that rail from the held node through its PMOS
 * first stages 0.3/0.6 um, last stages 1.0/2.0 um for 16 mux branches of 1.2 um gate each.
-* The select settles during precharge, so its PMOS are 0.25 um long against idle leakage.
+* The select settles during precharge, so its later PMOS are 0.5 um long against the leakage of
+* the one driver held low in sleep.
 XMS1N A0N A0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMS1P A0N A0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMS2N A0B A0N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMS2P A0B A0N VDD VDD sg13_lv_pmos w=0.6u l=0.25u
+XMS2P A0B A0N VDD VDD sg13_lv_pmos w=0.6u l=0.5u
 XMSEN SEL A0N VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-XMSEP SEL A0N VDD VDD sg13_lv_pmos w=2.0u l=0.25u
+XMSEP SEL A0N VDD VDD sg13_lv_pmos w=2.0u l=0.5u
 XMSNN SEL_N A0B VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-XMSNP SEL_N A0B VDD VDD sg13_lv_pmos w=2.0u l=0.25u
+XMSNP SEL_N A0B VDD VDD sg13_lv_pmos w=2.0u l=0.5u
 
 * PRECHARGE PHASE
 * NOR with SLP, so precharge is off in sleep and the bitlines float. On VDD, since PCH_N stays high
 * in sleep.
-* PMOS stack of 2.0/0.13 and 3.0/0.25: starts precharge about as fast as one 1.0 um device. The
-* SLP device is off in sleep with the whole supply across it, so it is the long one.
+* PMOS stack of 2.0/0.13 and 3.0/0.5. The SLP device is off in sleep with the whole supply across
+* it, so it is the long one.
 XMP1N PCH_B PCH_N_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMP1S PCH_B SLP VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMP1P PCH_B PCH_N_IN NP1 VDD sg13_lv_pmos w=2.0u l=0.13u
-XMP1Q NP1 SLP VDD VDD sg13_lv_pmos w=3.0u l=0.25u
-* last stage 2.0/4.0 um: 48 precharge gates and 8 driver stacks, about 0.4 pF with wire
-XMP2N PCH_N PCH_B VSS VSS sg13_lv_nmos w=2.0u l=0.13u
+XMP1Q NP1 SLP VDD VDD sg13_lv_pmos w=3.0u l=0.5u
+* last stage 2.0/4.0 um: 48 precharge gates and 8 driver stacks, about 0.4 pF with wire. The
+* pull-down is two 4.0/0.13 in series, as fast as the single 2.0 um, and the lower one is off in
+* sleep, where PCH_N is held high: the single device leaked about 12 nA at ff and 125 C.
+XMP2N PCH_N PCH_B NP2 VSS sg13_lv_nmos w=4.0u l=0.13u
+XMP2S NP2 SLP_B VSS VSS sg13_lv_nmos w=4.0u l=0.13u
 XMP2P PCH_N PCH_B VDD VDD sg13_lv_pmos w=4.0u l=0.13u
 
 * WORDLINE ENABLE
@@ -64,10 +68,11 @@ XMEH SAE SLEEP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMRH WE SLEEP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * SLEEP
-* Always on. 0.3/0.6 then 0.6/1.2 um: the headers' gates, eight footer inverters and the hold
-* devices, switched only at the slow edges of SLP in idle
+* Always on. 0.3/0.6 then 0.4/1.2 um: the headers' gates, eight footer inverters and the hold
+* devices, switched only at the slow edges of SLP in idle. The last NMOS is off in sleep with the
+* supply across it, so it is the narrower one.
 XMZ1N SLP_B SLP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMZ1P SLP_B SLP VDD VDD sg13_lv_pmos w=0.6u l=0.25u
-XMZ2N SLEEP SLP_B VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XMZ2N SLEEP SLP_B VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XMZ2P SLEEP SLP_B VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 .ends sram_control

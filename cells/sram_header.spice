@@ -1,8 +1,9 @@
 .subckt sram_header SLEEP VDD VDD_PERI VSS
 
 * HEADERS
-* Eight 2.0/0.5 fingers, 16 um in all. At 0.5 um a PMOS leaks 1.55 nA/um with the supply across
-* it at ff and 125 C, the lowest on-resistance for its leakage of the lengths swept.
+* Ten 2.0/0.5 fingers, 20 um in all. At 0.5 um a PMOS leaks 1.55 nA/um with the supply across it
+* at ff and 125 C, the lowest on-resistance for its leakage of the lengths swept. With eight, Q
+* sagged out of its 10 % band after a read at ss, 1.08 V and 125 C after 100 krad.
 XMH0 VDD_PERI SLEEP VDD VDD sg13_lv_pmos w=2.0u l=0.5u
 XMH1 VDD_PERI SLEEP VDD VDD sg13_lv_pmos w=2.0u l=0.5u
 XMH2 VDD_PERI SLEEP VDD VDD sg13_lv_pmos w=2.0u l=0.5u
@@ -11,6 +12,8 @@ XMH4 VDD_PERI SLEEP VDD VDD sg13_lv_pmos w=2.0u l=0.5u
 XMH5 VDD_PERI SLEEP VDD VDD sg13_lv_pmos w=2.0u l=0.5u
 XMH6 VDD_PERI SLEEP VDD VDD sg13_lv_pmos w=2.0u l=0.5u
 XMH7 VDD_PERI SLEEP VDD VDD sg13_lv_pmos w=2.0u l=0.5u
+XMH8 VDD_PERI SLEEP VDD VDD sg13_lv_pmos w=2.0u l=0.5u
+XMH9 VDD_PERI SLEEP VDD VDD sg13_lv_pmos w=2.0u l=0.5u
 
 * RAIL DECOUPLING
 * NMOS gate capacitance, 24 of 5.0/2.0 (240 um2, about 2.5 pF). The eight sense amplifiers fire

@@ -1,12 +1,14 @@
 .subckt sram_vss_clamp VSS_CELL SLEEP VDD VSS
 
 * REFERENCE
-* 0.3/1 diodes, four in series, each in its own well: VREF sits near VDD/5 plus a PTAT term
+* 0.3/1 diodes, four in series, each in its own well: the cells keep about four PMOS diode drops
 XMR1 VDD R1 R1 VDD sg13_lv_pmos w=0.3u l=1u
 XMR2 R1 R2 R2 R1 sg13_lv_pmos w=0.3u l=1u
 XMR3 R2 R3 R3 R2 sg13_lv_pmos w=0.3u l=1u
 XMR4 R3 VREF VREF R3 sg13_lv_pmos w=0.3u l=1u
-* ten 0.15/20 in series, gates at VSS: VREF 0.33 V at -40 C and 0.68 V at 125 C, 6 nA at ff_hot
+* fourteen 0.15/20 in series, gates at VSS: VREF near a third of VDD at -40 C and over half at
+* 125 C, a few nA at ff_hot. Ten left 31 mV more across the cells at ff, 1.2 V, 125 C, and three
+* diodes above left too little at ff, 1.32 V, 125 C after 100 krad (design notes, Deep sleep).
 XML0 VREF VSS L1 VREF sg13_lv_pmos w=0.15u l=20u
 XML1 L1 VSS L2 VREF sg13_lv_pmos w=0.15u l=20u
 XML2 L2 VSS L3 VREF sg13_lv_pmos w=0.15u l=20u
@@ -16,7 +18,11 @@ XML5 L5 VSS L6 VREF sg13_lv_pmos w=0.15u l=20u
 XML6 L6 VSS L7 VREF sg13_lv_pmos w=0.15u l=20u
 XML7 L7 VSS L8 VREF sg13_lv_pmos w=0.15u l=20u
 XML8 L8 VSS L9 VREF sg13_lv_pmos w=0.15u l=20u
-XML9 L9 VSS VSS VREF sg13_lv_pmos w=0.15u l=20u
+XML9 L9 VSS L10 VREF sg13_lv_pmos w=0.15u l=20u
+XML10 L10 VSS L11 VREF sg13_lv_pmos w=0.15u l=20u
+XML11 L11 VSS L12 VREF sg13_lv_pmos w=0.15u l=20u
+XML12 L12 VSS L13 VREF sg13_lv_pmos w=0.15u l=20u
+XML13 L13 VSS VSS VREF sg13_lv_pmos w=0.15u l=20u
 
 * TAIL
 * four 0.15/20 in series with their gates at VREF: 3 nA at ff, 1.2 V, 125 C and 14 to 24 nA at
