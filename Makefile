@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCES := checkerboard access_low access_high solid_low solid_high write power standby smoke march march_full
 STIMULI := $(SEQUENCES:%=build/stim/%.spice)
 
-.PHONY: all stimulus logic layout flow flow-picture pytest march_rtl signoff test checkerboard march-full datasheet leakage retention energy model-curves crossings $(CROSSING_RUNS) pending clean
+.PHONY: all stimulus logic layout flow flow-picture pytest march_rtl signoff test checkerboard march-full datasheet leakage retention window energy model-curves crossings $(CROSSING_RUNS) pending clean
 
 all: stimulus logic
 
@@ -85,6 +85,18 @@ leakage:
 # Retention limit of VSS_CELL for one dosed cell at its worst draws
 retention:
 	bash benches/retention.sh build/retention
+
+FROM ?= 300
+TO ?= 550
+
+# The array's leakage asleep against a forced VSS_CELL, and with RUN set to a sleep_100krad run
+# folder of `signoff sim`, the whole stressed macro asleep with VSS_CELL forced in 25 mV steps
+# from FROM to TO (mV).
+window:
+	mkdir -p build/leakage
+	cp $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/leakage/
+	PDK=ihp-sg13g2 SPICE_USERINIT_DIR=build/leakage ngspice -b benches/array_leakage.sp | grep -E '^[0-9]+\s'
+	if [ -n "$(RUN)" ]; then bash benches/retention_macro.sh $(RUN) build/window $(FROM) $(TO) 25; fi
 
 # Switched energy by net at tt on the extracted column. The power bench runs first, so the table
 # and the figure that it is set against come from the same tree. signoff sim exits non-zero when

@@ -68,14 +68,10 @@ def margin_samples(run):
 # Each figure of `make leakage` is one block, asleep and with the address at 0, so one row driver
 # sees both predecoder lines high, six see one and nine see none.
 MACRO_BLOCKS = {
-    "pair_asleep": ("Cells and sleep switches", 8),
-    "sense": ("Sense amplifiers", 8),
-    "write_asleep": ("Write drivers", 8),
-    "row_both": ("Row drivers", 1),
-    "row_one": ("Row drivers", 6),
-    "row_none": ("Row drivers", 9),
-    "predecoder": ("Predecoders", 2),
-    "control_asleep": ("Control", 1),
+    "pair_asleep": ("Cells and footers", 8),
+    "clamp_bias": ("Clamp and reference", 1),
+    "headers_asleep": ("Headers", 1),
+    "control_asleep": ("Always-on control", 1),
 }
 
 

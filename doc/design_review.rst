@@ -251,3 +251,71 @@ write and the wake itself were found sound: a 20 mV footer drop acts as a 20 mV 
      - Each cell tile carries half-taps at its edge, an n-tap on VDD and a p-tap on VSS.
      - LVS of ``sram_cell`` in ``signoff/sram_column.toml``, and the butterfly run on the extracted
        tile outside CI.
+
+Review of the deep sleep
+------------------------
+
+The first sleep mode held every cell but drew 2097 nA asleep, so the plan changed to a deep sleep
+with the periphery on a switched rail and VSS_CELL held by a referenced clamp. The change was
+read for faults in the mode changes, at the limits and in error cases, and the standby budget was
+recomputed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - The retention edge came from one cell. At ss_cold, 1.08 V and 100 krad the whole macro lost
+       four cells at a VSS_CELL of 481 mV, where the single cell held to 545 mV, so the planned set
+       point left 21 mV to a level that lost data.
+     - High
+     - The cells keep at least 650 mV in the cold and at tt, and 400 mV at 125 C, where the
+       single dosed cell needs at most 269 mV. The clamp keeps 781 mV or more in the cold after
+       100 krad.
+     - ``make retention`` at 1.08 and 1.32 V at four corners, the ``sleep_setpoint`` and
+       ``sleep_entry`` rows unstressed and at 100 krad at every corner, and ``sleep_100krad`` at
+       every corner with two more draws at ss_cold and sf_cold. The forced-VSS_CELL macro runs
+       (``make window RUN=...``) are listed in the design notes.
+   * - S2
+     - Entering sleep outran a bias started by SLEEP. At ss_cold after 100 krad the dose current
+       lifts VSS_CELL to 0.43 V about 100 ns after the footers turn off, and the standby stimulus
+       held SLP high from time zero, so the operating point solved the entry.
+     - High
+     - The reference and the pair run whenever VDD is up. While awake the sink gate is held at
+       VDD, so the sinks are fully on when the footers turn off and VSS_CELL rises to the set
+       point from below. The sleep benches open with an idle cycle.
+     - ``sleep_entry`` unstressed and at 100 krad at every corner, and the standby and
+       ``sleep_100krad`` benches, which print the highest VSS_CELL during entry. The reference is
+       a divider, not self-biased, so there is no start-up row.
+   * - S3
+     - A node held high fed VDD_PERI through its gated driver. PCH_N and one of SEL and SEL_N stay
+       high in sleep, and a driver on VDD_PERI would forward-bias its drain into the collapsing
+       rail and power the periphery.
+     - High
+     - The column select, the PCH_N driver and the sleep buffer stay on VDD. Hold devices only
+       pull gated nodes low, and no always-on gate is driven from VDD_PERI.
+     - The standby bench's ``vdd_peri_mv`` at the end of sleep (4.7 mV at ff, 1.2 V, 125 C in the
+       runs of this change), and the ``sleep_retention`` row at every corner.
+   * - S4
+     - The standby budget did not add up. The array alone came to 277 nA at the planned 0.45 V
+       of VSS_CELL, and the always-on logic to 85 to 92 nA.
+     - Medium
+     - The always-on logic and the headers have lines of their own in the leakage table. The
+       clamp holds VSS_CELL at 644 mV at ff, 1.2 V, 125 C, and the always-on PMOS are drawn long.
+       Standby is 417.1 nA after three recorded attempts, and stays pending.
+     - The leakage-by-block table of the design notes and the locked ``standby`` row.
+   * - S5
+     - The clamp's rows would run where the clamp idles. Unstressed the cells leak picoamps in the
+       cold, so a loop's gain never reaches unity, and on the stressed copy each NMOS of a bias
+       carries a 120 Mohm resistor.
+     - Medium
+     - The reference, tail, pair and load are PMOS. The set-point, entry and phase-margin rows run
+       unstressed and at 100 krad at every corner, and the loop bench fails when the gain never
+       reaches unity, so an idle clamp cannot pass.
+     - ``sleep_setpoint``, ``sleep_entry`` and ``sleep_loop_phase_margin`` with their unstressed
+       twins, at every corner.

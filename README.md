@@ -6,8 +6,8 @@ registers of a satellite power-management chip. It is organised as 16 rows by 16
 1.32 V and -40 to 125 C, untrimmed. It must still read correctly within 5 ns after 100 krad of
 total ionizing dose. SG13G2 has one threshold per device and no enclosed-gate layout, so the dose
 is absorbed by sizing: the cell ratio is 5.5 and the access device is drawn at 0.18 um rather
-than 0.13 um. A sleep mode lifts the cells' ground (VSS_CELL) to cut the leakage while the macro
-holds its data.
+than 0.13 um. In deep sleep the periphery's supply is switched off and a referenced clamp holds
+the cells' ground (VSS_CELL) high enough to cut their leakage and low enough to keep their data.
 
 A March C- self-test controller in SystemVerilog (`logic/`) comes with the macro, and a Python
 model of the read path (`model/`) predicts the data-line split at sense enable and the read-failure
@@ -16,12 +16,13 @@ probability against dose. The datasheet is `doc/datasheet.md`.
 ```
  A[4:1] --> predecoders --> 16 row drivers (NAND3 + inverter, gated by WLE) --> WL[15:0]
                                               |
-   PCH_N --> precharge/equalize (16) ---------+--- 16 columns x 16 cells --- VSS_CELL (8)
- A[0]  ----> column select -----------------> 16 mux branches (2 per bit)        |
-                                              |                           8 sleep switches <-- SLP
+   PCH_N --> precharge/equalize (16) ---------+--- 16 columns x 16 cells --- VSS_CELL
+ A[0]  ----> column select -----------------> 16 mux branches (2 per bit)    |      |
+                                              |                       8 footers  clamp
  D[7:0], WE --> 8 write drivers ----- DL/DLB -+- 8 sense amplifiers <-- SAE
                                                      |
                                                    Q[7:0]
+ SLP --> sleep buffer --> 10 headers: VDD --> VDD_PERI (sense, write, decode, phase buffers)
 ```
 
 ## Pins
@@ -31,12 +32,12 @@ probability against dose. The datasheet is `doc/datasheet.md`.
 | A0 | in | column select: bit b of a word sits in physical column 2b + A0 |
 | A1 to A4 | in | row address |
 | D0 to D7 | in | write data |
-| Q0 to Q7 | out | read data, held by an output latch until the next read |
+| Q0 to Q7 | out | read data, held by an output latch until the next read, low in sleep |
 | WE | in | write enable for the cycle |
 | PCH_N | in | precharge and equalize while low |
 | WLE | in | wordline enable |
 | SAE | in | sense enable, given in every cycle and held low inside the macro in write cycles |
-| SLP | in | sleep: the cells hold their data at reduced leakage while high |
+| SLP | in | deep sleep while high: the periphery is off, the cells hold their data, Q is low |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 The macro has no clock. The host gives the phases of every 20 ns cycle, and only A, D and WE
@@ -55,11 +56,17 @@ At ss_cold after 100 krad the wordline crosses half supply 1.1 ns after WLE rise
 `signoff sim` of commit 638441e) and Q 3.49 ns after that (the `.ci/run` below), 1.6 ns after
 SAE, both extracted.
 
-In idle the host holds PCH_N low with WLE, SAE and WE low. SLP changes only in idle, and the
-first access may start one cycle (20 ns) after SLP falls. In sleep the macro holds precharge off,
-so the bitlines float, the footer of each column pair turns off and VSS_CELL settles at the
-clamp's level (about 0.2 V at ff_hot and up to 0.49 V at ss_cold after 100 krad). The wordlines
-stay low, and Q holds the last word read.
+In idle the host holds PCH_N low with WLE, SAE and WE low. SLP rises and falls only in idle, and
+the first access may start one cycle (20 ns) after SLP falls. In sleep:
+
+- the headers cut VDD_PERI, the rail of the sense amplifiers, write driver stacks, predecoders,
+  row drivers and phase buffers, and the wordlines, WLE, SAE and WE are held low from VDD
+- precharge is held off, so the bitlines float, and the footers turn off
+- the clamp holds VSS_CELL so that the cells keep 513 to 980 mV across them, depending on corner
+  and dose (design notes, Deep sleep)
+- Q is held low, and stays low after wake until the first read
+
+At ss_cold VDD_PERI is back within 5 % of VDD and the footers are on within the wake cycle.
 
 ## Results
 

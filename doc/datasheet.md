@@ -6,8 +6,8 @@ correctly after 100 krad of total ionizing dose. It uses only sg13_lv devices, r
 supply of 1.08 to 1.32 V over -40 to 125 C, and has no trim. The array is 16 rows by 16 columns
 of 6T cells with a 2:1 column mux, so bit b of a word sits in physical column 2b + A0 and every
 physical neighbour of a cell belongs to another word. The host gives the phases of every cycle,
-so the macro has no clock and no timing arcs of its own. A sleep input lifts the cells' ground to
-cut leakage while the data is held.
+so the macro has no clock and no timing arcs of its own. A sleep input switches the periphery off
+and lets a referenced clamp hold the cells' ground while the data is kept.
 
 A March C- self-test controller in SystemVerilog comes with the macro. It drives A, D and WE one
 operation a cycle and reports pass, done and the first failing address.
@@ -19,12 +19,12 @@ operation a cycle and reports pass, done and the first failing address.
 | A0 | in | column select: bit b of the word sits in column 2b + A0 |
 | A1 to A4 | in | row address |
 | D0 to D7 | in | write data |
-| Q0 to Q7 | out | read data, held by an output latch until the next read |
+| Q0 to Q7 | out | read data, held by an output latch until the next read, low in sleep |
 | WE | in | write enable for the cycle |
 | PCH_N | in | precharge and equalize while low |
 | WLE | in | wordline enable |
 | SAE | in | sense enable, given in every cycle and held low inside the macro in write cycles |
-| SLP | in | sleep: the cells hold their data at reduced leakage while high |
+| SLP | in | deep sleep while high: the periphery is off and the cells hold their data |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 ## Operation
@@ -49,14 +49,30 @@ generator gives the same phases in every cycle.
 
 ### Sleep and wake
 
-- SLP changes only in idle. While SLP is high the macro holds precharge off, so the bitlines
-  float, and the footer of each column pair turns off. VSS_CELL then rises until a
-  diode-connected clamp carries what the cells leak (173.8 mV at ff, 1.2 V and 125 C, up to
-  489.9 mV at ss_cold after 100 krad, both extracted).
-- The wordlines stay low in sleep and Q holds the last word read.
-- The first access may start one cycle (20 ns) after SLP falls.
+- SLP rises and falls only in idle. While SLP is high, ten PMOS headers cut the periphery's rail
+  (the sense amplifiers, write driver stacks, decoders and phase buffers), precharge is held off
+  so the bitlines float, and the footers turn off.
+- A clamp referenced to PMOS thresholds then holds VSS_CELL. The cells keep more voltage in the
+  cold, where retention binds, and less at 125 C, where leakage does (table below).
+- The wordlines, WLE, SAE and WE are held low from the always-on supply. Q is low in sleep and
+  after wake until the first read.
+- The first access may start one cycle (20 ns) after SLP falls. By then the periphery's rail is
+  within 5 % of VDD and the footers are on, at ss_cold.
 - Sleep keeps the data at every corner, unstressed and after 100 krad, for 20 ms asleep (rows
   sleep_retention and sleep_100krad, extracted).
+
+Cell voltage (VDD - VSS_CELL) in sleep, from the operating point of the clamp's loop bench on the
+array's load (schematic, `signoff sim` of the deep sleep change). The cells need at least 650 mV
+in the cold and at tt and 400 mV at 125 C (design notes, The sleep window).
+
+| Corner | Unstressed (mV) | 100 krad (mV) |
+|---|---|---|
+| tt, 1.2 V, 25 C | 980 | 862 |
+| ss_cold, 1.08 V, -40 C | 910 | 781 |
+| sf_cold, 1.08 V, -40 C | 922 | 805 |
+| fs_hot, 1.08 V, 125 C | 704 | 574 |
+| ff_hot, 1.32 V, 125 C | 626 | 513 |
+| ff, 1.2 V, 125 C (standby) | 556 | |
 
 ## Operating conditions
 
@@ -140,8 +156,10 @@ corner is ff_hot at 5.0e-67, where the dosed offset sigma is widest (74.5 mV).
 ![Standby by block](standby_breakdown.png)
 
 Current asleep by block at ff, 1.2 V and 125 C (`make leakage`, schematic leaves, each block on
-its own supply). The sense amplifiers stay powered in sleep, so they set most of the standby
-current, which is the one row missed (Open items).
+its own supply). The gated periphery is left out, as its rail sits at about 5 mV in sleep. The
+bench's column pair runs with a clamp of its own, which holds VSS_CELL lower than in the macro,
+so the cells' bar reads higher than the 304 nA of the whole array at the macro's set point. The
+standby bench gives 417.1 nA, the one row missed (Open items).
 
 ![The drawn column](sram_column.png)
 
@@ -199,7 +217,8 @@ Sizes are W/L in um. Each change below is recorded with its runs in the design n
 | Cell pull-up | 0.15/0.3 | 0.15/0.3 | 0.15/1.0 was tried against sleep leakage, but the read margin at ff_hot fell to 25.7 mV |
 | Sense amplifier | StrongARM with an SR latch | Two stages: starved NMOS pair 6.0/0.13 on a 0.5/0.13 tail, PMOS latch 2.5/0.3 on its own 4.0/0.13 supply | The StrongARM's offset followed the previous read by about 42 mV and its pair left saturation with the data lines near VDD. A 4.0/0.18 latch supply cut leakage but raised the offset sigma at ff_hot from 10.65 to 11.38 mV |
 | Sleep footer | none (cells on VSS) | 4.0/0.13 a column pair | Two cells read at once through one pair with VSS_CELL about 20 mV up |
-| Sleep clamp | 0.3/0.13 diode | 1.0/0.13 diode | At 0.3 um VSS_CELL sat at 481 mV at ss_cold after 100 krad and four cells were lost. 1.0 um holds it at 489.9 mV extracted, and every cell held |
+| Sleep clamp | 0.3/0.13 diode | PMOS-referenced clamp with four 1/0.13 sinks | A diode conducts far more at 125 C than at -40 C, so no diode sat high enough at ff_hot and low enough at ss_cold after 100 krad |
+| Periphery headers | none | ten 2.0/0.5 PMOS | With eight, Q sagged out of its band after a read at ss, 125 C after 100 krad |
 | Idle-off periphery PMOS | L 0.13 to 0.18 | L 0.25 | PMOS leakage falls with length (the NMOS does not on this kit), where timing allows |
 | SAE driver, last stage | 2.0/4.0 | 2.5/5.0 | Sized up for the first drawing's SAE line, then down when SAE crossed the column io on Metal2 |
 | Write driver data inverter PMOS | 0.6/0.13 | 0.6/0.25 | Leakage while D is high; D settles by 4.5 ns |

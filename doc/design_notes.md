@@ -40,11 +40,10 @@ cell more than a minimum-length one.
 ### Leakage by block
 
 `benches/leakage_blocks.sp` (`make leakage`, schematic, ff, 1.2 V, 125 C) gives each block its own
-supply. The first column is the first cut awake, the second the sleep mode in the macro with the
-1.0/0.13 clamp (`make leakage` of commit c4299c8, whose leaves are those of e50a5d6). An earlier
-run with the 0.3/0.13 clamp gave 685 nA for the cells and 2010 nA in all.
+supply. Before deep sleep, with the first sleep mode and its 1.0/0.13 diode clamp (`make leakage`
+of commit c4299c8):
 
-| Block | Count | First cut, awake idle (nA) | Sleep (nA) |
+| Block | Count | First cut, awake idle (nA) | First sleep mode (nA) |
 |---|---|---|---|
 | Cells, with their sleep switches | 256 (8 pairs) | 2422 | 769 |
 | Sense amplifiers | 8 | 1034 | 1034 |
@@ -54,63 +53,111 @@ run with the 0.3/0.13 clamp gave 685 nA for the cells and 2010 nA in all.
 | Control | 1 | 135 | 79 |
 | Sum | | 3842 | 2092 |
 
-The standby bench gave 2097.5 nA on the schematic (`.ci/run` of commit 3a98276) and 2116.1 nA
-extracted (`.ci/run` of commit e50a5d6). The sense amplifiers hold their latch supply device and
-output latch PMOS off with the whole supply across them.
+The standby bench gave 2116.1 nA extracted (`.ci/run` of commit e50a5d6). In deep sleep, from the
+runs of this change (schematic leaves, extracted columns in the standby bench):
+
+| Block asleep | nA | Run |
+|---|---|---|
+| Array (cells and footers) at the clamp's set point | 304.4 | `sleep_clamp` at ff, 1.2 V, 125 C |
+| Clamp and its reference | 12.0 | the same |
+| Headers, 10 of 2.0/0.5 | 27.6 | `make leakage` |
+| Always-on control (column select, PCH_N, sleep buffer) | 30.8 | `make leakage` |
+| Column io, row drivers and predecoders (the rest) | 42.3 | standby less the lines above |
+| Standby bench | 417.1 | `signoff sim ... standby`, ff, 1.2 V, 125 C |
+
+The gated rail sits at 4.7 mV at the end of sleep, so the sense amplifiers, write driver stacks,
+predecoders and phase buffers leak next to nothing. The array is what is left.
 
 ### Standby attempts
 
-The locked standby row is 400 nA and the design target was 300 nA. It is not met.
-1. Sleep mode with the first-cut periphery: 2125 nA (standby bench, schematic).
-2. Longer idle-off PMOS in the periphery and the sense latch supply at 4.0/0.18: 1463 nA, but the
-   offset sigma at ff_hot rose from 10.65 to 11.38 mV, so the amplifier kept its sizes (2097.5 nA
-   with the 1.0 um clamp).
-3. The cell pull-up at 0.15/1.0 and PMOS clamps: the read margin fell to 25.7 mV (above).
+The locked standby row is 400 nA and the design target 300 nA. Attempts of the first sleep mode
+(2125, 2097.5 and 1463 nA with a read margin of 25.7 mV) are in the review. Attempts of the deep
+sleep (standby bench, ff, 1.2 V, 125 C, extracted columns, `signoff sim` runs of this change):
 
-What remains needs the periphery's supply gated in sleep and a referenced clamp (deep sleep).
+1. Four-diode reference over ten load devices, eight headers: 440.1 nA, VSS_CELL 612.8 mV.
+2. Three-diode reference over fourteen, twelve headers, the PCH_N pull-down stacked: 405.2 nA,
+   VSS_CELL 724.9 mV. Rejected, because at ff, 1.32 V, 125 C after 100 krad the reference rose
+   above the level at which the footers alone hold VSS_CELL. The clamp idled, the cells kept
+   361 mV, under the 400 mV row at 125 C, and the loop gain never reached unity.
+3. Four diodes over fourteen, ten headers, the column select's and the PCH_N NOR's off PMOS at
+   0.5 um, a narrower sleep buffer NMOS: 417.1 nA, VSS_CELL 644.4 mV. This is the design.
 
-## Sleep mode
+Standby stays pending at 417.1 nA. The array sweep below shows why. Even with VSS_CELL at 1.0 V
+the array draws 233 nA, most of it from nodes held at VDD to the substrate, and VSS_CELL cannot go
+above about 0.72 V at ff_hot, where the footers' own leakage equals the cells'. What is left is in
+the cell or the footer (fewer or longer footers raise that ceiling but slow the awake read), traded
+against the read margin that the longer pull-up already cost.
 
-The pull-down sources of every cell sit on VSS_CELL, one rail per column pair, and `sram_sleep`
-holds the footer (4.0/0.13, on while SLP is low) and a diode-connected clamp (1.0/0.13) from
-VSS_CELL to VSS. In sleep the control holds PCH_N high, so the bitlines float, and the footer
-turns off, so VSS_CELL rises until the clamp carries what the cells leak. The wordlines stay low
-through the row drivers, and Q holds the last word read.
+## Deep sleep
 
-### Retention limit of VSS_CELL
+SLP high turns the periphery off and holds the cells on VSS_CELL. `sram_header` holds ten
+2.0/0.5 PMOS headers from VDD to VDD_PERI and 240 um2 of NMOS gate decoupling on VDD_PERI. The
+sense amplifiers, write driver stacks, predecoders, row drivers and the WLE, SAE and WE buffers
+run on VDD_PERI. What holds a level in sleep stays on VDD: every wordline, WLE, SAE and WE is held
+low by an NMOS that SLEEP turns on, Q and the sense latch's SQ are held low, and the column select,
+the PCH_N driver and the sleep buffer keep their drivers on VDD, since PCH_N and one of SEL and
+SEL_N stay high. Q is low in sleep and after wake until the first read.
 
-`make retention` gives the highest VSS_CELL at which row 0 of one 100 krad column holds at
-1.08 V and -40 C, with its three worst 3 sigma dose draws (schematic, DC).
+`sram_vss_clamp` holds VSS_CELL for the whole array. A ladder of four PMOS diodes over fourteen
+long PMOS sets VREF, which rises with temperature, so the cells keep more voltage in the cold,
+where retention binds, and less at 125 C, where leakage does. A PMOS pair compares VSS_CELL with
+VREF on a tail of four long PMOS gated by VREF (3 nA at ff_hot, 14 to 24 nA at -40 C), and its
+output G drives four 1/0.13 NMOS sinks through a two-diode PMOS load. Every device that sets the
+level is a PMOS, so the dose moves it by its 2.82 mV sigma and adds no resistor. While awake a
+0.15/2 PMOS holds G at VDD and an NMOS cuts the pair and load from VSS, so the sinks are fully on
+when the footers turn off and VSS_CELL rises to the set point from below. The reference is a
+divider, not self-biased, so it needs no start-up row.
 
-| Process | Bitlines | Holding 0 (mV) | Holding 1 (mV) |
-|---|---|---|---|
-| ss | precharged | 526 | 525 |
-| ss | floating | 612 | 545 |
-| sf | precharged | 569 | 577 |
-| sf | floating | 728 | 719 |
+Set point and loop (`sleep_clamp`, `sleep_loop` and their 100 krad copies, `signoff sim` of this
+change, schematic). The settled cell voltage comes from the loop bench's operating point, the
+entry figure is the lowest cell voltage from an awake idle to 40 us asleep.
 
-Floating bitlines raise the limit, since the access device's dose resistor no longer feeds the
-low node. The whole stressed macro lost four cells at 481 mV, as 256 cells carry wider draws.
-
-### Choosing the clamp
-
-A diode clamp conducts far more at 125 C than at -40 C, while the dose current at ss_cold is
-ohmic, so no passive clamp sits high at ff_hot and low at ss_cold at once. Whole macro asleep
-(`sleep_100krad` at ss_cold after 100 krad, standby bench at ff, 1.2 V, 125 C, schematic, gear,
-abstol 1 pA):
-
-| Clamp | VSS_CELL ss_cold, 100 krad (mV) | Cells lost | Standby at ff_hot (nA) | VSS_CELL ff_hot (mV) |
+| Corner | Cells, unstressed (mV) | Cells, 100 krad (mV) | Lowest on entry, 100 krad (mV) | Phase margin, unstressed / 100 krad (deg) |
 |---|---|---|---|---|
-| NMOS diode 0.3/0.13 | 480.7 | 4 | 2013.9 | 217.3 |
-| NMOS diode 0.6/0.13 | 449.4 | 0 | 2054.7 | 194.6 |
-| NMOS diode 1.0/0.13 (chosen) | 427.5 | 0 | 2097.5 | 173.8 |
-| NMOS diode 2.0/0.13 | 399.7 | 0 | 2172.4 | 143.6 |
+| tt | 980.0 | 862.5 | 896.2 | 65.3 / 85.2 |
+| ss_cold | 910.3 | 781.2 | 846.0 | 70.0 / 103.5 |
+| sf_cold | 921.6 | 805.4 | 868.0 | 61.3 / 85.6 |
+| fs_hot | 704.4 | 574.2 | 586.8 | 147.9 / 89.3 |
+| ff_hot | 626.5 | 513.1 | 513.2 | 91.4 / 113.8 |
 
-The clamp is 1.0/0.13, about 50 mV under the level where cells were lost on the schematic. On
-the extracted macro it settles at 489.9 mV at ss_cold after 100 krad (`.ci/run` of commit
-e50a5d6), above that level, and every cell held, so the deep sleep's clamp must win the margin
-back. Awake, VSS_CELL rises at most 22.7 mV during a read (access bench, same run, ff_hot, 125 C),
-against the plan's 20 mV, and the footer is not widened, since it would leak more in sleep.
+At ff, 1.2 V and 125 C the cells keep 555.7 mV and the clamp draws 12.0 nA. Asleep at 100 krad
+the sinks carry 1.6 to 2.9 uA of dose current. The loop is opened at the gate of the pair's
+sensing device in the flat copy (`stressed.sh --open-gate`), and its operating point starts from
+the node voltages of a 40 us settling run in sleep.
+
+Wake takes one cycle: SLP falls, the headers and footers turn on, and at the first access VDD_PERI
+is within 0.4 % of VDD and VSS_CELL under 0.1 mV (standby bench). Awake, the clamp's sinks are on
+beside the footers, and VSS_CELL rises at most 11.4 mV during a read (access bench at ss_cold).
+
+### The sleep window
+
+`make retention` gives the lowest cell voltage (VDD - VSS_CELL) at which row 0 of one 100 krad
+column holds, with its three worst 3 sigma dose draws (schematic, DC). Holding 0 / holding 1:
+
+| Process, temperature | Supply (V) | Bitlines precharged (mV) | Bitlines floating (mV) |
+|---|---|---|---|
+| ss, -40 C | 1.08 | 555 / 555 | 541 / 478 |
+| sf, -40 C | 1.08 | 502 / 503 | 352 / 361 |
+| fs, 125 C | 1.08 | 293 / 287 | 269 / 263 |
+| ff, 125 C | 1.08 | 239 / 229 | 227 / 215 |
+| ss, -40 C | 1.32 | 573 / 573 | 405 / 550 |
+| sf, -40 C | 1.32 | 520 / 521 | 352 / 361 |
+| fs, 125 C | 1.32 | 309 / 305 | 277 / 262 |
+| ff, 125 C | 1.32 | 253 / 245 | 239 / 229 |
+
+The bitlines float in sleep. The whole stressed macro lost four cells at 599 mV across them
+(ss_cold, 1.08 V, with the earlier diode clamp), where the single cell held to 541 mV, because
+256 cells carry wider draws. The window's lower edge is therefore 650 mV in the cold and at tt,
+and 400 mV at 125 C, which keeps the same margin over the single cell's 269 mV.
+
+`make window` sweeps the array asleep against a forced VSS_CELL (ff, 1.2 V, 125 C, bitlines
+floating, schematic):
+
+| VSS_CELL (V) | 0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 | 0.7 | 0.8 | 1.0 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Array (nA) | 1827 | 968 | 679 | 532 | 435 | 368 | 321 | 287 | 262 | 233 |
+
+Above about 0.72 V the footers leak more than the cells, so VSS_CELL cannot be held there.
 
 ## Sense amplifier
 
@@ -667,5 +714,16 @@ itself counted.
   wire loads that LVS refused, and make took the folder `layout/` for the target, so the planted
   fault was not built. The scripts write GDS only, the drawn blocks' netlists hold no wire loads,
   and the fault's build is `make -B layout`.
+- **Deep sleep.** The gated rail dipped to 0.88 V when the eight sense amplifiers fired at
+  ss_cold, and Q fell out of its band, so 240 um2 of NMOS gate decoupling sits on VDD_PERI. With
+  eight headers Q still sagged to 0.971 V after a read at ss, 125 C after 100 krad, so there are
+  ten (0.985 V). ngspice's `$&` keeps six significant digits, so the sleep times are chosen to
+  fit them. The clamp's first cut kept a fifth of its tail on the sink gate, which turned the sink
+  on at 125 C (811 mV across the cells at ff, 1.2 V, 125 C), and without it VSS_CELL overshot on
+  entry. The sink gate is now held at VDD while awake. A tail of long PMOS with their gates at
+  VSS leaked 0.7 nA of gate current each at 125 C, and a tail mirrored from the reference fell to
+  picoamps at -40 C, where the dose current then lifted VSS_CELL to 0.77 V. The loop bench's
+  operating point left the cells at a metastable middle from any set of nodesets on the cells
+  alone, so it starts from every node of a settling run.
 - **Power rose above its limit with the extracted wiring** and **the split at SAE fell under
   its budget.** Both are above, in Power and Split at sense enable.
