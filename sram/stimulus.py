@@ -2,6 +2,7 @@
 
 import argparse
 import dataclasses
+import math
 import sys
 from pathlib import Path
 
@@ -30,6 +31,19 @@ SENSE_PACE_POINTS = 4
 FLIP_PACE_START = WLE_RISE + 0.5e-9
 FLIP_PACE_STEP = 0.25e-9
 FLIP_PACE_POINTS = 6
+
+# Breakpoints through the sleep, 20 a decade from 1 ns after SLP rises. While VDD_PERI collapses,
+# the gated nodes and the clamp's reference carry well under abstol, so the truncation error never
+# limits the step. The step doubled to 28 us at sf_cold and the solve then returned NaN, the same
+# stop as at a sense edge. They end at least a cycle before SLP falls.
+SLEEP_PACE_FIRST = 1e-9
+SLEEP_PACE_PER_DECADE = 20
+
+# Breakpoints while VDD_PERI comes back up in the wake cycle, which stopped the 100 krad run at
+# ss_cold 5 ns after SLP fell once the sleep itself ran through.
+WAKE_PACE_START = EDGE + 0.1e-9
+WAKE_PACE_STEP = 0.25e-9
+WAKE_PACE_POINTS = 60
 
 # Q is sampled at the host's next clock edge, which is the start of the following cycle.
 SAMPLE_OFFSET = CYCLE - 0.05e-9
@@ -232,13 +246,22 @@ def _phase(name, rise, fall, operations):
 
 def _paces(operations):
     """A source with no load but its resistor, whose corners are the sense breakpoints of every
-    cycle in which SAE fires inside the macro and the flip breakpoints of every write."""
+    cycle in which SAE fires inside the macro, the flip breakpoints of every write and the
+    breakpoints through a sleep and its wake."""
     points, times = [(0.0, 0)], starts(operations)
     for operation, start in zip(operations, times):
         if operation.kind in ("read", "idle"):
             first, step, count = SENSE_PACE_START, SENSE_PACE_STEP, SENSE_PACE_POINTS
         elif operation.kind == "write":
             first, step, count = FLIP_PACE_START, FLIP_PACE_STEP, FLIP_PACE_POINTS
+        elif operation.kind == "wake":
+            first, step, count = WAKE_PACE_START, WAKE_PACE_STEP, WAKE_PACE_POINTS
+        elif operation.kind == "sleep":
+            span = operation.duration - CYCLE
+            count = int(SLEEP_PACE_PER_DECADE * math.log10(span / SLEEP_PACE_FIRST)) + 1
+            points += [(start + EDGE + SLEEP_PACE_FIRST * 10 ** (point / SLEEP_PACE_PER_DECADE), point % 2)
+                       for point in range(count)]
+            continue
         else:
             continue
         points += [(start + first + point * step, point % 2) for point in range(count)]

@@ -209,10 +209,33 @@ def pace_times(operations):
 
 def test_sense_breakpoints_fall_in_cycles_that_sense():
     times = pace_times([stimulus.idle(), stimulus.sleep(), stimulus.wake(), stimulus.read(0)])
-    assert len(times) == 2 * stimulus.SENSE_PACE_POINTS
-    assert times[0] == pytest.approx(stimulus.SENSE_PACE_START)
+    awake = [time for time in times if time < stimulus.CYCLE or time > 2 * stimulus.CYCLE + stimulus.SLEEP_TIME]
+    assert len(awake) == 2 * stimulus.SENSE_PACE_POINTS
+    assert awake[0] == pytest.approx(stimulus.SENSE_PACE_START)
     read_start = 2 * stimulus.CYCLE + stimulus.SLEEP_TIME
-    assert times[stimulus.SENSE_PACE_POINTS] == pytest.approx(read_start + stimulus.SENSE_PACE_START)
+    assert awake[stimulus.SENSE_PACE_POINTS] == pytest.approx(read_start + stimulus.SENSE_PACE_START)
+
+
+def test_sleep_breakpoints_span_the_sleep():
+    times = pace_times([stimulus.idle(), stimulus.sleep(), stimulus.wake()])
+    slp_fall = stimulus.CYCLE + stimulus.SLEEP_TIME
+    asleep = [time for time in times if stimulus.CYCLE + stimulus.EDGE < time < slp_fall]
+    assert asleep == sorted(set(asleep))
+    assert asleep[0] == pytest.approx(stimulus.CYCLE + stimulus.EDGE + stimulus.SLEEP_PACE_FIRST)
+    assert asleep[-1] <= slp_fall - stimulus.CYCLE
+    # each gap under a quarter of the time since SLP rose
+    elapsed = [time - stimulus.CYCLE for time in asleep]
+    assert all(later < 1.25 * earlier for earlier, later in zip(elapsed, elapsed[1:]))
+    assert elapsed[-1] > 0.5 * stimulus.SLEEP_TIME
+
+
+def test_wake_breakpoints_follow_slp_falling():
+    times = pace_times([stimulus.idle(), stimulus.sleep(), stimulus.wake()])
+    slp_fall = stimulus.CYCLE + stimulus.SLEEP_TIME
+    waking = [time for time in times if time > slp_fall]
+    assert len(waking) == stimulus.WAKE_PACE_POINTS
+    assert waking[0] == pytest.approx(slp_fall + stimulus.WAKE_PACE_START)
+    assert waking[-1] < slp_fall + stimulus.CYCLE
 
 
 def test_flip_breakpoints_span_the_written_cells_flip():
