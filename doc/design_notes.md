@@ -725,5 +725,13 @@ itself counted.
   picoamps at -40 C, where the dose current then lifted VSS_CELL to 0.77 V. The loop bench's
   operating point left the cells at a metastable middle from any set of nodesets on the cells
   alone, so it starts from every node of a settling run.
+- **Stops while the periphery rail collapses.** The unstressed standby run at sf_cold stopped at
+  58.7 us and the 100 krad sleep run at ss_cold at a few us, each naming node a0. The gated nodes
+  and the clamp's reference ladder carry well under abstol asleep, so truncation error never
+  limited the step. It doubled to 28 us, the solve returned NaN (KLU reported a ladder node
+  singular in the stressed run), and every shorter retry started from the NaN. The pace source
+  now places breakpoints 20 a decade from 1 ns after SLP rises and every 0.25 ns for 15 ns of the
+  wake cycle. At tt the sleep figures are unchanged, and the entry peak of VSS_CELL drops from
+  215.4 to 210.1 mV, which a run with a 1 us maximum step confirms (209.9 mV).
 - **Power rose above its limit with the extracted wiring** and **the split at SAE fell under
   its budget.** Both are above, in Power and Split at sense enable.
