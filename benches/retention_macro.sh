@@ -9,7 +9,7 @@ mkdir -p "$out"
 [ -f "$run/run.sp" ] && [ -f "$run/stressed.spice" ] || { echo "retention_macro: no stressed sleep run in $run" >&2; exit 1; }
 spiceinit=$run/../../../spice
 [ -f "$spiceinit/.spiceinit" ] || { echo "retention_macro: no .spiceinit under $spiceinit" >&2; exit 1; }
-cp "$spiceinit/.spiceinit" "$out/"
+cp "$spiceinit/.spiceinit" "$out/.spiceinit.$$" && mv -f "$out/.spiceinit.$$" "$out/.spiceinit"
 asleep=$(sed -n 's/^\.csparam tasleep=//p' build/stim/standby.spice)
 awake=$(sed -n 's/^\.csparam tsleep=//p' build/stim/standby.spice)
 vdd=$(sed -n 's/^\.param vdd=//p' "$run/header.spice" | head -1)

@@ -1,9 +1,10 @@
 .subckt sram_header SLEEP VDD VDD_PERI VSS
 
 * HEADERS
-* Ten 2.0/0.5 fingers, 20 um in all. At 0.5 um a PMOS leaks 1.55 nA/um with the supply across it
-* at ff and 125 C, the lowest on-resistance for its leakage of the lengths swept. With eight, Q
-* sagged out of its 10 % band after a read at ss, 1.08 V and 125 C after 100 krad.
+* Fourteen 2.0/0.5 fingers, 28 um in all. At 0.5 um a PMOS leaks 1.55 nA/um with the supply
+* across it at ff and 125 C, the lowest on-resistance for its leakage of the lengths swept. With
+* eight, Q sagged out of its 10 % band after a read at ss, 1.08 V, 125 C after 100 krad, and with
+* ten at ff, 1.32 V, 125 C.
 XMH0 VDD_PERI SLEEP VDD VDD sg13_lv_pmos w=2.0u l=0.5u
 XMH1 VDD_PERI SLEEP VDD VDD sg13_lv_pmos w=2.0u l=0.5u
 XMH2 VDD_PERI SLEEP VDD VDD sg13_lv_pmos w=2.0u l=0.5u
@@ -14,9 +15,13 @@ XMH6 VDD_PERI SLEEP VDD VDD sg13_lv_pmos w=2.0u l=0.5u
 XMH7 VDD_PERI SLEEP VDD VDD sg13_lv_pmos w=2.0u l=0.5u
 XMH8 VDD_PERI SLEEP VDD VDD sg13_lv_pmos w=2.0u l=0.5u
 XMH9 VDD_PERI SLEEP VDD VDD sg13_lv_pmos w=2.0u l=0.5u
+XMH10 VDD_PERI SLEEP VDD VDD sg13_lv_pmos w=2.0u l=0.5u
+XMH11 VDD_PERI SLEEP VDD VDD sg13_lv_pmos w=2.0u l=0.5u
+XMH12 VDD_PERI SLEEP VDD VDD sg13_lv_pmos w=2.0u l=0.5u
+XMH13 VDD_PERI SLEEP VDD VDD sg13_lv_pmos w=2.0u l=0.5u
 
 * RAIL DECOUPLING
-* NMOS gate capacitance, 24 of 5.0/2.0 (240 um2, about 2.5 pF). The eight sense amplifiers fire
+* NMOS gate capacitance, 36 of 5.0/2.0 (360 um2, about 3.7 pF). The eight sense amplifiers fire
 * within a few hundred ps, which the headers alone let pull the rail 200 mV down at ss_cold, and
 * the latch and Q with it. The rail is at VSS in sleep, so this leaks nothing there. 2.0 um keeps
 * the channel's RC well under the firing time.
@@ -44,4 +49,16 @@ XMD20 VSS VDD_PERI VSS VSS sg13_lv_nmos w=5.0u l=2.0u
 XMD21 VSS VDD_PERI VSS VSS sg13_lv_nmos w=5.0u l=2.0u
 XMD22 VSS VDD_PERI VSS VSS sg13_lv_nmos w=5.0u l=2.0u
 XMD23 VSS VDD_PERI VSS VSS sg13_lv_nmos w=5.0u l=2.0u
+XMD24 VSS VDD_PERI VSS VSS sg13_lv_nmos w=5.0u l=2.0u
+XMD25 VSS VDD_PERI VSS VSS sg13_lv_nmos w=5.0u l=2.0u
+XMD26 VSS VDD_PERI VSS VSS sg13_lv_nmos w=5.0u l=2.0u
+XMD27 VSS VDD_PERI VSS VSS sg13_lv_nmos w=5.0u l=2.0u
+XMD28 VSS VDD_PERI VSS VSS sg13_lv_nmos w=5.0u l=2.0u
+XMD29 VSS VDD_PERI VSS VSS sg13_lv_nmos w=5.0u l=2.0u
+XMD30 VSS VDD_PERI VSS VSS sg13_lv_nmos w=5.0u l=2.0u
+XMD31 VSS VDD_PERI VSS VSS sg13_lv_nmos w=5.0u l=2.0u
+XMD32 VSS VDD_PERI VSS VSS sg13_lv_nmos w=5.0u l=2.0u
+XMD33 VSS VDD_PERI VSS VSS sg13_lv_nmos w=5.0u l=2.0u
+XMD34 VSS VDD_PERI VSS VSS sg13_lv_nmos w=5.0u l=2.0u
+XMD35 VSS VDD_PERI VSS VSS sg13_lv_nmos w=5.0u l=2.0u
 .ends sram_header

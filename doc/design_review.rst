@@ -307,7 +307,7 @@ recomputed.
      - Medium
      - The always-on logic and the headers have lines of their own in the leakage table. The
        clamp holds VSS_CELL at 644 mV at ff, 1.2 V, 125 C, and the always-on PMOS are drawn long.
-       Standby is 417.1 nA after three recorded attempts, and stays pending.
+       Standby is 428.2 nA after three recorded attempts, and stays pending.
      - The leakage-by-block table of the design notes and the locked ``standby`` row.
    * - S5
      - The clamp's rows would run where the clamp idles. Unstressed the cells leak picoamps in the

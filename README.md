@@ -22,7 +22,7 @@ probability against dose. The datasheet is `doc/datasheet.md`.
  D[7:0], WE --> 8 write drivers ----- DL/DLB -+- 8 sense amplifiers <-- SAE
                                                      |
                                                    Q[7:0]
- SLP --> sleep buffer --> 10 headers: VDD --> VDD_PERI (sense, write, decode, phase buffers)
+ SLP --> sleep buffer --> 14 headers: VDD --> VDD_PERI (sense, write, decode, phase buffers)
 ```
 
 ## Pins
@@ -136,9 +136,9 @@ Read access is later by the 0.9 ns that SAE moved, and the split is wider for th
 The column (16 cells, precharge and mux branch) and the column io (with the write driver and the
 sense amplifier, input pair interdigitated between dummies) are drawn by `layout/sram_column.tcl`
 and `layout/sram_io.tcl` in Magic with the kit's device generators (`make layout`). The cell tile
-is 6.46 by 2.91 um and carries its own n-tap and p-tap, and the column io is 8.35 by 108.70 um.
-SAE and WE cross the column io from edge to edge on Metal2 at the height of the devices they
-gate, so eight column ios abut into one line. `signoff/sram_column.toml` holds DRC, LVS and
+is 6.46 by 2.91 um and carries its own n-tap and p-tap, and the column io is 8.41 by 112.21 um.
+SAE, WE, SLEEP and the gated rail VDD_PERI cross the column io from edge to edge, SAE and WE on
+Metal2 at the height of the devices they gate, so eight column ios abut into one line. `signoff/sram_column.toml` holds DRC, LVS and
 capacitance-only extraction of every drawn block, a data-line split row on the drawn column alone
 at tt, ss_cold and ff_hot, and the planted layout fault. The models configuration
 `signoff/preserve_sram.toml` lists the cell, the column and the column io with their layouts, so
@@ -179,7 +179,8 @@ cocotb) and runs `make test`. Other make targets:
 | `make flow-picture` | redraws `doc/march_controller_layout.png` from the routed GDS |
 | `make datasheet` | the datasheet's curves, from a whole sign-off run (`DATASHEET_RUN`) and three sweeps |
 | `make leakage` | device and block leakage at ff, 1.2 V, 125 C |
-| `make retention` | the retention limit of VSS_CELL |
+| `make retention` | the retention limit of one dosed cell, as the cells' own voltage, at four corners and both supply ends |
+| `make window` | the array's leakage against a forced VSS_CELL, and with `RUN` set to a `sleep_100krad` run folder the whole stressed macro asleep with VSS_CELL forced in 25 mV steps |
 | `make energy` | the power bench at tt beside a table of switched energy by net |
 | `make -j 3 crossings` | each block's shortest bench at the crossings that the corners leave out |
 
@@ -191,7 +192,7 @@ cocotb) and runs `make test`. Other make targets:
 | `netlist/` | the levels above them, instances and wire loads only |
 | `layout/` | the Magic scripts of the drawn column and the picture script |
 | `benches/` | the ngspice decks and the stressed-run, retention and crossing scripts |
-| `sram/` | dose copy, stimulus, waveform reader, error count, access and flip edges, butterfly, the sleep bench's retention count, and the energy table |
+| `sram/` | dose copy, stimulus, waveform reader, error count, access and flip edges, butterfly, the sleep bench's retention count, the clamp loop's phase margin and start nodesets, and the energy table |
 | `logic/` | the March C- controller, its cocotb testbench and the script that prints its figures |
 | `model/` | the read-path model and the array model that stands in for the macro in the testbench |
 | `flow/` | the controller's OpenROAD configuration, SDC, track and routing hooks, run and timing scripts, and the layout picture script |

@@ -49,7 +49,7 @@ generator gives the same phases in every cycle.
 
 ### Sleep and wake
 
-- SLP rises and falls only in idle. While SLP is high, ten PMOS headers cut the periphery's rail
+- SLP rises and falls only in idle. While SLP is high, fourteen PMOS headers cut the periphery's rail
   (the sense amplifiers, write driver stacks, decoders and phase buffers), precharge is held off
   so the bitlines float, and the footers turn off.
 - A clamp referenced to PMOS thresholds then holds VSS_CELL. The cells keep more voltage in the
@@ -159,7 +159,7 @@ Current asleep by block at ff, 1.2 V and 125 C (`make leakage`, schematic leaves
 its own supply). The gated periphery is left out, as its rail sits at about 5 mV in sleep. The
 bench's column pair runs with a clamp of its own, which holds VSS_CELL lower than in the macro,
 so the cells' bar reads higher than the 304 nA of the whole array at the macro's set point. The
-standby bench gives 417.1 nA, the one row missed (Open items).
+standby bench gives 428.2 nA, the one row missed (Open items).
 
 ![The drawn column](sram_column.png)
 
@@ -218,23 +218,19 @@ Sizes are W/L in um. Each change below is recorded with its runs in the design n
 | Sense amplifier | StrongARM with an SR latch | Two stages: starved NMOS pair 6.0/0.13 on a 0.5/0.13 tail, PMOS latch 2.5/0.3 on its own 4.0/0.13 supply | The StrongARM's offset followed the previous read by about 42 mV and its pair left saturation with the data lines near VDD. A 4.0/0.18 latch supply cut leakage but raised the offset sigma at ff_hot from 10.65 to 11.38 mV |
 | Sleep footer | none (cells on VSS) | 4.0/0.13 a column pair | Two cells read at once through one pair with VSS_CELL about 20 mV up |
 | Sleep clamp | 0.3/0.13 diode | PMOS-referenced clamp with four 1/0.13 sinks | A diode conducts far more at 125 C than at -40 C, so no diode sat high enough at ff_hot and low enough at ss_cold after 100 krad |
-| Periphery headers | none | ten 2.0/0.5 PMOS | With eight, Q sagged out of its band after a read at ss, 125 C after 100 krad |
+| Periphery headers | none | fourteen 2.0/0.5 PMOS | With eight, Q sagged out of its band after a read at ss, 125 C after 100 krad, and with ten at ff, 1.32 V, 125 C |
 | Idle-off periphery PMOS | L 0.13 to 0.18 | L 0.25 | PMOS leakage falls with length (the NMOS does not on this kit), where timing allows |
 | SAE driver, last stage | 2.0/4.0 | 2.5/5.0 | Sized up for the first drawing's SAE line, then down when SAE crossed the column io on Metal2 |
 | Write driver data inverter PMOS | 0.6/0.13 | 0.6/0.25 | Leakage while D is high; D settles by 4.5 ns |
 
 ## Open items
 
-- **Standby** is not met: 2116.1 nA against 400 nA at ff, 1.2 V and 125 C (extracted, `.ci/run` of commit 0c3abd0).
-  The sense amplifiers stay powered in sleep (1034 nA of the schematic's 2092 nA) and the cells
-  with their clamp draw 769 nA. Three sizing attempts are recorded in the design notes, and what
-  is left needs the periphery's supply gated in sleep and a clamp referenced to a bias (deep
-  sleep).
-- In sleep VSS_CELL settles at 489.9 mV at ss_cold after 100 krad, above the 481 mV at which the
-  schematic macro once lost four cells with a smaller clamp, so the retention margin is thin until
-  the deep sleep's clamp holds it lower.
+- **Standby** is not met: 428.2 nA against 400 nA at ff, 1.2 V and 125 C in deep sleep (standby
+  bench, extracted columns). Of it the array draws about 304 nA at the clamp's set point, some
+  90 nA of which flows to the substrate whatever VSS_CELL is, and the footers' own leakage keeps
+  VSS_CELL under about 0.72 V. Three attempts of the deep sleep are recorded in the design notes.
 - The read-path model does not yet follow the discharge itself within 15 % (above), and the
   macro's pattern runs show a smaller split at SAE (653.5 mV at ss_cold unstressed) than its own
   access bench and the model's bit slice (about 1050 mV), which is not traced yet.
-- Awake, VSS_CELL rises by up to 22.7 mV during a read (ff_hot, 125 C, extracted, `.ci/run` of
-  commit e50a5d6), where the plan budgets 20 mV.
+- Awake, VSS_CELL rises by up to 19.6 mV during a read (ff_hot, 125 C, 100 krad), against 20 mV.
+  The clamp's sinks are on beside the footers while awake.

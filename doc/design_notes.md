@@ -60,10 +60,10 @@ runs of this change (schematic leaves, extracted columns in the standby bench):
 |---|---|---|
 | Array (cells and footers) at the clamp's set point | 304.4 | `sleep_clamp` at ff, 1.2 V, 125 C |
 | Clamp and its reference | 12.0 | the same |
-| Headers, 10 of 2.0/0.5 | 27.6 | `make leakage` |
+| Headers, 14 of 2.0/0.5 | 38.6 | `make leakage` |
 | Always-on control (column select, PCH_N, sleep buffer) | 30.8 | `make leakage` |
-| Column io, row drivers and predecoders (the rest) | 42.3 | standby less the lines above |
-| Standby bench | 417.1 | `signoff sim ... standby`, ff, 1.2 V, 125 C |
+| Column io, row drivers and predecoders (the rest) | 42.4 | standby less the lines above |
+| Standby bench | 428.2 | `signoff sim ... standby`, ff, 1.2 V, 125 C |
 
 The gated rail sits at 4.7 mV at the end of sleep, so the sense amplifiers, write driver stacks,
 predecoders and phase buffers leak next to nothing. The array is what is left.
@@ -80,9 +80,11 @@ sleep (standby bench, ff, 1.2 V, 125 C, extracted columns, `signoff sim` runs of
    above the level at which the footers alone hold VSS_CELL. The clamp idled, the cells kept
    361 mV, under the 400 mV row at 125 C, and the loop gain never reached unity.
 3. Four diodes over fourteen, ten headers, the column select's and the PCH_N NOR's off PMOS at
-   0.5 um, a narrower sleep buffer NMOS: 417.1 nA, VSS_CELL 644.4 mV. This is the design.
+   0.5 um, a narrower sleep buffer NMOS: 417.1 nA, VSS_CELL 644.4 mV. With ten headers Q then
+   sagged out of its band after a read at ff, 1.32 V, 125 C after 100 krad, so the design has
+   fourteen headers and 360 um2 of decoupling: 428.2 nA.
 
-Standby stays pending at 417.1 nA. The array sweep below shows why. Even with VSS_CELL at 1.0 V
+Standby stays pending at 428.2 nA. The array sweep below shows why. Even with VSS_CELL at 1.0 V
 the array draws 233 nA, most of it from nodes held at VDD to the substrate, and VSS_CELL cannot go
 above about 0.72 V at ff_hot, where the footers' own leakage equals the cells'. What is left is in
 the cell or the footer (fewer or longer footers raise that ceiling but slow the awake read), traded
@@ -90,8 +92,8 @@ against the read margin that the longer pull-up already cost.
 
 ## Deep sleep
 
-SLP high turns the periphery off and holds the cells on VSS_CELL. `sram_header` holds ten
-2.0/0.5 PMOS headers from VDD to VDD_PERI and 240 um2 of NMOS gate decoupling on VDD_PERI. The
+SLP high turns the periphery off and holds the cells on VSS_CELL. `sram_header` holds fourteen
+2.0/0.5 PMOS headers from VDD to VDD_PERI and 360 um2 of NMOS gate decoupling on VDD_PERI. The
 sense amplifiers, write driver stacks, predecoders, row drivers and the WLE, SAE and WE buffers
 run on VDD_PERI. What holds a level in sleep stays on VDD: every wordline, WLE, SAE and WE is held
 low by an NMOS that SLEEP turns on, Q and the sense latch's SQ are held low, and the column select,
@@ -145,10 +147,25 @@ column holds, with its three worst 3 sigma dose draws (schematic, DC). Holding 0
 | fs, 125 C | 1.32 | 309 / 305 | 277 / 262 |
 | ff, 125 C | 1.32 | 253 / 245 | 239 / 229 |
 
-The bitlines float in sleep. The whole stressed macro lost four cells at 599 mV across them
-(ss_cold, 1.08 V, with the earlier diode clamp), where the single cell held to 541 mV, because
-256 cells carry wider draws. The window's lower edge is therefore 650 mV in the cold and at tt,
-and 400 mV at 125 C, which keeps the same margin over the single cell's 269 mV.
+The bitlines float in sleep. The whole stressed macro of the first sleep mode lost four cells at
+599 mV across them (ss_cold, 1.08 V), where the single cell held to 541 mV, because 256 cells
+carry wider draws. The window's lower edge is therefore 650 mV in the cold and at tt, and 400 mV
+at 125 C, which keeps the same margin over the single cell's 269 mV.
+
+The whole stressed macro asleep for 20 ms with VSS_CELL forced through 1 ohm, then woken and read
+(`make window RUN=...` on the `sleep_100krad` run folders of this change, schematic leaves and
+extracted columns, cells lost plus bits wrong on wake):
+
+| Cells (mV) | 755 | 730 | 705 | 680 | 655 | 630 | 605 | 580 | 555 | 530 | 505 | 480 | 455 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | stopped | stopped | stopped | stopped |
+| sf_cold | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 3 |
+
+At ss_cold the runs from 530 mV down stopped with a timestep too small (one asleep, three at
+wake), so they give no figure and the edge there is not found. The clamp keeps 798 mV at ss_cold
+and 820 mV at sf_cold on the same draws, so it sits at least 243 mV above the lowest level that
+held. With the set point moved 50 mV up, VSS_CELL forced at 332 mV at ss_cold (748 mV across the
+cells), every cell held.
 
 `make window` sweeps the array asleep against a forced VSS_CELL (ff, 1.2 V, 125 C, bitlines
 floating, schematic):
@@ -715,9 +732,10 @@ itself counted.
   fault was not built. The scripts write GDS only, the drawn blocks' netlists hold no wire loads,
   and the fault's build is `make -B layout`.
 - **Deep sleep.** The gated rail dipped to 0.88 V when the eight sense amplifiers fired at
-  ss_cold, and Q fell out of its band, so 240 um2 of NMOS gate decoupling sits on VDD_PERI. With
-  eight headers Q still sagged to 0.971 V after a read at ss, 125 C after 100 krad, so there are
-  ten (0.985 V). ngspice's `$&` keeps six significant digits, so the sleep times are chosen to
+  ss_cold, and Q fell out of its band, so NMOS gate decoupling sits on VDD_PERI. With eight
+  headers Q still sagged to 0.971 V after a read at ss, 125 C after 100 krad (0.985 V with ten),
+  and with ten it left its band at ff, 1.32 V, 125 C, so there are fourteen with 360 um2 of
+  decoupling. ngspice's `$&` keeps six significant digits, so the sleep times are chosen to
   fit them. The clamp's first cut kept a fifth of its tail on the sink gate, which turned the sink
   on at 125 C (811 mV across the cells at ff, 1.2 V, 125 C), and without it VSS_CELL overshot on
   entry. The sink gate is now held at VDD while awake. A tail of long PMOS with their gates at
