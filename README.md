@@ -70,46 +70,57 @@ At ss_cold VDD_PERI is back within 5 % of VDD and the footers are on within the 
 
 ## Results
 
-Figures from the `.ci/run` of commit 0c3abd0 on a clean clone with an empty HOME (its whole
-`signoff run` of both configurations). Every transistor figure equals that of the run of commit
-d98fd64 before it, whose circuit is the same. "Extracted" means that every column and column io of the
-macro and the butterfly's cell run from the capacitance-only extraction of their layouts, with
-the other leaves on their SPICE and the wire loads of `netlist/`. The sense amplifier's offset row
-runs its own schematic leaf. The 100 krad and 300 krad figures come from the stressed copy that
-`sram/dose.py` writes.
+Figures from the `.ci/run` of commit 527a25a on a clean clone with an empty HOME (its `signoff
+run` of `signoff/preserve_sram.toml`). That run failed: the planted slip of the column mux no
+longer failed the model's agreement row (14.2 % under the slip at fs_hot against 15 %), so the
+fault is now judged by the read access (Planted faults below), and the configuration must run
+again. "Extracted" means that every column and column io of the macro and the butterfly's cell
+run from the capacitance-only extraction of their layouts, with the other leaves on their SPICE
+and the wire loads of `netlist/`. The sense amplifier's offset row runs its own schematic leaf,
+and the clamp's benches run the array's columns, footers and clamp on their SPICE. The 100 krad
+and 300 krad figures come from the stressed copy that `sram/dose.py` writes.
 
-| Row | Limit | Figure, extracted | Where |
+| Row | Limit | Figure | Where |
 |---|---|---|---|
-| function_typical | 0 bits | 0 (split 1138.1 mV) | tt, unstressed |
-| function_corners | 0 bits | 0 at every corner (smallest split 653.5 mV, ss_cold) | unstressed |
-| pattern_100krad | 0 bits | 0 in all 10 runs (smallest split 485.5 mV, ss_cold) | every corner, 100 krad, 2 samples, 60 mV supply step |
-| read_access | 5 ns | 3.49 ns worst (ss_cold, 125 C) | every corner at -40 and 125 C, 100 krad |
+| function_typical | 0 bits | 0 | tt, unstressed, extracted |
+| function_corners | 0 bits | 0 at every corner | unstressed, extracted |
+| pattern_100krad | 0 bits | 0 in all 10 runs | every corner, 100 krad, 2 samples, 60 mV supply step, extracted |
+| read_access | 5 ns | 3.635 ns worst (ss_cold, -40 C) | every corner at -40 and 125 C, 100 krad, extracted |
 | read_noise_margin | 50 mV | 81.9 mV worst (ff_hot) | 1.08 V, 100 krad, 100 samples a corner, extracted cell |
-| write_flip | 1.5 ns | 0.620 ns worst (ss_cold, 125 C) | every corner at -40 and 125 C, 100 krad, adverse 3 sigma target cell |
+| write_flip | 1.5 ns | 0.683 ns worst (ss_cold, -40 C) | every corner at -40 and 125 C, 100 krad, adverse 3 sigma target cell, extracted |
 | sense_offset | 12 mV | 10.71 mV worst (ff_hot) | 50 samples a corner, kit mismatch, schematic leaf |
-| standby | 400 nA | 2116.1 nA, unmet (pending) | ff_hot, 1.2 V, 125 C, asleep |
-| power | 120 uW | 109.07 uW | tt |
-| pattern_300krad (stretch) | 0 bits | 0 at every corner, checkerboard and both solid-column reads (smallest split 305.6 mV, ss_cold) | every corner, 300 krad |
-| sleep_retention (project) | 0 bits | 0 at every corner | 20 ms asleep, woken and read back, unstressed |
-| sleep_100krad (project) | 0 bits | 0 at every corner (VSS_CELL 489.9 mV at ss_cold) | the same at 100 krad |
-| model_agreement | 15 % | 1.12 % worst (ss_cold), 0.52 to 1.12 % (model) | every corner, 100 krad, model against the extracted bit slice |
-| fail_probability (stretch) | 1e-6 | 5.0e-67 worst (ff_hot), offset sigma under dose 40.2 to 74.5 mV (model) | 100 krad, 60 mV bounce, model |
-| march_cosim | 0 bits | 0 in 32 reads (split 1139.7 mV, controller counted 0) | up(w0) and up(r0,w1) from the controller through d_cosim, 32 reads, tt |
-| march_rtl, reset_unknown, self_test | 0 each | 0 failures, 0 unknown outputs, 0 of 10112 injected faults escaped | cocotb on Icarus with the array model, RTL |
-| flow_setup_slack, flow_hold_slack | 0 ns or more | setup 1.455 ns (slow), hold 0.183 ns (fast) | routed controller, slow and fast corners, 5 % derate |
+| standby | 400 nA | 428.2 nA, unmet (pending) | ff_hot, 1.2 V, 125 C, deep sleep, extracted |
+| power | 120 uW | 109.67 uW | tt, extracted |
+| pattern_300krad (stretch) | 0 bits | 81 in the checkerboard and 8 in the solid-high read at fs_hot, 0 at the other corners (unmet) | every corner, 300 krad, extracted |
+| model_agreement | 15 % | 1.91 % worst (ss_cold) | every corner, 100 krad, model against the extracted bit slice |
+| fail_probability (stretch) | 1e-6 | 7.2e-67 worst | 100 krad, 60 mV bounce, model |
+| march_cosim | 0 bits | 0 in 32 reads | controller through d_cosim, tt |
+| march_rtl, reset_unknown, self_test | 0 each | 0, 0, 0 | cocotb on Icarus with the array model, RTL |
+| flow_setup_slack, flow_hold_slack | 0 ns or more | setup 1.455 ns, hold 0.183 ns | routed controller, slow and fast corners, 5 % derate |
 | flow_violations | 0 | 0 | router and the kit's DRC |
+| sleep_retention (project) | 0 bits | 0 at every corner | 20 ms asleep, woken and read back, unstressed, extracted |
+| sleep_100krad, sleep_100krad_samples (project) | 0 bits | 0 at every corner, and in two more draws at ss_cold and sf_cold | the same at 100 krad |
+| sleep_vdd_peri (project) | 300 mV | 5.9 mV | periphery rail at the end of sleep, ff, 1.2 V, 125 C |
+| wake_vdd_peri (project) | 95 % | 100.0 % | periphery rail at the first access, ss_cold |
+| sleep_setpoint, sleep_setpoint_hot (project) | 650 mV cold and tt, 400 mV at 125 C | 781.2 mV (ss_cold), 513.3 mV (ff_hot) | settled cell voltage asleep, 100 krad, clamp on the array's load |
+| sleep_setpoint_fresh, _fresh_hot (project) | the same | 911.1 mV (ss_cold), 626.6 mV (ff_hot) | the same, unstressed |
+| sleep_entry, sleep_entry_hot (project) | the same | 846.0 mV (ss_cold), 513.4 mV (ff_hot) | lowest cell voltage from an awake idle into sleep, 100 krad |
+| sleep_entry_fresh, _fresh_hot (project) | the same | 1063.7 mV (sf_cold), 626.6 mV (ff_hot) | the same, unstressed |
+| sleep_setpoint_standby (project) | 690 mV at most | 555.7 mV | cell voltage asleep at ff, 1.2 V, 125 C |
+| sleep_clamp_current (project) | 20 nA | 12.0 nA | clamp and reference at ff, 1.2 V, 125 C |
+| sleep_loop_phase_margin, _fresh (project) | 45 deg | 78.6 deg (100 krad, tt), 64.3 deg (unstressed, ss_cold) | clamp loop on the array's load, every corner |
+| read_vss_cell (project) | 20 mV | 19.55 mV (ff_hot, 125 C) | VSS_CELL during reads, awake, 100 krad |
 
-SIGNOFF OPEN for `signoff/preserve_sram.toml`, with every open row on the pending list, and the
-planted faults of the sense amplifier, the column mux and the controller caught. No stressed run stopped, so none was run again. The
-pattern benches integrate at reltol 2e-3 and print splits 3 to 5 % smaller than at the
-configuration's 1e-3 (design notes, Simulation settings and run time). In sleep VSS_CELL settles
-at 173.8 mV at ff_hot, 1.2 V and 125 C (the `.ci/run` of commit e50a5d6), and at 489.9 mV at
-ss_cold after 100 krad (bit 0's pair, both runs). That is above the 481 mV at which the schematic macro
-lost four cells with the earlier 0.3 um clamp, and every cell held. During a read VSS_CELL rises by
-at most 22.7 mV (ff_hot, 125 C, access bench of the `.ci/run` of commit e50a5d6), against the
-plan's 20 mV.
+In deep sleep the cells keep 555.6 mV at ff, 1.2 V and 125 C (standby bench), and 795.8 mV at
+ss_cold after 100 krad (`sleep_100krad`), where the whole stressed macro held every cell down to
+555 mV (design notes, The sleep window). At ss_cold VDD_PERI is within 5 % of VDD 7.6 ns after
+SLP falls (8.2 ns after 100 krad) and VSS_CELL is under 10 mV after 3.2 ns. The 300 krad stretch
+row held at every corner before the deep sleep and now misses at fs_hot. Its cause is not traced
+yet. The deep sleep changed the PCH_N pull-down, the column select and the periphery's supply,
+and the clamp's sinks are on while awake.
 
-The drawn column alone, from the same run of `signoff/sram_column.toml` (extracted, unstressed):
+The drawn column alone, from the `.ci/run` of commit 0c3abd0 of `signoff/sram_column.toml` (the run of
+commit 527a25a stopped before it; extracted, unstressed):
 SIGNOFF PASS, DRC, LVS and extraction for all seven drawn blocks, the data-line split row at tt,
 ss_cold and ff_hot (938.9 mV at ss_cold, against at least 350 mV), and the planted layout fault
 caught.
@@ -202,43 +213,34 @@ cocotb) and runs `make test`. Other make targets:
 
 ## Run time
 
-The `.ci/run` of commit 0c3abd0 on a clean clone with an empty HOME, eight cores, finished with
-status 0 in 5983 s of wall time (99.7 minutes) and 626.5 CPU minutes (user 37382.5 s and system
-209.4 s of the whole run, pytest, layout and both configurations). That is over the plan's
-budget of 90 minutes and 600 CPU minutes, and under the 120 minutes at which CI stops. No stressed
-run stopped, so `benches/stressed.sh` ran none again.
-
-The same whole-macro runs took 20 to 27 % more CPU time than in the run of commit d98fd64, whose
-circuit, stimulus and settings were the same and whose figures this run repeated exactly (for
-example pattern_fresh at tt 24.1 against 18.5 to 19.0 CPU minutes). One more ngspice run of ours
-shared the machine for 71 of its 100 minutes (the whole March C- on the macro). The benches added since then (march_cosim,
-model, march_rtl, flow and two planted faults) account for about 45 CPU minutes of the total. The
-March element through d_cosim starts late, because its locked row comes after the model's, and
-it set the end of the spec stage.
+The `.ci/run` of commit 527a25a on a clean clone with an empty HOME, eight cores and nothing else
+of ours running, ended with status 2 (the planted-fault check above) after 75.3 minutes of wall
+time and 568.6 CPU minutes (user 33957.4 s and system 159.4 s, pytest, layout and the models
+configuration). It stopped before `signoff/sram_column.toml`, which took under a minute in
+earlier runs. The plan's budget is 90 minutes and 600 CPU minutes.
 
 CPU minutes of one run below are ngspice's analysis time from each run's `rusage`, with up to
 eight runs sharing the machine, unless the row says otherwise.
 
 | Bench | Cycles | CPU minutes a run | Runs in sign-off |
 |---|---|---|---|
-| pattern_fresh | 129 | 21.5 to 24.1 | 5 |
-| pattern_100krad | 129 | 22.8 to 26.5 | 10 |
-| pattern_300krad | 129, then 2 runs of 4 | 27.2 to 29.2 for all three parts | 5 |
-| march_cosim | 97 through d_cosim | 19.4 | 1 |
-| access_100krad | 2 runs of 5 | 2.6 to 3.2 for both reads | 10 |
-| write_100krad | 5 | 1.3 to 1.7 | 10 |
-| power | 65 | 16.3 | 1 |
+| pattern_fresh | 129 | 17.6 to 18.6 | 5 |
+| pattern_100krad | 129 | 18.2 to 23.9 | 10 |
+| pattern_300krad | 129, then 2 runs of 4 | 112.7 for the 15 parts of the 5 corners | 5 |
+| march_cosim | 97 through d_cosim | 14.6 | 1 |
+| access_100krad | 2 runs of 5 | 1.2 to 1.7 a read | 10, and 10 more for the planted fault |
+| write_100krad | 5 | 1.1 to 1.6 | 10 |
+| power | 65 | 12.9 | 1 |
 | sense_offset | 13 short transients | 0.0 to 0.1 | 250, and 250 more for the planted fault |
 | butterfly_100krad | DC | not timed by `rusage`, about 1 s a sample | 500 |
-| standby, sleep_100krad | 20 ms asleep, then 5 cycles | not timed by `rusage` | 6 and 5 |
-| model | block ramps, 60 sense amplifier runs, one read | about 1.4 (user time of one `signoff sim` run) | 5, and 5 more for the planted fault |
+| standby, sleep_100krad | 20 ms asleep, then 5 cycles | not timed by `rusage` | 6, and 5 plus 4 samples |
+| sleep_clamp, sleep_clamp_100krad, sleep_loop, sleep_loop_100krad | 40 us of the array asleep; the loop benches a 40 us settling run and an AC sweep | not timed by `rusage`, about 1 minute each (user time of `signoff sim` runs) | 6, 5, 5 and 5 |
+| model | block ramps, 60 sense amplifier runs, one read | about 1.4 (user time of one `signoff sim` run) | 5 |
 | march_rtl | 10112 faulted runs of the controller in Icarus | 2.9 (the bench's own count) | 1, and 1 more for the planted fault |
 | flow | OpenROAD flow, timing and the kit's DRC | 2.0 of flow, on 2 cores, and about 1.2 of DRC | 1 |
 | sram_column (analog configuration) | DRC, LVS, extraction, 3 short reads | under 1 for the whole run | 1 |
 
-The ngspice analysis time of the runs that `rusage` times comes to 595.9 CPU minutes, 504.5 of
-them in the twenty whole-macro checkerboard runs. The pattern benches integrate at reltol 2e-3
-with breakpoints across each write's cell flip (design notes, Simulation settings and run time).
-The run of commit d98fd64 took 73.0 minutes and 503.0 CPU minutes, and the one of commit e50a5d6,
-at reltol 1e-3, took 91.0 minutes and 648.3 CPU minutes.
+The ngspice analysis time of the runs that `rusage` times comes to 468.4 CPU minutes, 400.6 of
+them in the twenty whole-macro checkerboard and 300 krad runs. The run of commit 0c3abd0 took
+99.7 minutes and 626.5 CPU minutes with another run of ours sharing the machine.
 

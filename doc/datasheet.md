@@ -94,8 +94,9 @@ second level (300 krad) doubles and more.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone (commit 0c3abd0), the whole `signoff run` of
-`signoff/preserve_sram.toml`. Limits are those of the specification. Rows marked (project) are
+Every figure below comes from one `.ci/run` on a clean clone (commit 527a25a), the whole `signoff
+run` of `signoff/preserve_sram.toml`, which failed only on its planted-fault check (the column mux
+slip is now judged by the read access, README). Limits are those of the specification. Rows marked (project) are
 the macro's own.
 
 | Row | Limit | Figure | Worst corner | Source |
@@ -103,21 +104,24 @@ the macro's own.
 | Checkerboard and inverse, unstressed, tt | 0 bits | 0 (split at SAE 1138.1 mV) | | extracted |
 | Checkerboard and inverse, unstressed, every corner | 0 bits | 0 (smallest split 653.5 mV) | ss_cold | extracted |
 | Checkerboard and inverse, 100 krad, 2 mismatch samples a corner, 60 mV step at SAE | 0 bits | 0 (smallest split 485.5 mV) | ss_cold | extracted |
-| Read access, wordline to Q, 100 krad, -40 and 125 C | 5 ns | 3.486 ns | ss_cold, 125 C | extracted |
-| Write flip, wordline to cell flip, 100 krad, -40 and 125 C, adverse 3 sigma cell | 1.5 ns | 0.620 ns | ss_cold, 125 C | extracted |
+| Read access, wordline to Q, 100 krad, -40 and 125 C | 5 ns | 3.635 ns | ss_cold, -40 C | extracted |
+| Write flip, wordline to cell flip, 100 krad, -40 and 125 C, adverse 3 sigma cell | 1.5 ns | 0.683 ns | ss_cold, -40 C | extracted |
 | Read noise margin, mean minus 3 sigma, 1.08 V, 100 krad, 100 samples | 50 mV | 81.9 mV | ff_hot | extracted cell |
 | Sense amplifier offset sigma, kit mismatch, 50 samples | 12 mV | 10.71 mV | ff_hot | schematic |
-| Standby, asleep, 1.2 V, 125 C | 400 nA | 2116.1 nA, not met | ff_hot | extracted |
-| Power, alternating read and write at 50 MHz | 120 uW | 109.07 uW | tt | extracted |
-| Model against transistors, differential at SAE, 100 krad | 15 % | 1.12 % (0.52 to 1.12 %) | ss_cold | model and extracted |
-| Read-failure probability a bit, 100 krad (stretch) | 1e-6 | 5.0e-67 | ff_hot | model |
-| Checkerboard and row against solid column, 300 krad (stretch) | 0 bits | 0 (smallest split 305.6 mV) | ss_cold | extracted |
+| Standby, deep sleep, 1.2 V, 125 C | 400 nA | 428.2 nA, not met | ff_hot | extracted |
+| Power, alternating read and write at 50 MHz | 120 uW | 109.67 uW | tt | extracted |
+| Model against transistors, differential at SAE, 100 krad | 15 % | 1.91 % (0.57 to 1.91 %) | ss_cold | model and extracted |
+| Read-failure probability a bit, 100 krad (stretch) | 1e-6 | 7.2e-67 | | model |
+| Checkerboard and row against solid column, 300 krad (stretch) | 0 bits | 81 in the checkerboard and 8 in the solid-high read, not met | fs_hot | extracted |
 | March C- up(w0), up(r0,w1) through d_cosim, 32 reads | 0 bits | 0 in 32 reads | tt | extracted |
 | Controller testbench failures, unknown outputs after reset, escaped faults | 0 each | 0, 0, 0 | | RTL |
 | Controller setup and hold slack, slow and fast corners, 5 % derate | 0 ns or more | 1.455 ns setup (slow), 0.183 ns hold (fast) | | routed layout |
 | Controller routing and DRC violations | 0 | 0 | | routed layout |
 | Cells lost in sleep and bits wrong on wake, 20 ms asleep (project) | 0 bits | 0 at every corner | | extracted |
-| The same at 100 krad (project) | 0 bits | 0 at every corner (VSS_CELL 489.9 mV at ss_cold) | | extracted |
+| The same at 100 krad, and two more draws at ss_cold and sf_cold (project) | 0 bits | 0 at every corner (795.8 mV across the cells at ss_cold) | | extracted |
+| Lowest cell voltage asleep, settled and on entry, 100 krad and unstressed (project) | 650 mV cold and tt, 400 mV at 125 C | 781.2 mV cold, 513.3 mV at 125 C | ss_cold, ff_hot | schematic |
+| Clamp loop phase margin, 100 krad and unstressed (project) | 45 deg | 64.3 deg | ss_cold, unstressed | schematic |
+| VSS_CELL during a read, awake, 100 krad (project) | 20 mV | 19.55 mV | ff_hot, 125 C | extracted |
 
 "Extracted" means that every column, column io and the butterfly's cell ran from the
 capacitance-only extraction of their layouts, with the other leaves on their SPICE and estimated

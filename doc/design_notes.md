@@ -328,6 +328,12 @@ agreement row at fs_hot only, with little margin.
 These come from `signoff sim` at each corner in a copy of this tree with the slip applied and the
 column drawn again.
 
+With the deep sleep's periphery the same slip gave 14.24 % at fs_hot (13.51 % at ff_hot, 4.52 %
+at ss_cold, faults check of the `.ci/run` of commit 527a25a), under the row's 15 %, so the check
+failed. The model is left as it is, and the slip is judged by the read access instead: with it
+the low split at ss_cold falls from 987 to 461 mV and the high read at -40 C leaves its band, so
+the row gives no figure (`signoff sim` of access_100krad at ss_cold in a copy with the slip).
+
 ## Layout
 
 `layout/sram_column.tcl` draws the cell, precharge and mux tiles and stacks them into
