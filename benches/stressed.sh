@@ -20,6 +20,10 @@ done
 level=$1 top=$2
 shift 2
 root=$PWD
+parts=()
+for part in "$@"; do
+    if [[ $part == /* ]]; then parts+=("$part"); else parts+=("$root/$part"); fi
+done
 run=$SIGNOFF_DIR/$name
 mkdir -p "$run"
 
@@ -48,8 +52,8 @@ done
     echo ".include $SIGNOFF_HEADER"
     echo ".include $run/stressed.spice"
     echo ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    for part in "$@"; do
-        if [[ $part == /* ]]; then echo ".include $part"; else echo ".include $root/$part"; fi
+    for part in "${parts[@]}"; do
+        echo ".include $part"
     done
     echo ".end"
 } > "$run/run.sp"
@@ -63,8 +67,7 @@ done
 # in the runs tried never both the same run (design notes, Failures met). Any other error, or a
 # stop of the last run, fails the run.
 loose=no
-for part in "$@"; do
-    [[ $part == /* ]] || part=$root/$part
+for part in "${parts[@]}"; do
     grep -qF '$?tight' "$part" && loose=yes
 done
 cd "$run"
