@@ -115,9 +115,9 @@ In deep sleep the cells keep 555.6 mV at ff, 1.2 V and 125 C (standby bench), an
 ss_cold after 100 krad (`sleep_100krad`), where the whole stressed macro held every cell down to
 555 mV (design notes, The sleep window). At ss_cold VDD_PERI is within 5 % of VDD 7.6 ns after
 SLP falls (8.2 ns after 100 krad) and VSS_CELL is under 10 mV after 3.2 ns. The 300 krad stretch
-row held at every corner before the deep sleep and now misses at fs_hot. Its cause is not traced
-yet. The deep sleep changed the PCH_N pull-down, the column select and the periphery's supply,
-and the clamp's sinks are on while awake.
+row held at every corner before the deep sleep and now misses at fs_hot: the periphery's dose
+leakage through the headers holds VDD_PERI 43 mV under VDD in the supply's low phase, and Q, right,
+settles at 0.971 V against the band's edge at 0.972 V (design notes, Deep sleep).
 
 The drawn column alone, from the `.ci/run` of commit 0c3abd0 of `signoff/sram_column.toml` (the run of
 commit 527a25a stopped before it; extracted, unstressed):

@@ -131,6 +131,16 @@ Wake takes one cycle: SLP falls, the headers and footers turn on, and at the fir
 is within 0.4 % of VDD and VSS_CELL under 0.1 mV (standby bench). Awake, the clamp's sinks are on
 beside the footers, and VSS_CELL rises at most 11.4 mV during a read (access bench at ss_cold).
 
+At 300 krad (stretch) the headers cost the Q level at fs_hot. The copy's NMOS leak through 1.2
+Mohm each there, and the periphery's share flows through the headers: VDD_PERI sits 34 mV under
+VDD when idle and 43 mV under it in the supply's low phase, and dips to 0.93 V during a read. In
+the reads of the low phase (VDD 1.02 V) Q then settles at 0.971 to 0.972 V, right, but on the
+edge of the band that the error count takes (10 % of the corner's 1.08 V), so the checkerboard
+counts 81 bits and the solid-high read 8 (`signoff sim` of the checkerboard part at fs_hot,
+saving VDD_PERI and VSS_CELL). Before the deep sleep Q rose to VDD itself. Lifting Q by about
+15 mV there takes half as many headers again (21), about 19 nA more of standby at ff, 1.2 V and
+125 C on the binding row that is already over its limit, so the stretch row is left unmet.
+
 ### The sleep window
 
 `make retention` gives the lowest cell voltage (VDD - VSS_CELL) at which row 0 of one 100 krad
@@ -329,10 +339,16 @@ These come from `signoff sim` at each corner in a copy of this tree with the sli
 column drawn again.
 
 With the deep sleep's periphery the same slip gave 14.24 % at fs_hot (13.51 % at ff_hot, 4.52 %
-at ss_cold, faults check of the `.ci/run` of commit 527a25a), under the row's 15 %, so the check
-failed. The model is left as it is, and the slip is judged by the read access instead: with it
-the low split at ss_cold falls from 987 to 461 mV and the high read at -40 C leaves its band, so
-the row gives no figure (`signoff sim` of access_100krad at ss_cold in a copy with the slip).
+at ss_cold, faults check of the `.ci/run` of commit 527a25a), under the row's 15 %. The model is
+left as it is. Judging the slip by the read access instead (commit c1461ac) did not catch it
+either: in a copy with the slip (`signoff sim` of access_100krad at ss_cold, -40 C) every bit
+reads right, Q crosses half the supply 3.34 to 3.45 ns after the wordline in bits 0 to 3 of the
+high read (3.635 ns is the worst read without the slip; the low read's split at SAE falls from 987 to
+461 mV, still far over the offset), and Q4 dips 6 mV back under its band's edge
+0.1 ns after entering it, so the bench gives no figure, which is no catch. write_flip moves to
+1.17 ns at ss_cold, 125 C (1.09 ns at sf_cold), under 1.5 ns. The fault stays in as a listed miss
+in `signoff/pending` until the model is compared in the supply's low phase, where the line has
+not reached ground.
 
 ## Layout
 
