@@ -70,11 +70,9 @@ At ss_cold VDD_PERI is back within 5 % of VDD and the footers are on within the 
 
 ## Results
 
-Figures from the `.ci/run` of commit 527a25a on a clean clone with an empty HOME (its `signoff
-run` of `signoff/preserve_sram.toml`). That run failed: the planted slip of the column mux no
-longer failed the model's agreement row (14.2 % under the slip at fs_hot against 15 %), so the
-fault is now judged by the read access (Planted faults below), and the configuration must run
-again. "Extracted" means that every column and column io of the macro and the butterfly's cell
+Figures from the `.ci/run` of commit f4045bc on a clean clone with an empty HOME (its `signoff
+run` of `signoff/preserve_sram.toml`, SIGNOFF OPEN with standby and the column mux slip on the
+pending list, and SIGNOFF PASS of `signoff/sram_column.toml`). "Extracted" means that every column and column io of the macro and the butterfly's cell
 run from the capacitance-only extraction of their layouts, with the other leaves on their SPICE
 and the wire loads of `netlist/`. The sense amplifier's offset row runs its own schematic leaf,
 and the clamp's benches run the array's columns, footers and clamp on their SPICE. The 100 krad
@@ -119,8 +117,8 @@ row held at every corner before the deep sleep and now misses at fs_hot: the per
 leakage through the headers holds VDD_PERI 43 mV under VDD in the supply's low phase, and Q, right,
 settles at 0.971 V against the band's edge at 0.972 V (design notes, Deep sleep).
 
-The drawn column alone, from the `.ci/run` of commit 0c3abd0 of `signoff/sram_column.toml` (the run of
-commit 527a25a stopped before it; extracted, unstressed):
+The drawn column alone, from the same `.ci/run` of `signoff/sram_column.toml` (extracted,
+unstressed):
 SIGNOFF PASS, DRC, LVS and extraction for all seven drawn blocks, the data-line split row at tt,
 ss_cold and ff_hot (938.9 mV at ss_cold, against at least 350 mV), and the planted layout fault
 caught.
@@ -213,34 +211,33 @@ cocotb) and runs `make test`. Other make targets:
 
 ## Run time
 
-The `.ci/run` of commit 527a25a on a clean clone with an empty HOME, eight cores and nothing else
-of ours running, ended with status 2 (the planted-fault check above) after 75.3 minutes of wall
-time and 568.6 CPU minutes (user 33957.4 s and system 159.4 s, pytest, layout and the models
-configuration). It stopped before `signoff/sram_column.toml`, which took under a minute in
-earlier runs. The plan's budget is 90 minutes and 600 CPU minutes.
+The `.ci/run` of commit f4045bc on a clean clone with an empty HOME, eight cores and nothing else
+of ours running, passed (status 0) after 77.8 minutes of wall time and 581.0 CPU minutes (user
+34651.9 s and system 209.3 s, pytest, layout, both configurations and the planted faults). The
+plan's budget is 90 minutes and 600 CPU minutes.
 
 CPU minutes of one run below are ngspice's analysis time from each run's `rusage`, with up to
 eight runs sharing the machine, unless the row says otherwise.
 
 | Bench | Cycles | CPU minutes a run | Runs in sign-off |
 |---|---|---|---|
-| pattern_fresh | 129 | 17.6 to 18.6 | 5 |
-| pattern_100krad | 129 | 18.2 to 23.9 | 10 |
-| pattern_300krad | 129, then 2 runs of 4 | 112.7 for the 15 parts of the 5 corners | 5 |
-| march_cosim | 97 through d_cosim | 14.6 | 1 |
-| access_100krad | 2 runs of 5 | 1.2 to 1.7 a read | 10, and 10 more for the planted fault |
-| write_100krad | 5 | 1.1 to 1.6 | 10 |
-| power | 65 | 12.9 | 1 |
+| pattern_fresh | 129 | 17.0 to 18.2 | 5 |
+| pattern_100krad | 129 | 18.2 to 23.5 | 10 |
+| pattern_300krad | 129, then 2 runs of 4 | 110.0 for the 15 parts of the 5 corners | 5 |
+| march_cosim | 97 through d_cosim | 14.2 | 1 |
+| access_100krad | 2 runs of 5 | 1.2 to 1.7 a read | 10 |
+| write_100krad | 5 | 1.3 to 2.0 | 10 |
+| power | 65 | 12.2 | 1 |
 | sense_offset | 13 short transients | 0.0 to 0.1 | 250, and 250 more for the planted fault |
 | butterfly_100krad | DC | not timed by `rusage`, about 1 s a sample | 500 |
 | standby, sleep_100krad | 20 ms asleep, then 5 cycles | not timed by `rusage` | 6, and 5 plus 4 samples |
 | sleep_clamp, sleep_clamp_100krad, sleep_loop, sleep_loop_100krad | 40 us of the array asleep; the loop benches a 40 us settling run and an AC sweep | not timed by `rusage`, about 1 minute each (user time of `signoff sim` runs) | 6, 5, 5 and 5 |
-| model | block ramps, 60 sense amplifier runs, one read | about 1.4 (user time of one `signoff sim` run) | 5 |
+| model | block ramps, 60 sense amplifier runs, one read | about 1.4 (user time of one `signoff sim` run) | 5, and 5 more for the planted fault |
 | march_rtl | 10112 faulted runs of the controller in Icarus | 2.9 (the bench's own count) | 1, and 1 more for the planted fault |
 | flow | OpenROAD flow, timing and the kit's DRC | 2.0 of flow, on 2 cores, and about 1.2 of DRC | 1 |
 | sram_column (analog configuration) | DRC, LVS, extraction, 3 short reads | under 1 for the whole run | 1 |
 
-The ngspice analysis time of the runs that `rusage` times comes to 468.4 CPU minutes, 400.6 of
+The ngspice analysis time of the runs that `rusage` times comes to 465.7 CPU minutes, 394.1 of
 them in the twenty whole-macro checkerboard and 300 krad runs. The run of commit 0c3abd0 took
 99.7 minutes and 626.5 CPU minutes with another run of ours sharing the machine.
 

@@ -94,10 +94,9 @@ second level (300 krad) doubles and more.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone (commit 527a25a), the whole `signoff
-run` of `signoff/preserve_sram.toml`, which failed only on its planted-fault check (the column mux
-slip is now judged by the read access, README). Limits are those of the specification. Rows marked (project) are
-the macro's own.
+Every figure below comes from one `.ci/run` on a clean clone (commit f4045bc), the whole `signoff
+run` of `signoff/preserve_sram.toml`. Limits are those of the specification. Rows marked (project)
+are the macro's own.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
