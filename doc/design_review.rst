@@ -319,3 +319,60 @@ recomputed.
        reaches unity, so an idle clamp cannot pass.
      - ``sleep_setpoint``, ``sleep_entry`` and ``sleep_loop_phase_margin`` with their unstressed
        twins, at every corner.
+
+Review of the low-phase model comparison
+----------------------------------------
+
+Before the read-path model was moved to the supply's low phase, the changed model paragraphs of
+the plan were read with the built model bench, fixture and design notes, and the cases were worked
+through them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - At ff_hot the low-phase comparison is still saturated. The 100 krad pattern runs there put
+       DL at ground at SAE in every read, and a 3 sigma access device does not lift it, so the
+       split checks only the end point.
+     - High
+     - The bench prints the transistor line's voltage at SAE beside the split, and a project row
+       holds the time from the wordline to a 350 mV split, model against transistors, to 15 %.
+     - ``model_timing`` at every corner. In the runs of this change the line sits at 4.1 mV (tt)
+       and 3.5 mV (ff_hot) at SAE in the low phase, and at 204 mV at ss_cold.
+   * - M2
+     - The planted mux-branch slip may stop failing its row, since a BL node models exactly the
+       error that the slip leaves.
+     - High
+     - The slip was run on the new bench: the model follows it (10.27 % at ss_cold at most), so
+       it stays in as a listed miss. A slip of the model itself, the cell drawn from the data line,
+       is planted beside it and aimed at ``model_timing``. The model was not made worse.
+     - The faults check of the models configuration, with the mux slip on ``signoff/pending``.
+   * - M3
+     - The failure probability would count the weak cell twice, once in the tables and again in
+       the split's spread around them.
+     - High
+     - The tables come from a cell at the mean dose shift (access and pull-down devices at the
+       mean). The forced cell has only its own cell-current ramps and serves the comparison.
+     - The pytest cases ``test_estimate_is_centred_on_the_mean_cell`` and
+       ``test_the_weak_cell_is_not_counted_twice``, and the stretch row.
+   * - M4
+     - The bounce axis moved only the sense offset, while 60 mV of supply moves the discharging
+       line at SAE by about 190 mV.
+     - Medium
+     - Cell-current tables and wordlines at VDD, VDD - 60 mV and VDD - 120 mV. The split is
+       interpolated over the bounce between them, with capacitance and leakage taken once.
+     - The pytest case ``test_the_bounce_reads_between_the_supply_phases`` and the dose curve of
+       the datasheet.
+   * - M5
+     - The budgets did not add up: whole-macro runs of 24 and 28 CPU minutes came to 576 of the
+       600, the split budget's sigma count was one-tailed, and the phase table had SAE at 6.6 ns.
+     - Low
+     - Per-run budgets of 22 and 25 CPU minutes, 4.9 sigma of 55 mV (270 mV) under the 350 mV
+       split budget, and SAE at 7.5 ns.
+     - The README's run-time table from the final CI run.

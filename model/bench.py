@@ -3,12 +3,14 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from model.fail_prob import estimate, load_parameters, predicted_time_to, save_parameters
-from model.read_path import ModelError, Table, single_current_split
+from model.fail_prob import (LOW, NOMINAL, PHASE_DROPS_MV, Parameters, estimate, load_parameters,
+                              save_parameters, time_to_split, weak_read)
+from model.read_path import ModelError, Side, Surface, Table, Waveform
 from sram import dose
 from sram.waveform import WaveformError, read_wrdata
 
@@ -17,16 +19,33 @@ LEVEL = "100krad"
 STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # HOST PHASES
-# Every corner is read in the window of the slowest wordline: WLE rises at 4.5 ns and the
-# wordline crosses half supply 1.1 ns later at ss_cold, and SAE rises at 7.5 ns.
+# Every corner is read in the same window: precharge ends at 4.0 ns, WLE rises at 4.5 ns and
+# SAE at 7.5 ns. The transistor read runs on past SAE, so the slowest phase still reaches the
+# timed split.
 PRECHARGE_END_S = 4.0e-9
-WORDLINE_S = 5.6e-9
+WORDLINE_ENABLE_S = 4.5e-9
 SENSE_S = 7.5e-9
+READ_END_S = 12.0e-9
 EDGE_S = 0.1e-9
 
-# The split saturates near the supply well before SAE at every corner, so the discharge itself is
-# also compared, as the time from the wordline to the split that the sense amplifier is budgeted.
+# The time from the wordline to the split that the sense amplifier is budgeted, since at some
+# corners the line is near ground at SAE and the split there tests only the end point.
 TIMED_SPLIT_V = 0.35
+
+# READ CELL
+# Row 0 holds 0 and discharges BL through its access device. The tables take the cell at the
+# level's mean shift, and the comparison a cell whose access device is 3 sigma weak.
+ACCESS_DEVICE = "xio@gate=wl0@net=xio.xcol_q0"
+PULL_DOWN = "xio@gate=xio.xcol_qb0@net=xio.xcol_q0"
+MEAN_CELL = {"mean": (ACCESS_DEVICE, PULL_DOWN)}
+WEAK_CELL = {"weak": (ACCESS_DEVICE,), "mean": (PULL_DOWN,)}
+WEAK_THRESHOLD_V = dose.ADVERSE_SIGMAS * dose.LEVELS[LEVEL].nmos_sigma
+THRESHOLD_SIGMA_V = dose.LEVELS[LEVEL].nmos_sigma
+
+# WORDLINE
+# The array loads each wordline with eight bit slices and 23 fF of wire.
+SLICES = 8
+WORDLINE_WIRE_F = 23e-15
 
 # SENSE AMPLIFIER DRAWS
 SENSE_DRAW_SEEDS = tuple(range(4101, 4141))
@@ -36,8 +55,6 @@ STEP_EDGE_S = 0.2e-9
 COMMON_MODE_DROP_V = 0.1
 BISECTION_RANGE_V = 0.2
 BISECTIONS = 8
-
-WEAK_WORDLINE_V = dose.LEVELS[LEVEL].nmos_sigma  # one dose sigma of access threshold
 
 
 class BenchError(Exception):
@@ -104,12 +121,18 @@ def deck(title, header, includes, body):
 
 
 # STRESSED COPIES
+# The kit wrappers go in a file of their own, so that one deck can hold two copies.
 
-def stressed_read_path(folder, header, netlist, seed):
-    result = dose.build([netlist, ROOT / "netlist" / "sram_bitslice.spice"], "sram_bitslice", LEVEL, seed)
-    path = folder / "read_path.spice"
-    path.write_text(dose.kit_wrappers(header) + result.text)
-    return path
+def stressed_copies(folder, header, netlist, seed):
+    paths = {"wrappers": folder / "wrappers.spice"}
+    paths["wrappers"].write_text(dose.kit_wrappers(header))
+    slice_sources = [netlist, ROOT / "netlist" / "sram_bitslice.spice"]
+    for name, selectors in (("mean_cell", MEAN_CELL), ("weak_cell", WEAK_CELL)):
+        paths[name] = folder / f"{name}.spice"
+        paths[name].write_text(dose.build(slice_sources, "sram_bitslice", LEVEL, seed, **selectors).text)
+    paths["row_driver"] = folder / "row_driver.spice"
+    paths["row_driver"].write_text(dose.build([netlist], "sram_row_driver", LEVEL, seed).text)
+    return paths
 
 
 def stressed_sense_draws(folder, header, netlist):
@@ -127,16 +150,17 @@ def stressed_sense_draws(folder, header, netlist):
 
 
 # BIT SLICE FIXTURE
-# Even column selected, every control through 200 ohm. Row 0 holds 0, so DL falls, and the other
-# 15 rows hold 1, so each of them leaks from DLB.
+# Even column selected, every control through 200 ohm. Row 0 holds 0, so BL and DL fall, and the
+# other 15 rows hold 1, so each of them leaks from BLB.
 
-def bit_slice(vdd, precharge, wordline):
-    lines = ["* SUPPLIES", "VSUP SUP 0 {vdd}", "RSUP SUP VDD 1", "VLOAD VLOAD 0 {vdd}",
+def bit_slice(supply, precharge, wordline):
+    lines = ["* SUPPLIES", f"VSUP SUP 0 {supply:.6g}", "RSUP SUP VDD 1", f"VLOAD VLOAD 0 {supply:.6g}",
              "", "* CONTROLS",
              f"VPCH PCHS 0 {precharge}", "RPCH PCHS PCH_N 200",
              "VSEL SELS 0 0", "RSEL SELS SEL 200",
-             "VSELN SELNS 0 {vdd}", "RSELN SELNS SEL_N 200",
-             f"VWL0 WL0S 0 {wordline}", "RWL0 WL0S WL0 200"]
+             f"VSELN SELNS 0 {supply:.6g}", "RSELN SELNS SEL_N 200"]
+    if wordline is not None:
+        lines += [f"VWL0 WL0S 0 {wordline}", "RWL0 WL0S WL0 200"]
     lines += [f"RWL{row} WL{row} 0 200" for row in range(1, 16)]
     lines += ["RD D 0 200", "RWE WE 0 200", "RSAE SAE 0 200", "RSLP SLEEP 0 200", "",
               "XDUT " + " ".join(f"WL{row}" for row in range(16))
@@ -145,77 +169,143 @@ def bit_slice(vdd, precharge, wordline):
     return lines
 
 
-def cell_states(vdd):
+def cell_states(supply):
     states = []
     for row in range(16):
-        q, qb = (0, vdd) if row == 0 else (vdd, 0)
-        states.append(f".ic v(xdut.xio.xcol_q{row})={q} v(xdut.xio.xcol_qb{row})={qb}")
-        states.append(f".ic v(xdut.xodd.q{row})={vdd} v(xdut.xodd.qb{row})=0")
+        q, qb = (0, supply) if row == 0 else (supply, 0)
+        states.append(f".ic v(xdut.xio.xcol_q{row})={q:.6g} v(xdut.xio.xcol_qb{row})={qb:.6g}")
+        states.append(f".ic v(xdut.xodd.q{row})={supply:.6g} v(xdut.xodd.qb{row})=0")
     return ["", "* CELL STATES"] + states
 
 
-# Each table is a ramp of one data line in a transient, since a DC point of the slice left its
-# cells metastable whatever the nodesets. A slow ramp gives the current and a fast one the
-# capacitance, and the table subtracts the ramp's own C dV/dt.
-RAMPS = {
-    "read": (0.0, "dl", 200e-9),  # wordline below the supply, V
-    "weak": (WEAK_WORDLINE_V, "dl", 200e-9),
-    "read_leakage": (None, "dl", 2e-6),
-    "read_charge": (None, "dl", 20e-9),
-    "reference_leakage": (None, "dlb", 2e-6),
-    "reference_charge": (None, "dlb", 20e-9),
-}
+# TABLE RAMPS
+# A DC point of the slice left its cells metastable whatever the nodesets, so every table is a
+# ramp in a transient. Each line node is held by a source of its own: a ramp of a bitline and its
+# data line together passes no current through the mux, and one with the data line 20 mV under
+# the bitline passes the mux current alone. Slow ramps give the leakage, fast ones the
+# capacitance, and a wordline level minus the wordline-off ramp gives the cell current.
+LINES = {"read": ("bl", "dl"), "reference": ("blb", "dlb")}
+NODES = {"bl": "xdut.xio.xcol_bl", "dl": "xdut.dl", "blb": "xdut.xio.xcol_blb", "dlb": "xdut.dlb"}
+MUX_OFFSET_V = 0.02
+CHARGE_S = 20e-9
+LEAKAGE_S = 2e-6
+SURFACE_S = 200e-9
+WORDLINE_LEVELS = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)  # of the phase's supply
 RAMP_START_S = 10e-9
 RAMP_POINTS = 100
 
 
-def ramp(name):
-    start, end = f"{{{name}_start}}", f"{{{name}_end}}"
-    return f"PWL(0 {start} {RAMP_START_S:g} {start} {{{RAMP_START_S:g} + ramp_s}} {end})"
+@dataclass(frozen=True)
+class Ramp:
+    name: str
+    side: str  # the pair that falls, the other held at the supply
+    duration: float
+    wordline: float = 0.0  # V
+    offset: float = 0.0  # data line under the bitline, V
 
 
-def table_deck(header, stressed, cells, vdd):
-    body = [".param wordline=0 ramp_s=1u",
-            f".param dl_start={vdd} dl_end={vdd} dlb_start={vdd} dlb_end={vdd}"]
-    body += bit_slice(vdd, "{vdd}", "{wordline}") + [
-        "", "* RAMPED DATA LINES",
-        f"VDLF DLF 0 {ramp('dl')}", "RDLF DLF xdut.dl 200",
-        f"VDLBF DLBF 0 {ramp('dlb')}", "RDLBF DLBF xdut.dlb 200",
-    ] + cell_states(vdd) + [
+def nominal_ramps(supply):
+    ramps = []
+    for side in LINES:
+        ramps += [Ramp(f"{side}_charge", side, CHARGE_S), Ramp(f"{side}_leakage", side, LEAKAGE_S),
+                  Ramp(f"{side}_mux", side, SURFACE_S, offset=MUX_OFFSET_V)]
+    return ramps + surface_ramps(supply)
+
+
+def surface_ramps(supply):
+    return [Ramp("off", "read", SURFACE_S)] + [
+        Ramp(f"level_{round(level * 100)}", "read", SURFACE_S, wordline=level * supply) for level in WORDLINE_LEVELS]
+
+
+def line_source(node, end, offset):
+    """A held line that falls from the supply to `end` over the ramp, `offset` under it."""
+    return (f"V{node.upper()} {NODES[node]} 0 PWL(0 {{top - {offset}}} {RAMP_START_S:g} {{top - {offset}}} "
+            f"{{{RAMP_START_S:g} + ramp_s}} {{{end} - {offset}}})")
+
+
+def table_deck(header, paths, copy, supply, ramps, title):
+    body = [f".param wordline=0 ramp_s=1u read_end={supply:.6g} reference_end={supply:.6g} "
+            f"read_offset=0 reference_offset=0 top={supply:.6g}"]
+    body += bit_slice(supply, f"{supply:.6g}", "{wordline}") + ["", "* HELD LINES"]
+    for side, (bitline, data) in LINES.items():
+        body.append(line_source(bitline, f"{side}_end", 0))
+        body.append(line_source(data, f"{side}_end", f"{side}_offset"))
+    body += cell_states(supply) + [
         "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-        "save v(xdut.dl) v(xdut.dlb) i(vdlf) i(vdlbf)"]
-    for name, (drop, line, duration) in RAMPS.items():
-        other = "dlb" if line == "dl" else "dl"
-        wordline = 0 if drop is None else vdd - drop
-        body += ["", f"* {name.upper().replace('_', ' ')}",
-                 f"alterparam wordline = {wordline:.6g}", f"alterparam ramp_s = {duration:g}",
-                 f"alterparam {line}_start = {vdd}", f"alterparam {line}_end = 0",
-                 f"alterparam {other}_start = {vdd}", f"alterparam {other}_end = {vdd}",
+        "save " + " ".join(f"v({NODES[node]}) i(v{node})" for node in NODES)]
+    for ramp in ramps:
+        other = "reference" if ramp.side == "read" else "read"
+        step = ramp.duration / RAMP_POINTS
+        bitline, data = LINES[ramp.side]
+        body += ["", f"* {ramp.name.upper().replace('_', ' ')}",
+                 f"alterparam wordline = {ramp.wordline:.6g}", f"alterparam ramp_s = {ramp.duration:g}",
+                 f"alterparam {ramp.side}_end = 0", f"alterparam {other}_end = {supply:.6g}",
+                 f"alterparam {ramp.side}_offset = {ramp.offset:g}", f"alterparam {other}_offset = 0",
                  "reset",
-                 f"tran {duration / RAMP_POINTS:g} {RAMP_START_S + duration:g} 0 {duration / RAMP_POINTS:g}",
-                 f"wrdata {name}.txt v(xdut.{line}) i(v{line}f)"]
+                 f"tran {step:g} {RAMP_START_S + ramp.duration:g} 0 {step:g}",
+                 f"wrdata {ramp.name}.txt v({NODES[bitline]}) i(v{bitline}) v({NODES[data]}) i(v{data})"]
     body.append(".endc")
-    return deck("read path tables of the stressed bit slice at 100 krad", header,
-                [stressed, cells], body)
+    return deck(title, header, [paths["wrappers"], paths[copy], paths["cells"]], body)
 
 
-def transient_deck(header, stressed, cells, vdd):
-    rise = WORDLINE_S - EDGE_S / 2
-    precharge = f"PWL(0 0 {PRECHARGE_END_S:g} 0 {PRECHARGE_END_S + EDGE_S:g} {{vdd}})"
-    wordline = f"PWL(0 0 {rise:g} 0 {rise + EDGE_S:g} {{vdd}})"
-    body = bit_slice(vdd, precharge, wordline) + cell_states(vdd) + [
+def wordline_charge_deck(header, paths, supply):
+    body = bit_slice(supply, f"{supply:.6g}",
+                     f"PWL(0 0 {RAMP_START_S:g} 0 {RAMP_START_S + CHARGE_S:g} {supply:.6g})")
+    body += ["", "* HELD LINES"] + [f"V{node.upper()} {NODES[node]} 0 {supply:.6g}" for node in NODES]
+    body += cell_states(supply) + [
+        "", ".control", "set num_threads=1",
+        f"tran {CHARGE_S / RAMP_POINTS:g} {RAMP_START_S + CHARGE_S:g} 0 {CHARGE_S / RAMP_POINTS:g}",
+        f"meas tran wordline_charge integ i(vwl0) from={RAMP_START_S:g} to={RAMP_START_S + CHARGE_S:g}",
+        "print wordline_charge", ".endc"]
+    return deck("wordline charge of the stressed bit slice at 100 krad", header,
+                [paths["wrappers"], paths["mean_cell"], paths["cells"]], body)
+
+
+# WORDLINE
+# The stressed row driver with the array's wordline load lumped, in each supply phase.
+
+def row_driver_fixture(supply_text):
+    enable = (f"PWL(0 0 {WORDLINE_ENABLE_S - EDGE_S / 2:g} 0 {WORDLINE_ENABLE_S + EDGE_S / 2:g} "
+              f"{supply_text})")
+    return [f"VPA PAS 0 {supply_text}", "RPA PAS PA 200", f"VPB PBS 0 {supply_text}", "RPB PBS PB 200",
+            f"VWLE WLES 0 {enable}", "RWLE WLES WLE 200", "RRSLP RSLP 0 200",
+            "XROW PA PB WLE RSLP WL0 VDD 0 sram_row_driver"]
+
+
+def wordline_deck(header, paths, supplies, load):
+    body = [".param supply=1", "* SUPPLY", "VSUP SUP 0 {supply}", "RSUP SUP VDD 1", "", "* ROW DRIVER"]
+    body += row_driver_fixture("{supply}") + [f"CLOAD WL0 0 {load:.6g}",
+                                               "", ".control", "set num_threads=1", "set wr_singlescale",
+                                               "set wr_vecnames", "save v(wl0)"]
+    for phase, supply in enumerate(supplies):
+        body += [f"alterparam supply = {supply:.6g}", "reset",
+                 f"tran 10p {READ_END_S:g} 0 20p", f"wrdata wordline_{phase}.txt v(wl0)"]
+    body.append(".endc")
+    return deck("wordline of the stressed row driver at 100 krad", header,
+                [paths["wrappers"], paths["row_driver"], paths["cells"]], body)
+
+
+# TRANSISTOR READ
+# The weak cell's slice read through the stressed row driver, with the other slices' wordline
+# load lumped beside it.
+
+def read_deck(header, paths, supply, extra_load):
+    precharge = (f"PWL(0 0 {PRECHARGE_END_S - EDGE_S / 2:g} 0 {PRECHARGE_END_S + EDGE_S / 2:g} "
+                 f"{supply:.6g})")
+    body = bit_slice(supply, precharge, None) + ["", "* ROW DRIVER"] + row_driver_fixture(f"{supply:.6g}")
+    body += [f"CLOAD WL0 0 {extra_load:.6g}"] + cell_states(supply) + [
         "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-        "save v(wl0) v(xdut.dl) v(xdut.dlb)",
-        f"tran 10p {SENSE_S + 0.1e-9:g} 0 20p",
-        f"meas tran wordline_s when v(wl0)={vdd / 2} rise=1",
+        "save v(wl0) v(xdut.dl) v(xdut.dlb) v(xdut.xio.xcol_bl)",
+        f"tran 10p {READ_END_S:g} 0 20p",
+        f"meas tran wordline_s when v(wl0)={supply / 2:.6g} rise=1",
         f"meas tran read_line find v(xdut.dl) at={SENSE_S:g}",
         f"meas tran reference_line find v(xdut.dlb) at={SENSE_S:g}",
         "let split = v(xdut.dlb) - v(xdut.dl)",
         f"meas tran timed_split_s when split={TIMED_SPLIT_V} rise=1",
-        "wrdata read_transient.txt v(wl0) v(xdut.dl) v(xdut.dlb)",
+        "wrdata read.txt v(wl0) v(xdut.dl) v(xdut.dlb) v(xdut.xio.xcol_bl)",
         ".endc"]
-    return deck("data-line split at sense enable of the stressed bit slice at 100 krad, transistors",
-                header, [stressed, cells], body)
+    return deck("data-line split of the stressed bit slice at 100 krad with a weak read cell, transistors",
+                header, [paths["wrappers"], paths["weak_cell"], paths["row_driver"], paths["cells"]], body)
 
 
 # SENSE OFFSET
@@ -296,50 +386,90 @@ def sense_offsets(text, instances):
 
 # TABLES
 
-def ramp_record(folder, name):
-    _, line, duration = RAMPS[name]
+@dataclass(frozen=True)
+class Record:
+    bitline: np.ndarray  # V
+    bitline_current: np.ndarray  # A supplied into the bitline by its source
+    data: np.ndarray
+    data_current: np.ndarray
+    slope: np.ndarray  # V/s, the same on both
+
+
+def ramp_record(folder, ramp):
+    bitline, data = LINES[ramp.side]
     try:
-        record = read_wrdata(folder / f"{name}.txt")
+        record = read_wrdata(folder / f"{ramp.name}.txt")
         time = record.scale
-        voltage = record.column(f"v(xdut.{line})")
-        current = -record.column(f"i(v{line}f)")
+        columns = [record.column(f"v({NODES[bitline]})"), -record.column(f"i(v{bitline})"),
+                   record.column(f"v({NODES[data]})"), -record.column(f"i(v{data})")]
     except WaveformError as error:
         raise BenchError(str(error)) from None
-    inside = time > RAMP_START_S + duration / RAMP_POINTS * 0.99
+    inside = time > RAMP_START_S + ramp.duration / RAMP_POINTS * 0.99
     if inside.sum() < RAMP_POINTS / 2:
-        raise BenchError(f"{name}.txt: {inside.sum()} points on the ramp")
-    slope = np.gradient(voltage, time)
-    return voltage[inside], current[inside], slope[inside]
+        raise BenchError(f"{ramp.name}.txt: {inside.sum()} points on the ramp")
+    slope = np.gradient(columns[0], time)
+    return Record(*(column[inside] for column in columns), slope[inside])
 
 
-def tables(folder, vdd):
-    def charge(name, leakage):
-        voltage, current, slope = ramp_record(folder, name)
-        return Table.of(name, voltage, (current - leakage(voltage)) / slope)
+def side_tables(folder, side, supply):
+    """Capacitance and leakage of the bitline and data line, and the mux conductance between."""
+    charge = ramp_record(folder, Ramp(f"{side}_charge", side, CHARGE_S))
+    leakage = ramp_record(folder, Ramp(f"{side}_leakage", side, LEAKAGE_S))
+    mux = ramp_record(folder, Ramp(f"{side}_mux", side, SURFACE_S, offset=MUX_OFFSET_V))
 
-    def current(name, capacitance):
-        voltage, current, slope = ramp_record(folder, name)
-        return Table.of(name, voltage, current - capacitance(voltage) * slope)
-
-    # The slow ramps' own charging is a fifth of the leakage, so the capacitance is taken twice.
+    # The slow ramp's own charging is a fifth of its leakage, so the capacitance is taken twice.
     found = {}
-    for side in ("read", "reference"):
-        zero = Table.of("none", [0.0, vdd / 2, vdd], [0.0, 0.0, 0.0])
-        capacitance = charge(f"{side}_charge", zero)
-        leakage = current(f"{side}_leakage", capacitance)
-        capacitance = charge(f"{side}_charge", leakage)
-        found[f"{side}_leakage"] = current(f"{side}_leakage", capacitance)
-        found[f"{side}_capacitance"] = Table.of(f"{side}_capacitance", capacitance.voltage, capacitance.value)
+    for line, voltage, current in (("bitline", "bitline", "bitline_current"), ("data", "data", "data_current")):
+        drawn = Table.of("none", [0.0, supply / 2, supply], [0.0, 0.0, 0.0])
+        for _ in range(2):
+            capacitance = Table.of(f"{line}_capacitance", getattr(charge, voltage),
+                                   (getattr(charge, current) - drawn(getattr(charge, voltage))) / charge.slope)
+            drawn = Table.of(f"{line}_leakage", getattr(leakage, voltage),
+                             getattr(leakage, current) - capacitance(getattr(leakage, voltage)) * leakage.slope)
+        found[f"{line}_capacitance"], found[f"{line}_leakage"] = capacitance, drawn
 
-    read_leakage = found["read_leakage"]
-    for name, table in (("cell_current", "read"), ("weak_cell_current", "weak")):
-        found[name] = current(table, found["read_capacitance"]).minus(read_leakage, name)
+    # Mux current seen from each end, less each line's own charging and leakage
+    from_bitline = (mux.bitline_current - found["bitline_capacitance"](mux.bitline) * mux.slope
+                    - found["bitline_leakage"](mux.bitline))
+    from_data = (found["data_capacitance"](mux.data) * mux.slope + found["data_leakage"](mux.data)
+                 - mux.data_current)
+    offset = mux.bitline - mux.data
+    found["mux_conductance"] = Table.of("mux_conductance", (mux.bitline + mux.data) / 2,
+                                        (from_bitline + from_data) / 2 / offset)
 
     for name, table in found.items():
-        if not table.covers(0.05, vdd, slack=0.05):
-            raise BenchError(f"{name} spans {table.voltage[0]:.3f} to {table.voltage[-1]:.3f} V, "
+        if not table.covers(0.05, supply, slack=0.05):
+            raise BenchError(f"{side} {name} spans {table.voltage[0]:.3f} to {table.voltage[-1]:.3f} V, "
                              f"short of the line's swing")
-    return found
+    if np.any(found["mux_conductance"].value <= 0):
+        raise BenchError(f"{side} mux conductance is not positive over the swing")
+    return Side(**found)
+
+
+def surface(folder, name, supply):
+    """Cell current against wordline and bitline voltage: each level's ramp less the wordline-off
+    ramp, at the same bitline voltage."""
+    line = np.linspace(0.0, supply, 49)
+    ramps = surface_ramps(supply)
+    off = ramp_record(folder, ramps[0])
+    baseline = np.interp(line, off.bitline[::-1], off.bitline_current[::-1])
+    rows = [np.zeros(line.size)]
+    for ramp in ramps[1:]:
+        record = ramp_record(folder, ramp)
+        if record.bitline.min() > 0.05 or record.bitline.max() < supply - 0.05:
+            raise BenchError(f"{ramp.name}.txt spans {record.bitline.min():.3f} to "
+                             f"{record.bitline.max():.3f} V, short of the line's swing")
+        rows.append(np.interp(line, record.bitline[::-1], record.bitline_current[::-1]) - baseline)
+    wordline = [0.0] + [ramp.wordline for ramp in ramps[1:]]
+    return Surface.of(name, wordline, line, rows)
+
+
+def wordline_waveform(folder, phase):
+    try:
+        record = read_wrdata(folder / f"wordline_{phase}.txt")
+        return Waveform.of(f"wordline {phase}", record.scale, record.column("v(wl0)"))
+    except (WaveformError, ModelError) as error:
+        raise BenchError(str(error)) from None
 
 
 # MAIN
@@ -352,76 +482,124 @@ def note(text):
     print(f"model: {text}", file=sys.stderr)
 
 
+def run_deck(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    return run_ngspice(folder, f"{name}.sp")
+
+
+def transistor_read(folder, header, paths, supply, extra_load, name):
+    text = run_deck(folder, name, read_deck(header, paths, supply, extra_load))
+    read = printed(text, ["wordline_s", "read_line", "reference_line", "timed_split_s"], f"{name} run")
+    split = read["reference_line"] - read["read_line"]
+    if split <= 0:
+        raise BenchError(f"{name}: the transistor read gave no split ({split * 1e3:.1f} mV)")
+    time = read["timed_split_s"] - read["wordline_s"]
+    if time <= 0:
+        raise BenchError(f"{name}: the transistor read reached {TIMED_SPLIT_V * 1e3:.0f} mV before the wordline")
+    return split, read["read_line"], time
+
+
+def error_pct(model, transistors):
+    return abs(model - transistors) / transistors * 100
+
+
 def run():
     folder, header, netlist, vdd, corner, cells = environment()
     folder.mkdir(parents=True, exist_ok=True)
     seed = dose.default_seed()
+    supplies = [vdd - drop * 1e-3 for drop in PHASE_DROPS_MV]
 
     # stressed copies
-    read_path = stressed_read_path(folder, header, netlist, seed)
+    paths = stressed_copies(folder, header, netlist, seed)
+    paths["cells"] = cells
     draws = stressed_sense_draws(folder, header, netlist)
 
-    # block runs
-    (folder / "tables.sp").write_text(table_deck(header, read_path, cells, vdd))
-    run_ngspice(folder, "tables.sp")
-    found = tables(folder, vdd)
+    # tables of the mean cell, capacitance, leakage and mux once
+    run_deck(folder, "tables_0", table_deck(header, paths, "mean_cell", supplies[0], nominal_ramps(supplies[0]),
+                                            "read path tables of the stressed bit slice at 100 krad"))
+    sides = {side: side_tables(folder, side, supplies[0]) for side in LINES}
+    cell_surfaces = [surface(folder, "cell 0", supplies[0])]
+    for phase in (1, 2):
+        run_deck(folder, f"tables_{phase}", table_deck(header, paths, "mean_cell", supplies[phase],
+                                                       surface_ramps(supplies[phase]),
+                                                       "cell current of the stressed bit slice at 100 krad"))
+        cell_surfaces.append(surface(folder, f"cell {phase}", supplies[phase]))
+    weak_surfaces = []
+    for phase in (NOMINAL, LOW):
+        run_deck(folder, f"weak_{phase}", table_deck(header, paths, "weak_cell", supplies[phase],
+                                                     surface_ramps(supplies[phase]),
+                                                     "cell current of the weak read cell at 100 krad"))
+        weak_surfaces.append(surface(folder, f"weak cell {phase}", supplies[phase]))
 
-    (folder / "read.sp").write_text(transient_deck(header, read_path, cells, vdd))
-    read = printed(run_ngspice(folder, "read.sp"), ["wordline_s", "read_line", "reference_line", "timed_split_s"],
-                   "read run")
+    # wordline
+    charge = printed(run_deck(folder, "wordline_charge", wordline_charge_deck(header, paths, supplies[0])),
+                     ["wordline_charge"], "wordline charge run")["wordline_charge"]
+    slice_load = abs(charge) / supplies[0]
+    run_deck(folder, "wordline", wordline_deck(header, paths, supplies, SLICES * slice_load + WORDLINE_WIRE_F))
+    wordlines = tuple(wordline_waveform(folder, phase) for phase in range(len(supplies)))
 
+    # transistor reads of the weak cell
+    extra_load = (SLICES - 1) * slice_load + WORDLINE_WIRE_F
+    transistors = {phase: transistor_read(folder, header, paths, supplies[phase], extra_load, f"read_{phase}")
+                   for phase in (NOMINAL, LOW)}
+
+    # sense amplifier
     text, instances = sense_deck(header, draws, cells, vdd)
-    (folder / "sense.sp").write_text(text)
-    flat, stepped = sense_offsets(run_ngspice(folder, "sense.sp"), instances)
+    flat, stepped = sense_offsets(run_deck(folder, "sense", text), instances)
     offsets = np.array(list(flat.values()))
     # rounded to the bisection's resolution, which also keeps a float residue off the report
     shifts = {step: round(float(np.mean([stepped[step][index] - flat[index] for index in stepped[step]])), 6) + 0.0
               for step in stepped}
 
     # model
-    numbers = {"vdd": vdd, "wordline_s": read["wordline_s"], "sense_s": SENSE_S,
-               "offset_mean_v": float(offsets.mean()), "offset_sigma_v": float(offsets.std(ddof=1)),
-               "step_down_shift_v": shifts["down"], "step_up_shift_v": shifts["up"],
-               "weak_wordline_v": WEAK_WORDLINE_V}
-    save_parameters(folder / "params.json", corner, numbers, found)
+    parameters = Parameters(
+        corner, vdd, PRECHARGE_END_S, SENSE_S, float(offsets.mean()), float(offsets.std(ddof=1)),
+        shifts["down"], shifts["up"], THRESHOLD_SIGMA_V, WEAK_THRESHOLD_V,
+        sides["read"], sides["reference"], wordlines, tuple(cell_surfaces), tuple(weak_surfaces))
+    save_parameters(folder / "params.json", parameters)
     parameters = load_parameters(folder / "params.json")
+
+    figures = {}
+    for phase, suffix in ((LOW, ""), (NOMINAL, "_nominal")):
+        model = weak_read(parameters, phase, READ_END_S)
+        split, line, time = transistors[phase]
+        model_split = model.split_at(SENSE_S)
+        model_time = time_to_split(parameters, phase, model, TIMED_SPLIT_V)
+        figures[suffix] = (error_pct(model_split, split), error_pct(model_time, time), model_split, split,
+                           line, model.read_line_at(SENSE_S), model_time, time)
     result = estimate(parameters)
 
-    model_split = result.split_v
-    transistor_split = read["reference_line"] - read["read_line"]
-    if transistor_split <= 0:
-        raise BenchError(f"the transistor read gave no split ({transistor_split * 1e3:.1f} mV)")
-    error_pct = abs(model_split - transistor_split) / transistor_split * 100
+    note(f"{corner}: the read-path model against the extracted bit slice read on transistors, both "
+         f"stressed at {LEVEL} with seed {seed}, the read cell's access device {WEAK_THRESHOLD_V * 1e3:.1f} mV "
+         f"weak; the comparison reads with the supply {PHASE_DROPS_MV[LOW]:.0f} mV low through the read, "
+         f"the _nominal figures at VDD; sense draws seeds {SENSE_DRAW_SEEDS[0]} to {SENSE_DRAW_SEEDS[-1]}")
+    note("fail_prob is a cell at the mean dose shift read in the low phase, its split's spread one "
+         "threshold sigma, against the sense offset under a 60 mV step")
 
-    model_time = predicted_time_to(parameters, TIMED_SPLIT_V)
-    transistor_time = read["timed_split_s"] - read["wordline_s"]
-    if transistor_time <= 0:
-        raise BenchError(f"the transistor read reached {TIMED_SPLIT_V * 1e3:.0f} mV before the wordline")
-    timing_error_pct = abs(model_time - transistor_time) / transistor_time * 100
-
-    line_c = float(parameters.read_capacitance(vdd))
-    cell = float(parameters.cell_current(vdd))
-    note(f"{corner}: figures from the read-path model against the extracted bit slice read on transistors, "
-         f"both stressed at {LEVEL} with seed {seed}; sense draws seeds {SENSE_DRAW_SEEDS[0]} to {SENSE_DRAW_SEEDS[-1]}")
-    note(f"one-current estimate I t / C at the precharged line: "
-         f"{single_current_split(cell, line_c, parameters.window_s) * 1e3:.0f} mV")
-
-    report("bitline_error_pct", error_pct)
+    for suffix in ("", "_nominal"):
+        error, timing, model_split, split, line, model_line, model_time, time = figures[suffix]
+        report(f"bitline_error{suffix}_pct", error)
+        report(f"timing_error{suffix}_pct", timing)
+        report(f"model_split{suffix}_mv", model_split * 1e3)
+        report(f"transistor_split{suffix}_mv", split * 1e3)
+        report(f"transistor_line{suffix}_mv", line * 1e3)
+        report(f"model_line{suffix}_mv", model_line * 1e3)
+        report(f"model_time{suffix}_ns", model_time * 1e9)
+        report(f"transistor_time{suffix}_ns", time * 1e9)
     report("fail_prob", result.fail_prob, 3)
-    report("timing_error_pct", timing_error_pct)
-    report("model_split_mv", model_split * 1e3)
-    report("transistor_split_mv", transistor_split * 1e3)
-    report("model_time_ns", model_time * 1e9)
-    report("transistor_time_ns", transistor_time * 1e9)
+    report("mean_cell_split_mv", result.split_v * 1e3)
     report("split_sigma_mv", result.split_sigma_v * 1e3)
     report("offset_sigma_mv", parameters.offset_sigma_v * 1e3)
     report("offset_mean_mv", parameters.offset_mean_v * 1e3)
     report("step_down_shift_mv", shifts["down"] * 1e3)
     report("step_up_shift_mv", shifts["up"] * 1e3)
-    report("cell_current_ua", cell * 1e6)
-    report("leakage_ua", float(parameters.reference_leakage(vdd)) * 1e6)
-    report("line_ff", line_c * 1e15)
-    report("window_ns", parameters.window_s * 1e9)
+    report("cell_current_ua", parameters.cells[NOMINAL](vdd, vdd) * 1e6)
+    report("weak_cell_current_ua", parameters.weak_cells[NOMINAL](vdd, vdd) * 1e6)
+    report("leakage_ua", float(parameters.reference_side.bitline_leakage(vdd)) * 1e6)
+    report("bitline_ff", float(parameters.read_side.bitline_capacitance(vdd)) * 1e15)
+    report("data_line_ff", float(parameters.read_side.data_capacitance(vdd)) * 1e15)
+    report("mux_kohm", 1e-3 / float(parameters.read_side.mux_conductance(vdd / 2)))
+    report("wordline_load_ff", (SLICES * slice_load + WORDLINE_WIRE_F) * 1e15)
 
 
 def main(argv=None):

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.stats import norm
 
-from model.read_path import ModelError, Table, split_at_sense, time_to_split
+from model.read_path import ModelError, Side, Surface, Table, Waveform, read
 from sram.dose import LEVELS
 
 # DOSE AXIS
@@ -20,6 +20,12 @@ NMOS_SIGMA = np.array([0.0, LEVELS["100krad"].nmos_sigma, LEVELS["300krad"].nmos
 LEAKAGE_SIEMENS = np.array([0.0, 1 / LEVELS["100krad"].leakage_ohms, 1 / LEVELS["300krad"].leakage_ohms])
 MEASURED_KRAD = 100.0
 UNSELECTED_CELLS = 15
+
+# SUPPLY PHASES
+# The tables are taken with the supply held this far under VDD through the whole read. The
+# pattern benches read every other cycle 60 mV low, and a supply bounce reads between the phases.
+PHASE_DROPS_MV = (0.0, 60.0, 120.0)
+NOMINAL, LOW = 0, 1
 STEP_MV = 60.0  # supply step of the offset runs
 
 
@@ -31,41 +37,67 @@ def dose_figure(points, dose_krad):
 
 # PARAMETERS
 
-TABLES = ("cell_current", "weak_cell_current", "read_leakage", "reference_leakage",
-          "read_capacitance", "reference_capacitance")
-NUMBERS = ("vdd", "wordline_s", "sense_s", "offset_mean_v", "offset_sigma_v",
-           "step_down_shift_v", "step_up_shift_v", "weak_wordline_v")
+NUMBERS = ("vdd", "start_s", "sense_s", "offset_mean_v", "offset_sigma_v",
+           "step_down_shift_v", "step_up_shift_v", "threshold_sigma_v", "weak_threshold_v")
+SIDE_TABLES = ("bitline_capacitance", "data_capacitance", "bitline_leakage", "data_leakage",
+               "mux_conductance")
 
 
 @dataclass(frozen=True)
 class Parameters:
     corner: str
     vdd: float
-    wordline_s: float
+    start_s: float  # precharge released, both lines at the phase's supply
     sense_s: float
     offset_mean_v: float
     offset_sigma_v: float
     step_down_shift_v: float
     step_up_shift_v: float
-    weak_wordline_v: float  # wordline drop of the weak-cell table, one dose sigma
-    cell_current: Table
-    weak_cell_current: Table
-    read_leakage: Table
-    reference_leakage: Table
-    read_capacitance: Table
-    reference_capacitance: Table
+    threshold_sigma_v: float  # access threshold sigma at 100 krad
+    weak_threshold_v: float  # the forced cell's access threshold over the mean cell's
+    read_side: Side
+    reference_side: Side
+    wordlines: tuple  # Waveform for each phase
+    cells: tuple  # Surface of the cell at the mean dose shift, for each phase
+    weak_cells: tuple  # Surface of the forced cell, nominal and low phase
 
-    @property
-    def window_s(self):
-        return self.sense_s - self.wordline_s
+    def supply(self, phase):
+        return self.vdd - PHASE_DROPS_MV[phase] * 1e-3
 
 
-def save_parameters(path, corner, numbers, tables):
-    text = {"corner": corner, **{name: float(numbers[name]) for name in NUMBERS}}
-    for name in TABLES:
-        table = tables[name]
-        text[name] = {"voltage": table.voltage.tolist(), "value": table.value.tolist()}
+def table_text(table):
+    return {"voltage": table.voltage.tolist(), "value": table.value.tolist()}
+
+
+def surface_text(surface):
+    return {"wordline": surface.wordline.tolist(), "line": surface.line.tolist(),
+            "value": surface.value.tolist()}
+
+
+def save_parameters(path, parameters):
+    text = {"corner": parameters.corner}
+    text.update({name: float(getattr(parameters, name)) for name in NUMBERS})
+    for side in ("read_side", "reference_side"):
+        text[side] = {name: table_text(getattr(getattr(parameters, side), name)) for name in SIDE_TABLES}
+    text["wordlines"] = [{"time": wave.time.tolist(), "voltage": wave.voltage.tolist()}
+                         for wave in parameters.wordlines]
+    text["cells"] = [surface_text(surface) for surface in parameters.cells]
+    text["weak_cells"] = [surface_text(surface) for surface in parameters.weak_cells]
     Path(path).write_text(json.dumps(text, indent=1) + "\n")
+
+
+def entry(text, name, kind, path):
+    if name not in text:
+        raise ModelError(f"{path}: missing {name}")
+    if not isinstance(text[name], kind):
+        raise ModelError(f"{path}: {name} is not a {kind.__name__}")
+    return text[name]
+
+
+def listed(path, name, entry_text, keys):
+    if not isinstance(entry_text, dict) or set(entry_text) != set(keys):
+        raise ModelError(f"{path}: {name} must hold exactly {', '.join(keys)}")
+    return [entry_text[key] for key in keys]
 
 
 def load_parameters(path):
@@ -78,66 +110,85 @@ def load_parameters(path):
         raise ModelError(f"{path}: not a complete parameter file ({error})") from None
     if not isinstance(text, dict):
         raise ModelError(f"{path}: not a parameter file")
-    missing = [name for name in ("corner",) + NUMBERS + TABLES if name not in text]
-    if missing:
-        raise ModelError(f"{path}: missing {', '.join(missing)}")
 
     numbers = {}
     for name in NUMBERS:
-        value = text[name]
+        value = text.get(name)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ModelError(f"{path}: {name} = {value!r} is not a finite number")
         numbers[name] = float(value)
-    tables = {}
-    for name in TABLES:
-        entry = text[name]
-        if not isinstance(entry, dict) or set(entry) != {"voltage", "value"}:
-            raise ModelError(f"{path}: {name} must hold exactly a voltage and a value list")
-        try:
-            tables[name] = Table.of(name, entry["voltage"], entry["value"])
-        except (TypeError, ValueError) as error:
-            raise ModelError(f"{path}: {name}: {error}") from None
+    corner = entry(text, "corner", str, path)
 
-    if numbers["offset_sigma_v"] <= 0:
-        raise ModelError(f"{path}: offset sigma must be positive")
-    if numbers["sense_s"] <= numbers["wordline_s"]:
-        raise ModelError(f"{path}: sense enable does not follow the wordline")
-    return Parameters(str(text["corner"]), **numbers, **tables)
+    try:
+        sides = {}
+        for side in ("read_side", "reference_side"):
+            tables = entry(text, side, dict, path)
+            sides[side] = Side(**{name: Table.of(f"{side} {name}", *listed(path, f"{side} {name}", tables.get(name), ("voltage", "value")))
+                                  for name in SIDE_TABLES})
+            sides[side].check(side)
+        wordlines = tuple(Waveform.of(f"wordline {index}", *listed(path, "wordline", wave, ("time", "voltage")))
+                          for index, wave in enumerate(entry(text, "wordlines", list, path)))
+        cells = tuple(Surface.of(f"cell {index}", *listed(path, "cell", surface, ("wordline", "line", "value")))
+                      for index, surface in enumerate(entry(text, "cells", list, path)))
+        weak_cells = tuple(Surface.of(f"weak cell {index}", *listed(path, "weak cell", surface, ("wordline", "line", "value")))
+                           for index, surface in enumerate(entry(text, "weak_cells", list, path)))
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"{path}: {error}") from None
+
+    if len(wordlines) != len(PHASE_DROPS_MV) or len(cells) != len(PHASE_DROPS_MV):
+        raise ModelError(f"{path}: a wordline and a cell surface are needed for each of "
+                         f"{len(PHASE_DROPS_MV)} supply phases")
+    if len(weak_cells) != 2:
+        raise ModelError(f"{path}: the forced cell needs a surface in the nominal and the low phase")
+    if numbers["offset_sigma_v"] <= 0 or numbers["threshold_sigma_v"] <= 0:
+        raise ModelError(f"{path}: the offset and threshold sigmas must be positive")
+    if numbers["sense_s"] <= numbers["start_s"]:
+        raise ModelError(f"{path}: sense enable does not follow the end of precharge")
+    return Parameters(corner, **numbers, **sides, wordlines=wordlines, cells=cells, weak_cells=weak_cells)
 
 
-# SPLIT AT SENSE ENABLE
+# READ IN ONE SUPPLY PHASE
 
-def line_currents(parameters, dose_krad=MEASURED_KRAD, cell=None):
-    """Currents drawn from the read and reference lines, from the tables taken at 100 krad.
-    Another dose moves the cell current by its threshold fall (through the slope that the
-    weak-cell table gives) and the leakage by the unselected cells' dose resistors."""
-    cell = parameters.cell_current if cell is None else cell
-    shift = dose_figure(NMOS_SHIFT, dose_krad) - dose_figure(NMOS_SHIFT, MEASURED_KRAD)
+def phase_read(parameters, phase, dose_krad=MEASURED_KRAD, threshold_v=0.0, cell=None, end_s=None):
+    """The read of one supply phase. A threshold higher by threshold_v, or a dose's smaller
+    threshold fall, reads as the same cell at a wordline that much lower."""
+    supply = parameters.supply(phase)
+    surface = parameters.cells[phase] if cell is None else cell
+    gain = dose_figure(NMOS_SHIFT, dose_krad) - dose_figure(NMOS_SHIFT, MEASURED_KRAD) - threshold_v
     conductance = dose_figure(LEAKAGE_SIEMENS, dose_krad) - dose_figure(LEAKAGE_SIEMENS, MEASURED_KRAD)
-    vdd = parameters.vdd
 
-    # Wordline drop is read as threshold rise, so the slope is per volt of gate drive.
-    slope = cell.minus(parameters.weak_cell_current, "cell slope")
-    cell = cell.plus(lambda voltage: slope(voltage) * shift / parameters.weak_wordline_v, "cell current")
-    read = cell.plus(parameters.read_leakage, "read line current")
-    read = read.plus(lambda voltage: -UNSELECTED_CELLS * (vdd - voltage) * conductance, "read line current")
-    reference = parameters.reference_leakage.plus(
-        lambda voltage: UNSELECTED_CELLS * voltage * conductance, "reference line current")
-    return read, reference
+    def current(wordline, line):
+        return surface(wordline + gain, line)
 
-
-def predicted_split(parameters, dose_krad=MEASURED_KRAD, cell=None):
-    """Data-line split (V) at sense enable."""
-    read, reference = line_currents(parameters, dose_krad, cell)
-    return split_at_sense(read, reference, parameters.read_capacitance,
-                          parameters.reference_capacitance, parameters.vdd, parameters.window_s).volts
+    # unselected cells hold the opposite value, so their dose resistors feed the read bitline
+    # from the supply and draw the reference bitline to ground
+    return read(parameters.read_side, parameters.reference_side, current, parameters.wordlines[phase],
+                supply, parameters.start_s, parameters.sense_s if end_s is None else end_s,
+                read_extra=lambda line: -UNSELECTED_CELLS * (supply - line) * conductance,
+                reference_extra=lambda line: UNSELECTED_CELLS * line * conductance)
 
 
-def predicted_time_to(parameters, target):
-    """Time (s) from the wordline's half-supply crossing to a data-line split of `target` V."""
-    read, reference = line_currents(parameters)
-    return time_to_split(read, reference, parameters.read_capacitance, parameters.reference_capacitance,
-                         parameters.vdd, parameters.window_s, target)
+def weak_read(parameters, phase, end_s=None):
+    """The forced cell's read, for the comparison with its transistor read."""
+    return phase_read(parameters, phase, cell=parameters.weak_cells[phase], end_s=end_s)
+
+
+def time_to_split(parameters, phase, result, target):
+    """Time (s) from the wordline's half-supply crossing to a data-line split of target V."""
+    return result.time_to(target) - parameters.wordlines[phase].crossing(parameters.supply(phase) / 2)
+
+
+def split_over_bounce(parameters, dose_krad, bounce_mv, threshold_v=0.0):
+    """Split at sense enable (V) with the supply bounce_mv under VDD through the read,
+    interpolated between the phases."""
+    if not 0 <= bounce_mv <= PHASE_DROPS_MV[-1]:
+        raise ModelError(f"bounce {bounce_mv} mV is outside 0 to {PHASE_DROPS_MV[-1]:.0f} mV")
+    upper = min(int(np.searchsorted(PHASE_DROPS_MV, bounce_mv)), len(PHASE_DROPS_MV) - 1)
+    if PHASE_DROPS_MV[upper] == bounce_mv:
+        return phase_read(parameters, upper, dose_krad, threshold_v).split_at_end()
+    lower = upper - 1
+    splits = [phase_read(parameters, phase, dose_krad, threshold_v).split_at_end() for phase in (lower, upper)]
+    return float(np.interp(bounce_mv, PHASE_DROPS_MV[lower:upper + 1], splits))
 
 
 # FAILURE PROBABILITY
@@ -165,14 +216,16 @@ class Estimate:
 
 
 def estimate(parameters, dose_krad=MEASURED_KRAD, bounce_mv=STEP_MV):
-    """Per-bit read-failure probability: the sense offset, moved by the supply bounce, against
-    the split, whose spread over cells comes from the weak-cell table."""
+    """Per-bit read-failure probability of a cell at the mean dose shift, read with the supply
+    bounce_mv low: the sense offset, moved by a step of that size, against the split, whose spread
+    over cells is one threshold sigma of the access device at that dose."""
     if bounce_mv < 0:
         raise ModelError(f"bounce {bounce_mv} mV must not be negative")
     ratio = dose_figure(NMOS_SIGMA, dose_krad) / dose_figure(NMOS_SIGMA, MEASURED_KRAD)
-    split = predicted_split(parameters, dose_krad)
-    weak = predicted_split(parameters, dose_krad, cell=parameters.weak_cell_current)
-    split_sigma = abs(split - weak) * ratio
+    threshold_sigma = parameters.threshold_sigma_v * ratio
+    split = split_over_bounce(parameters, dose_krad, bounce_mv)
+    weak = split_over_bounce(parameters, dose_krad, bounce_mv, threshold_sigma)
+    split_sigma = abs(split - weak)
     offset_sigma = parameters.offset_sigma_v * ratio
     sigma = math.hypot(offset_sigma, split_sigma)
     if sigma == 0:
@@ -205,7 +258,7 @@ def worst(figures):
 
 CURVE_DOSES_KRAD = np.arange(0.0, 301.0, 25.0)
 CURVE_BOUNCES_MV = (0.0, 60.0, 120.0)
-CURVE_NOTE = "# read-failure probability per bit from the read-path model, tables from the model bench at 100 krad"
+CURVE_NOTE = "# read-failure probability per bit from the read-path model, tables from the model bench at 100 krad, the supply the bounce under VDD through the read"
 
 
 def write_curve(parameter_files, out, picture=None):

@@ -399,11 +399,13 @@ class Stressed:
 
 
 # Sign of the 3 sigma step for each kind: a positive gate offset strengthens an NMOS and weakens
-# a PMOS. The slow-write corner (adverse) is a weak NMOS with a strong PMOS.
+# a PMOS. The slow-write corner (adverse) is a weak NMOS with a strong PMOS. A mean device takes
+# the level's mean shift and no draw.
 DIRECTIONS = {
     "adverse": {"nmos": -1, "pmos": -1},
     "weak": {"nmos": -1, "pmos": 1},
     "strong": {"nmos": 1, "pmos": -1},
+    "mean": {"nmos": 0, "pmos": 0},
 }
 CONDITIONS = ("gate", "net", "kind")
 
@@ -446,13 +448,13 @@ def parse_selector(text, direction):
     return Selector(text, direction, prefix, tuple(conditions))
 
 
-def build(sources, top, level, seed=None, adverse=(), weak=(), strong=()):
+def build(sources, top, level, seed=None, adverse=(), weak=(), strong=(), mean=()):
     dose = level_of(level)
     seed = default_seed() if seed is None else seed
     if not isinstance(seed, (int, np.integer)) or seed < 0:
         raise DoseError(f"seed {seed!r} must be a non-negative integer")
     selectors = [parse_selector(text, direction)
-                 for direction, texts in (("adverse", adverse), ("weak", weak), ("strong", strong))
+                 for direction, texts in (("adverse", adverse), ("weak", weak), ("strong", strong), ("mean", mean))
                  for text in texts]
 
     flat = flatten(read_library(sources), top)

@@ -1,3 +1,4 @@
+import json
 import math
 from pathlib import Path
 
@@ -5,14 +6,62 @@ import numpy as np
 import pytest
 
 from model import bench, fail_prob, read_path
-from model.read_path import ModelError, Table
-
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
+from model.fail_prob import LOW, NOMINAL, PHASE_DROPS_MV
+from model.read_path import ModelError, Side, Surface, Table, Waveform
 
 
 def gaussian_tail(x):
     return 0.5 * math.erfc(x / math.sqrt(2))
+
+
+# SYNTHETIC READ PATH
+# Constant capacitance and leakage, a mux far stronger than the lines' currents, a wordline that
+# steps to the phase's supply, and a cell current linear in wordline over its threshold and flat
+# in line voltage, so every split has a closed form.
+VDD = 1.2
+START_S, WORDLINE_S, SENSE_S = 4.0e-9, 5.6e-9, 7.5e-9
+BITLINE_F, DATA_F = 3e-14, 5e-14
+REFERENCE_LEAKAGE_A = 1e-7
+SLOPE_A_PER_V = 2e-5
+THRESHOLD_V = 0.4
+THRESHOLD_SIGMA_V = 0.0357
+WEAK_THRESHOLD_V = 3 * THRESHOLD_SIGMA_V
+
+
+def flat(name, value):
+    voltage = np.linspace(0.0, VDD, 5)
+    return Table.of(name, voltage, np.full(voltage.shape, value))
+
+
+def side(leakage):
+    return Side(flat("bitline_capacitance", BITLINE_F), flat("data_capacitance", DATA_F),
+                flat("bitline_leakage", leakage), flat("data_leakage", 0.0), flat("mux_conductance", 1e-1))
+
+
+def cell(supply, threshold):
+    wordline = np.array([0.0, threshold, supply + 0.3])
+    line = np.linspace(0.0, supply, 4)
+    value = np.outer(SLOPE_A_PER_V * np.clip(wordline - threshold, 0, None), np.ones(line.size))
+    return Surface.of("cell", wordline, line, value)
+
+
+def step(supply):
+    return Waveform.of("wordline", [0.0, WORDLINE_S, WORDLINE_S + 1e-13, 2e-8], [0.0, 0.0, supply, supply])
+
+
+def synthetic(offset_mean=0.002, offset_sigma=0.05):
+    supplies = [VDD - drop * 1e-3 for drop in PHASE_DROPS_MV]
+    return fail_prob.Parameters(
+        "tt", VDD, START_S, SENSE_S, offset_mean, offset_sigma, -0.001, 0.001, THRESHOLD_SIGMA_V,
+        WEAK_THRESHOLD_V, side(0.0), side(REFERENCE_LEAKAGE_A), tuple(step(supply) for supply in supplies),
+        tuple(cell(supply, THRESHOLD_V) for supply in supplies),
+        tuple(cell(supplies[phase], THRESHOLD_V + WEAK_THRESHOLD_V) for phase in (NOMINAL, LOW)))
+
+
+def closed_split(supply, threshold):
+    load = BITLINE_F + DATA_F
+    return (SLOPE_A_PER_V * (supply - threshold) * (SENSE_S - WORDLINE_S) / load
+            - REFERENCE_LEAKAGE_A * (SENSE_S - START_S) / load)
 
 
 # FAILURE PROBABILITY
@@ -28,31 +77,55 @@ def test_a_bit_fails_on_either_polarity():
     assert fail_prob.read_fail_prob(0.1, 0.02, 0.02) == pytest.approx(expected, rel=1e-9)
 
 
-def test_estimate_of_constant_tables_has_its_closed_form():
-    parameters = fail_prob.load_parameters(CASES / "model_params.json")
-    window = 7.5e-9 - 5.6e-9
-    split = 1e-5 * window / 4e-14 - 1e-7 * window / 4e-14
-    split_sigma = (1e-5 - 9e-6) * window / 4e-14
+def test_estimate_is_centred_on_the_mean_cell():
+    parameters = synthetic()
+    low = VDD - PHASE_DROPS_MV[LOW] * 1e-3
+    split = closed_split(low, THRESHOLD_V)
+    split_sigma = SLOPE_A_PER_V * THRESHOLD_SIGMA_V * (SENSE_S - WORDLINE_S) / (BITLINE_F + DATA_F)
     sigma = math.hypot(0.05, split_sigma)
-    expected = gaussian_tail((split - 0.002) / sigma) + gaussian_tail((split + 0.002) / sigma)
+    # the step up moves the offset's mean 1 mV further, to 3 mV
+    expected = gaussian_tail((split - 0.003) / sigma) + gaussian_tail((split + 0.003) / sigma)
 
     result = fail_prob.estimate(parameters)
-    assert result.split_v == pytest.approx(split, rel=1e-5)
-    assert result.split_sigma_v == pytest.approx(split_sigma, rel=1e-4)
+    assert result.split_v == pytest.approx(split, rel=1e-3)
+    assert result.split_sigma_v == pytest.approx(split_sigma, rel=1e-3)
     assert result.fail_prob == pytest.approx(expected, rel=1e-3)
 
 
+def test_the_weak_cell_is_not_counted_twice():
+    # The forced cell is 3 sigma weak. Centred on it, the estimate's split would sit 3 sigma of
+    # split lower with the same spread around it again.
+    parameters = synthetic()
+    low = VDD - PHASE_DROPS_MV[LOW] * 1e-3
+    weak = fail_prob.weak_read(parameters, LOW).split_at_end()
+    result = fail_prob.estimate(parameters)
+    assert weak == pytest.approx(closed_split(low, THRESHOLD_V + WEAK_THRESHOLD_V), rel=1e-3)
+    assert result.split_v - weak == pytest.approx(3 * result.split_sigma_v, rel=1e-3)
+
+
+def test_the_bounce_reads_between_the_supply_phases():
+    parameters = synthetic()
+    nominal = fail_prob.phase_read(parameters, NOMINAL).split_at_end()
+    low = fail_prob.phase_read(parameters, LOW).split_at_end()
+    assert fail_prob.split_over_bounce(parameters, 100.0, 30.0) == pytest.approx((nominal + low) / 2, rel=1e-9)
+    assert fail_prob.estimate(parameters, bounce_mv=120).fail_prob > fail_prob.estimate(parameters, bounce_mv=0).fail_prob
+    with pytest.raises(ModelError):
+        fail_prob.split_over_bounce(parameters, 100.0, 150.0)
+
+
 def test_no_dose_no_dose_offset():
-    parameters = fail_prob.load_parameters(CASES / "model_params.json")
+    parameters = synthetic()
     assert fail_prob.estimate(parameters, dose_krad=0).fail_prob == 0
     with pytest.raises(ModelError):
         fail_prob.estimate(parameters, dose_krad=400)
 
 
-def test_bounce_only_adds_failures():
-    parameters = fail_prob.load_parameters(CASES / "model_params.json")
-    quiet = fail_prob.estimate(parameters, bounce_mv=0).fail_prob
-    assert fail_prob.estimate(parameters, bounce_mv=120).fail_prob > quiet
+def test_the_dose_resistors_narrow_the_split():
+    # 300 krad's resistors feed the read bitline from the unselected cells and drain the
+    # reference, far more than the threshold's further fall adds to the cell current
+    parameters = synthetic()
+    assert (fail_prob.phase_read(parameters, LOW, dose_krad=300).split_at_end()
+            < fail_prob.phase_read(parameters, LOW).split_at_end())
 
 
 # WORST CORNER
@@ -74,10 +147,37 @@ def test_worst_rejects_nothing_and_nan():
 
 # PARAMETER FILES
 
-@pytest.mark.parametrize("name", ["model_params_truncated.json", "model_params_garbled.json"])
-def test_bad_parameter_file_fails(name):
+def test_parameters_survive_a_round_trip(tmp_path):
+    parameters = synthetic()
+    fail_prob.save_parameters(tmp_path / "params.json", parameters)
+    again = fail_prob.load_parameters(tmp_path / "params.json")
+    assert np.array_equal(again.cells[LOW].value, parameters.cells[LOW].value)
+    assert fail_prob.estimate(again) == fail_prob.estimate(parameters)
+
+
+def test_truncated_parameter_file_fails(tmp_path):
+    fail_prob.save_parameters(tmp_path / "params.json", synthetic())
+    text = (tmp_path / "params.json").read_text()
+    (tmp_path / "params.json").write_text(text[:len(text) // 2])
     with pytest.raises(ModelError):
-        fail_prob.load_parameters(CASES / name)
+        fail_prob.load_parameters(tmp_path / "params.json")
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.update(offset_sigma_v="0.05"),
+    lambda text: text.pop("weak_cells"),
+    lambda text: text["cells"].pop(),
+    lambda text: text["read_side"]["mux_conductance"].update(value=[0.1, 0.1, -0.1, 0.1, 0.1]),
+    lambda text: text["wordlines"][0].update(time=[0.0, 1e-9, 1e-9, 2e-9]),
+    lambda text: text["cells"][0].update(value=[[0.0, 0.0]]),
+])
+def test_garbled_parameter_file_fails(tmp_path, change):
+    fail_prob.save_parameters(tmp_path / "params.json", synthetic())
+    text = json.loads((tmp_path / "params.json").read_text())
+    change(text)
+    (tmp_path / "params.json").write_text(json.dumps(text))
+    with pytest.raises(ModelError):
+        fail_prob.load_parameters(tmp_path / "params.json")
 
 
 def test_missing_parameter_file_fails(tmp_path):
@@ -96,66 +196,50 @@ def test_bad_table_fails(voltage, value):
         Table.of("bad", voltage, value)
 
 
-def test_parameters_survive_a_round_trip(tmp_path):
-    parameters = fail_prob.load_parameters(CASES / "model_params.json")
-    numbers = {name: getattr(parameters, name) for name in fail_prob.NUMBERS}
-    tables = {name: getattr(parameters, name) for name in fail_prob.TABLES}
-    fail_prob.save_parameters(tmp_path / "params.json", parameters.corner, numbers, tables)
-    again = fail_prob.load_parameters(tmp_path / "params.json")
-    assert np.array_equal(again.cell_current.value, parameters.cell_current.value)
-    assert fail_prob.estimate(again) == fail_prob.estimate(parameters)
+def test_surface_is_bilinear_and_held_at_its_edges():
+    surface = Surface.of("cell", [0.0, 0.5, 1.0], [0.0, 0.6, 1.2], [[0, 0, 0], [0, 1e-6, 2e-6], [0, 3e-6, 6e-6]])
+    assert surface(0.75, 0.9) == pytest.approx(0.5 * (1.5e-6 + 4.5e-6), rel=1e-9)
+    assert surface(1.5, 2.0) == pytest.approx(6e-6, rel=1e-9)
+    with pytest.raises(ModelError):
+        Surface.of("bad", [0.0, 0.5, 0.5], [0.0, 0.6, 1.2], np.zeros((3, 3)))
 
 
 # INTEGRATION
 
-def test_resistive_line_decays_exponentially():
-    conductance, capacitance, window = 1e-5 / 1.2, 4e-14, 1.9e-9
-    voltage = np.linspace(0.0, 1.2, 7)
-    current = Table.of("resistor", voltage, conductance * voltage)
-    load = Table.of("load", voltage, np.full(voltage.shape, capacitance))
-
-    _, line = read_path.line_voltage(current, load, 1.2, window)
-    assert line[-1] == pytest.approx(1.2 * math.exp(-conductance * window / capacitance), rel=1e-6)
+def test_a_current_drawn_from_the_bitline_leaves_both_lines():
+    line = side(0.0)
+    drawn = flat("drawn", 1e-5)
+    time, bitline, data = read_path.discharge(line, VDD, 0.0, 2e-9, extra=drawn)
+    assert BITLINE_F * (VDD - bitline[-1]) + DATA_F * (VDD - data[-1]) == pytest.approx(1e-5 * 2e-9, rel=1e-5)
+    assert bitline[-1] < data[-1]
 
 
-def test_leakage_on_the_reference_line_narrows_the_split():
-    voltage = np.linspace(0.0, 1.2, 5)
-    load = Table.of("load", voltage, np.full(5, 4e-14))
-    cell = Table.of("cell", voltage, np.full(5, 1e-5))
-    leakage = Table.of("leakage", voltage, np.full(5, 1e-6))
-
-    split = read_path.split_at_sense(cell, leakage, load, load, 1.2, 1e-9)
-    assert split.volts == pytest.approx((1e-5 - 1e-6) * 1e-9 / 4e-14, rel=1e-6)
-    assert split.read_line < split.reference_line
+def test_a_resistive_mux_holds_the_data_line_back():
+    line = Side(flat("bitline_capacitance", BITLINE_F), flat("data_capacitance", DATA_F),
+                flat("bitline_leakage", 0.0), flat("data_leakage", 0.0), flat("mux_conductance", 1e-5))
+    _, bitline, data = read_path.discharge(line, VDD, 0.0, 2e-9, extra=flat("drawn", 1e-5))
+    assert VDD - data[-1] < 0.5 * (VDD - bitline[-1])
 
 
-def test_time_to_split_of_constant_currents():
-    voltage = np.linspace(0.0, 1.2, 5)
-    load = Table.of("load", voltage, np.full(5, 4e-14))
-    cell = Table.of("cell", voltage, np.full(5, 2e-5))
-    leakage = Table.of("leakage", voltage, np.full(5, 1e-6))
-
-    # the split grows at (20 - 1) uA over 40 fF, so 0.35 V takes 0.737 ns
-    time = read_path.time_to_split(cell, leakage, load, load, 1.2, 1.9e-9, 0.35)
-    assert time == pytest.approx(0.35 * 4e-14 / 1.9e-5, rel=1e-3)
+def test_time_to_split_of_a_stepped_wordline():
+    parameters = synthetic()
+    result = fail_prob.phase_read(parameters, NOMINAL, end_s=12e-9)
+    # the read line falls at 16 uA over 80 fF, the reference at 1.25 mV/ns
+    rate = SLOPE_A_PER_V * (VDD - THRESHOLD_V) / (BITLINE_F + DATA_F)
+    lead = REFERENCE_LEAKAGE_A * (WORDLINE_S - START_S) / (BITLINE_F + DATA_F)
+    expected = (0.35 + lead) / (rate - REFERENCE_LEAKAGE_A / (BITLINE_F + DATA_F))
+    assert fail_prob.time_to_split(parameters, NOMINAL, result, 0.35) == pytest.approx(expected, rel=1e-3)
 
 
 def test_time_to_split_fails_when_the_split_stays_short():
-    voltage = np.linspace(0.0, 1.2, 5)
-    load = Table.of("load", voltage, np.full(5, 4e-14))
-    cell = Table.of("cell", voltage, np.full(5, 1e-6))
-    none = Table.of("none", voltage, np.zeros(5))
-
-    # 1 uA for 1.9 ns over 40 fF gives 47.5 mV
+    parameters = synthetic()
     with pytest.raises(ModelError):
-        read_path.time_to_split(cell, none, load, load, 1.2, 1.9e-9, 0.35)
+        fail_prob.phase_read(parameters, NOMINAL).time_to(1.0)
 
 
 def test_integration_rejects_an_empty_window():
-    voltage = np.linspace(0.0, 1.2, 3)
-    table = Table.of("flat", voltage, np.ones(3))
     with pytest.raises(ModelError):
-        read_path.line_voltage(table, table, 1.2, 0.0)
+        read_path.discharge(side(0.0), VDD, 1e-9, 1e-9)
 
 
 # BENCH OUTPUT

@@ -86,6 +86,10 @@ in the cold and at tt and 400 mV at 125 C (design notes, The sleep window).
 | Q load (as characterised) | | one sg13g2_buf_1 | | |
 | Supply step at SAE (as characterised, through 1 ohm) | | 60 | | mV |
 
+The characterisation reads every other cycle at VDD - 60 mV, since the pattern benches step the
+supply 60 mV down at one SAE and back up at the next. This is the stricter reading of a 60 mV step
+at each SAE.
+
 The corners are tt (1.2 V, 25 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 125 C), sf_cold
 (1.08 V, -40 C) and fs_hot (1.08 V, 125 C). Dose is modelled as a fixed-seed stressed copy of the
 netlist: every NMOS threshold falls 29.7 mV (sigma 35.7 mV) and every PMOS threshold magnitude
@@ -126,9 +130,37 @@ are the macro's own.
 capacitance-only extraction of their layouts, with the other leaves on their SPICE and estimated
 wire loads.
 
-Note that at SAE the read line has reached ground at every corner, so the model's agreement holds
-where the discharge ends. The time to a 350 mV split, which the model bench prints beside it,
-comes out 22 to 34 % shorter from the model than from the transistors.
+## Read-path model
+
+The model (`model/`) integrates both sides of the read path from the end of precharge to SAE.
+Each side is a bitline behind the column mux and a data line, and the selected cell draws its
+current from the read bitline while the row driver's wordline rises:
+
+- C_BL(V_BL) dV_BL/dt = -I_cell(V_WL(t), V_BL) - I_BL(V_BL) - G_mux(V_M) (V_BL - V_DL)
+- C_DL(V_DL) dV_DL/dt = G_mux(V_M) (V_BL - V_DL) - I_DL(V_DL)
+- the reference side (BLB, DLB) the same, with no cell current
+- split = V_DLB - V_DL at SAE, integrated by `scipy.integrate.solve_ivp`
+
+V_M is the mean of the two line voltages. I_cell is a table over wordline and bitline voltage,
+taken with the supply VDD, VDD - 60 mV and VDD - 120 mV held through the read, and V_WL(t) is the
+stressed row driver's own wordline into the array's load at each of those supplies. The
+capacitances, leakages and the mux conductance are taken once, at VDD. A dose other than 100 krad
+moves the cell along its wordline axis by the change of threshold and adds the unselected cells'
+dose resistors to both bitlines.
+
+A bit is read both ways, so it fails when the sense offset (mean mu, sigma_off) passes the split in
+either direction. The failure probability takes a cell at the mean dose shift, read with the supply
+as far under VDD as the bounce, between the three tables. The split's own spread over cells
+(sigma_split) is the change of split for one dose sigma of access threshold. With Q(x) the upper
+tail of the unit normal:
+
+- P = max over delta of Q((split - mu - delta) / sigma) + Q((split + mu + delta) / sigma)
+- sigma^2 = sigma_off^2 + sigma_split^2, and delta is 0 or the offset shift of either supply step
+
+The model is held against a transistor read of the same stressed bit slice, with the supply 60 mV
+low through the read and the read cell's access device 3 sigma weak, where the data line has not
+reached ground at SAE at the slow corners. At tt and ff_hot it has, so the time from the wordline
+to a 350 mV split is held as well (design notes, Read-path model).
 
 ## Curves
 
@@ -149,12 +181,13 @@ to 50 mV.
 ![Differential and failure probability against dose](dose.png)
 
 The read-path model's data-line differential at SAE and read-failure probability a bit against
-dose, with a 60 mV supply bounce, from the tables of the model bench at 100 krad (`make
-model-curves` on commit 50d8464, model). Probabilities under 1e-30 are drawn at 1e-30. Up to
-100 krad the read line reaches ground before SAE, so the differential stays near the supply.
-Between the dose levels the threshold shift and its sigma are interpolated, and the 300 krad
-figures are pessimistic, since the model leaves out the data-line keeper. At 100 krad the worst
-corner is ff_hot at 5.0e-67, where the dosed offset sigma is widest (74.5 mV).
+dose, for a cell at the mean dose shift read with the supply 60 mV low, from the tables of the
+model bench at 100 krad (`make model-curves` of commit 8ca2436, model). Probabilities under 1e-30
+are drawn at 1e-30. At 100 krad the worst corner is ff_hot at 2.1e-60, where the dosed offset
+sigma is widest (74.5 mV). Above about 150 krad the unselected cells' dose resistors feed the read
+bitline, and at 300 krad the split falls to 179 mV at ss_cold (9.6e-3). The model leaves out the
+data-line keeper, so these figures are pessimistic: the 300 krad checkerboard at ss_cold reads
+with a split of 305.6 mV.
 
 ![Standby by block](standby_breakdown.png)
 
@@ -232,8 +265,12 @@ Sizes are W/L in um. Each change below is recorded with its runs in the design n
   bench, extracted columns). Of it the array draws about 304 nA at the clamp's set point, some
   90 nA of which flows to the substrate whatever VSS_CELL is, and the footers' own leakage keeps
   VSS_CELL under about 0.72 V. Three attempts of the deep sleep are recorded in the design notes.
-- The read-path model does not yet follow the discharge itself within 15 % (above), and the
-  macro's pattern runs show a smaller split at SAE (653.5 mV at ss_cold unstressed) than its own
-  access bench and the model's bit slice (about 1050 mV), which is not traced yet.
+- The macro's pattern runs show a smaller split at SAE (653.5 mV at ss_cold unstressed) than its
+  access bench (about 1030 mV), since they read every other cycle with the supply 60 mV low
+  (1.02 V at ss_cold), and that low phase sets the smallest split (design notes, Read-path model).
+- The planted slip of the column mux's BL branch is caught by no row (signoff/pending): the model
+  measures the mux it is given and follows it.
+- At 300 krad (stretch) the checkerboard counts 81 bits at fs_hot, where Q settles 1 mV under its
+  error band's edge with the periphery's dose leakage across the headers.
 - Awake, VSS_CELL rises by up to 19.6 mV during a read (ff_hot, 125 C, 100 krad), against 20 mV.
   The clamp's sinks are on beside the footers while awake.
