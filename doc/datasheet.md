@@ -98,7 +98,7 @@ second level (300 krad) doubles and more.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone (commit f4045bc), the whole `signoff
+Every figure below comes from one `.ci/run` on a clean clone (commit ca5a0f5), the whole `signoff
 run` of `signoff/preserve_sram.toml`. Limits are those of the specification. Rows marked (project)
 are the macro's own.
 
@@ -113,8 +113,9 @@ are the macro's own.
 | Sense amplifier offset sigma, kit mismatch, 50 samples | 12 mV | 10.71 mV | ff_hot | schematic |
 | Standby, deep sleep, 1.2 V, 125 C | 400 nA | 428.2 nA, not met | ff_hot | extracted |
 | Power, alternating read and write at 50 MHz | 120 uW | 109.67 uW | tt | extracted |
-| Model against transistors, differential at SAE, 100 krad | 15 % | 1.91 % (0.57 to 1.91 %) | ss_cold | model and extracted |
-| Read-failure probability a bit, 100 krad (stretch) | 1e-6 | 7.2e-67 | | model |
+| Model against transistors, differential at SAE, supply 60 mV low, weak read cell, 100 krad | 15 % | 4.31 % (0.41 to 4.31 %) | ss_cold | model and extracted |
+| Model against transistors, time to a 350 mV split, the same (project) | 15 % | 6.31 % (0.22 to 6.31 %) | ss_cold | model and extracted |
+| Read-failure probability a bit, 100 krad, mean cell, supply 60 mV low (stretch) | 1e-6 | 2.1e-60 | ff_hot | model |
 | Checkerboard and row against solid column, 300 krad (stretch) | 0 bits | 81 in the checkerboard and 8 in the solid-high read, not met | fs_hot | extracted |
 | March C- up(w0), up(r0,w1) through d_cosim, 32 reads | 0 bits | 0 in 32 reads | tt | extracted |
 | Controller testbench failures, unknown outputs after reset, escaped faults | 0 each | 0, 0, 0 | | RTL |
@@ -182,8 +183,8 @@ to 50 mV.
 
 The read-path model's data-line differential at SAE and read-failure probability a bit against
 dose, for a cell at the mean dose shift read with the supply 60 mV low, from the tables of the
-model bench at 100 krad (`make model-curves` of commit 8ca2436, model). Probabilities under 1e-30
-are drawn at 1e-30. At 100 krad the worst corner is ff_hot at 2.1e-60, where the dosed offset
+model bench at 100 krad (`make model-curves` on the model of commit ca5a0f5, whose `.ci/run`
+gave the same figures, model). Probabilities under 1e-30 are drawn at 1e-30. At 100 krad the worst corner is ff_hot at 2.1e-60, where the dosed offset
 sigma is widest (74.5 mV). Above about 150 krad the unselected cells' dose resistors feed the read
 bitline, and at 300 krad the split falls to 179 mV at ss_cold (9.6e-3). The model leaves out the
 data-line keeper, so these figures are pessimistic: the 300 krad checkerboard at ss_cold reads

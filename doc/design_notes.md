@@ -182,8 +182,8 @@ missed: it reached a 350 mV split 22 to 34 % early (commit 50d8464).
 
 ### Results
 
-`make model-curves` of commit 8ca2436, 100 krad, model / extracted bit slice. The rows judge the
-low phase, and the nominal phase is printed beside it.
+Model bench of the `.ci/run` of commit ca5a0f5 (`make model-curves` gave the same), 100 krad,
+model / extracted bit slice. The rows judge the low phase, and the nominal one is printed beside.
 
 | Corner | Low phase: split | DL at SAE | Error | Time to 350 mV | Error | Nominal: split | DL at SAE | Error | Time to 350 mV | Error |
 |---|---|---|---|---|---|---|---|---|---|---|
