@@ -12,6 +12,7 @@ from model.fail_prob import (LOW, NOMINAL, PHASE_DROPS_MV, Parameters, estimate,
                               save_parameters, time_to_split, weak_read)
 from model.read_path import ModelError, Side, Surface, Table, Waveform
 from sram import dose
+from sram.edges import spice_number
 from sram.waveform import WaveformError, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -44,6 +45,7 @@ THRESHOLD_SIGMA_V = dose.LEVELS[LEVEL].nmos_sigma
 
 # WORDLINE
 # The array loads each wordline with eight bit slices and 23 fF of wire.
+ROWS = 16
 SLICES = 8
 WORDLINE_WIRE_F = 23e-15
 
@@ -130,8 +132,10 @@ def stressed_copies(folder, header, netlist, seed):
     for name, selectors in (("mean_cell", MEAN_CELL), ("weak_cell", WEAK_CELL)):
         paths[name] = folder / f"{name}.spice"
         paths[name].write_text(dose.build(slice_sources, "sram_bitslice", LEVEL, seed, **selectors).text)
-    paths["row_driver"] = folder / "row_driver.spice"
-    paths["row_driver"].write_text(dose.build([netlist], "sram_row_driver", LEVEL, seed).text)
+    # the headers' file is not named header.spice, which is the kit header's name in the run folder
+    for name in ("row_driver", "control", "header"):
+        paths[name] = folder / f"stressed_{name}.spice"
+        paths[name].write_text(dose.build([netlist], f"sram_{name}", LEVEL, seed).text)
     return paths
 
 
@@ -153,7 +157,7 @@ def stressed_sense_draws(folder, header, netlist):
 # Even column selected, every control through 200 ohm. Row 0 holds 0, so BL and DL fall, and the
 # other 15 rows hold 1, so each of them leaks from BLB.
 
-def bit_slice(supply, precharge, wordline):
+def bit_slice(supply, precharge, wordline, held_rows=True):
     lines = ["* SUPPLIES", f"VSUP SUP 0 {supply:.6g}", "RSUP SUP VDD 1", f"VLOAD VLOAD 0 {supply:.6g}",
              "", "* CONTROLS",
              f"VPCH PCHS 0 {precharge}", "RPCH PCHS PCH_N 200",
@@ -161,7 +165,8 @@ def bit_slice(supply, precharge, wordline):
              f"VSELN SELNS 0 {supply:.6g}", "RSELN SELNS SEL_N 200"]
     if wordline is not None:
         lines += [f"VWL0 WL0S 0 {wordline}", "RWL0 WL0S WL0 200"]
-    lines += [f"RWL{row} WL{row} 0 200" for row in range(1, 16)]
+    if held_rows:
+        lines += [f"RWL{row} WL{row} 0 200" for row in range(1, ROWS)]
     lines += ["RD D 0 200", "RWE WE 0 200", "RSAE SAE 0 200", "RSLP SLEEP 0 200", "",
               "XDUT " + " ".join(f"WL{row}" for row in range(16))
               + " PCH_N SEL SEL_N D WE SAE SLEEP Q VDD VDD VSS_CELL 0 sram_bitslice",
@@ -285,15 +290,59 @@ def wordline_deck(header, paths, supplies, load):
                 [paths["wrappers"], paths["row_driver"], paths["cells"]], body)
 
 
+# THE MACRO'S WORDLINE PATH
+# As in the macro: the host's WLE through 200 ohm and its pin's wire into the control block's
+# phase buffer on VDD_PERI behind the headers, which drives the WLE gates of all 16 row drivers
+# and the wire along them. The row drivers sit on VDD_PERI, row 0 is selected (P0 and P4 high)
+# and the other rows are held low by their own drivers. The wire loads are read from the macro's
+# netlists, so the path follows them.
+MACRO_WIRES = {"CWINWLE": "preserve_sram.spice", "CWPERI": "preserve_sram.spice", "CWWLE": "sram_array.spice"}
+SELECTED = ("P0", "P4")
+
+
+def wire(name):
+    """A wire capacitor of the macro's netlists, in farads."""
+    path = ROOT / "netlist" / MACRO_WIRES[name]
+    found = re.findall(rf"^{name}\s+\S+\s+\S+\s+(\S+)\s*$", path.read_text(), re.M | re.I)
+    if len(found) != 1:
+        raise BenchError(f"{path.name}: {len(found)} lines of {name}, expected one")
+    return spice_number(found[0])
+
+
+def wordline_path(supply_text):
+    enable = (f"PWL(0 0 {WORDLINE_ENABLE_S - EDGE_S / 2:g} 0 {WORDLINE_ENABLE_S + EDGE_S / 2:g} "
+              f"{supply_text})")
+    lines = [f"VWLE WLES 0 {enable}", "RWLE WLES WLE_PIN 200", f"CWINWLE WLE_PIN 0 {wire('CWINWLE'):.6g}",
+             "* the control block's other inputs idle, its other outputs unloaded",
+             "RCSLP C_SLP 0 200", "RCA0 C_A0 0 200", "RCPCH C_PCH_IN 0 200", "RCSAE C_SAE_IN 0 200",
+             "RCWE C_WE_IN 0 200",
+             "XCTL C_A0 C_SLP C_PCH_IN WLE_PIN C_SAE_IN C_WE_IN C_SEL C_SEL_N C_PCH_N WLE C_SAE C_WE C_SLEEP "
+             "VDD VDD_PERI 0 sram_control",
+             "XHDR C_SLEEP VDD VDD_PERI 0 sram_header",
+             f"CWPERI VDD_PERI 0 {wire('CWPERI'):.6g}", f"CWWLE WLE 0 {wire('CWWLE'):.6g}"]
+    lines += [f"RP{line} P{line} {'VDD_PERI' if f'P{line}' in SELECTED else '0'} 200" for line in range(8)]
+    lines += [f"XRD{row} P{row % 4} P{4 + row // 4} WLE C_SLEEP WL{row} VDD_PERI 0 sram_row_driver"
+              for row in range(ROWS)]
+    return lines
+
+
 # TRANSISTOR READ
 # The weak cell's slice read through the stressed row driver, with the other slices' wordline
 # load lumped beside it.
 
-def read_deck(header, paths, supply, extra_load):
+def read_deck(header, paths, supply, extra_load, macro_path=False):
     precharge = (f"PWL(0 0 {PRECHARGE_END_S - EDGE_S / 2:g} 0 {PRECHARGE_END_S + EDGE_S / 2:g} "
                  f"{supply:.6g})")
-    body = bit_slice(supply, precharge, None) + ["", "* ROW DRIVER"] + row_driver_fixture(f"{supply:.6g}")
-    body += [f"CLOAD WL0 0 {extra_load:.6g}"] + cell_states(supply) + [
+    if macro_path:
+        body = bit_slice(supply, precharge, None, held_rows=False) + ["", "* WORDLINE PATH"]
+        body += wordline_path(f"{supply:.6g}") + [f"CLOAD{row} WL{row} 0 {extra_load:.6g}" for row in range(ROWS)]
+        includes = [paths["wrappers"], paths["weak_cell"], paths["row_driver"], paths["control"],
+                    paths["header"], paths["cells"]]
+    else:
+        body = bit_slice(supply, precharge, None) + ["", "* ROW DRIVER"] + row_driver_fixture(f"{supply:.6g}")
+        body += [f"CLOAD WL0 0 {extra_load:.6g}"]
+        includes = [paths["wrappers"], paths["weak_cell"], paths["row_driver"], paths["cells"]]
+    body += cell_states(supply) + [
         "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         "save v(wl0) v(xdut.dl) v(xdut.dlb) v(xdut.xio.xcol_bl)",
         f"tran 10p {READ_END_S:g} 0 20p",
@@ -305,7 +354,7 @@ def read_deck(header, paths, supply, extra_load):
         "wrdata read.txt v(wl0) v(xdut.dl) v(xdut.dlb) v(xdut.xio.xcol_bl)",
         ".endc"]
     return deck("data-line split of the stressed bit slice at 100 krad with a weak read cell, transistors",
-                header, [paths["wrappers"], paths["weak_cell"], paths["row_driver"], paths["cells"]], body)
+                header, includes, body)
 
 
 # SENSE OFFSET
@@ -487,8 +536,8 @@ def run_deck(folder, name, text):
     return run_ngspice(folder, f"{name}.sp")
 
 
-def transistor_read(folder, header, paths, supply, extra_load, name):
-    text = run_deck(folder, name, read_deck(header, paths, supply, extra_load))
+def transistor_read(folder, header, paths, supply, extra_load, name, macro_path=False):
+    text = run_deck(folder, name, read_deck(header, paths, supply, extra_load, macro_path))
     read = printed(text, ["wordline_s", "read_line", "reference_line", "timed_split_s"], f"{name} run")
     split = read["reference_line"] - read["read_line"]
     if split <= 0:
@@ -542,6 +591,9 @@ def run():
     extra_load = (SLICES - 1) * slice_load + WORDLINE_WIRE_F
     transistors = {phase: transistor_read(folder, header, paths, supplies[phase], extra_load, f"read_{phase}")
                    for phase in (NOMINAL, LOW)}
+    macro_reads = {phase: transistor_read(folder, header, paths, supplies[phase], extra_load, f"macro_read_{phase}",
+                                          macro_path=True)
+                   for phase in (NOMINAL, LOW)}
 
     # sense amplifier
     text, instances = sense_deck(header, draws, cells, vdd)
@@ -567,6 +619,11 @@ def run():
         model_time = time_to_split(parameters, phase, model, TIMED_SPLIT_V)
         figures[suffix] = (error_pct(model_split, split), error_pct(model_time, time), model_split, split,
                            line, model.read_line_at(SENSE_S), model_time, time)
+    macro_figures = {}
+    for phase, suffix in ((LOW, ""), (NOMINAL, "_nominal")):
+        model_split = weak_read(parameters, phase, READ_END_S).split_at(SENSE_S)
+        split, line, time = macro_reads[phase]
+        macro_figures[suffix] = (error_pct(model_split, split), split, line, time)
     result = estimate(parameters)
 
     note(f"{corner}: the read-path model against the extracted bit slice read on transistors, both "
@@ -586,6 +643,13 @@ def run():
         report(f"model_line{suffix}_mv", model_line * 1e3)
         report(f"model_time{suffix}_ns", model_time * 1e9)
         report(f"transistor_time{suffix}_ns", time * 1e9)
+    for suffix in ("", "_nominal"):
+        error, split, line, time = macro_figures[suffix]
+        report(f"macro_path_error{suffix}_pct", error)
+        report(f"macro_path_split{suffix}_mv", split * 1e3)
+        report(f"macro_path_line{suffix}_mv", line * 1e3)
+        report(f"macro_path_time{suffix}_ns", time * 1e9)
+    report("macro_path_error_worst_pct", max(macro_figures[suffix][0] for suffix in macro_figures))
     report("fail_prob", result.fail_prob, 3)
     report("mean_cell_split_mv", result.split_v * 1e3)
     report("split_sigma_mv", result.split_sigma_v * 1e3)
