@@ -44,10 +44,9 @@ WEAK_THRESHOLD_V = dose.ADVERSE_SIGMAS * dose.LEVELS[LEVEL].nmos_sigma
 THRESHOLD_SIGMA_V = dose.LEVELS[LEVEL].nmos_sigma
 
 # WORDLINE
-# The array loads each wordline with eight bit slices and 23 fF of wire.
+# The array loads each wordline with eight bit slices and its wire.
 ROWS = 16
 SLICES = 8
-WORDLINE_WIRE_F = 23e-15
 
 # SENSE AMPLIFIER DRAWS
 SENSE_DRAW_SEEDS = tuple(range(4101, 4141))
@@ -267,36 +266,14 @@ def wordline_charge_deck(header, paths, supply):
 
 
 # WORDLINE
-# The stressed row driver with the array's wordline load lumped, in each supply phase.
-
-def row_driver_fixture(supply_text):
-    enable = (f"PWL(0 0 {WORDLINE_ENABLE_S - EDGE_S / 2:g} 0 {WORDLINE_ENABLE_S + EDGE_S / 2:g} "
-              f"{supply_text})")
-    return [f"VPA PAS 0 {supply_text}", "RPA PAS PA 200", f"VPB PBS 0 {supply_text}", "RPB PBS PB 200",
-            f"VWLE WLES 0 {enable}", "RWLE WLES WLE 200", "RRSLP RSLP 0 200",
-            "XROW PA PB WLE RSLP WL0 VDD 0 sram_row_driver"]
-
-
-def wordline_deck(header, paths, supplies, load):
-    body = [".param supply=1", "* SUPPLY", "VSUP SUP 0 {supply}", "RSUP SUP VDD 1", "", "* ROW DRIVER"]
-    body += row_driver_fixture("{supply}") + [f"CLOAD WL0 0 {load:.6g}",
-                                               "", ".control", "set num_threads=1", "set wr_singlescale",
-                                               "set wr_vecnames", "save v(wl0)"]
-    for phase, supply in enumerate(supplies):
-        body += [f"alterparam supply = {supply:.6g}", "reset",
-                 f"tran 10p {READ_END_S:g} 0 20p", f"wrdata wordline_{phase}.txt v(wl0)"]
-    body.append(".endc")
-    return deck("wordline of the stressed row driver at 100 krad", header,
-                [paths["wrappers"], paths["row_driver"], paths["cells"]], body)
-
-
-# THE MACRO'S WORDLINE PATH
-# As in the macro: the host's WLE through 200 ohm and its pin's wire into the control block's
-# phase buffer on VDD_PERI behind the headers, which drives the WLE gates of all 16 row drivers
-# and the wire along them. The row drivers sit on VDD_PERI, row 0 is selected (P0 and P4 high)
-# and the other rows are held low by their own drivers. The wire loads are read from the macro's
-# netlists, so the path follows them.
-MACRO_WIRES = {"CWINWLE": "preserve_sram.spice", "CWPERI": "preserve_sram.spice", "CWWLE": "sram_array.spice"}
+# The macro's own path, in each supply phase: the host's WLE through 200 ohm and its pin's wire
+# into the control block's phase buffer on VDD_PERI behind the headers, which drives the WLE
+# gates of all 16 row drivers and the wire along them. The row drivers sit on VDD_PERI, row 0 is
+# selected (P0 and P4 high) and the other rows are held low by their own drivers; each wordline
+# carries the array's load. The wire loads are read from the macro's netlists, so the path
+# follows them.
+MACRO_WIRES = {"CWINWLE": "preserve_sram.spice", "CWPERI": "preserve_sram.spice", "CWWLE": "sram_array.spice",
+               "CWWL0": "sram_array.spice"}
 SELECTED = ("P0", "P4")
 
 
@@ -326,22 +303,27 @@ def wordline_path(supply_text):
     return lines
 
 
+def wordline_deck(header, paths, supplies, load):
+    body = [".param supply=1", "* SUPPLY", "VSUP SUP 0 {supply}", "RSUP SUP VDD 1", "", "* WORDLINE PATH"]
+    body += wordline_path("{supply}") + [f"CLOAD{row} WL{row} 0 {load:.6g}" for row in range(ROWS)]
+    body += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(wl0)"]
+    for phase, supply in enumerate(supplies):
+        body += [f"alterparam supply = {supply:.6g}", "reset",
+                 f"tran 10p {READ_END_S:g} 0 20p", f"wrdata wordline_{phase}.txt v(wl0)"]
+    body.append(".endc")
+    return deck("wordline through the macro's stressed WLE path at 100 krad", header,
+                [paths["wrappers"], paths["row_driver"], paths["control"], paths["header"], paths["cells"]], body)
+
+
 # TRANSISTOR READ
-# The weak cell's slice read through the stressed row driver, with the other slices' wordline
+# The weak cell's slice read through the same wordline path, with the other slices' wordline
 # load lumped beside it.
 
-def read_deck(header, paths, supply, extra_load, macro_path=False):
+def read_deck(header, paths, supply, extra_load):
     precharge = (f"PWL(0 0 {PRECHARGE_END_S - EDGE_S / 2:g} 0 {PRECHARGE_END_S + EDGE_S / 2:g} "
                  f"{supply:.6g})")
-    if macro_path:
-        body = bit_slice(supply, precharge, None, held_rows=False) + ["", "* WORDLINE PATH"]
-        body += wordline_path(f"{supply:.6g}") + [f"CLOAD{row} WL{row} 0 {extra_load:.6g}" for row in range(ROWS)]
-        includes = [paths["wrappers"], paths["weak_cell"], paths["row_driver"], paths["control"],
-                    paths["header"], paths["cells"]]
-    else:
-        body = bit_slice(supply, precharge, None) + ["", "* ROW DRIVER"] + row_driver_fixture(f"{supply:.6g}")
-        body += [f"CLOAD WL0 0 {extra_load:.6g}"]
-        includes = [paths["wrappers"], paths["weak_cell"], paths["row_driver"], paths["cells"]]
+    body = bit_slice(supply, precharge, None, held_rows=False) + ["", "* WORDLINE PATH"]
+    body += wordline_path(f"{supply:.6g}") + [f"CLOAD{row} WL{row} 0 {extra_load:.6g}" for row in range(ROWS)]
     body += cell_states(supply) + [
         "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         "save v(wl0) v(xdut.dl) v(xdut.dlb) v(xdut.xio.xcol_bl)",
@@ -354,7 +336,8 @@ def read_deck(header, paths, supply, extra_load, macro_path=False):
         "wrdata read.txt v(wl0) v(xdut.dl) v(xdut.dlb) v(xdut.xio.xcol_bl)",
         ".endc"]
     return deck("data-line split of the stressed bit slice at 100 krad with a weak read cell, transistors",
-                header, includes, body)
+                header, [paths["wrappers"], paths["weak_cell"], paths["row_driver"], paths["control"],
+                         paths["header"], paths["cells"]], body)
 
 
 # SENSE OFFSET
@@ -536,8 +519,8 @@ def run_deck(folder, name, text):
     return run_ngspice(folder, f"{name}.sp")
 
 
-def transistor_read(folder, header, paths, supply, extra_load, name, macro_path=False):
-    text = run_deck(folder, name, read_deck(header, paths, supply, extra_load, macro_path))
+def transistor_read(folder, header, paths, supply, extra_load, name):
+    text = run_deck(folder, name, read_deck(header, paths, supply, extra_load))
     read = printed(text, ["wordline_s", "read_line", "reference_line", "timed_split_s"], f"{name} run")
     split = read["reference_line"] - read["read_line"]
     if split <= 0:
@@ -584,15 +567,13 @@ def run():
     charge = printed(run_deck(folder, "wordline_charge", wordline_charge_deck(header, paths, supplies[0])),
                      ["wordline_charge"], "wordline charge run")["wordline_charge"]
     slice_load = abs(charge) / supplies[0]
-    run_deck(folder, "wordline", wordline_deck(header, paths, supplies, SLICES * slice_load + WORDLINE_WIRE_F))
+    wordline_load = SLICES * slice_load + wire("CWWL0")
+    run_deck(folder, "wordline", wordline_deck(header, paths, supplies, wordline_load))
     wordlines = tuple(wordline_waveform(folder, phase) for phase in range(len(supplies)))
 
     # transistor reads of the weak cell
-    extra_load = (SLICES - 1) * slice_load + WORDLINE_WIRE_F
+    extra_load = wordline_load - slice_load
     transistors = {phase: transistor_read(folder, header, paths, supplies[phase], extra_load, f"read_{phase}")
-                   for phase in (NOMINAL, LOW)}
-    macro_reads = {phase: transistor_read(folder, header, paths, supplies[phase], extra_load, f"macro_read_{phase}",
-                                          macro_path=True)
                    for phase in (NOMINAL, LOW)}
 
     # sense amplifier
@@ -619,11 +600,6 @@ def run():
         model_time = time_to_split(parameters, phase, model, TIMED_SPLIT_V)
         figures[suffix] = (error_pct(model_split, split), error_pct(model_time, time), model_split, split,
                            line, model.read_line_at(SENSE_S), model_time, time)
-    macro_figures = {}
-    for phase, suffix in ((LOW, ""), (NOMINAL, "_nominal")):
-        model_split = weak_read(parameters, phase, READ_END_S).split_at(SENSE_S)
-        split, line, time = macro_reads[phase]
-        macro_figures[suffix] = (error_pct(model_split, split), split, line, time)
     result = estimate(parameters)
 
     note(f"{corner}: the read-path model against the extracted bit slice read on transistors, both "
@@ -643,13 +619,7 @@ def run():
         report(f"model_line{suffix}_mv", model_line * 1e3)
         report(f"model_time{suffix}_ns", model_time * 1e9)
         report(f"transistor_time{suffix}_ns", time * 1e9)
-    for suffix in ("", "_nominal"):
-        error, split, line, time = macro_figures[suffix]
-        report(f"macro_path_error{suffix}_pct", error)
-        report(f"macro_path_split{suffix}_mv", split * 1e3)
-        report(f"macro_path_line{suffix}_mv", line * 1e3)
-        report(f"macro_path_time{suffix}_ns", time * 1e9)
-    report("macro_path_error_worst_pct", max(macro_figures[suffix][0] for suffix in macro_figures))
+    report("bitline_error_worst_pct", max(figures[suffix][0] for suffix in figures))
     report("fail_prob", result.fail_prob, 3)
     report("mean_cell_split_mv", result.split_v * 1e3)
     report("split_sigma_mv", result.split_sigma_v * 1e3)
@@ -663,7 +633,7 @@ def run():
     report("bitline_ff", float(parameters.read_side.bitline_capacitance(vdd)) * 1e15)
     report("data_line_ff", float(parameters.read_side.data_capacitance(vdd)) * 1e15)
     report("mux_kohm", 1e-3 / float(parameters.read_side.mux_conductance(vdd / 2)))
-    report("wordline_load_ff", (SLICES * slice_load + WORDLINE_WIRE_F) * 1e15)
+    report("wordline_load_ff", wordline_load * 1e15)
 
 
 def main(argv=None):

@@ -201,8 +201,10 @@ def wrong_read_prob(split, offset_mean, sigma):
 
 
 def read_fail_prob(split, offset_mean, sigma):
-    """A bit is read both ways, so either polarity can fail."""
-    return wrong_read_prob(split, offset_mean, sigma) + wrong_read_prob(split, -offset_mean, sigma)
+    """A bit is read both ways, so either polarity can fail. The two failures exclude each other
+    while the split is positive; past zero one of them is certain, and the sum, which then counts
+    their overlap twice, is held at 1."""
+    return min(1.0, wrong_read_prob(split, offset_mean, sigma) + wrong_read_prob(split, -offset_mean, sigma))
 
 
 @dataclass(frozen=True)

@@ -77,6 +77,11 @@ def test_a_bit_fails_on_either_polarity():
     assert fail_prob.read_fail_prob(0.1, 0.02, 0.02) == pytest.approx(expected, rel=1e-9)
 
 
+def test_a_split_past_zero_fails_with_certainty_and_no_more():
+    assert fail_prob.read_fail_prob(-0.045, -0.007, 0.13) == 1.0
+    assert fail_prob.read_fail_prob(0.0, 0.0, 0.05) == pytest.approx(1.0, rel=1e-12)
+
+
 def test_estimate_is_centred_on_the_mean_cell():
     parameters = synthetic()
     low = VDD - PHASE_DROPS_MV[LOW] * 1e-3
