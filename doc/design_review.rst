@@ -376,3 +376,9 @@ through them.
      - Per-run budgets of 22 and 25 CPU minutes, 4.9 sigma of 55 mV (270 mV) under the 350 mV
        split budget, and SAE at 7.5 ns.
      - The README's run-time table from the final CI run.
+   * - M6
+     - The model's wordline and its transistor reference skipped WLE's phase buffer, so both read
+       about 0.5 ns early.
+     - High
+     - Both take WLE through the macro's path.
+     - The project row ``model_wordline_path``.

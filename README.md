@@ -11,8 +11,8 @@ the cells' ground (VSS_CELL) high enough to cut their leakage and low enough to 
 
 A March C- self-test controller in SystemVerilog (`logic/`) comes with the macro, and a Python
 model of the read path (`model/`) predicts the data-line split at sense enable, with the bitline
-behind the column mux and the row driver's wordline, and the read-failure probability against dose
-and supply bounce. The datasheet is `doc/datasheet.md`.
+behind the column mux and the wordline through the macro's own WLE path, and the read-failure
+probability against dose and supply bounce. The datasheet is `doc/datasheet.md`.
 
 ```
  A[4:1] --> predecoders --> 16 row drivers (NAND3 + inverter, gated by WLE) --> WL[15:0]
@@ -73,7 +73,8 @@ At ss_cold VDD_PERI is back within 5 % of VDD and the footers are on within the 
 
 Figures from the `.ci/run` of commit ca5a0f5 on a clean clone with an empty HOME (its `signoff
 run` of `signoff/preserve_sram.toml`, SIGNOFF OPEN with standby and the column mux slip on the
-pending list, and SIGNOFF PASS of `signoff/sram_column.toml`). "Extracted" means that every column and column io of the macro and the butterfly's cell
+pending list, and SIGNOFF PASS of `signoff/sram_column.toml`), but the four model rows, which come
+from `make model-curves` on commit c05d5f9. "Extracted" means that every column and column io of the macro and the butterfly's cell
 run from the capacitance-only extraction of their layouts, with the other leaves on their SPICE
 and the wire loads of `netlist/`. The sense amplifier's offset row runs its own schematic leaf,
 and the clamp's benches run the array's columns, footers and clamp on their SPICE. The 100 krad
@@ -91,9 +92,10 @@ and 300 krad figures come from the stressed copy that `sram/dose.py` writes.
 | standby | 400 nA | 428.2 nA, unmet (pending) | ff_hot, 1.2 V, 125 C, deep sleep, extracted |
 | power | 120 uW | 109.67 uW | tt, extracted |
 | pattern_300krad (stretch) | 0 bits | 81 in the checkerboard and 8 in the solid-high read at fs_hot, 0 at the other corners (unmet) | every corner, 300 krad, extracted |
-| model_agreement | 15 % | 4.31 % worst (ss_cold) | every corner, 100 krad, supply 60 mV low, weak read cell, model against the extracted bit slice |
-| model_timing (project) | 15 % | 6.31 % worst (ss_cold) | the same, time from the wordline to a 350 mV split |
-| fail_probability (stretch) | 1e-6 | 2.1e-60 worst (ff_hot) | 100 krad, mean cell, supply 60 mV low, model |
+| model_agreement | 15 % | 3.64 % worst (sf_cold) | every corner, 100 krad, supply 60 mV low, weak read cell, model against the extracted bit slice, both with the wordline through the macro's WLE path |
+| model_wordline_path (project) | 15 % | 3.64 % worst (sf_cold) | the same, the worse of the nominal and the low supply phase |
+| model_timing (project) | 15 % | 5.97 % worst (ss_cold) | the same as model_agreement, time from the wordline to a 350 mV split |
+| fail_probability (stretch) | 1e-6 | 3.3e-19 worst (ss_cold) | 100 krad, mean cell, supply 60 mV low, model |
 | march_cosim | 0 bits | 0 in 32 reads | controller through d_cosim, tt |
 | march_rtl, reset_unknown, self_test | 0 each | 0, 0, 0 | cocotb on Icarus with the array model, RTL |
 | flow_setup_slack, flow_hold_slack | 0 ns or more | setup 1.455 ns, hold 0.183 ns | routed controller, slow and fast corners, 5 % derate |
@@ -237,7 +239,7 @@ eight runs sharing the machine, unless the row says otherwise.
 | butterfly_100krad | DC | not timed by `rusage`, about 1 s a sample | 500 |
 | standby, sleep_100krad | 20 ms asleep, then 5 cycles | not timed by `rusage` | 6, and 5 plus 4 samples |
 | sleep_clamp, sleep_clamp_100krad, sleep_loop, sleep_loop_100krad | 40 us of the array asleep; the loop benches a 40 us settling run and an AC sweep | not timed by `rusage`, about 1 minute each (user time of `signoff sim` runs) | 6, 5, 5 and 5 |
-| model | 52 block ramps, the wordline, 60 sense amplifier runs and two reads | about 1.8 (user time of one `signoff sim` run) | 5, and 10 more for the planted faults |
+| model | 52 block ramps, the wordline through the macro's WLE path, 60 sense amplifier runs and two reads | about 3.0 (user time of one `signoff sim` run at ss_cold) | 5, and 10 more for the planted faults |
 | march_rtl | 10112 faulted runs of the controller in Icarus | 2.9 (the bench's own count) | 1, and 1 more for the planted fault |
 | flow | OpenROAD flow, timing and the kit's DRC | 2.0 of flow, on 2 cores, and about 1.2 of DRC | 1 |
 | sram_column (analog configuration) | DRC, LVS, extraction, 3 short reads | under 1 for the whole run | 1 |

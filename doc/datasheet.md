@@ -99,7 +99,8 @@ second level (300 krad) doubles and more.
 ## Results
 
 Every figure below comes from one `.ci/run` on a clean clone (commit ca5a0f5), the whole `signoff
-run` of `signoff/preserve_sram.toml`. Limits are those of the specification. Rows marked (project)
+run` of `signoff/preserve_sram.toml`, but the four rows of the read-path model, which come from
+`make model-curves` on commit c05d5f9. Limits are those of the specification. Rows marked (project)
 are the macro's own.
 
 | Row | Limit | Figure | Worst corner | Source |
@@ -113,9 +114,10 @@ are the macro's own.
 | Sense amplifier offset sigma, kit mismatch, 50 samples | 12 mV | 10.71 mV | ff_hot | schematic |
 | Standby, deep sleep, 1.2 V, 125 C | 400 nA | 428.2 nA, not met | ff_hot | extracted |
 | Power, alternating read and write at 50 MHz | 120 uW | 109.67 uW | tt | extracted |
-| Model against transistors, differential at SAE, supply 60 mV low, weak read cell, 100 krad | 15 % | 4.31 % (0.41 to 4.31 %) | ss_cold | model and extracted |
-| Model against transistors, time to a 350 mV split, the same (project) | 15 % | 6.31 % (0.22 to 6.31 %) | ss_cold | model and extracted |
-| Read-failure probability a bit, 100 krad, mean cell, supply 60 mV low (stretch) | 1e-6 | 2.1e-60 | ff_hot | model |
+| Model against transistors, differential at SAE, supply 60 mV low, weak read cell, 100 krad, wordline through the macro's WLE path | 15 % | 3.64 % (0.43 to 3.64 %) | sf_cold | model and extracted |
+| The same, the worse of the nominal and the low supply phase (project) | 15 % | 3.64 % (0.82 to 3.64 %) | sf_cold | model and extracted |
+| Model against transistors, time to a 350 mV split, supply 60 mV low (project) | 15 % | 5.97 % (0.01 to 5.97 %) | ss_cold | model and extracted |
+| Read-failure probability a bit, 100 krad, mean cell, supply 60 mV low (stretch) | 1e-6 | 3.3e-19 | ss_cold | model |
 | Checkerboard and row against solid column, 300 krad (stretch) | 0 bits | 81 in the checkerboard and 8 in the solid-high read, not met | fs_hot | extracted |
 | March C- up(w0), up(r0,w1) through d_cosim, 32 reads | 0 bits | 0 in 32 reads | tt | extracted |
 | Controller testbench failures, unknown outputs after reset, escaped faults | 0 each | 0, 0, 0 | | RTL |
@@ -135,7 +137,7 @@ wire loads.
 
 The model (`model/`) integrates both sides of the read path from the end of precharge to SAE.
 Each side is a bitline behind the column mux and a data line, and the selected cell draws its
-current from the read bitline while the row driver's wordline rises:
+current from the read bitline while the wordline rises:
 
 - C_BL(V_BL) dV_BL/dt = -I_cell(V_WL(t), V_BL) - I_BL(V_BL) - G_mux(V_M) (V_BL - V_DL)
 - C_DL(V_DL) dV_DL/dt = G_mux(V_M) (V_BL - V_DL) - I_DL(V_DL)
@@ -144,7 +146,9 @@ current from the read bitline while the row driver's wordline rises:
 
 V_M is the mean of the two line voltages. I_cell is a table over wordline and bitline voltage,
 taken with the supply VDD, VDD - 60 mV and VDD - 120 mV held through the read, and V_WL(t) is the
-stressed row driver's own wordline into the array's load at each of those supplies. The
+wordline that the macro's own path gives at each of those supplies: WLE from the host pin through
+the control block's phase buffer on VDD_PERI, behind the headers, into the WLE gates of all 16 row
+drivers and their wire, and the selected row driver on VDD_PERI into the array's load. The
 capacitances, leakages and the mux conductance are taken once, at VDD. A dose other than 100 krad
 moves the cell along its wordline axis by the change of threshold and adds the unselected cells'
 dose resistors to both bitlines.
@@ -158,10 +162,11 @@ tail of the unit normal:
 - P = max over delta of Q((split - mu - delta) / sigma) + Q((split + mu + delta) / sigma)
 - sigma^2 = sigma_off^2 + sigma_split^2, and delta is 0 or the offset shift of either supply step
 
-The model is held against a transistor read of the same stressed bit slice, with the supply 60 mV
-low through the read and the read cell's access device 3 sigma weak, where the data line has not
-reached ground at SAE at the slow corners. At tt and ff_hot it has, so the time from the wordline
-to a 350 mV split is held as well (design notes, Read-path model).
+The model is held against a transistor read of the same stressed bit slice whose wordline comes
+through that same path, with the read cell's access device 3 sigma weak: with the supply 60 mV low
+through the read (`model_agreement`), and in the worse of that and the nominal supply (project row
+`model_wordline_path`). The time from the wordline to a 350 mV split is held as well, since the
+data line is near ground by SAE at the fast corners (design notes, Read-path model).
 
 ## Curves
 
@@ -182,13 +187,17 @@ to 50 mV.
 ![Differential and failure probability against dose](dose.png)
 
 The read-path model's data-line differential at SAE and read-failure probability a bit against
-dose, for a cell at the mean dose shift read with the supply 60 mV low, from the tables of the
-model bench at 100 krad (`make model-curves` on the model of commit ca5a0f5, whose `.ci/run`
-gave the same figures, model). Probabilities under 1e-30 are drawn at 1e-30. At 100 krad the worst corner is ff_hot at 2.1e-60, where the dosed offset
-sigma is widest (74.5 mV). Above about 150 krad the unselected cells' dose resistors feed the read
-bitline, and at 300 krad the split falls to 179 mV at ss_cold (9.6e-3). The model leaves out the
-data-line keeper, so these figures are pessimistic: the 300 krad checkerboard at ss_cold reads
-with a split of 305.6 mV.
+dose, for a cell at the mean dose shift read with the supply 60 mV low and the wordline through
+the macro's WLE path, from the tables of the model bench at 100 krad (`make model-curves` on
+commit c05d5f9, model). Probabilities under 1e-30 are drawn at 1e-30. At 100 krad the worst
+corner is ss_cold at 3.3e-19, where the data line is still mid-swing at SAE and one dose sigma of
+access threshold moves the split by 81 mV. Above 100 krad the unselected cells' dose resistors
+feed the read bitline: the model's split crosses the 350 mV budget near 200 krad at ss_cold and
+reaches 208 to 322 mV at 300 krad at the other corners (2.7e-8 to 3.0e-3), and at ss_cold it falls
+below zero, a wrong read. The model takes every unselected cell of the column holding the opposite
+value and leaves out the data-line keeper, so these figures are pessimistic: at 300 krad and
+ss_cold the macro's checkerboard and its row against a solid column read every bit right
+(`.ci/run` of commit ca5a0f5, extracted).
 
 ![Standby by block](standby_breakdown.png)
 
@@ -267,8 +276,9 @@ Sizes are W/L in um. Each change below is recorded with its runs in the design n
   90 nA of which flows to the substrate whatever VSS_CELL is, and the footers' own leakage keeps
   VSS_CELL under about 0.72 V. Three attempts of the deep sleep are recorded in the design notes.
 - The macro's pattern runs show a smaller split at SAE (653.5 mV at ss_cold unstressed) than its
-  access bench (about 1030 mV), since they read every other cycle with the supply 60 mV low
-  (1.02 V at ss_cold), and that low phase sets the smallest split (design notes, Read-path model).
+  access bench (about 1030 mV, read at the nominal supply), since they read every other cycle
+  with the supply 60 mV low (1.02 V at ss_cold), and that low phase sets the smallest split
+  (design notes, Read-path model).
 - The planted slip of the column mux's BL branch is caught by no row (signoff/pending): the model
   measures the mux it is given and follows it.
 - At 300 krad (stretch) the checkerboard counts 81 bits at fs_hot, where Q settles 1 mV under its

@@ -159,10 +159,9 @@ extracted) against 5 ns. A stronger cell was not taken, as the access device set
 ## Read-path model
 
 The model (`model/`, bench `model`) has its equations in the datasheet (Read-path model). It is
-compared where the split is still moving: with the supply 60 mV low through the whole read, as in
-every other cycle of the pattern runs, and with the read cell's access device 3 sigma weak
-(107.1 mV at 100 krad). Row 0 holds 0 and the others 1, so every unselected cell leaks from BLB.
-The tables come from a cell at the mean dose shift, and the forced cell has only its own
+compared with the supply 60 mV low through the whole read, as in every other cycle of the pattern
+runs, and the read cell's access device 3 sigma weak (107.1 mV at 100 krad). Row 0 holds 0 and the
+others 1. The tables come from a cell at the mean dose shift and the forced cell has only its own
 cell-current tables, so the failure probability does not count the weak cell twice.
 
 ### Block runs
@@ -172,9 +171,9 @@ cell-current tables, so the failure probability does not count the weak cell twi
 | C and leakage of BL, DL, BLB, DLB | each line held by its own source, one side ramped from the supply to 0 in 20 ns and 2 us, the other side held, bitline and data line together so that no current crosses the mux |
 | Mux conductance | the same ramp in 200 ns with DL 20 mV under BL, less each line's own charging and leakage |
 | Cell current | BL and DL ramped together in 200 ns with WL0 at 30 to 100 % of the supply in 10 % steps, less the wordline-off ramp, at VDD, VDD - 60 mV and VDD - 120 mV (mean cell) and at VDD and VDD - 60 mV (forced cell) |
-| Wordline | the stressed row driver into eight slices' wordline charge (3.2 fF each at ss_cold, from a ramp of WL0) and 23 fF of wire, WLE at 4.5 ns, at each supply |
+| Wordline | the macro's WLE path, stressed: WLE at 4.5 ns from the host pin through 200 ohm and the pin's wire into the control block's phase buffer on VDD_PERI behind the headers, the 16 row drivers' WLE gates and wire, and the selected row driver on VDD_PERI into eight slices' wordline charge (3.2 fF each at ss_cold, from a ramp of WL0) and the wordline's wire, at each supply (half supply at 5.48 ns, 5.64 ns in the low phase, at ss_cold); wire loads read from the macro's netlists |
 | Sense offset | 40 dose draws of the schematic amplifier (seeds 4101 to 4140), bisected together to 1.6 mV at VDD - 0.1 V common mode, and the first 10 again under a 60 mV step at SAE |
-| Transistor read | the forced cell's slice through the stressed row driver with the other slices' wordline load lumped, precharge released at 4.0 ns, split at SAE (7.5 ns), at VDD and VDD - 60 mV |
+| Transistor read | the forced cell's slice on the same WLE path, with the other slices' wordline load lumped, precharge released at 4.0 ns, split at SAE (7.5 ns), at VDD and VDD - 60 mV |
 
 The tables are transient ramps, since a DC sweep left every cell near 0.5 V. The mux conductance
 falls to 3.6 uS near mid-rail at ss_cold against 0.6 mS at the rails, which the single line node
@@ -182,44 +181,46 @@ missed: it reached a 350 mV split 22 to 34 % early (commit 50d8464).
 
 ### Results
 
-Model bench of the `.ci/run` of commit ca5a0f5 (`make model-curves` gave the same), 100 krad,
-model / extracted bit slice. The rows judge the low phase, and the nominal one is printed beside.
+Model bench of `make model-curves` on commit c05d5f9, 100 krad, model / extracted bit slice, both
+with the wordline through the macro's WLE path. The rows judge the low phase, and
+`model_wordline_path` the worse of the two.
 
 | Corner | Low phase: split | DL at SAE | Error | Time to 350 mV | Error | Nominal: split | DL at SAE | Error | Time to 350 mV | Error |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1123 / 1133 mV | 4.1 mV | 0.86 % | 0.698 / 0.724 ns | 3.53 % | 1184 / 1196 mV | 2.1 mV | 0.99 % | 0.595 / 0.620 ns | 3.98 % |
-| ss_cold | 823 / 789 mV | 203.7 mV | 4.31 % | 1.714 / 1.613 ns | 6.31 % | 1005 / 1005 mV | 60.5 mV | 0.04 % | 1.426 / 1.241 ns | 14.97 % |
-| ff_hot | 1229 / 1254 mV | 3.5 mV | 1.96 % | 0.434 / 0.461 ns | 5.88 % | 1288 / 1314 mV | 3.1 mV | 2.01 % | 0.391 / 0.415 ns | 5.88 % |
-| sf_cold | 970 / 965 mV | 47.3 mV | 0.51 % | 1.145 / 1.143 ns | 0.22 % | 1056 / 1064 mV | 12.3 mV | 0.74 % | 0.869 / 0.903 ns | 3.85 % |
-| fs_hot | 974 / 970 mV | 36.5 mV | 0.41 % | 0.930 / 0.986 ns | 5.65 % | 1047 / 1052 mV | 18.3 mV | 0.48 % | 0.793 / 0.832 ns | 4.65 % |
+| tt | 1116 / 1120 mV | 13.4 mV | 0.43 % | 0.714 / 0.741 ns | 3.58 % | 1181 / 1191 mV | 5.4 mV | 0.82 % | 0.608 / 0.634 ns | 4.01 % |
+| ss_cold | 434 / 444 mV | 554.7 mV | 2.09 % | 1.762 / 1.662 ns | 5.97 % | 838 / 830 mV | 222.6 mV | 1.04 % | 1.464 / 1.277 ns | 14.62 % |
+| ff_hot | 1228 / 1251 mV | 5.2 mV | 1.89 % | 0.442 / 0.470 ns | 5.91 % | 1287 / 1313 mV | 4.1 mV | 1.97 % | 0.398 / 0.423 ns | 5.91 % |
+| sf_cold | 864 / 834 mV | 168.3 mV | 3.64 % | 1.177 / 1.177 ns | 0.01 % | 1023 / 1023 mV | 48.5 mV | 0.02 % | 0.893 / 0.929 ns | 3.92 % |
+| fs_hot | 903 / 879 mV | 117.2 mV | 2.73 % | 0.951 / 1.008 ns | 5.71 % | 1013 / 1007 mV | 56.5 mV | 0.64 % | 0.810 / 0.850 ns | 4.68 % |
 
-At tt and ff_hot DL is at ground by SAE even in the low phase, so `model_timing` carries the
+At tt and ff_hot DL is near ground by SAE even in the low phase, so `model_timing` carries the
 comparison there. The failure probability reads the mean cell in the low phase, with one threshold
 sigma of split spread, against the offset under a 60 mV step:
 
 | Corner | Mean cell split, low phase | Split sigma | Offset sigma | Failure probability, 100 krad | 300 krad |
 |---|---|---|---|---|---|
-| tt | 1125 mV | 0.3 mV | 42.6 mV | 4.1e-152 | 1.8e-8 |
-| ss_cold | 972 mV | 27.4 mV | 40.2 mV | 6.6e-88 | 9.6e-3 |
-| ff_hot | 1230 mV | 0.1 mV | 74.5 mV | 2.1e-60 | 7.8e-4 |
-| sf_cold | 1002 mV | 4.6 mV | 40.3 mV | 3.6e-133 | 1.1e-6 |
-| fs_hot | 992 mV | 4.0 mV | 51.7 mV | 2.2e-80 | 3.8e-4 |
+| tt | 1123 mV | 1.4 mV | 42.6 mV | 2.1e-151 | 2.7e-8 |
+| ss_cold | 815 mV | 81.4 mV | 40.2 mV | 3.3e-19 | 1 (split -45 mV) |
+| ff_hot | 1229 mV | 0.3 mV | 74.5 mV | 2.5e-60 | 8.0e-4 |
+| sf_cold | 977 mV | 20.7 mV | 40.3 mV | 3.9e-102 | 5.2e-4 |
+| fs_hot | 962 mV | 13.7 mV | 51.7 mV | 2.7e-71 | 3.0e-3 |
 
-At 300 krad the unselected cells' dose resistors (1.2 Mohm each) feed the read bitline with about
-12 uA and the split falls to 179 to 322 mV, pessimistic without the data-line keeper.
+At ss_cold DL is still mid-swing at SAE, so one threshold sigma moves the split by 81 mV. At 300
+krad the unselected cells' dose resistors (1.2 Mohm each) feed the read bitline with about 12 uA,
+and the split falls to 208 to 322 mV, and below zero at ss_cold. The model takes every unselected
+cell holding the opposite value and leaves out the data-line keeper, so this is pessimistic: the
+macro's 300 krad pattern run reads every bit right at ss_cold.
 
-Against the macro's own low-phase reads at ss_cold, -40 C, 100 krad (access bench, `.ci/run` of
-f4045bc, the sign-off draw's cell), the mean cell's 972.4 mV (1056.4 mV at VDD) lies 1.5 and 5.5 %
-under the low and high reads' 987.5 and 1029.0 mV.
+Against the macro's own reads at ss_cold, -40 C, 100 krad (access bench, which reads at the
+nominal supply; `.ci/run` of f4045bc, the sign-off draw's cell), the mean cell's split at VDD,
+1005.8 mV, lies 1.9 % over the low read's 987.5 mV and 2.3 % under the high read's 1029.0 mV.
 
 ### Split in the pattern runs
 
 The pattern runs split less, 653.5 mV at ss_cold unstressed, against 1036 mV in the access bench
-(ss_cold, -40 C, 100 krad, `.ci/run` of commit d98fd64) and 1058 mV in the model bench's read at
-VDD (commit 0d3b0b1).
-The pattern benches step the supply 60 mV down at one SAE and back up at the next, so every other
-read runs whole at VDD - 60 mV (1.02 V at ss_cold), and that low phase sets the smallest split. It
-was traced on the smoke sequence at ss_cold, unstressed, extracted column (`signoff sim
+(ss_cold, -40 C, 100 krad, `.ci/run` of d98fd64), which reads at the nominal supply. The pattern
+benches step the supply 60 mV down at one SAE and back up at the next, so every other read runs
+whole at VDD - 60 mV (1.02 V at ss_cold), and that low phase sets the smallest split. It was traced on the smoke sequence at ss_cold, unstressed, extracted column (`signoff sim
 signoff/preserve_sram.toml pattern_fresh -D fresh=smoke -D fresh_reads=4 --corner ss_cold`, split
 692.5 mV), SAE at 7.5 ns:
 
@@ -232,17 +233,16 @@ signoff/preserve_sram.toml pattern_fresh -D fresh=smoke -D fresh_reads=4 --corne
 
 ### Planted faults
 
-`tests/faults/mux_branch_length_slip.patch` draws the mux's BL branch at l = 1.3 um. The
-single-node model missed the agreement row with it only at fs_hot (15.97 %, commit 0d3b0b1), and
-not at all with the deep sleep's periphery (14.24 %, `.ci/run` of 527a25a). The low-phase model
-measures the leaf's mux, so it follows the slip (10.27 % at ss_cold, 7.81 % at most on the timing,
-`signoff sim` in a copy with the slip). write_flip moves only to 1.17 ns, and the access read
-gives no figure (Q dips 6 mV under its band's edge while every bit reads right), which is no
-catch, so the slip stays a listed miss in `signoff/pending`.
+`tests/faults/mux_branch_length_slip.patch` draws the mux's BL branch at l = 1.3 um. The model
+measures the leaf's mux, so it follows the slip (7.95 % at ss_cold with the wordline through the
+macro's WLE path, 3.86 % on the timing, `signoff sim` of the model bench in a copy with the slip).
+write_flip moves only to 1.17 ns, and the access read gives no figure (Q dips 6 mV under its
+band's edge while every bit reads right), which is no catch, so the slip stays a listed miss in
+`signoff/pending`.
 
 `tests/faults/model_cell_on_data_line.patch` draws the cell current from the data line, as if BL
-and DL were one node, and misses `model_timing` at every corner (23.0 % at ff_hot, `signoff sim` in
-a copy with the slip, and 23 to 37 % replayed on the tables above).
+and DL were one node, and misses `model_timing` at every corner (22.8 to 36.8 %, replayed on the
+parameters and transistor reads of the model runs above).
 
 ## Layout
 
@@ -299,7 +299,7 @@ flip breakpoints the stressed run at ss_cold took 74193 and 73491 iterations aga
 benches run at 2e-3 for about 15 % fewer iterations and a split 3 to 5 % smaller.
 `benches/stressed.sh` reruns a stressed stop at 1e-3 (seed 202 sample 2020002 at 795.3 ns, `signoff
 sim` of commit 4aa7ea8, split 581.3 mV). The unstressed bench has no rerun and has not stopped. CI
-(`.ci/run` of commit d98fd64) took 503.0 CPU and 73.0 wall minutes, against 648.3 and 91.0.
+(`.ci/run` of d98fd64) took 503.0 CPU and 73.0 wall minutes, against 648.3 and 91.0.
 
 ## Crossings
 
