@@ -71,10 +71,9 @@ At ss_cold VDD_PERI is back within 5 % of VDD and the footers are on within the 
 
 ## Results
 
-Figures from the `.ci/run` of commit ca5a0f5 on a clean clone with an empty HOME (its `signoff
+Figures from the `.ci/run` of commit fdfdabd on a clean clone with an empty HOME (its `signoff
 run` of `signoff/preserve_sram.toml`, SIGNOFF OPEN with standby and the column mux slip on the
-pending list, and SIGNOFF PASS of `signoff/sram_column.toml`), but the four model rows, which come
-from `make model-curves` on commit c05d5f9. "Extracted" means that every column and column io of the macro and the butterfly's cell
+pending list, and SIGNOFF PASS of `signoff/sram_column.toml`). "Extracted" means that every column and column io of the macro and the butterfly's cell
 run from the capacitance-only extraction of their layouts, with the other leaves on their SPICE
 and the wire loads of `netlist/`. The sense amplifier's offset row runs its own schematic leaf,
 and the clamp's benches run the array's columns, footers and clamp on their SPICE. The 100 krad
@@ -215,26 +214,28 @@ cocotb) and runs `make test`. Other make targets:
 
 ## Run time
 
-The `.ci/run` of commit ca5a0f5 on a clean clone with an empty HOME passed (status 0) after 109.9
-minutes of wall time and 628.0 CPU minutes (user 37489.8 s, system 190.9 s). Four long runs of ours
-shared the eight cores with it for its first hour, and two stressed pattern runs (pattern_100krad
-ss_cold sample 1, pattern_300krad ss_cold) stopped at reltol 2e-3 at the bitline restore (835.5
-and 915.4 ns, about 15.4 ns into a read cycle) and ran again whole at 1e-3. That stop is being
-traced. The `.ci/run` of commit f4045bc, with nothing else of ours running, passed in 77.8 minutes
-and 581.0 CPU minutes. The plan's budget is 90 minutes and 600 CPU minutes.
+The `.ci/run` of commit fdfdabd on a clean clone with an empty HOME passed (status 0) after 94.9
+minutes of wall time and 732.5 CPU minutes (user 43736.7 s, system 215.2 s), with nothing else of
+ours running. That is over the plan's budget of 90 minutes and 600 CPU minutes. Benches whose
+circuit and deck did not change since the run of commit f4045bc (77.8 minutes, 581.0 CPU minutes)
+took about a fifth longer here (power 14.6 against 12.2 CPU minutes, march_cosim 17.3 against
+14.2); two stressed pattern runs (pattern_100krad ss_cold sample 1 and the 300 krad checkerboard
+at ss_cold) stopped at reltol 2e-3 at the bitline restore, about 15.4 ns into a read cycle, and ran
+again whole at 1e-3, which `rusage` does not count for the stopped part; and the model bench now
+costs about 3.0 CPU minutes a run against 1.8, over 15 runs.
 
-CPU minutes of one run below are ngspice's analysis time from each run's `rusage` in the run of commit f4045bc, with up to
-eight runs sharing the machine, unless the row says otherwise.
+CPU minutes of one run below are ngspice's analysis time from each run's `rusage` in the run of
+commit fdfdabd, with up to eight runs sharing the machine, unless the row says otherwise.
 
 | Bench | Cycles | CPU minutes a run | Runs in sign-off |
 |---|---|---|---|
-| pattern_fresh | 129 | 17.0 to 18.2 | 5 |
-| pattern_100krad | 129 | 18.2 to 23.5 | 10 |
-| pattern_300krad | 129, then 2 runs of 4 | 110.0 for the 15 parts of the 5 corners | 5 |
-| march_cosim | 97 through d_cosim | 14.2 | 1 |
-| access_100krad | 2 runs of 5 | 1.2 to 1.7 a read | 10 |
-| write_100krad | 5 | 1.3 to 2.0 | 10 |
-| power | 65 | 12.2 | 1 |
+| pattern_fresh | 129 | 21.0 to 22.2 | 5 |
+| pattern_100krad | 129 | 20.6 to 28.7 (28.7 the rerun at 1e-3) | 10 |
+| pattern_300krad | 129, then 2 runs of 4 | 141.4 for the 15 parts of the 5 corners | 5 |
+| march_cosim | 97 through d_cosim | 17.3 | 1 |
+| access_100krad | 2 runs of 5 | 1.4 to 2.3 a read | 10 |
+| write_100krad | 5 | 1.3 to 1.9 | 10 |
+| power | 65 | 14.6 | 1 |
 | sense_offset | 13 short transients | 0.0 to 0.1 | 250, and 250 more for the planted fault |
 | butterfly_100krad | DC | not timed by `rusage`, about 1 s a sample | 500 |
 | standby, sleep_100krad | 20 ms asleep, then 5 cycles | not timed by `rusage` | 6, and 5 plus 4 samples |
@@ -244,7 +245,7 @@ eight runs sharing the machine, unless the row says otherwise.
 | flow | OpenROAD flow, timing and the kit's DRC | 2.0 of flow, on 2 cores, and about 1.2 of DRC | 1 |
 | sram_column (analog configuration) | DRC, LVS, extraction, 3 short reads | under 1 for the whole run | 1 |
 
-The ngspice analysis time of the runs that `rusage` times comes to 465.7 CPU minutes, 394.1 of
+The ngspice analysis time of the runs that `rusage` times comes to 574.0 CPU minutes, 481.0 of
 them in the twenty whole-macro checkerboard and 300 krad runs. The run of commit 0c3abd0 took
 99.7 minutes and 626.5 CPU minutes with another run of ours sharing the machine.
 

@@ -98,16 +98,15 @@ second level (300 krad) doubles and more.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone (commit ca5a0f5), the whole `signoff
-run` of `signoff/preserve_sram.toml`, but the four rows of the read-path model, which come from
-`make model-curves` on commit c05d5f9. Limits are those of the specification. Rows marked (project)
+Every figure below comes from one `.ci/run` on a clean clone (commit fdfdabd), the whole `signoff
+run` of `signoff/preserve_sram.toml`. Limits are those of the specification. Rows marked (project)
 are the macro's own.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
-| Checkerboard and inverse, unstressed, tt | 0 bits | 0 (split at SAE 1138.1 mV) | | extracted |
-| Checkerboard and inverse, unstressed, every corner | 0 bits | 0 (smallest split 653.5 mV) | ss_cold | extracted |
-| Checkerboard and inverse, 100 krad, 2 mismatch samples a corner, 60 mV step at SAE | 0 bits | 0 (smallest split 485.5 mV) | ss_cold | extracted |
+| Checkerboard and inverse, unstressed, tt | 0 bits | 0 (split at SAE 1133.8 mV) | | extracted |
+| Checkerboard and inverse, unstressed, every corner | 0 bits | 0 (smallest split 601.6 mV) | ss_cold | extracted |
+| Checkerboard and inverse, 100 krad, 2 mismatch samples a corner, 60 mV step at SAE | 0 bits | 0 (smallest split 498.8 mV) | ss_cold | extracted |
 | Read access, wordline to Q, 100 krad, -40 and 125 C | 5 ns | 3.635 ns | ss_cold, -40 C | extracted |
 | Write flip, wordline to cell flip, 100 krad, -40 and 125 C, adverse 3 sigma cell | 1.5 ns | 0.683 ns | ss_cold, -40 C | extracted |
 | Read noise margin, mean minus 3 sigma, 1.08 V, 100 krad, 100 samples | 50 mV | 81.9 mV | ff_hot | extracted cell |
@@ -189,15 +188,16 @@ to 50 mV.
 The read-path model's data-line differential at SAE and read-failure probability a bit against
 dose, for a cell at the mean dose shift read with the supply 60 mV low and the wordline through
 the macro's WLE path, from the tables of the model bench at 100 krad (`make model-curves` on
-commit c05d5f9, model). Probabilities under 1e-30 are drawn at 1e-30. At 100 krad the worst
-corner is ss_cold at 3.3e-19, where the data line is still mid-swing at SAE and one dose sigma of
-access threshold moves the split by 81 mV. Above 100 krad the unselected cells' dose resistors
-feed the read bitline: the model's split crosses the 350 mV budget near 200 krad at ss_cold and
-reaches 208 to 322 mV at 300 krad at the other corners (2.7e-8 to 3.0e-3), and at ss_cold it falls
-below zero, a wrong read. The model takes every unselected cell of the column holding the opposite
-value and leaves out the data-line keeper, so these figures are pessimistic: at 300 krad and
-ss_cold the macro's checkerboard and its row against a solid column read every bit right
-(`.ci/run` of commit ca5a0f5, extracted).
+commit c05d5f9, whose figures the `.ci/run` of commit fdfdabd gave again, model). Probabilities
+under 1e-30 are drawn at 1e-30. At 100 krad the worst corner is ss_cold at 3.3e-19, where the data
+line is still mid-swing at SAE and one dose sigma of access threshold moves the split by 81 mV.
+Above 100 krad the unselected cells' dose resistors feed the read bitline: the model's split
+crosses the 350 mV budget near 200 krad at ss_cold and reaches 208 to 322 mV at 300 krad at the
+other corners (2.7e-8 to 3.0e-3), and at ss_cold it falls below zero, a wrong read. The model
+takes every unselected cell of the column holding the opposite value and leaves out the data-line
+keeper, so these figures are pessimistic: at 300 krad and ss_cold the macro's checkerboard reads
+with a split of 290.4 mV, and it and its row against a solid column read every bit right
+(`.ci/run` of commit fdfdabd, extracted).
 
 ![Standby by block](standby_breakdown.png)
 
@@ -275,7 +275,7 @@ Sizes are W/L in um. Each change below is recorded with its runs in the design n
   bench, extracted columns). Of it the array draws about 304 nA at the clamp's set point, some
   90 nA of which flows to the substrate whatever VSS_CELL is, and the footers' own leakage keeps
   VSS_CELL under about 0.72 V. Three attempts of the deep sleep are recorded in the design notes.
-- The macro's pattern runs show a smaller split at SAE (653.5 mV at ss_cold unstressed) than its
+- The macro's pattern runs show a smaller split at SAE (601.6 mV at ss_cold unstressed) than its
   access bench (about 1030 mV, read at the nominal supply), since they read every other cycle
   with the supply 60 mV low (1.02 V at ss_cold), and that low phase sets the smallest split
   (design notes, Read-path model).

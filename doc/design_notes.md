@@ -181,9 +181,9 @@ missed: it reached a 350 mV split 22 to 34 % early (commit 50d8464).
 
 ### Results
 
-Model bench of `make model-curves` on commit c05d5f9, 100 krad, model / extracted bit slice, both
-with the wordline through the macro's WLE path. The rows judge the low phase, and
-`model_wordline_path` the worse of the two.
+Model bench of the `.ci/run` of fdfdabd (`make model-curves` on c05d5f9 gave the same), 100 krad,
+model / extracted bit slice, both with the wordline through the macro's WLE path. The rows judge
+the low phase, and `model_wordline_path` the worse of the two.
 
 | Corner | Low phase: split | DL at SAE | Error | Time to 350 mV | Error | Nominal: split | DL at SAE | Error | Time to 350 mV | Error |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -217,10 +217,11 @@ nominal supply; `.ci/run` of f4045bc, the sign-off draw's cell), the mean cell's
 
 ### Split in the pattern runs
 
-The pattern runs split less, 653.5 mV at ss_cold unstressed, against 1036 mV in the access bench
-(ss_cold, -40 C, 100 krad, `.ci/run` of d98fd64), which reads at the nominal supply. The pattern
-benches step the supply 60 mV down at one SAE and back up at the next, so every other read runs
-whole at VDD - 60 mV (1.02 V at ss_cold), and that low phase sets the smallest split. It was traced on the smoke sequence at ss_cold, unstressed, extracted column (`signoff sim
+The pattern runs split less, 601.6 mV at ss_cold unstressed (`.ci/run` of fdfdabd), against 1036
+mV in the access bench (ss_cold, -40 C, 100 krad, d98fd64), which reads at the nominal supply. The
+pattern benches step the supply 60 mV down at one SAE and back up at the next, so every other read
+runs whole at VDD - 60 mV (1.02 V at ss_cold), and that low phase sets the smallest split. It was
+traced on the smoke sequence at ss_cold, unstressed, extracted column (`signoff sim
 signoff/preserve_sram.toml pattern_fresh -D fresh=smoke -D fresh_reads=4 --corner ss_cold`, split
 692.5 mV), SAE at 7.5 ns:
 
@@ -234,15 +235,14 @@ signoff/preserve_sram.toml pattern_fresh -D fresh=smoke -D fresh_reads=4 --corne
 ### Planted faults
 
 `tests/faults/mux_branch_length_slip.patch` draws the mux's BL branch at l = 1.3 um. The model
-measures the leaf's mux, so it follows the slip (7.95 % at ss_cold with the wordline through the
-macro's WLE path, 3.86 % on the timing, `signoff sim` of the model bench in a copy with the slip).
-write_flip moves only to 1.17 ns, and the access read gives no figure (Q dips 6 mV under its
-band's edge while every bit reads right), which is no catch, so the slip stays a listed miss in
-`signoff/pending`.
+measures the leaf's mux, so it follows the slip (1.50 to 8.97 %, worst at fs_hot, and at most
+7.74 % on the timing, faults check of the `.ci/run` of fdfdabd). write_flip moves only to 1.17 ns,
+and the access read gives no figure (Q dips 6 mV under its band's edge while every bit reads
+right), which is no catch, so the slip stays a listed miss in `signoff/pending`.
 
 `tests/faults/model_cell_on_data_line.patch` draws the cell current from the data line, as if BL
-and DL were one node, and misses `model_timing` at every corner (22.8 to 36.8 %, replayed on the
-parameters and transistor reads of the model runs above).
+and DL were one node, and misses `model_timing` at every corner (22.8 to 36.8 %, faults check of
+the `.ci/run` of fdfdabd).
 
 ## Layout
 
