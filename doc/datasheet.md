@@ -158,8 +158,10 @@ as far under VDD as the bounce, between the three tables. The split's own spread
 (sigma_split) is the change of split for one dose sigma of access threshold. With Q(x) the upper
 tail of the unit normal:
 
-- P = max over delta of Q((split - mu - delta) / sigma) + Q((split + mu + delta) / sigma)
+- P = max over delta of min(1, Q((split - mu - delta) / sigma) + Q((split + mu + delta) / sigma))
 - sigma^2 = sigma_off^2 + sigma_split^2, and delta is 0 or the offset shift of either supply step
+- the two polarities exclude each other while the split is positive; past zero one of them is
+  certain, so P is held at 1
 
 The model is held against a transistor read of the same stressed bit slice whose wordline comes
 through that same path, with the read cell's access device 3 sigma weak: with the supply 60 mV low
