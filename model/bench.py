@@ -167,7 +167,7 @@ def bit_slice(supply, precharge, wordline, held_rows=True):
     if held_rows:
         lines += [f"RWL{row} WL{row} 0 200" for row in range(1, ROWS)]
     lines += ["RD D 0 200", "RWE WE 0 200", "RSAE SAE 0 200", "RSLP SLEEP 0 200", "",
-              "XDUT " + " ".join(f"WL{row}" for row in range(16))
+              "XDUT " + " ".join(f"WL{row}" for row in range(ROWS))
               + " PCH_N SEL SEL_N D WE SAE SLEEP Q VDD VDD VSS_CELL 0 sram_bitslice",
               "XLOAD LQ Q VLOAD 0 sg13g2_buf_1"]
     return lines
@@ -269,12 +269,14 @@ def wordline_charge_deck(header, paths, supply):
 # The macro's own path, in each supply phase: the host's WLE through 200 ohm and its pin's wire
 # into the control block's phase buffer on VDD_PERI behind the headers, which drives the WLE
 # gates of all 16 row drivers and the wire along them. The row drivers sit on VDD_PERI, row 0 is
-# selected (P0 and P4 high) and the other rows are held low by their own drivers; each wordline
-# carries the array's load. The wire loads are read from the macro's netlists, so the path
-# follows them.
+# selected (both its predecoded lines high) and the other rows are held low by their own drivers;
+# each wordline carries the array's load. The wire loads and each row driver's predecoded lines
+# are read from the macro's netlists, so the path follows them.
 MACRO_WIRES = {"CWINWLE": "preserve_sram.spice", "CWPERI": "preserve_sram.spice", "CWWLE": "sram_array.spice",
                "CWWL0": "sram_array.spice"}
-SELECTED = ("P0", "P4")
+ARRAY_NETLIST = ROOT / "netlist" / "sram_array.spice"
+ROW_DRIVER = re.compile(r"^XRD(\d+)\s+(P\d)\s+(P\d)\s+WLE\s+SLEEP\s+WL\1\s+VDD_PERI\s+VSS\s+sram_row_driver\s*$",
+                        re.M | re.I)
 
 
 def wire(name):
@@ -284,6 +286,14 @@ def wire(name):
     if len(found) != 1:
         raise BenchError(f"{path.name}: {len(found)} lines of {name}, expected one")
     return spice_number(found[0])
+
+
+def predecoded_lines():
+    """Each row driver's two predecoded lines, as the array wires them."""
+    lines = {int(row): (first, second) for row, first, second in ROW_DRIVER.findall(ARRAY_NETLIST.read_text())}
+    if sorted(lines) != list(range(ROWS)):
+        raise BenchError(f"{ARRAY_NETLIST.name}: row drivers {sorted(lines)}, expected rows 0 to {ROWS - 1}")
+    return lines
 
 
 def wordline_path(supply_text):
@@ -297,9 +307,11 @@ def wordline_path(supply_text):
              "VDD VDD_PERI 0 sram_control",
              "XHDR C_SLEEP VDD VDD_PERI 0 sram_header",
              f"CWPERI VDD_PERI 0 {wire('CWPERI'):.6g}", f"CWWLE WLE 0 {wire('CWWLE'):.6g}"]
-    lines += [f"RP{line} P{line} {'VDD_PERI' if f'P{line}' in SELECTED else '0'} 200" for line in range(8)]
-    lines += [f"XRD{row} P{row % 4} P{4 + row // 4} WLE C_SLEEP WL{row} VDD_PERI 0 sram_row_driver"
-              for row in range(ROWS)]
+    rows = predecoded_lines()
+    predecoded = sorted({line for pair in rows.values() for line in pair}, key=lambda line: int(line[1:]))
+    lines += [f"R{line} {line} {'VDD_PERI' if line in rows[0] else '0'} 200" for line in predecoded]
+    lines += [f"XRD{row} {first} {second} WLE C_SLEEP WL{row} VDD_PERI 0 sram_row_driver"
+              for row, (first, second) in sorted(rows.items())]
     return lines
 
 
