@@ -214,28 +214,28 @@ cocotb) and runs `make test`. Other make targets:
 
 ## Run time
 
-The `.ci/run` of commit fdfdabd on a clean clone with an empty HOME passed (status 0) after 94.9
-minutes of wall time and 732.5 CPU minutes (user 43736.7 s, system 215.2 s), with nothing else of
-ours running. That is over the plan's budget of 90 minutes and 600 CPU minutes. Benches whose
-circuit and deck did not change since the run of commit f4045bc (77.8 minutes, 581.0 CPU minutes)
-took about a fifth longer here (power 14.6 against 12.2 CPU minutes, march_cosim 17.3 against
-14.2); two stressed pattern runs (pattern_100krad ss_cold sample 1 and the 300 krad checkerboard
-at ss_cold) stopped at reltol 2e-3 at the bitline restore, about 15.4 ns into a read cycle, and ran
-again whole at 1e-3, which `rusage` does not count for the stopped part; and the model bench now
-costs about 3.0 CPU minutes a run against 1.8, over 15 runs.
+The `.ci/run` of commit 1663ef7 on a clean clone with an empty HOME passed (status 0) after 86.5
+minutes of wall time and 664.3 CPU minutes (user 39671.2 s, system 186.8 s), with nothing else of
+ours running, within the plan's 90 minutes but over its 600 CPU minutes. Two stressed pattern runs
+(pattern_100krad ss_cold sample 1 and the 300 krad checkerboard at ss_cold) stopped at reltol 2e-3
+at the bitline restore, about 15.4 ns into a read cycle, and ran again whole at 1e-3, which
+`rusage` does not count for the stopped part, and the model bench costs about 3.0 CPU minutes a run
+against 1.8 before its wordline went through the macro's WLE path, over 15 runs. The same run of
+commit fdfdabd, whose figures the results above give and which 1663ef7 repeats figure for figure,
+took 94.9 minutes and 732.5 CPU minutes on a slower machine (power 14.6 CPU minutes against 12.9).
 
 CPU minutes of one run below are ngspice's analysis time from each run's `rusage` in the run of
-commit fdfdabd, with up to eight runs sharing the machine, unless the row says otherwise.
+commit 1663ef7, with up to eight runs sharing the machine, unless the row says otherwise.
 
 | Bench | Cycles | CPU minutes a run | Runs in sign-off |
 |---|---|---|---|
-| pattern_fresh | 129 | 21.0 to 22.2 | 5 |
-| pattern_100krad | 129 | 20.6 to 28.7 (28.7 the rerun at 1e-3) | 10 |
-| pattern_300krad | 129, then 2 runs of 4 | 141.4 for the 15 parts of the 5 corners | 5 |
-| march_cosim | 97 through d_cosim | 17.3 | 1 |
-| access_100krad | 2 runs of 5 | 1.4 to 2.3 a read | 10 |
+| pattern_fresh | 129 | 18.2 to 19.2 | 5 |
+| pattern_100krad | 129 | 20.5 to 27.4 (27.4 the rerun at 1e-3) | 10 |
+| pattern_300krad | 129, then 2 runs of 4 | 120.3 for the 15 parts of the 5 corners | 5 |
+| march_cosim | 97 through d_cosim | 14.8 | 1 |
+| access_100krad | 2 runs of 5 | 1.2 to 1.9 a read | 10 |
 | write_100krad | 5 | 1.3 to 1.9 | 10 |
-| power | 65 | 14.6 | 1 |
+| power | 65 | 12.9 | 1 |
 | sense_offset | 13 short transients | 0.0 to 0.1 | 250, and 250 more for the planted fault |
 | butterfly_100krad | DC | not timed by `rusage`, about 1 s a sample | 500 |
 | standby, sleep_100krad | 20 ms asleep, then 5 cycles | not timed by `rusage` | 6, and 5 plus 4 samples |
@@ -245,7 +245,7 @@ commit fdfdabd, with up to eight runs sharing the machine, unless the row says o
 | flow | OpenROAD flow, timing and the kit's DRC | 2.0 of flow, on 2 cores, and about 1.2 of DRC | 1 |
 | sram_column (analog configuration) | DRC, LVS, extraction, 3 short reads | under 1 for the whole run | 1 |
 
-The ngspice analysis time of the runs that `rusage` times comes to 574.0 CPU minutes, 481.0 of
+The ngspice analysis time of the runs that `rusage` times comes to 514.0 CPU minutes, 431.2 of
 them in the twenty whole-macro checkerboard and 300 krad runs. The run of commit 0c3abd0 took
 99.7 minutes and 626.5 CPU minutes with another run of ours sharing the machine.
 
